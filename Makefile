@@ -1,0 +1,28 @@
+HOIS := target/release/hois
+CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
+
+.PHONY: all hois sky130 test rust-test signoff bench clean
+
+all: sky130
+
+hois:
+	cargo build --release --locked
+
+sky130: hois
+	$(HOIS) views --kit sky130 --out build/sky130
+
+rust-test:
+	cargo test --release --locked
+
+signoff: sky130
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: rust-test signoff
+	@echo "signoff/pending:"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+bench: hois
+	cargo bench --locked --bench views
+
+clean:
+	rm -rf build

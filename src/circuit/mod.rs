@@ -1,0 +1,152 @@
+mod hold_capacitor;
+mod probes;
+mod sampling_switch;
+
+pub use hold_capacitor::HoldCapacitor;
+pub use probes::{MimProbe, MosProbe};
+pub use sampling_switch::SamplingSwitch;
+
+use crate::kit::{Kit, MosKind, Nm};
+use crate::layout::{DrawError, Layout, MosSpec};
+
+/// Stand-in sizes of the sampling network until the sizing provides them.
+pub mod stand_in {
+    use crate::kit::Nm;
+
+    pub const SWITCH_WIDTH: Nm = 10_000;
+    pub const SWITCH_LENGTH: Nm = 150;
+    pub const DUMMY_WIDTH: Nm = 5_000;
+    pub const HOLD_CAPACITANCE: f64 = 1.0e-12;
+    /// widest finger drawn
+    pub const FINGER_WIDTH: Nm = 2_500;
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PortUse {
+    Analog,
+    Signal,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+    pub use_: PortUse,
+}
+
+impl Port {
+    pub fn new(name: &str, direction: Direction, use_: PortUse) -> Port {
+        Port {
+            name: name.to_string(),
+            direction,
+            use_,
+        }
+    }
+}
+
+/// One element line of a subcircuit.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub nodes: Vec<String>,
+    pub model: String,
+    pub params: Vec<(String, String)>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Subcircuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub instances: Vec<Instance>,
+}
+
+/// A cell writes its netlist and its layout from the same values.
+pub trait Cell {
+    fn name(&self) -> &str;
+    fn ports(&self) -> Vec<Port>;
+    fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError>;
+    fn layout(&self, kit: &Kit) -> Result<Layout, DrawError>;
+}
+
+/// A transistor by its total width, split into equal fingers.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct MosSize {
+    pub kind: MosKind,
+    pub width: Nm,
+    pub length: Nm,
+    pub fingers: usize,
+}
+
+impl MosSize {
+    /// Fewest fingers no wider than `widest`, an even count where more than one.
+    pub fn split(kind: MosKind, width: Nm, length: Nm, widest: Nm) -> MosSize {
+        let mut fingers = ((width + widest - 1) / widest).max(1) as usize;
+        if fingers > 1 && fingers % 2 == 1 {
+            fingers += 1;
+        }
+        MosSize { kind, width, length, fingers }
+    }
+
+    pub fn spec(&self, kit: &Kit) -> Result<MosSpec, DrawError> {
+        let fingers = self.fingers.max(1) as Nm;
+        if self.fingers == 0 || self.width % fingers != 0 || (self.width / fingers) % kit.rules.grid != 0 {
+            return Err(DrawError(format!(
+                "{}: width {} nm does not split into {} fingers on the {} nm grid",
+                kit.mos(self.kind).model,
+                self.width,
+                self.fingers,
+                kit.rules.grid
+            )));
+        }
+        let spec = MosSpec {
+            kind: self.kind,
+            finger_width: self.width / fingers,
+            length: self.length,
+            fingers: self.fingers,
+        };
+        crate::layout::check_mos(kit, &spec)?;
+        Ok(spec)
+    }
+}
+
+pub fn um(nm: Nm) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// One kit transistor a finger, as the extracted netlist holds them.
+pub fn mos_instances(kit: &Kit, prefix: &str, size: &MosSize, d: &str, g: &str, s: &str, b: &str) -> Result<Vec<Instance>, DrawError> {
+    let spec = size.spec(kit)?;
+    let model = kit.mos(size.kind).model;
+    Ok((0..spec.fingers)
+        .map(|finger| Instance {
+            name: format!("{prefix}_{finger}"),
+            nodes: vec![d.into(), g.into(), s.into(), b.into()],
+            model: model.to_string(),
+            params: vec![
+                ("L".into(), um(spec.length)),
+                ("W".into(), um(spec.finger_width)),
+                ("nf".into(), "1".into()),
+            ],
+        })
+        .collect())
+}
+
+pub fn mim_instance(kit: &Kit, name: &str, top: &str, bottom: &str, width: Nm, length: Nm) -> Result<Instance, DrawError> {
+    crate::layout::check_mim(kit, width, length)?;
+    Ok(Instance {
+        name: name.to_string(),
+        nodes: vec![top.into(), bottom.into()],
+        model: kit.mim.model.to_string(),
+        params: vec![("W".into(), um(width)), ("L".into(), um(length))],
+    })
+}

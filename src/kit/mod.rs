@@ -1,0 +1,174 @@
+mod sky130;
+
+use std::fmt;
+
+use crate::layout::Layer;
+
+/// Distances in the rule table are in nanometres.
+pub type Nm = i64;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    N,
+    P,
+}
+
+#[derive(Clone, Debug)]
+pub struct MosDevice {
+    pub model: &'static str,
+    pub kind: MosKind,
+    pub min_finger_width: Nm,
+    pub min_length: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct MimDevice {
+    pub model: &'static str,
+    /// the metal under the plate and the one its vias land on
+    pub lower: Layer,
+    pub upper: Layer,
+    pub min_side: Nm,
+    pub max_side: Nm,
+    /// capacitance per area in F/um^2, applied to (w + dw)(l + dw)
+    pub area_capacitance: f64,
+    /// drawn-to-electrical growth of each side, um
+    pub side_growth: f64,
+}
+
+impl MimDevice {
+    /// Side of a square capacitor of the given value, on the layout grid.
+    pub fn square_side(&self, capacitance: f64, grid: Nm) -> Nm {
+        let electrical = (capacitance / self.area_capacitance).sqrt();
+        let drawn_um = electrical - self.side_growth;
+        let steps = (drawn_um * 1000.0 / grid as f64).round() as Nm;
+        steps * grid
+    }
+
+    pub fn capacitance(&self, width: Nm, length: Nm) -> f64 {
+        let w = width as f64 / 1000.0 + self.side_growth;
+        let l = length as f64 / 1000.0 + self.side_growth;
+        self.area_capacitance * w * l
+    }
+}
+
+/// One cut layer between two conductors, with its enclosures.
+#[derive(Clone, Copy, Debug)]
+pub struct CutRule {
+    pub cut: Layer,
+    pub size: Nm,
+    pub space: Nm,
+    /// enclosure by the lower conductor on all sides, and on one pair of opposite sides
+    pub below: (Nm, Nm),
+    pub above: (Nm, Nm),
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct WireRule {
+    pub width: Nm,
+    pub space: Nm,
+    pub min_area: Nm,
+}
+
+/// The rules the generators draw by. Names follow the role, not the kit's rule numbers.
+#[derive(Clone, Debug)]
+pub struct Rules {
+    pub grid: Nm,
+    pub diff_space: Nm,
+    pub diff_extension: Nm,
+    pub gate_extension: Nm,
+    pub poly_space: Nm,
+    pub poly_to_diff: Nm,
+    pub poly_to_tap: Nm,
+    pub contact_to_gate: Nm,
+    pub diff_contact: CutRule,
+    pub tap_enclosure: Nm,
+    pub poly_contact_to_diff: Nm,
+    pub poly_contact_implant_enclosure: Nm,
+    pub poly_contact_implant_to_diff_contact: Nm,
+    pub implant_enclosure: Nm,
+    pub well_enclosure: Nm,
+    pub ndiff_to_well: Nm,
+    pub tap_ring_clearance: Nm,
+    pub local: WireRule,
+    pub local_contact_end: Nm,
+    pub metal_contact: CutRule,
+    pub metals: Vec<WireRule>,
+    pub vias: Vec<CutRule>,
+    pub mim_metal_enclosure: Nm,
+    pub mim_via_enclosure: Nm,
+    pub mim_to_unrelated_metal: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct LayerMap {
+    entries: Vec<(Layer, i16, i16)>,
+    labels: Vec<(Layer, i16, i16, &'static str)>,
+}
+
+impl LayerMap {
+    pub fn gds(&self, layer: Layer) -> Option<(i16, i16)> {
+        self.entries.iter().find(|e| e.0 == layer).map(|e| (e.1, e.2))
+    }
+
+    /// (label datatype, pin datatype, LEF layer name) of a conducting layer
+    pub fn pin(&self, layer: Layer) -> Option<(i16, i16, &'static str)> {
+        self.labels
+            .iter()
+            .find(|e| e.0 == layer)
+            .map(|e| (e.1, e.2, e.3))
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub name: &'static str,
+    pub signoff_name: &'static str,
+    pub nmos: MosDevice,
+    pub pmos: MosDevice,
+    pub mim: MimDevice,
+    pub layers: LayerMap,
+    pub rules: Rules,
+    /// conductors from the device contacts upward; the generators route on these
+    pub stack: Vec<Layer>,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct UnknownKit(pub String);
+
+impl fmt::Display for UnknownKit {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "unknown kit '{}': the kits are {}", self.0, KITS.join(", "))
+    }
+}
+
+impl std::error::Error for UnknownKit {}
+
+pub const KITS: [&str; 1] = ["sky130"];
+
+impl Kit {
+    pub fn by_name(name: &str) -> Result<Kit, UnknownKit> {
+        match name {
+            "sky130" => Ok(sky130::kit()),
+            other => Err(UnknownKit(other.to_string())),
+        }
+    }
+
+    pub fn mos(&self, kind: MosKind) -> &MosDevice {
+        match kind {
+            MosKind::N => &self.nmos,
+            MosKind::P => &self.pmos,
+        }
+    }
+
+    /// The metal rule of a routing layer (Met1 upward).
+    pub fn metal(&self, layer: Layer) -> WireRule {
+        let index = layer.metal_index().expect("a metal layer");
+        self.rules.metals[index - 1]
+    }
+
+    /// The via from this metal to the next one up.
+    pub fn via_above(&self, layer: Layer) -> CutRule {
+        let index = layer.metal_index().expect("a metal layer");
+        self.rules.vias[index - 1]
+    }
+}

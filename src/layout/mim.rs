@@ -1,0 +1,63 @@
+use super::draw::{cut_array, DrawError};
+use super::geometry::{Layer, Layout, Rect};
+use crate::kit::{Kit, Nm};
+
+#[derive(Clone, Debug)]
+pub struct MimLayout {
+    pub layout: Layout,
+    /// upper metal over the top plate
+    pub top: Rect,
+    /// the bottom plate's own metal, brought out beside the capacitor
+    pub bottom: Rect,
+}
+
+pub fn check_mim(kit: &Kit, width: Nm, length: Nm) -> Result<(), DrawError> {
+    let mim = &kit.mim;
+    for (name, side) in [("width", width), ("length", length)] {
+        if side < mim.min_side || side > mim.max_side {
+            return Err(DrawError(format!(
+                "{}: {} {} nm is outside the kit range of {} to {} nm",
+                mim.model, name, side, mim.min_side, mim.max_side
+            )));
+        }
+        if side % kit.rules.grid != 0 {
+            return Err(DrawError(format!(
+                "{}: {} {} nm must lie on the {} nm grid",
+                mim.model, name, side, kit.rules.grid
+            )));
+        }
+    }
+    Ok(())
+}
+
+/// A MIM capacitor: the plate on `Mim` over the lower metal, a via array up to the
+/// metal above, and the lower metal run out to the left as the bottom-plate terminal.
+pub fn draw_mim(kit: &Kit, width: Nm, length: Nm, top: &str, bottom: &str) -> Result<MimLayout, DrawError> {
+    check_mim(kit, width, length)?;
+    let r = &kit.rules;
+    let lower = kit.mim.lower;
+    let upper = kit.mim.upper;
+    let via = kit.via_above(lower);
+    let mut layout = Layout::new();
+
+    let plate = Rect::new(0, 0, width, length);
+    layout.add_net(Layer::Mim, plate, top);
+    let cut_region = plate.grow(-r.mim_via_enclosure);
+    let placed = cut_array(&mut layout, &via, cut_region, r.grid, Some(top));
+    if placed == 0 {
+        return Err(DrawError(format!("{}: no room for a top-plate via", kit.mim.model)));
+    }
+    let top_metal = plate.grow(-(r.mim_via_enclosure / 2));
+    layout.add_net(upper, top_metal, top);
+
+    let under = plate.grow(r.mim_metal_enclosure);
+    let tab_width = 4 * kit.metal(lower).width;
+    let tab = Rect::new(under.x0 - tab_width, under.y0, under.x0, under.y1);
+    layout.add_net(lower, under.union(&tab), bottom);
+
+    Ok(MimLayout {
+        layout,
+        top: top_metal,
+        bottom: tab,
+    })
+}

@@ -1,0 +1,4 @@
+pub mod circuit;
+pub mod kit;
+pub mod layout;
+pub mod views;

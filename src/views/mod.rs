@@ -1,0 +1,49 @@
+pub mod spice;
+
+use std::fs;
+use std::path::Path;
+
+use crate::circuit::{Cell, HoldCapacitor, MimProbe, MosProbe, SamplingSwitch};
+use crate::kit::{Kit, MosKind};
+use crate::layout::{gds, lef};
+
+/// The cells that a kit's build writes: the block's cells, then the generator probes.
+pub fn cells(kit: &Kit) -> Vec<Box<dyn Cell>> {
+    let min_width = kit.nmos.min_finger_width;
+    let min_length = kit.nmos.min_length;
+    vec![
+        Box::new(SamplingSwitch::stand_in()),
+        Box::new(HoldCapacitor::stand_in()),
+        Box::new(MosProbe::new("nfet_probe", MosKind::N, 3 * min_width, min_length, 3)),
+        Box::new(MosProbe::new("pfet_probe", MosKind::P, 2_000, kit.pmos.min_length, 2)),
+        Box::new(MimProbe {
+            name: "mim_probe".into(),
+            width: kit.mim.min_side,
+            length: kit.mim.min_side,
+        }),
+    ]
+}
+
+/// Write CELL.spice, CELL.gds and CELL.lef for every cell into `out`.
+pub fn write_all(kit: &Kit, out: &Path) -> Result<Vec<String>, String> {
+    fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let mut written = Vec::new();
+    for cell in cells(kit) {
+        let name = cell.name().to_string();
+        let fail = |e: crate::layout::DrawError| format!("{name}: {e}");
+        let netlist = cell.netlist(kit).map_err(fail)?;
+        let layout = cell.layout(kit).map_err(fail)?;
+
+        let spice_path = out.join(format!("{name}.spice"));
+        fs::write(&spice_path, spice::file(kit, &[netlist])).map_err(|e| format!("{}: {e}", spice_path.display()))?;
+
+        gds::write(kit, &[(&name, &layout)], &out.join(format!("{name}.gds")))?;
+
+        let abstract_ = lef::abstract_of(kit, &name, &layout, &cell.ports())?;
+        let lef_path = out.join(format!("{name}.lef"));
+        let lef_text = lef::text(&lef::library(vec![abstract_]))?;
+        fs::write(&lef_path, lef_text).map_err(|e| format!("{}: {e}", lef_path.display()))?;
+        written.push(name);
+    }
+    Ok(written)
+}

@@ -1,0 +1,165 @@
+use std::fs;
+use std::path::PathBuf;
+use std::process::Command;
+
+use gds21::{GdsElement, GdsLibrary};
+use hois::circuit::{Cell, HoldCapacitor, SamplingSwitch};
+use hois::kit::Kit;
+use hois::layout::{gds, lef};
+use hois::views::{cells, spice};
+
+fn sky130() -> Kit {
+    Kit::by_name("sky130").unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+#[test]
+fn spice_ports_follow_the_cell() {
+    let kit = sky130();
+    for cell in cells(&kit) {
+        let text = spice::subcircuit(&cell.netlist(&kit).unwrap());
+        let header = text.lines().next().unwrap();
+        let ports: Vec<String> = cell.ports().into_iter().map(|p| p.name).collect();
+        assert_eq!(header, format!(".subckt {} {}", cell.name(), ports.join(" ")));
+    }
+    let switch = spice::subcircuit(&SamplingSwitch::stand_in().netlist(&kit).unwrap());
+    assert!(switch.starts_with(".subckt sampling_switch in hold gate dummy_gate vss\n"));
+}
+
+#[test]
+fn no_multiplier_on_any_instance() {
+    let kit = sky130();
+    for cell in cells(&kit) {
+        let text = spice::subcircuit(&cell.netlist(&kit).unwrap());
+        for line in text.lines().filter(|l| l.starts_with('x')) {
+            let lower = line.to_lowercase();
+            assert!(!lower.split_whitespace().any(|w| w.starts_with("m=")), "{line}");
+        }
+    }
+}
+
+#[test]
+fn switch_and_dummy_widths() {
+    let kit = sky130();
+    let netlist = SamplingSwitch::stand_in().netlist(&kit).unwrap();
+    let width = |prefix: &str| -> f64 {
+        netlist
+            .instances
+            .iter()
+            .filter(|i| i.name.starts_with(prefix))
+            .map(|i| i.params.iter().find(|p| p.0 == "W").unwrap().1.parse::<f64>().unwrap())
+            .sum()
+    };
+    assert!((width("xswitch") - 10.0).abs() < 1e-9);
+    assert!((width("xdummy") - 5.0).abs() < 1e-9);
+    for dummy in netlist.instances.iter().filter(|i| i.name.starts_with("xdummy")) {
+        assert_eq!(dummy.nodes[0], "hold");
+        assert_eq!(dummy.nodes[2], "hold");
+        assert_eq!(dummy.nodes[1], "dummy_gate");
+    }
+}
+
+#[test]
+fn gds_reads_back() {
+    let kit = sky130();
+    let dir = scratch("gds_reads_back");
+    let cell = SamplingSwitch::stand_in();
+    let layout = cell.layout(&kit).unwrap();
+    let path = dir.join("sampling_switch.gds");
+    gds::write(&kit, &[("sampling_switch", &layout)], &path).unwrap();
+    let lib = GdsLibrary::open(&path).unwrap();
+    assert_eq!(lib.structs.len(), 1);
+    let strukt = &lib.structs[0];
+    assert_eq!(strukt.name, "sampling_switch");
+    let boundaries = strukt.elems.iter().filter(|e| matches!(e, GdsElement::GdsBoundary(_))).count();
+    assert_eq!(boundaries, layout.shapes.len() + layout.pins.len());
+    let mut labels: Vec<String> = strukt
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsTextElem(t) => Some(t.string.clone()),
+            _ => None,
+        })
+        .collect();
+    labels.sort();
+    let mut ports: Vec<String> = cell.ports().into_iter().map(|p| p.name).collect();
+    ports.sort();
+    assert_eq!(labels, ports);
+}
+
+#[test]
+fn gds_of_garbled_bytes_is_refused() {
+    let garbled = fs::read("tests/cases/garbled_gds.bin").unwrap();
+    assert!(GdsLibrary::from_bytes(&garbled).is_err());
+}
+
+#[test]
+fn lef_pins_equal_ports() {
+    let kit = sky130();
+    let dir = scratch("lef_pins_equal_ports");
+    for cell in cells(&kit) {
+        let layout = cell.layout(&kit).unwrap();
+        let path = dir.join(format!("{}.lef", cell.name()));
+        let text = lef::text(&lef::library(vec![lef::abstract_of(&kit, cell.name(), &layout, &cell.ports()).unwrap()]));
+        fs::write(&path, text.unwrap()).unwrap();
+        let read = lef21::LefLibrary::open(&path).unwrap();
+        let pins: Vec<String> = read.macros[0].pins.iter().map(|p| p.name.clone()).collect();
+        let ports: Vec<String> = cell.ports().into_iter().map(|p| p.name).collect();
+        assert_eq!(pins, ports, "{}", cell.name());
+    }
+}
+
+#[test]
+fn lef_refuses_a_port_without_a_pin() {
+    let kit = sky130();
+    let cell = HoldCapacitor::stand_in();
+    let mut layout = cell.layout(&kit).unwrap();
+    layout.pins.retain(|p| p.net != "vss");
+    let error = lef::abstract_of(&kit, "hold_capacitor", &layout, &cell.ports()).unwrap_err();
+    assert!(error.contains("vss"), "{error}");
+}
+
+fn hois(args: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_hois")).args(args).output().unwrap()
+}
+
+#[test]
+fn views_command_writes_every_view() {
+    let dir = scratch("views_command");
+    let out = hois(&["views", "--kit", "sky130", "--out", dir.to_str().unwrap()]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    for name in ["sampling_switch", "hold_capacitor"] {
+        for ext in ["spice", "gds", "lef"] {
+            assert!(dir.join(format!("{name}.{ext}")).is_file(), "{name}.{ext}");
+        }
+    }
+}
+
+#[test]
+fn views_command_refuses_bad_input() {
+    let dir = scratch("views_refuses");
+    let out_dir = dir.to_str().unwrap();
+    let blocked = dir.join("file");
+    fs::write(&blocked, "not a folder").unwrap();
+    let cases: Vec<Vec<&str>> = vec![
+        vec!["views", "--out", out_dir],
+        vec!["views", "--kit", "nokit", "--out", out_dir],
+        vec!["views", "--kit"],
+        vec!["views", "--kit", "sky130"],
+        vec!["views", "--kit", "sky130", "--out", out_dir, "--extra"],
+        vec!["views", "--kit", "sky130", "--out", blocked.to_str().unwrap()],
+        vec!["nothing"],
+        vec![],
+    ];
+    for args in cases {
+        let out = hois(&args);
+        assert!(!out.status.success(), "{args:?} passed");
+        assert!(!out.stderr.is_empty(), "{args:?} said nothing");
+    }
+}
