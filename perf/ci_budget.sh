@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# times each serial step of CI in a fresh clone; prints a markdown table row a step
+# usage: perf/ci_budget.sh [CPUS]   e.g. perf/ci_budget.sh 0,1
+set -euo pipefail
+cpus="${1:-}"
+root=$(git rev-parse --show-toplevel)
+work=$(mktemp -d /tmp/hois_budget.XXXXXX)
+git clone -q "$root" "$work/hois"
+cd "$work/hois"
+export RUSTUP_HOME="${RUSTUP_HOME:-/root/.rustup}"
+export CARGO_HOME="$work/cargo"
+export PATH="/root/.cargo/bin:$PATH"
+run() {
+    if [ -n "$cpus" ]; then taskset -c "$cpus" "$@"; else "$@"; fi
+}
+step() {
+    local name=$1; shift
+    local start end
+    start=$(date +%s.%N)
+    run "$@" >"$work/$name.out" 2>&1 || { echo "| $name | failed, see $work/$name.out |"; return 1; }
+    end=$(date +%s.%N)
+    printf '| %s | %.0f s |\n' "$name" "$(echo "$end - $start" | bc)"
+}
+echo "| step | time |"
+echo "|---|---|"
+step installs bash -c 'apt-get update -qq && apt-get install -y -qq --no-install-recommends make patch gcc libc6-dev >/dev/null && cargo fetch --locked'
+step cargo_build cargo build --release --locked
+step cargo_test cargo test --release --locked
+step make make
+for config in signoff/generators_sky130.toml signoff/track_hold_sky130.toml; do
+    step "signoff_$(basename "$config" .toml)" signoff run "$config"
+done
+rm -rf "$work"
