@@ -1,6 +1,6 @@
 use super::{mim_instance, mos_instances, Cell, Direction, MosSize, Port, PortUse, Subcircuit};
 use crate::kit::{Kit, MosKind, Nm};
-use crate::layout::{draw_mim, draw_mos, tap_ring, DrawError, Layer, Layout, MosNets};
+use crate::layout::{draw_mim, draw_mos, tap_ring, via_stack, DrawError, Layer, Layout, MosNets};
 
 /// A lone transistor in its tap ring, for checking the generator.
 #[derive(Clone, Debug, PartialEq)]
@@ -46,7 +46,8 @@ impl Cell for MosProbe {
     }
 }
 
-/// A lone MIM capacitor, for checking the generator.
+/// A lone MIM capacitor with its bottom plate stacked down to first metal, for
+/// checking the MIM generator and the via stack.
 #[derive(Clone, Debug, PartialEq)]
 pub struct MimProbe {
     pub name: String,
@@ -77,8 +78,9 @@ impl Cell for MimProbe {
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
         let mim = draw_mim(kit, self.width, self.length, "top", "bottom")?;
         let mut layout = mim.layout;
+        let metals = via_stack(&mut layout, kit, Layer::Met1, kit.mim.lower, mim.bottom, "bottom");
         layout.pin("top", kit.mim.upper, mim.top);
-        layout.pin("bottom", kit.mim.lower, mim.bottom);
+        layout.pin("bottom", Layer::Met1, metals[0]);
         layout.normalize();
         Ok(layout)
     }

@@ -9,7 +9,7 @@ The cells drawn so far are the sampling network of one half on SKY130. Every oth
 | `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` of 10 µm by 0.15 µm in four fingers from `in` to `hold`, and the dummy of 5 µm in two fingers with source and drain on `hold`, in one substrate tap ring on `vss` |
 | `hold_capacitor` | `hold`, `vss` | `cap_mim_m3_1` of 22.21 µm by 22.21 µm (1.0 pF), top plate on met4 to `hold`, bottom plate on met3 to `vss` |
 
-The sizes are stand-ins, held as named constants in `src/circuit/mod.rs` until the sizing provides them. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The sizes are stand-ins, held as named constants in `src/circuit/mod.rs` until the sizing provides them. The dummy is the plan's half-width dummy with its gate driven to the supply, so it conducts. A study of the second plan review (case S1 in doc/design_review.rst) found that such a dummy takes charge that follows the held voltage, 3.02 mV of `range_mv` against the 2 mV limit with this switch on 1 pF. The sizing and the sampler will hold the dummy below threshold and cancel with its overlap capacitance, by the rule given there. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Build and test
 
