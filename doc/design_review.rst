@@ -1,7 +1,7 @@
 Design review
 =============
 
-The proof block of Hois is a differential track/hold in which each half has a bootstrapped NMOS sampling switch, a dummy switch on the hold node, a MIM hold capacitor and a source follower. Its plan, *Hois architecture*, was reviewed twice before design work started. This page lists every finding with the fix that the plan took and the test or run that will cover it. A finding stays in the pending list as a ``hois:review:`` row until that test or run exists.
+The proof block of Hois is a differential track/hold in which each half has a bootstrapped NMOS sampling switch, a dummy switch on the hold node, a MIM hold capacitor and a source follower. Two reviews of its plan, *Hois architecture*, filed the cases below. This page lists every finding with the fix that the plan took and the test or run that will cover it. A finding stays in the pending list as a ``hois:review:`` row until that test or run exists.
 
 First review
 ------------

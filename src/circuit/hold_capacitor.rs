@@ -34,11 +34,7 @@ impl Cell for HoldCapacitor {
 
     fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError> {
         let side = self.side(kit);
-        Ok(Subcircuit {
-            name: self.name().to_string(),
-            ports: self.ports().into_iter().map(|p| p.name).collect(),
-            instances: vec![mim_instance(kit, "xhold", "hold", "vss", side, side)?],
-        })
+        Ok(Subcircuit::of(self, vec![mim_instance(kit, "xhold", "hold", "vss", side, side)?]))
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {

@@ -69,6 +69,17 @@ pub struct Subcircuit {
     pub instances: Vec<Instance>,
 }
 
+impl Subcircuit {
+    /// The cell's subcircuit, its ports in the cell's order.
+    pub fn of(cell: &dyn Cell, instances: Vec<Instance>) -> Subcircuit {
+        Subcircuit {
+            name: cell.name().to_string(),
+            ports: cell.ports().into_iter().map(|p| p.name).collect(),
+            instances,
+        }
+    }
+}
+
 /// A cell writes its netlist and its layout from the same values.
 pub trait Cell {
     fn name(&self) -> &str;

@@ -22,11 +22,7 @@ impl Cell for MosProbe {
     }
 
     fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError> {
-        Ok(Subcircuit {
-            name: self.name.clone(),
-            ports: self.ports().into_iter().map(|p| p.name).collect(),
-            instances: mos_instances(kit, "xm", &self.size, "d", "g", "s", "b")?,
-        })
+        Ok(Subcircuit::of(self, mos_instances(kit, "xm", &self.size, "d", "g", "s", "b")?))
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
@@ -68,11 +64,7 @@ impl Cell for MimProbe {
     }
 
     fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError> {
-        Ok(Subcircuit {
-            name: self.name.clone(),
-            ports: self.ports().into_iter().map(|p| p.name).collect(),
-            instances: vec![mim_instance(kit, "xc", "top", "bottom", self.width, self.length)?],
-        })
+        Ok(Subcircuit::of(self, vec![mim_instance(kit, "xc", "top", "bottom", self.width, self.length)?]))
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {

@@ -37,11 +37,7 @@ impl Cell for SamplingSwitch {
     fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError> {
         let mut instances = mos_instances(kit, "xswitch", &self.switch, "hold", "gate", "in", "vss")?;
         instances.extend(mos_instances(kit, "xdummy", &self.dummy, "hold", "dummy_gate", "hold", "vss")?);
-        Ok(Subcircuit {
-            name: self.name().to_string(),
-            ports: self.ports().into_iter().map(|p| p.name).collect(),
-            instances,
-        })
+        Ok(Subcircuit::of(self, instances))
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
