@@ -11,14 +11,16 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 
 | Step | Command | 8 cores | 2 cores |
 |---|---|---|---|
-| installs | `apt-get update`, `apt-get install make patch gcc libc6-dev`, `cargo fetch --locked` | 9 s | 5 s |
-| Rust build | `cargo build --release --locked` | 19 s | 52 s |
-| Rust tests | `cargo test --release --locked` | 2 s | 3 s |
+| installs | `apt-get update`, `apt-get install make patch gcc libc6-dev`, `cargo fetch --locked` | 6 s | 5 s |
+| Rust build | `cargo build --release --locked` | 21 s | 54 s |
+| Rust tests | `cargo test --release --locked` | 3 s | 3 s |
 | views | `make` (after the build) | 0 s | 0 s |
-| generator signoff | `signoff run signoff/generators_sky130.toml` | 6 s | 7 s |
+| generator signoff | `signoff run signoff/generators_sky130.toml` | 12 s | 11 s |
 | block signoff | `signoff run signoff/track_hold_sky130.toml` | 7 s | 6 s |
 
-The serial steps take about 1 minute on 2 cores against 15. The two signoff runs take about 13 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. The per-bench budgets (25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, 4 minutes for `dynamic` and `stress`) are measured when those benches exist.
+The serial steps take about 1 minute on 2 cores against 15. The two signoff runs take about 17 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 47 s on every core of the development machine.
+
+The per-bench budgets (25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, 4 minutes for `dynamic` and `stress`) are measured when those benches exist.
 
 ## Views benchmark
 
