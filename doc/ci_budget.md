@@ -18,7 +18,7 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 | generator signoff | `signoff run signoff/generators_sky130.toml` | 12 s | 11 s |
 | block signoff | `signoff run signoff/track_hold_sky130.toml` | 7 s | 6 s |
 
-The serial steps take about 1 minute on 2 cores against 15. The two signoff runs take about 17 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 47 s on every core of the development machine.
+The serial steps take about 1 minute on 2 cores against 15. The two signoff runs take about 17 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 47 s on every core of the development machine, and 1 min 30 s under `taskset -c 0,1`.
 
 The per-bench budgets (25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, 4 minutes for `dynamic` and `stress`) are measured when those benches exist.
 
