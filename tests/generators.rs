@@ -119,3 +119,17 @@ fn mim_capacitance_matches_the_request() {
     let value = kit.mim.capacitance(side, side);
     assert!((value - 1.0e-12).abs() < 0.002e-12, "{value}");
 }
+
+#[test]
+fn via_stack_refuses_a_region_too_small() {
+    let kit = sky130();
+    let mut layout = hois::layout::Layout::new();
+    let tiny = hois::layout::Rect::new(0, 0, 250, 250);
+    let error = hois::layout::via_stack(&mut layout, &kit, Layer::Met1, Layer::Met3, tiny, "n").unwrap_err();
+    assert!(error.to_string().contains("holds no"), "{error}");
+    let down = hois::layout::via_stack(&mut layout, &kit, Layer::Met3, Layer::Met1, tiny, "n");
+    assert!(down.is_err());
+    let fits = hois::layout::Rect::new(0, 0, 600, 600);
+    let metals = hois::layout::via_stack(&mut layout, &kit, Layer::Met1, Layer::Met3, fits, "n").unwrap();
+    assert_eq!(metals.len(), 3);
+}

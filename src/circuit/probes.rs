@@ -70,7 +70,7 @@ impl Cell for MimProbe {
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
         let mim = draw_mim(kit, self.width, self.length, "top", "bottom")?;
         let mut layout = mim.layout;
-        let metals = via_stack(&mut layout, kit, Layer::Met1, kit.mim.lower, mim.bottom, "bottom");
+        let metals = via_stack(&mut layout, kit, Layer::Met1, kit.mim.lower, mim.bottom, "bottom")?;
         layout.pin("top", kit.mim.upper, mim.top);
         layout.pin("bottom", Layer::Met1, metals[0]);
         layout.normalize();

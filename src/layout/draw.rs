@@ -51,23 +51,31 @@ pub fn meet_area(rect: Rect, min_area: Nm, grid: Nm) -> Rect {
 
 /// Vias from metal `from` up to metal `to` over `region`, with a landing on every metal between.
 /// Returns the metal rectangles drawn, lowest first.
-pub fn via_stack(layout: &mut Layout, kit: &Kit, from: Layer, to: Layer, region: Rect, net: &str) -> Vec<Rect> {
+pub fn via_stack(layout: &mut Layout, kit: &Kit, from: Layer, to: Layer, region: Rect, net: &str) -> Result<Vec<Rect>, DrawError> {
     let grid = kit.rules.grid;
-    let low = from.metal_index().expect("a metal");
-    let high = to.metal_index().expect("a metal");
+    let (low, high) = match (from.metal_index(), to.metal_index()) {
+        (Some(low), Some(high)) if low < high => (low, high),
+        _ => return Err(DrawError(format!("no via stack from {from:?} up to {to:?}"))),
+    };
     let mut metals = Vec::new();
     for index in low..high {
         let rule = kit.rules.vias[index - 1];
         let inner = region.grow(-(rule.below.1.max(rule.above.1)));
-        let placed = cut_array(layout, &rule, inner, grid, Some(net));
-        assert!(placed > 0, "via region too small");
+        if cut_array(layout, &rule, inner, grid, Some(net)) == 0 {
+            return Err(DrawError(format!(
+                "a {} nm by {} nm region holds no {:?}",
+                region.width(),
+                region.height(),
+                rule.cut
+            )));
+        }
     }
     for index in low..=high {
         let rect = meet_area(region, kit.metal(Layer::metal(index)).min_area, grid);
         layout.add_net(Layer::metal(index), rect, net);
         metals.push(rect);
     }
-    metals
+    Ok(metals)
 }
 
 /// Implants over the device diffusion and a substrate or well tap ring around `core`.
