@@ -23,7 +23,7 @@ step() {
 }
 echo "| step | time |"
 echo "|---|---|"
-step installs bash -c 'apt-get update -qq && apt-get install -y -qq --no-install-recommends make patch gcc libc6-dev >/dev/null && cargo fetch --locked'
+step installs bash -c 'apt-get update -qq && xargs apt-get install -y -qq --no-install-recommends <.ci/packages >/dev/null && cargo fetch --locked'
 step cargo_build cargo build --release --locked
 step cargo_test cargo test --release --locked
 step make make

@@ -127,6 +127,7 @@ fn via_stack_refuses_a_region_too_small() {
     let tiny = hois::layout::Rect::new(0, 0, 250, 250);
     let error = hois::layout::via_stack(&mut layout, &kit, Layer::Met1, Layer::Met3, tiny, "n").unwrap_err();
     assert!(error.to_string().contains("holds no"), "{error}");
+    assert!(layout.shapes.is_empty(), "a refused stack left shapes behind");
     let down = hois::layout::via_stack(&mut layout, &kit, Layer::Met3, Layer::Met1, tiny, "n");
     assert!(down.is_err());
     let fits = hois::layout::Rect::new(0, 0, 600, 600);

@@ -57,11 +57,11 @@ pub fn via_stack(layout: &mut Layout, kit: &Kit, from: Layer, to: Layer, region:
         (Some(low), Some(high)) if low < high => (low, high),
         _ => return Err(DrawError(format!("no via stack from {from:?} up to {to:?}"))),
     };
-    let mut metals = Vec::new();
+    // every level is checked before any cut is drawn
     for index in low..high {
         let rule = kit.rules.vias[index - 1];
         let inner = region.grow(-(rule.below.1.max(rule.above.1)));
-        if cut_array(layout, &rule, inner, grid, Some(net)) == 0 {
+        if cut_count(inner.width(), rule.size, rule.space) == 0 || cut_count(inner.height(), rule.size, rule.space) == 0 {
             return Err(DrawError(format!(
                 "a {} nm by {} nm region holds no {:?}",
                 region.width(),
@@ -70,6 +70,11 @@ pub fn via_stack(layout: &mut Layout, kit: &Kit, from: Layer, to: Layer, region:
             )));
         }
     }
+    for index in low..high {
+        let rule = kit.rules.vias[index - 1];
+        cut_array(layout, &rule, region.grow(-(rule.below.1.max(rule.above.1))), grid, Some(net));
+    }
+    let mut metals = Vec::new();
     for index in low..=high {
         let rect = meet_area(region, kit.metal(Layer::metal(index)).min_area, grid);
         layout.add_net(Layer::metal(index), rect, net);

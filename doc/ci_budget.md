@@ -11,7 +11,7 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 
 | Step | Command | 8 cores | 2 cores |
 |---|---|---|---|
-| installs | `apt-get update`, `apt-get install make patch gcc libc6-dev`, `cargo fetch --locked` | 6 s | 5 s |
+| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 6 s | 5 s |
 | Rust build | `cargo build --release --locked` | 21 s | 54 s |
 | Rust tests | `cargo test --release --locked` | 3 s | 3 s |
 | views | `make` (after the build) | 0 s | 0 s |
