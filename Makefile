@@ -1,7 +1,9 @@
 HOIS := target/release/hois
 CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all hois sky130 test rust-test signoff bench clean
+.PHONY: all hois sky130 test rust-test signoff bench study-dummy clean
 
 all: sky130
 
@@ -23,6 +25,11 @@ test: rust-test signoff
 
 bench: hois
 	cargo bench --locked --bench views
+
+study-dummy:
+	mkdir -p build/studies
+	ngspice -b benches/studies/dummy_charge.sp > build/studies/dummy_charge.log
+	grep -E '^(none|plain|off[1-4]) |^threshold|^ *[0-9]+\s' build/studies/dummy_charge.log
 
 clean:
 	rm -rf build

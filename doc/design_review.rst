@@ -45,8 +45,8 @@ The first review is recorded in *Design review of the architecture*. Every findi
    * - R5
      - A pedestal limit taken as the worst step over ±0.4 V cannot be met together with the bandwidth row on SKY130 with a plain dummy.
      - serious
-     - The binding ``pedestal`` rows use the differential step at zero differential input, over corners and 30 mismatch samples. The worst step over the range is the stretch row ``pedestal_range``, still held to 2 mV.
-     - ``pedestal`` bench printing ``diff_mv`` and ``range_mv``, and the ``pedestal_range`` stretch row
+     - A first fix made the worst step over the range a stretch row, which eased the pedestal row, and was withdrawn. The dummy is now held below threshold and cancels with its overlap capacitance (S1 below), which removes the conflict. ``pedestal_range`` (``range_mv`` at most 2 mV over −0.4, 0 and +0.4 V differential) is binding on both kits beside ``pedestal`` and ``pedestal_mismatch``.
+     - ``pedestal`` bench printing ``diff_mv`` and ``range_mv``, and the binding ``pedestal_range`` row at three corners
      - not yet built
    * - R6
      - A bootstrapped dummy gate fails both ways. Boosted from the hold node it cancels no channel charge and ``dummy_removed`` goes uncaught, and boosted from the input it couples the input into the held sample at −37 dB.
@@ -82,26 +82,30 @@ The first review is recorded in *Design review of the architecture*. Every findi
 Second review
 -------------
 
-The second review filed one case against the dummy switch. It concerns the stretch row ``pedestal_range`` and the ``bandwidth`` row on SKY130.
+The second review filed one case against the dummy switch. It concerns the binding row ``pedestal_range`` and the ``bandwidth`` row on SKY130.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 27 13 33 22
+   :widths: 5 20 10 27 16 16 6
 
    * - ID
      - Failing case
      - Held
      - Figures
      - Rule taken
+     - Covered by
+     - Status
    * - S1
      - A conducting plain dummy absorbs channel charge that follows the held voltage, so on SKY130 ``pedestal_range`` and ``bandwidth`` cannot both be met.
      - Yes, for the conducting dummy. A dummy held off removes the conflict at the typical corner.
      - With a 10 µm switch on 1 pF, ``range_mv`` is 3.02 with the plain dummy and 0.74 without a dummy. The range is proportional to switch width per hold capacitance, so 2 mV allows 6.6 µm/pF with the plain dummy. R_on at the slow corner is 127 Ω for 10 µm (1.27 kΩ·µm), which keeps the switch pole below 0.83 GHz for any C_H at that ratio. A dummy held off at 0.4 V and sized to 59.6 µm gives a ``range_mv`` of 0.89.
-     - The dummy is held below threshold over the whole swing and cancels with its overlap capacitance, as the dummy switch rule below gives.
+     - The dummy is held below threshold over the whole swing and cancels with its overlap capacitance, as the dummy switch rule below gives. ``pedestal_range`` is binding (R5).
+     - The dummy study deck, the ``pedestal`` bench's ``range_mv`` at three corners on the extracted block, and ``dummy_removed`` caught
+     - study run, the rest not yet built
 
-The study deck is ``benches/studies/dummy_charge.sp``. Every figure in this section comes from one run of it, from the repository root, which takes about 25 s on one core::
+The study deck is ``benches/studies/dummy_charge.sp``. It loads the models from the kit root in ``$PDK_ROOT``, which the Makefile sets to ``/opt/pdk`` where it is not given. Every figure in this section comes from one run of it, from the repository root, which took 15 s on one core and writes ``build/studies/dummy_charge.log``::
 
-   ngspice -b benches/studies/dummy_charge.sp > /tmp/dummy_charge.log
+   make study-dummy
 
 The deck simulates both halves of each differential input on the SKY130 schematic at the typical corner (tt, 1.8 V, 27 °C). Each half is an ``nfet_01v8`` switch of 10 µm by 0.15 µm fed from its input through 25 Ω, with an ideal 1 pF capacitor as the hold capacitor and no load on the hold node. The switch gate is an ideal bootstrap that sits at the input plus 1.8 V in track and falls to 0 V in 50 ps at 0.5 ns. The dummy gate rises in 50 ps from 0.56 ns, after the switch is off. The input common mode is 0.35 V, and the differential inputs are −0.4, 0 and +0.4 V. The step of each hold node is its voltage at 2 ns minus its voltage at 0.499 ns, and the differential step is the positive side's step minus the negative side's.
 
@@ -183,8 +187,8 @@ The same run loads the slow corner (ss, 1.62 V, 125 °C) for one switch of 10 µ
 Dummy switch rule
 -----------------
 
-The dummy switch is held below threshold over the whole input swing, and its overlap capacitance alone cancels the charge that the sampling switch releases onto the hold node. The rule applies to the sizing and the sampler, which are not built yet, in place of the half-width conducting dummy of *Hois architecture* (The proof block) and the dummy terms of its Sizing method (Pedestal, Headroom).
+The dummy switch is held below threshold over the whole input swing, and its overlap capacitance alone cancels the charge that the sampling switch releases onto the hold node. *Hois architecture* takes this rule in The proof block and its Sizing method (Pedestal, Headroom). The sizing and the sampler will build it and are not built yet. The ``sampling_switch`` cell drawn so far still holds a conducting stand-in dummy of half the switch width with its gate on the supply.
 
 The dummy gate swings from ground to a separate level V_DH. This level is never VDD and never bootstrapped, and it is made without a resistor. V_DH is the highest level at which the dummy, at its cancelling width, absorbs charges at the lowest and the highest hold voltage that differ by at most 0.2 mV times C_H (a tenth of the pedestal limit), at every corner. The pedestal model takes both charges from the characterisation. On SKY130 at the typical corner, of the levels in the study, this gives 0.4 V.
 
-The dummy width is set so that the step of each half at the input common mode is zero. The width is solved from the dummy's charge per width at V_DH and from its junction capacitance on the hold node, both measured per kit and corner by the characterisation command. The study gives 59.6 µm for a 10 µm switch on 1 pF at the typical corner on SKY130, six times the switch width. The headroom window then requires the dummy to stay below threshold rather than to have positive overdrive. Because the dummy carries the whole per-half step, ``dummy_removed`` leaves that step uncancelled on one side (11.7 mV in the study).
+The dummy width is set so that the step of each half at the input common mode is zero. The width is solved from the dummy's charge per width at V_DH and from its junction capacitance on the hold node, both measured per kit and corner by the characterisation command. The study gives 59.6 µm for a 10 µm switch on 1 pF at the typical corner on SKY130, six times the switch width. The headroom window then requires the dummy to be below threshold at V_DH at the lowest hold voltage, at every corner, rather than to have positive overdrive. Because the dummy carries the whole per-half step, ``dummy_removed`` leaves that step uncancelled on one side (11.7 mV in the study).

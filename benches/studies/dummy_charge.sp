@@ -1,5 +1,5 @@
 dummy switch charge over the input range, sky130 half circuits
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 .param vdd=1.8 vcm=0.35 wprobe=40
@@ -147,7 +147,8 @@ echo threshold_low_v = $&threshold
 
 * switch on-resistance at the slow corner
 * circbyline lowercases its lines, so the library is opened from its own folder.
-cd /opt/pdk/sky130A/libs.tech/combined
+* the quotes keep the kit root's name in upper case.
+cd "$PDK_ROOT/sky130A/libs.tech/combined"
 circbyline switch on-resistance, ss
 circbyline .lib sky130.lib.spice ss
 circbyline .temp 125

@@ -9,7 +9,7 @@ The cells drawn so far are the sampling network of one half on SKY130. Every oth
 | `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` of 10 µm by 0.15 µm in four fingers from `in` to `hold`, and the dummy of 5 µm in two fingers with source and drain on `hold`, in one substrate tap ring on `vss` |
 | `hold_capacitor` | `hold`, `vss` | `cap_mim_m3_1` of 22.21 µm by 22.21 µm (1.0 pF), top plate on met4 to `hold`, bottom plate on met3 to `vss` |
 
-The sizes are stand-ins, held as named constants in `src/circuit/mod.rs` until the sizing provides them. The dummy is the plan's half-width dummy with its gate driven to the supply, so it conducts. A study of the second plan review (case S1 in doc/design_review.rst) found that such a dummy takes charge that follows the held voltage, 3.02 mV of `range_mv` against the 2 mV limit with this switch on 1 pF. The sizing and the sampler will hold the dummy below threshold and cancel with its overlap capacitance, by the rule given there. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The sizes are stand-ins, held as named constants in `src/circuit/mod.rs` until the sizing provides them. The dummy in `sampling_switch` is a stand-in of half the switch width with its gate on the supply, so it conducts. Such a dummy takes charge that follows the held voltage, and the dummy study gave 3.02 mV of `range_mv` with this switch on 1 pF, against the 2 mV limit of the binding `pedestal_range` row (*Design review*, case S1). The sampler will hold its dummy by the dummy switch rule of that page. The dummy gate rises from ground to a separate level V_DH after the switch turns off, the dummy is below threshold at V_DH at the lowest hold voltage at every corner, and its overlap capacitance cancels the switch charge at a width that the sizing solves from the characterisation (about six times the switch width on SKY130 at the typical corner). Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Build and test
 
@@ -20,6 +20,8 @@ make          # builds hois and writes every view into build/sky130/
 make test     # Rust tests, then signoff on both configurations, then prints signoff/pending
 ```
 
+`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table.
+
 `.ci/run` installs the Debian packages and crates that these use and then calls `make test`. `make bench` reports how long Hois takes to write every view of one kit.
 
 ## Tools
@@ -28,7 +30,7 @@ make test     # Rust tests, then signoff on both configurations, then prints sig
 |---|---|
 | Rust (cargo, 1.95) | Hois itself; the crates come from crates.io (`gds21` and `lef21` 3.0.0-pre.2) |
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF, benches and faults |
-| ngspice, Magic, netgen, KLayout | called by `signoff` |
+| ngspice, Magic, netgen, KLayout | called by `signoff`; ngspice also runs the study decks |
 | SKY130 under `$PDK_ROOT` | the process kit |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`, which CI prints.
@@ -37,12 +39,15 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Path | Contents |
 |---|---|
-| `src/kit/` | kit values: device names, GDS layers, the rules the generators draw by |
+| `src/kit/` | kit values: device names, the layers and their GDS map, the rules the generators draw by |
+| `src/port.rs` | cell ports, read by the cells and by the LEF writer |
 | `src/layout/` | geometry, the MOS and MIM generators, the tap ring, GDS and LEF writers |
 | `src/circuit/` | typed cells, each writing its netlist and layout |
 | `src/views/` | the SPICE writer and the build of every view |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks; `studies/` holds decks run outside signoff |
 | `tests/` | Rust tests; `cases/` holds own inputs |
 | `perf/` | the views benchmark and the CI timing script |
 | `doc/` | the design review table, the CI budget |
+
+Modules depend one way, in the order views, circuit, layout and kit. `port` depends on nothing, and `tests/modules.rs` holds that order.
