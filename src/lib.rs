@@ -1,4 +1,5 @@
 pub mod circuit;
 pub mod kit;
 pub mod layout;
+pub mod port;
 pub mod views;

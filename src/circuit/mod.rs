@@ -8,6 +8,7 @@ pub use sampling_switch::SamplingSwitch;
 
 use crate::kit::{Kit, MosKind, Nm};
 use crate::layout::{DrawError, Layout, MosSpec};
+pub use crate::port::{Direction, Port, PortUse};
 
 /// Stand-in sizes of the sampling network until the sizing provides them.
 pub mod stand_in {
@@ -19,38 +20,6 @@ pub mod stand_in {
     pub const HOLD_CAPACITANCE: f64 = 1.0e-12;
     /// widest finger drawn
     pub const FINGER_WIDTH: Nm = 2_500;
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Direction {
-    Input,
-    Output,
-    Inout,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum PortUse {
-    Analog,
-    Signal,
-    Power,
-    Ground,
-}
-
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Port {
-    pub name: String,
-    pub direction: Direction,
-    pub use_: PortUse,
-}
-
-impl Port {
-    pub fn new(name: &str, direction: Direction, use_: PortUse) -> Port {
-        Port {
-            name: name.to_string(),
-            direction,
-            use_,
-        }
-    }
 }
 
 /// One element line of a subcircuit.

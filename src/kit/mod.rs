@@ -1,8 +1,9 @@
+mod layer;
 mod sky130;
 
 use std::fmt;
 
-use crate::layout::Layer;
+pub use layer::Layer;
 
 /// Distances in the rule table are in nanometres.
 pub type Nm = i64;

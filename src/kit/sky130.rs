@@ -1,5 +1,4 @@
-use super::{CutRule, Kit, LayerMap, MimDevice, MosDevice, MosKind, Rules, WireRule};
-use crate::layout::Layer;
+use super::{CutRule, Kit, Layer, LayerMap, MimDevice, MosDevice, MosKind, Rules, WireRule};
 
 pub fn kit() -> Kit {
     Kit {

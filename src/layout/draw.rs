@@ -1,7 +1,7 @@
 use std::fmt;
 
-use super::geometry::{cut_count, cut_positions, snap_up, Layer, Layout, Rect};
-use crate::kit::{CutRule, Kit, MosKind, Nm};
+use super::geometry::{cut_count, cut_positions, snap_up, Layout, Rect};
+use crate::kit::{CutRule, Kit, Layer, MosKind, Nm};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct DrawError(pub String);

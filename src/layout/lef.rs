@@ -6,9 +6,9 @@ use lef21::{
 };
 use rust_decimal::Decimal;
 
-use super::geometry::{Layer, Layout, Rect};
-use crate::circuit::{Direction, Port, PortUse};
-use crate::kit::Kit;
+use super::geometry::{Layout, Rect};
+use crate::kit::{Kit, Layer};
+use crate::port::{Direction, Port, PortUse};
 
 fn um(value: i64) -> Decimal {
     Decimal::new(value, 3)

@@ -1,6 +1,6 @@
 use super::draw::{cut_array, DrawError};
-use super::geometry::{Layer, Layout, Rect};
-use crate::kit::{Kit, Nm};
+use super::geometry::{Layout, Rect};
+use crate::kit::{Kit, Layer, Nm};
 
 #[derive(Clone, Debug)]
 pub struct MimLayout {

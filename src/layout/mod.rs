@@ -6,6 +6,7 @@ mod mim;
 mod mos;
 
 pub use draw::{tap_ring, via_stack, DrawError};
-pub use geometry::{cut_count, cut_positions, snap_down, snap_up, Layer, Layout, Pin, Rect, Shape};
+pub use crate::kit::Layer;
+pub use geometry::{cut_count, cut_positions, snap_down, snap_up, Layout, Pin, Rect, Shape};
 pub use mim::{check_mim, draw_mim, MimLayout};
 pub use mos::{check_mos, draw_mos, MosLayout, MosNets, MosSpec};

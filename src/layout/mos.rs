@@ -1,6 +1,6 @@
 use super::draw::{meet_area, DrawError};
-use super::geometry::{cut_count, cut_positions, snap_down, snap_up, Layer, Layout, Rect};
-use crate::kit::{Kit, MosKind, Nm};
+use super::geometry::{cut_count, cut_positions, snap_down, snap_up, Layout, Rect};
+use crate::kit::{Kit, Layer, MosKind, Nm};
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct MosSpec {
