@@ -1,5 +1,9 @@
+pub mod characterise;
 pub mod circuit;
+pub mod equations;
 pub mod kit;
 pub mod layout;
 pub mod port;
+pub mod sizing;
+pub mod spec;
 pub mod views;

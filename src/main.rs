@@ -3,7 +3,10 @@ use std::process::ExitCode;
 
 use hois::kit::Kit;
 
-const USAGE: &str = "usage: hois views --kit KIT --out DIR";
+const USAGE: &str = "usage:
+    hois views --kit KIT --out DIR
+    hois characterise KIT
+    hois size SPEC --kit KIT";
 
 fn views(args: &[String]) -> Result<(), String> {
     let mut kit = None;
@@ -24,10 +27,20 @@ fn views(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+fn characterise(args: &[String]) -> Result<(), String> {
+    Err(format!("characterise is not built yet ({} arguments)", args.len()))
+}
+
+fn size(args: &[String]) -> Result<(), String> {
+    Err(format!("size is not built yet ({} arguments)", args.len()))
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("views") => views(&args[1..]),
+        Some("characterise") => characterise(&args[1..]),
+        Some("size") => size(&args[1..]),
         Some("help") | Some("--help") => {
             println!("{USAGE}");
             Ok(())

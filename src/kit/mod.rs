@@ -1,14 +1,19 @@
+pub mod constants;
 mod layer;
 mod sky130;
 
 use std::fmt;
 
+pub use constants::{interpolate, Constants, ConstantsError, CornerConstants, DummyCharge, MimConstants, MosConstants};
 pub use layer::Layer;
+
+use serde::{Deserialize, Serialize};
 
 /// Distances in the rule table are in nanometres.
 pub type Nm = i64;
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
 pub enum MosKind {
     N,
     P,
@@ -120,10 +125,26 @@ impl LayerMap {
     }
 }
 
+/// A signed-off corner, as the kit's signoff configuration lists it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub process: &'static str,
+    pub vdd: f64,
+    /// degrees Celsius
+    pub temp: f64,
+    /// resistor and capacitor models: "nom", "high" or "low"
+    pub passives: &'static str,
+}
+
 #[derive(Clone, Debug)]
 pub struct Kit {
     pub name: &'static str,
     pub signoff_name: &'static str,
+    /// model library under $PDK_ROOT, and the folder ngspice must run from to load it
+    pub models: &'static str,
+    pub model_root: &'static str,
+    pub corners: Vec<Corner>,
     pub nmos: MosDevice,
     pub pmos: MosDevice,
     pub mim: MimDevice,

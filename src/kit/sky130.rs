@@ -1,9 +1,16 @@
-use super::{CutRule, Kit, Layer, LayerMap, MimDevice, MosDevice, MosKind, Rules, WireRule};
+use super::{Corner, CutRule, Kit, Layer, LayerMap, MimDevice, MosDevice, MosKind, Rules, WireRule};
 
 pub fn kit() -> Kit {
     Kit {
         name: "sky130",
         signoff_name: "sky130",
+        models: "sky130A/libs.tech/combined/sky130.lib.spice",
+        model_root: "sky130A/libs.tech/combined",
+        corners: vec![
+            Corner { name: "typical", process: "tt", vdd: 1.8, temp: 27.0, passives: "nom" },
+            Corner { name: "slow_hot_low", process: "ss", vdd: 1.62, temp: 125.0, passives: "high" },
+            Corner { name: "fast_cold_high", process: "ff", vdd: 1.98, temp: -40.0, passives: "low" },
+        ],
         nmos: MosDevice {
             model: "sky130_fd_pr__nfet_01v8",
             kind: MosKind::N,

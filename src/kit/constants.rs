@@ -1,0 +1,212 @@
+use std::fmt;
+use std::path::Path;
+
+use serde::{Deserialize, Serialize};
+
+use super::MosKind;
+
+/// Device constants of one kit at its signed-off corners, as `hois characterise` writes them.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Constants {
+    pub kit: String,
+    pub corner: Vec<CornerConstants>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CornerConstants {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    /// degrees Celsius
+    pub temp: f64,
+    pub mim: MimConstants,
+    pub mos: Vec<MosConstants>,
+    /// the held-off dummy, nfet at the switch length
+    pub dummy: Vec<DummyCharge>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MimConstants {
+    /// F/um^2
+    pub area: f64,
+    /// F/um of drawn perimeter
+    pub perimeter: f64,
+}
+
+/// Magnitudes throughout, so the same fields serve both polarities.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosConstants {
+    pub kind: MosKind,
+    /// um
+    pub length: f64,
+    /// A/V^2, square law in saturation at the characterised bias
+    pub mu_cox: f64,
+    /// V, at zero source-bulk voltage
+    pub vth0: f64,
+    /// V^0.5
+    pub body: f64,
+    /// V, the surface potential 2 phi_F of the body fit
+    pub phi: f64,
+    /// F/um^2, gate capacitance per area in strong inversion, overlap removed
+    pub cox: f64,
+    /// F/um, gate to one diffusion with the channel off, fringe included
+    pub overlap: f64,
+    /// F/um, drain to source with the channel off
+    pub drain_source: f64,
+    /// F/um, one diffusion of the drawn finger to bulk
+    pub junction: f64,
+    /// thermal noise factor in saturation
+    pub gamma: f64,
+    /// V^2 um^2, gate-referred flicker density at 1 Hz times gate area
+    pub flicker: f64,
+    /// V, source voltages of the on-resistance points
+    pub ron_source: Vec<f64>,
+    /// ohm um, at a gate-source voltage of vdd and 1 mV across the channel
+    pub ron_width: Vec<f64>,
+}
+
+/// Charge drawn from the hold node per um of dummy width as its gate rises from 0 to `gate_high`.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DummyCharge {
+    pub gate_high: f64,
+    /// V
+    pub hold: Vec<f64>,
+    /// C/um
+    pub charge: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ConstantsError(pub String);
+
+impl fmt::Display for ConstantsError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for ConstantsError {}
+
+impl Constants {
+    pub fn parse(text: &str) -> Result<Constants, ConstantsError> {
+        let constants: Constants = toml::from_str(text).map_err(|e| ConstantsError(e.to_string()))?;
+        constants.check()?;
+        Ok(constants)
+    }
+
+    pub fn read(path: &Path) -> Result<Constants, ConstantsError> {
+        let text = std::fs::read_to_string(path).map_err(|e| ConstantsError(format!("{}: {e}", path.display())))?;
+        Constants::parse(&text).map_err(|e| ConstantsError(format!("{}: {e}", path.display())))
+    }
+
+    pub fn to_toml(&self) -> Result<String, ConstantsError> {
+        toml::to_string(self).map_err(|e| ConstantsError(e.to_string()))
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&CornerConstants, ConstantsError> {
+        self.corner
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| ConstantsError(format!("no constants for corner '{name}'")))
+    }
+
+    fn check(&self) -> Result<(), ConstantsError> {
+        if self.corner.is_empty() {
+            return Err(ConstantsError("no corner".into()));
+        }
+        for corner in &self.corner {
+            let at = |field: &str| format!("corner {}: {field}", corner.name);
+            if !(corner.vdd > 0.0) {
+                return Err(ConstantsError(at("vdd must be positive")));
+            }
+            if !(corner.mim.area > 0.0) || !(corner.mim.perimeter >= 0.0) {
+                return Err(ConstantsError(at("mim capacitance must be positive")));
+            }
+            for mos in &corner.mos {
+                let positive = [
+                    ("length", mos.length),
+                    ("mu_cox", mos.mu_cox),
+                    ("vth0", mos.vth0),
+                    ("phi", mos.phi),
+                    ("cox", mos.cox),
+                    ("overlap", mos.overlap),
+                    ("junction", mos.junction),
+                    ("gamma", mos.gamma),
+                    ("flicker", mos.flicker),
+                ];
+                for (field, value) in positive {
+                    if !(value > 0.0) || !value.is_finite() {
+                        return Err(ConstantsError(at(&format!("{:?} {} um: {field} must be positive", mos.kind, mos.length))));
+                    }
+                }
+                if !(mos.body >= 0.0) || !(mos.drain_source >= 0.0) {
+                    return Err(ConstantsError(at("body and drain_source must not be negative")));
+                }
+                table(&mos.ron_source, &mos.ron_width).map_err(|e| ConstantsError(at(&format!("on-resistance: {e}"))))?;
+            }
+            for dummy in &corner.dummy {
+                table(&dummy.hold, &dummy.charge).map_err(|e| ConstantsError(at(&format!("dummy at {} V: {e}", dummy.gate_high))))?;
+            }
+        }
+        Ok(())
+    }
+}
+
+fn table(x: &[f64], y: &[f64]) -> Result<(), String> {
+    if x.len() < 2 || x.len() != y.len() {
+        return Err(format!("{} points against {} values, at least two needed", x.len(), y.len()));
+    }
+    if x.windows(2).any(|w| !(w[1] > w[0])) {
+        return Err("points must rise".into());
+    }
+    if y.iter().any(|v| !v.is_finite()) {
+        return Err("a value is not a number".into());
+    }
+    Ok(())
+}
+
+/// Linear interpolation in a rising table; outside it the end segment is extended.
+pub fn interpolate(x: &[f64], y: &[f64], at: f64) -> f64 {
+    let last = x.len() - 1;
+    let i = x.iter().position(|&v| v > at).unwrap_or(last).clamp(1, last);
+    let t = (at - x[i - 1]) / (x[i] - x[i - 1]);
+    y[i - 1] + t * (y[i] - y[i - 1])
+}
+
+impl CornerConstants {
+    pub fn mos(&self, kind: MosKind, length: f64) -> Result<&MosConstants, ConstantsError> {
+        self.mos
+            .iter()
+            .find(|m| m.kind == kind && (m.length - length).abs() < 1e-6)
+            .ok_or_else(|| ConstantsError(format!("corner {}: no {kind:?} constants at {length} um", self.name)))
+    }
+
+    pub fn dummy(&self, gate_high: f64) -> Result<&DummyCharge, ConstantsError> {
+        self.dummy
+            .iter()
+            .find(|d| (d.gate_high - gate_high).abs() < 1e-6)
+            .ok_or_else(|| ConstantsError(format!("corner {}: no dummy charge at {gate_high} V", self.name)))
+    }
+}
+
+impl MosConstants {
+    /// Threshold magnitude with the source `vsb` above the bulk.
+    pub fn vth(&self, vsb: f64) -> f64 {
+        self.vth0 + self.body * ((self.phi + vsb.max(-self.phi / 2.0)).sqrt() - self.phi.sqrt())
+    }
+
+    /// On-resistance times width at a gate-source voltage of vdd, at this source voltage.
+    pub fn ron_width_at(&self, source: f64) -> f64 {
+        interpolate(&self.ron_source, &self.ron_width, source)
+    }
+}
+
+impl DummyCharge {
+    pub fn charge_at(&self, hold: f64) -> f64 {
+        interpolate(&self.hold, &self.charge, hold)
+    }
+}
