@@ -1,0 +1,3 @@
+name = "track_hold_250m
+sample_rate = [250 MS/s
+[[row]
