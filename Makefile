@@ -1,4 +1,5 @@
 HOIS := target/release/hois
+SPEC := specs/track_hold_250m.toml
 CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -11,7 +12,8 @@ hois:
 	cargo build --release --locked
 
 sky130: hois
-	$(HOIS) views --kit sky130 --out build/sky130
+	$(HOIS) size $(SPEC) --kit sky130 --out build/sky130
+	$(HOIS) views --design build/sky130/design.toml --out build/sky130
 
 rust-test:
 	cargo test --release --locked

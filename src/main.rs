@@ -1,27 +1,32 @@
+use std::fs;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use hois::kit::Kit;
+use hois::kit::{Constants, Kit};
+use hois::sizing::Design;
+use hois::spec::Spec;
 
 const USAGE: &str = "usage:
-    hois views --kit KIT --out DIR
-    hois characterise KIT
-    hois size SPEC --kit KIT";
+    hois size SPEC --kit KIT [--constants FILE] [--out DIR]
+    hois views --design FILE --out DIR
+    hois characterise KIT";
 
 fn views(args: &[String]) -> Result<(), String> {
-    let mut kit = None;
+    let mut design = None;
     let mut out = None;
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
-            "--kit" => kit = Some(rest.next().ok_or("--kit needs a kit name")?.clone()),
+            "--design" => design = Some(PathBuf::from(rest.next().ok_or("--design needs a file")?)),
             "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
             other => return Err(format!("unknown argument '{other}'\n{USAGE}")),
         }
     }
-    let kit = Kit::by_name(&kit.ok_or(format!("--kit is required\n{USAGE}"))?).map_err(|e| e.to_string())?;
+    let design = design.ok_or(format!("--design is required\n{USAGE}"))?;
+    let design = Design::read(&design).map_err(|e| e.to_string())?;
+    let kit = Kit::by_name(&design.kit).map_err(|e| e.to_string())?;
     let out = out.ok_or(format!("--out is required\n{USAGE}"))?;
-    for name in hois::views::write_all(&kit, &out)? {
+    for name in hois::views::write_all(&kit, &design, &out)? {
         println!("{}: {name}.spice {name}.gds {name}.lef", out.display());
     }
     Ok(())
@@ -32,7 +37,57 @@ fn characterise(args: &[String]) -> Result<(), String> {
 }
 
 fn size(args: &[String]) -> Result<(), String> {
-    Err(format!("size is not built yet ({} arguments)", args.len()))
+    let mut spec_path = None;
+    let mut kit = None;
+    let mut constants_path = None;
+    let mut out = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--kit" => kit = Some(rest.next().ok_or("--kit needs a kit name")?.clone()),
+            "--constants" => constants_path = Some(PathBuf::from(rest.next().ok_or("--constants needs a file")?)),
+            "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a folder")?)),
+            other if !other.starts_with("--") && spec_path.is_none() => spec_path = Some(PathBuf::from(other)),
+            other => return Err(format!("unknown argument '{other}'\n{USAGE}")),
+        }
+    }
+    let spec_path = spec_path.ok_or(format!("a specification file is required\n{USAGE}"))?;
+    let kit_name = kit.ok_or(format!("--kit is required\n{USAGE}"))?;
+    let spec = Spec::read(&spec_path).map_err(|e| e.to_string())?;
+    let kit = Kit::by_name(&kit_name).map_err(|e| e.to_string())?;
+    let constants_path = constants_path.unwrap_or_else(|| PathBuf::from(format!("kits/{}.toml", kit.name)));
+    let constants = Constants::read(&constants_path).map_err(|e| e.to_string())?;
+    let out = out.unwrap_or_else(|| PathBuf::from(format!("build/{}", kit.name)));
+
+    let sizing = hois::sizing::size(&spec, &kit, &constants).map_err(|e| e.to_string())?;
+    for (number, step) in sizing.steps.iter().enumerate() {
+        println!("{}. {}", number + 1, step.title);
+        for line in &step.lines {
+            println!("   {line}");
+        }
+    }
+
+    let command = format!("hois size {} --kit {}", spec_path.display(), kit.name);
+    fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let design_path = out.join("design.toml");
+    let design_text = sizing.design.to_toml(&command).map_err(|e| e.to_string())?;
+    fs::write(&design_path, design_text).map_err(|e| format!("{}: {e}", design_path.display()))?;
+    let predicted_path = out.join("predicted.toml");
+    fs::write(&predicted_path, sizing.predicted.to_toml(&sizing.design, &command))
+        .map_err(|e| format!("{}: {e}", predicted_path.display()))?;
+
+    if sizing.predicted.misses.is_empty() {
+        println!("predicted: every figure within its limit");
+    } else {
+        for miss in &sizing.predicted.misses {
+            println!(
+                "predicted miss: {} at {}: {} = {} against {}",
+                miss.row, miss.corner, miss.figure, miss.value, miss.limit
+            );
+        }
+    }
+    println!("{} {}", design_path.display(), predicted_path.display());
+    Ok(())
 }
 
 fn main() -> ExitCode {

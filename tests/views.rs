@@ -6,10 +6,21 @@ use gds21::{GdsElement, GdsLibrary};
 use hois::circuit::{Cell, HoldCapacitor, SamplingSwitch};
 use hois::kit::Kit;
 use hois::layout::{gds, lef};
-use hois::views::{cells, spice};
+use hois::sizing::Design;
+use hois::views::{spice, write_all};
+
+const DESIGN: &str = "tests/cases/design_sky130.toml";
 
 fn sky130() -> Kit {
     Kit::by_name("sky130").unwrap()
+}
+
+fn design() -> Design {
+    Design::read(std::path::Path::new(DESIGN)).unwrap()
+}
+
+fn cells(kit: &Kit) -> Vec<Box<dyn Cell>> {
+    hois::views::cells(kit, &design())
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -28,7 +39,7 @@ fn spice_ports_follow_the_cell() {
         let ports: Vec<String> = cell.ports().into_iter().map(|p| p.name).collect();
         assert_eq!(header, format!(".subckt {} {}", cell.name(), ports.join(" ")));
     }
-    let switch = spice::subcircuit(&SamplingSwitch::stand_in().netlist(&kit).unwrap());
+    let switch = spice::subcircuit(&SamplingSwitch::from_design(&design()).netlist(&kit).unwrap());
     assert!(switch.starts_with(".subckt sampling_switch in hold gate dummy_gate vss\n"));
 }
 
@@ -47,7 +58,7 @@ fn no_multiplier_on_any_instance() {
 #[test]
 fn switch_and_dummy_widths() {
     let kit = sky130();
-    let netlist = SamplingSwitch::stand_in().netlist(&kit).unwrap();
+    let netlist = SamplingSwitch::from_design(&design()).netlist(&kit).unwrap();
     let width = |prefix: &str| -> f64 {
         netlist
             .instances
@@ -57,7 +68,7 @@ fn switch_and_dummy_widths() {
             .sum()
     };
     assert!((width("xswitch") - 10.0).abs() < 1e-9);
-    assert!((width("xdummy") - 5.0).abs() < 1e-9);
+    assert!((width("xdummy") - 60.0).abs() < 1e-9);
     for dummy in netlist.instances.iter().filter(|i| i.name.starts_with("xdummy")) {
         assert_eq!(dummy.nodes[0], "hold");
         assert_eq!(dummy.nodes[2], "hold");
@@ -66,10 +77,19 @@ fn switch_and_dummy_widths() {
 }
 
 #[test]
+fn a_design_for_another_kit_is_refused() {
+    let kit = sky130();
+    let mut other = design();
+    other.kit = "nokit".into();
+    let error = write_all(&kit, &other, &scratch("another_kit")).unwrap_err();
+    assert!(error.contains("nokit"), "{error}");
+}
+
+#[test]
 fn gds_reads_back() {
     let kit = sky130();
     let dir = scratch("gds_reads_back");
-    let cell = SamplingSwitch::stand_in();
+    let cell = SamplingSwitch::from_design(&design());
     let layout = cell.layout(&kit).unwrap();
     let path = dir.join("sampling_switch.gds");
     gds::write(&kit, &[("sampling_switch", &layout)], &path).unwrap();
@@ -118,7 +138,7 @@ fn lef_pins_equal_ports() {
 #[test]
 fn lef_refuses_a_port_without_a_pin() {
     let kit = sky130();
-    let cell = HoldCapacitor::stand_in();
+    let cell = HoldCapacitor::from_design(&design());
     let mut layout = cell.layout(&kit).unwrap();
     layout.pins.retain(|p| p.net != "vss");
     let error = lef::abstract_of(&kit, "hold_capacitor", &layout, &cell.ports()).unwrap_err();
@@ -132,7 +152,7 @@ fn hois(args: &[&str]) -> std::process::Output {
 #[test]
 fn views_command_writes_every_view() {
     let dir = scratch("views_command");
-    let out = hois(&["views", "--kit", "sky130", "--out", dir.to_str().unwrap()]);
+    let out = hois(&["views", "--design", DESIGN, "--out", dir.to_str().unwrap()]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     for name in ["sampling_switch", "hold_capacitor"] {
         for ext in ["spice", "gds", "lef"] {
@@ -147,13 +167,19 @@ fn views_command_refuses_bad_input() {
     let out_dir = dir.to_str().unwrap();
     let blocked = dir.join("file");
     fs::write(&blocked, "not a folder").unwrap();
+    let nokit = dir.join("nokit.toml");
+    fs::write(&nokit, fs::read_to_string(DESIGN).unwrap().replace("kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
+    let garbled = dir.join("garbled.toml");
+    fs::write(&garbled, "kit = [").unwrap();
     let cases: Vec<Vec<&str>> = vec![
         vec!["views", "--out", out_dir],
-        vec!["views", "--kit", "nokit", "--out", out_dir],
-        vec!["views", "--kit"],
-        vec!["views", "--kit", "sky130"],
-        vec!["views", "--kit", "sky130", "--out", out_dir, "--extra"],
-        vec!["views", "--kit", "sky130", "--out", blocked.to_str().unwrap()],
+        vec!["views", "--design", nokit.to_str().unwrap(), "--out", out_dir],
+        vec!["views", "--design", garbled.to_str().unwrap(), "--out", out_dir],
+        vec!["views", "--design", "tests/cases/no_such_design.toml", "--out", out_dir],
+        vec!["views", "--design"],
+        vec!["views", "--design", DESIGN],
+        vec!["views", "--design", DESIGN, "--out", out_dir, "--extra"],
+        vec!["views", "--design", DESIGN, "--out", blocked.to_str().unwrap()],
         vec!["nothing"],
         vec![],
     ];

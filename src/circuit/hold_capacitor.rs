@@ -1,4 +1,4 @@
-use super::{mim_instance, stand_in, Cell, Direction, Port, PortUse, Subcircuit};
+use super::{mim_instance, Cell, Design, Direction, Port, PortUse, Subcircuit};
 use crate::kit::Kit;
 use crate::layout::{draw_mim, DrawError, Layout};
 
@@ -9,9 +9,9 @@ pub struct HoldCapacitor {
 }
 
 impl HoldCapacitor {
-    pub fn stand_in() -> HoldCapacitor {
+    pub fn from_design(design: &Design) -> HoldCapacitor {
         HoldCapacitor {
-            capacitance: stand_in::HOLD_CAPACITANCE,
+            capacitance: design.hold_capacitance(),
         }
     }
 

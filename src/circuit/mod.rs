@@ -8,19 +8,8 @@ pub use sampling_switch::SamplingSwitch;
 
 use crate::kit::{Kit, MosKind, Nm};
 use crate::layout::{DrawError, Layout, MosSpec};
+use crate::sizing::{Design, Transistor};
 pub use crate::port::{Direction, Port, PortUse};
-
-/// Stand-in sizes of the sampling network until the sizing provides them.
-pub mod stand_in {
-    use crate::kit::Nm;
-
-    pub const SWITCH_WIDTH: Nm = 10_000;
-    pub const SWITCH_LENGTH: Nm = 150;
-    pub const DUMMY_WIDTH: Nm = 5_000;
-    pub const HOLD_CAPACITANCE: f64 = 1.0e-12;
-    /// widest finger drawn
-    pub const FINGER_WIDTH: Nm = 2_500;
-}
 
 /// One element line of a subcircuit.
 #[derive(Clone, Debug, PartialEq)]
@@ -64,6 +53,12 @@ pub struct MosSize {
     pub width: Nm,
     pub length: Nm,
     pub fingers: usize,
+}
+
+impl From<&Transistor> for MosSize {
+    fn from(t: &Transistor) -> MosSize {
+        MosSize { kind: t.kind, width: t.width, length: t.length, fingers: t.fingers }
+    }
 }
 
 impl MosSize {

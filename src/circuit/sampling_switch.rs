@@ -1,9 +1,9 @@
-use super::{mos_instances, stand_in, Cell, Direction, MosSize, Port, PortUse, Subcircuit};
+use super::{mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
 use crate::kit::{Kit, MosKind};
 use crate::layout::{draw_mos, tap_ring, DrawError, Layer, Layout, MosNets, Rect};
 
-/// The sampling transistor from `in` to `hold`, and the dummy of half its width with
-/// source and drain on `hold`, each gate on its own pin.
+/// The sampling transistor from `in` to `hold`, and the dummy with source and drain on
+/// `hold`, each gate on its own pin.
 #[derive(Clone, Debug, PartialEq)]
 pub struct SamplingSwitch {
     pub switch: MosSize,
@@ -11,10 +11,10 @@ pub struct SamplingSwitch {
 }
 
 impl SamplingSwitch {
-    pub fn stand_in() -> SamplingSwitch {
+    pub fn from_design(design: &Design) -> SamplingSwitch {
         SamplingSwitch {
-            switch: MosSize::split(MosKind::N, stand_in::SWITCH_WIDTH, stand_in::SWITCH_LENGTH, stand_in::FINGER_WIDTH),
-            dummy: MosSize::split(MosKind::N, stand_in::DUMMY_WIDTH, stand_in::SWITCH_LENGTH, stand_in::FINGER_WIDTH),
+            switch: MosSize::from(&design.switch),
+            dummy: MosSize::from(&design.dummy),
         }
     }
 }

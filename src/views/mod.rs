@@ -6,14 +6,16 @@ use std::path::Path;
 use crate::circuit::{Cell, HoldCapacitor, MimProbe, MosProbe, SamplingSwitch};
 use crate::kit::{Kit, MosKind};
 use crate::layout::{gds, lef};
+use crate::sizing::Design;
 
-/// The cells that a kit's build writes: the block's cells, then the generator probes.
-pub fn cells(kit: &Kit) -> Vec<Box<dyn Cell>> {
+/// The cells that a kit's build writes: the block's cells at the design's sizes, then the
+/// generator probes.
+pub fn cells(kit: &Kit, design: &Design) -> Vec<Box<dyn Cell>> {
     let min_width = kit.nmos.min_finger_width;
     let min_length = kit.nmos.min_length;
     vec![
-        Box::new(SamplingSwitch::stand_in()),
-        Box::new(HoldCapacitor::stand_in()),
+        Box::new(SamplingSwitch::from_design(design)),
+        Box::new(HoldCapacitor::from_design(design)),
         Box::new(MosProbe::new("nfet_probe", MosKind::N, 3 * min_width, min_length, 3)),
         Box::new(MosProbe::new("pfet_probe", MosKind::P, 2_000, kit.pmos.min_length, 2)),
         Box::new(MimProbe {
@@ -25,10 +27,13 @@ pub fn cells(kit: &Kit) -> Vec<Box<dyn Cell>> {
 }
 
 /// Write CELL.spice, CELL.gds and CELL.lef for every cell into `out`.
-pub fn write_all(kit: &Kit, out: &Path) -> Result<Vec<String>, String> {
+pub fn write_all(kit: &Kit, design: &Design, out: &Path) -> Result<Vec<String>, String> {
+    if design.kit != kit.name {
+        return Err(format!("the design is for kit '{}', not '{}'", design.kit, kit.name));
+    }
     fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
     let mut written = Vec::new();
-    for cell in cells(kit) {
+    for cell in cells(kit, design) {
         let name = cell.name().to_string();
         let fail = |e: crate::layout::DrawError| format!("{name}: {e}");
         let netlist = cell.netlist(kit).map_err(fail)?;

@@ -1,0 +1,178 @@
+use crate::equations::{kelvin, rc_pole, two_pole_bandwidth, BOLTZMANN};
+use crate::kit::{CornerConstants, MosConstants};
+
+/// electron charge, C
+const CHARGE: f64 = 1.602176634e-19;
+/// subthreshold slope factor that bounds gm/I
+const SLOPE_FACTOR: f64 = 1.3;
+
+/// One corner's view of a design, in SI units and magnitudes.
+#[derive(Clone, Debug)]
+pub struct Devices<'a> {
+    pub corner: &'a CornerConstants,
+    pub switch: &'a MosConstants,
+    pub follower: &'a MosConstants,
+    /// sized widths in um, lengths come with the constants
+    pub switch_width: f64,
+    pub dummy_width: f64,
+    pub follower_width: f64,
+    pub sink_width: f64,
+    pub follower_current: f64,
+    pub hold_capacitance: f64,
+    pub output_capacitance: f64,
+    pub boost_capacitance: f64,
+    pub dummy_gate_high: f64,
+    /// the follower's bulk is tied to its source
+    pub body_tied: bool,
+}
+
+pub fn thermal_voltage(celsius: f64) -> f64 {
+    BOLTZMANN * kelvin(celsius) / CHARGE
+}
+
+/// Channel charge of a gate area at an overdrive, none below threshold.
+pub fn channel_charge(area: f64, cox: f64, overdrive: f64) -> f64 {
+    area * cox * overdrive.max(0.0)
+}
+
+/// Overdrive of a device in saturation carrying `current`, square law.
+pub fn overdrive(mos: &MosConstants, width: f64, current: f64) -> f64 {
+    (2.0 * current / (mos.mu_cox * width / mos.length)).sqrt()
+}
+
+/// Transconductance in saturation, the square law bounded by weak inversion.
+pub fn transconductance(mos: &MosConstants, width: f64, current: f64, celsius: f64) -> f64 {
+    let strong = (2.0 * mos.mu_cox * width / mos.length * current).sqrt();
+    let weak = current / (SLOPE_FACTOR * thermal_voltage(celsius));
+    strong.min(weak)
+}
+
+/// Width that carries `current` at `overdrive` in saturation.
+pub fn width_for(mos: &MosConstants, current: f64, overdrive: f64) -> f64 {
+    2.0 * current * mos.length / (mos.mu_cox * overdrive * overdrive)
+}
+
+impl Devices<'_> {
+    pub fn vdd(&self) -> f64 {
+        self.corner.vdd
+    }
+
+    /// Gate capacitance of the conducting switch, per the whole width.
+    pub fn switch_gate(&self) -> f64 {
+        let s = self.switch;
+        self.switch_width * (s.length * s.cox + 2.0 * s.overlap)
+    }
+
+    /// Fraction of the supply that the boost capacitor puts across the switch gate.
+    pub fn boost_fraction(&self, parasitic: f64) -> f64 {
+        let load = self.switch_gate() * (1.0 + parasitic);
+        self.boost_capacitance / (self.boost_capacitance + load)
+    }
+
+    pub fn switch_overdrive(&self, hold: f64, parasitic: f64) -> f64 {
+        self.boost_fraction(parasitic) * self.vdd() - self.switch.vth(hold)
+    }
+
+    /// On-resistance at the bootstrapped gate, scaled from the characterised full-supply point.
+    pub fn on_resistance(&self, hold: f64, parasitic: f64) -> f64 {
+        let full = self.vdd() - self.switch.vth(hold);
+        let actual = self.switch_overdrive(hold, parasitic);
+        if actual <= 0.0 {
+            return f64::INFINITY;
+        }
+        self.switch.ron_width_at(hold) / self.switch_width * full / actual
+    }
+
+    /// Follower gate load on the hold node: gate-drain overlap, and gate-source with the gain removed.
+    pub fn follower_input(&self) -> f64 {
+        let f = self.follower;
+        let gain = 0.9;
+        self.follower_width * (f.overlap + 2.0 / 3.0 * f.length * f.cox * (1.0 - gain))
+    }
+
+    /// Everything on one hold node in hold.
+    pub fn hold_node(&self, with_dummy: bool) -> f64 {
+        let s = self.switch;
+        let mut total = self.hold_capacitance + self.switch_width * (s.junction + s.overlap) + self.follower_input();
+        if with_dummy {
+            total += 2.0 * self.dummy_width * (s.junction + s.overlap);
+        }
+        total
+    }
+
+    /// Everything on one output node.
+    pub fn output_node(&self) -> f64 {
+        let f = self.follower;
+        // a tied body puts the drain junction on the output, a grounded one the source junction
+        let follower = self.follower_width * f.junction;
+        let sink = self.sink_width * (f.junction + f.overlap);
+        self.output_capacitance + follower + sink
+    }
+
+    pub fn follower_gm(&self) -> f64 {
+        transconductance(self.follower, self.follower_width, self.follower_current, self.corner.temp)
+    }
+
+    pub fn sink_gm(&self) -> f64 {
+        transconductance(self.follower, self.sink_width, self.follower_current, self.corner.temp)
+    }
+
+    pub fn switch_pole(&self, hold: f64, source: f64, parasitic: f64) -> f64 {
+        rc_pole(self.on_resistance(hold, parasitic) + source, self.hold_node(true))
+    }
+
+    pub fn follower_pole(&self, load: f64) -> f64 {
+        rc_pole(1.0 / self.follower_gm(), load + self.output_node())
+    }
+
+    pub fn bandwidth(&self, hold: f64, source: f64, load: f64, parasitic: f64) -> f64 {
+        two_pole_bandwidth(self.switch_pole(hold, source, parasitic), self.follower_pole(load))
+    }
+
+    /// Charge the switch leaves on the hold node at turn-off: half its channel,
+    /// and its overlap from the turn-off level down to ground.
+    pub fn switch_charge(&self, hold: f64, parasitic: f64) -> f64 {
+        let s = self.switch;
+        let area = self.switch_width * s.length;
+        0.5 * channel_charge(area, s.cox, self.switch_overdrive(hold, parasitic))
+            + self.switch_width * s.overlap * (hold + s.vth(hold))
+    }
+
+    /// Charge the dummy takes back as its gate rises to the high level.
+    pub fn dummy_charge(&self, hold: f64) -> Option<f64> {
+        let table = self.corner.dummy(self.dummy_gate_high).ok()?;
+        Some(self.dummy_width * table.charge_at(hold))
+    }
+
+    /// Step of one hold node, negative when charge is lost.
+    pub fn hold_step(&self, hold: f64, with_dummy: bool, parasitic: f64) -> f64 {
+        let taken = if with_dummy { self.dummy_charge(hold).unwrap_or(f64::NAN) } else { 0.0 };
+        (taken - self.switch_charge(hold, parasitic)) / self.hold_node(with_dummy)
+    }
+
+    /// Channel charge of the dummy at the high level, none while it stays below threshold.
+    pub fn dummy_channel(&self, hold: f64) -> f64 {
+        let s = self.switch;
+        channel_charge(self.dummy_width * s.length, s.cox, self.dummy_gate_high - hold - s.vth(hold))
+    }
+
+    /// Sampled, thermal and flicker variances of one side, V^2.
+    pub fn noise_terms(&self, hold: f64, source: f64, load: f64, parasitic: f64, low: f64) -> [f64; 3] {
+        let kt = BOLTZMANN * kelvin(self.corner.temp);
+        let ron = self.on_resistance(hold, parasitic);
+        let sampled = kt / self.hold_node(true) * ron / (ron + source);
+
+        let f = self.follower;
+        let gm = self.follower_gm();
+        let ratio = self.sink_gm() / gm;
+        let thermal = f.gamma * (1.0 + ratio) * kt / (load + self.output_node());
+
+        // 1/f from `low` through the follower pole, as 0.5 ln(1 + (fp/low)^2)
+        let pole = self.follower_pole(load);
+        let decades = 0.5 * (1.0 + (pole / low).powi(2)).ln();
+        let follower = f.flicker / (self.follower_width * f.length);
+        let sink = f.flicker / (self.sink_width * f.length) * ratio * ratio;
+        let flicker = (follower + sink) * decades;
+        [sampled, thermal, flicker]
+    }
+}

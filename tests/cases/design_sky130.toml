@@ -1,0 +1,36 @@
+# a design at round sizes, for the view tests
+kit = "sky130"
+spec = "track_hold_250m"
+follower_kind = "p"
+common_mode_v = 0.35
+hold_pf = 1.0
+output_pf = 0.5
+boost_ff = 200.0
+dummy_gate_high_v = 0.4
+follower_current_ua = 400.0
+reference_current_ua = 100.0
+feedthrough_cancel = false
+
+[switch]
+kind = "n"
+width = 10000
+length = 150
+fingers = 4
+
+[dummy]
+kind = "n"
+width = 60000
+length = 150
+fingers = 24
+
+[follower]
+kind = "p"
+width = 100000
+length = 500
+fingers = 20
+
+[sink]
+kind = "p"
+width = 60000
+length = 500
+fingers = 12
