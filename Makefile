@@ -3,7 +3,7 @@ CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 test rust-test signoff bench study-dummy clean
+.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy clean
 
 all: sky130
 
@@ -12,6 +12,9 @@ hois:
 
 sky130: hois
 	$(HOIS) views --kit sky130 --out build/sky130
+
+characterise: hois
+	$(HOIS) characterise sky130
 
 rust-test:
 	cargo test --release --locked

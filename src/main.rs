@@ -28,7 +28,30 @@ fn views(args: &[String]) -> Result<(), String> {
 }
 
 fn characterise(args: &[String]) -> Result<(), String> {
-    Err(format!("characterise is not built yet ({} arguments)", args.len()))
+    use hois::characterise;
+
+    let mut kit = None;
+    let mut out = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = Some(PathBuf::from(rest.next().ok_or("--out needs a file")?)),
+            other if kit.is_none() && !other.starts_with('-') => kit = Some(other.to_string()),
+            other => return Err(format!("unknown argument '{other}'\n{USAGE}")),
+        }
+    }
+    let kit = Kit::by_name(&kit.ok_or(format!("a kit is required\n{USAGE}"))?).map_err(|e| e.to_string())?;
+    let out = out.unwrap_or_else(|| PathBuf::from(format!("kits/{}.toml", kit.name)));
+    let work = PathBuf::from("build/characterise").join(kit.name);
+
+    let constants = characterise::characterise(&kit, &characterise::pdk_root(), &work).map_err(|e| e.to_string())?;
+    let text = characterise::file_text(&constants).map_err(|e| e.to_string())?;
+    if let Some(folder) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    std::fs::write(&out, text).map_err(|e| format!("{}: {e}", out.display()))?;
+    println!("{}: {} corners of {}", out.display(), constants.corner.len(), kit.name);
+    Ok(())
 }
 
 fn size(args: &[String]) -> Result<(), String> {

@@ -1,0 +1,321 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use hois::characterise::{
+    check_fit, check_log, corner_constants, drain_source, fit_mim, fit_threshold, generated_line, pdk_root, square_law,
+    thermal_density, Figures, DRAIN_SOURCE_FLOOR, FIT_RESIDUAL, PHI_RANGE, THERMAL_AGREEMENT,
+};
+use hois::kit::{Constants, Kit, MosKind};
+
+const BOLTZMANN: f64 = 1.380649e-23;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/characterise").join(name)
+}
+
+fn committed() -> Constants {
+    Constants::read(&root().join("kits/sky130.toml")).unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("hois-characterise-{}-{name}", std::process::id()));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn hois(args: &[&str], folder: &Path, path: Option<&str>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_hois"));
+    command.args(args).current_dir(folder);
+    if let Some(path) = path {
+        command.env("PATH", path);
+    }
+    command.output().unwrap()
+}
+
+/// Runs one own deck at the typical corner of sky130 and returns its figures.
+fn typical_run(name: &str, params: &str) -> Figures {
+    let kit = Kit::by_name("sky130").unwrap();
+    let pdk = pdk_root();
+    let folder = scratch(name);
+    let deck = folder.join("deck.sp");
+    let text = format!(
+        "{name} at typical\n.lib {} tt\n.temp 27\n.param vdd=1.8 {params}\n.include {}\n.end\n",
+        pdk.join(kit.models).display(),
+        case(name).display()
+    );
+    fs::write(&deck, text).unwrap();
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(&deck)
+        .current_dir(pdk.join(kit.model_root))
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{name}: {log}");
+    check_log(&log).unwrap_or_else(|line| panic!("{name}: {line}"));
+    Figures::parse(&log)
+}
+
+fn typical_log() -> String {
+    fs::read_to_string(case("typical.out")).unwrap()
+}
+
+fn typical_corner(text: &str) -> Result<hois::kit::CornerConstants, String> {
+    let kit = Kit::by_name("sky130").unwrap();
+    corner_constants(&kit.corners[0], &Figures::parse(text)).map_err(|e| e.0)
+}
+
+// parser of the ngspice output
+
+#[test]
+fn stored_log_gives_the_committed_typical_corner() {
+    let corner = typical_corner(&typical_log()).unwrap();
+    assert_eq!(&corner, committed().corner("typical").unwrap());
+}
+
+#[test]
+fn garbled_line_fails_naming_the_figure() {
+    let text = typical_log().replace("triode_vth_n_short = ", "triode_vth_n_short ");
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("triode_vth_n_short") && error.contains("garbled"), "{error}");
+}
+
+#[test]
+fn missing_figure_fails_naming_it() {
+    let text: String = typical_log().lines().filter(|l| !l.starts_with("mim_large")).map(|l| format!("{l}\n")).collect();
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("mim_large") && error.contains("missing"), "{error}");
+}
+
+#[test]
+fn non_numeric_value_fails_naming_the_figure() {
+    let text = typical_log().replace("cap_gate_n_long = 2.12148E-14", "cap_gate_n_long = 2.12148E-1x");
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("cap_gate_n_long") && error.contains("not a number"), "{error}");
+
+    let text = typical_log().replace("sat_gm_p_long = 0.000146916", "sat_gm_p_long = nan");
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("sat_gm_p_long") && error.contains("not a number"), "{error}");
+}
+
+#[test]
+fn short_or_repeated_figure_fails() {
+    let text = typical_log().replace("mim_small = 2.06045E-13", "mim_small = 2.06045E-13 1");
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("mim_small") && error.contains("2 values"), "{error}");
+
+    let text = format!("{}mim_small = 2.06045E-13\n", typical_log());
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("mim_small") && error.contains("2 times"), "{error}");
+}
+
+#[test]
+fn figure_of_the_wrong_sign_fails() {
+    let text = typical_log().replace("cap_junction_p_short = 1.15845E-15", "cap_junction_p_short = -1.15845E-15");
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("cap_junction_p_short") && error.contains("positive"), "{error}");
+}
+
+#[test]
+fn error_line_in_the_log_fails() {
+    assert!(check_log(&typical_log()).is_ok());
+    let text = format!("{}Error: RHS \"mag(i(vx))\" invalid\n", typical_log());
+    assert!(check_log(&text).unwrap_err().contains("RHS"));
+    let text = format!("{}doAnalyses: ac input not found\n", typical_log());
+    assert!(check_log(&text).is_err());
+}
+
+// limits of the fits
+
+#[test]
+fn thermal_points_must_agree() {
+    let within = 1e-23 * (1.0 - 0.99 * THERMAL_AGREEMENT);
+    let past = 1e-23 * (1.0 - 1.01 * THERMAL_AGREEMENT);
+    assert_eq!(thermal_density(1e-23, within).unwrap(), 1e-23);
+    assert!(thermal_density(1e-23, past).is_err());
+    assert!(thermal_density(past, 1e-23).is_err());
+    assert!(thermal_density(1e-23, -1e-23).is_err());
+}
+
+#[test]
+fn drain_source_below_zero_is_zero_down_to_the_floor() {
+    let overlap = 1e-15;
+    assert_eq!(drain_source(2e-18, overlap, 2.0).unwrap(), 1e-18);
+    assert_eq!(drain_source(-0.99 * DRAIN_SOURCE_FLOOR * overlap, overlap, 2.0).unwrap(), 0.0);
+    assert!(drain_source(-1.01 * DRAIN_SOURCE_FLOOR * overlap, overlap, 2.0).is_err());
+}
+
+fn curve(vth0: f64, body: f64, phi: f64) -> (Vec<f64>, Vec<f64>) {
+    let source = vec![0.0, 0.2, 0.4, 0.6, 0.8];
+    let vth = source.iter().map(|s: &f64| vth0 + body * ((phi + s).sqrt() - phi.sqrt())).collect();
+    (source, vth)
+}
+
+#[test]
+fn threshold_fit_recovers_its_curve() {
+    let (source, vth) = curve(0.63, 0.42, 0.78);
+    let (vth0, body, phi) = fit_threshold(&source, &vth).unwrap();
+    assert_eq!(vth0, 0.63);
+    assert!((body - 0.42).abs() < 1e-6 && (phi - 0.78).abs() < 1e-4, "{body} {phi}");
+}
+
+#[test]
+fn threshold_fit_keeps_phi_in_its_range() {
+    let (source, vth) = curve(0.7, 0.25, 0.3);
+    assert_eq!(fit_threshold(&source, &vth).unwrap().2, PHI_RANGE.0);
+    let (source, vth) = curve(0.7, 0.6, 1.6);
+    assert_eq!(fit_threshold(&source, &vth).unwrap().2, PHI_RANGE.1);
+}
+
+#[test]
+fn threshold_point_off_the_curve_fails() {
+    let (source, mut vth) = curve(0.63, 0.42, 0.78);
+    vth[3] += 0.99 * FIT_RESIDUAL;
+    assert!(check_fit(&source, &vth, (0.63, 0.42, 0.78)).is_ok());
+    vth[3] += 0.02 * FIT_RESIDUAL;
+    assert!(check_fit(&source, &vth, (0.63, 0.42, 0.78)).is_err());
+    let (source, mut vth) = curve(0.63, 0.42, 0.78);
+    vth[3] -= 1.01 * FIT_RESIDUAL;
+    assert!(check_fit(&source, &vth, (0.63, 0.42, 0.78)).is_err());
+}
+
+#[test]
+fn square_law_and_mim_fits_recover_their_inputs() {
+    // 200 uA/V^2 on a 5 um by 0.5 um device
+    let current = |overdrive: f64| 0.5 * 200e-6 * 10.0 * overdrive * overdrive;
+    let mu_cox = square_law(current(0.15), current(0.3), 5.0, 0.5);
+    assert!((mu_cox - 200e-6).abs() < 1e-12, "{mu_cox}");
+
+    let plate = |side: f64| 2e-15 * side * side + 1.5e-16 * 4.0 * side;
+    let mim = fit_mim((10.0, 25.0), (plate(10.0), plate(25.0))).unwrap();
+    assert!((mim.area - 2e-15).abs() < 1e-20 && (mim.perimeter - 1.5e-16).abs() < 1e-21, "{mim:?}");
+}
+
+// the command
+
+#[test]
+fn unknown_kit_fails_naming_it() {
+    let folder = scratch("nokit");
+    let output = hois(&["characterise", "nokit", "--out", "nokit.toml"], &folder, None);
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(error.contains("nokit"), "{error}");
+    assert!(!folder.join("nokit.toml").exists());
+}
+
+#[test]
+fn missing_ngspice_fails_without_writing() {
+    let folder = scratch("no-ngspice");
+    let output = hois(&["characterise", "sky130", "--out", "sky130.toml"], &folder, Some(""));
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(error.contains("ngspice"), "{error}");
+    assert!(!folder.join("sky130.toml").exists());
+}
+
+#[test]
+fn unknown_argument_fails() {
+    let folder = scratch("argument");
+    let output = hois(&["characterise", "sky130", "--corner", "typical"], &folder, None);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--corner"));
+}
+
+// the committed file
+
+#[test]
+fn committed_file_names_its_command_and_the_kit_corners() {
+    let text = fs::read_to_string(root().join("kits/sky130.toml")).unwrap();
+    assert_eq!(text.lines().next().unwrap(), generated_line("sky130"));
+    assert_eq!(generated_line("sky130"), "# generated by hois characterise sky130; do not edit");
+
+    let constants = committed();
+    let kit = Kit::by_name("sky130").unwrap();
+    assert_eq!(constants.kit, "sky130");
+    assert_eq!(constants.corner.len(), kit.corners.len());
+    for (measured, corner) in constants.corner.iter().zip(&kit.corners) {
+        assert_eq!(measured.name, corner.name);
+        assert_eq!(measured.process, corner.process);
+        assert_eq!(measured.vdd, corner.vdd);
+        assert_eq!(measured.temp, corner.temp);
+        assert_eq!(measured.mos.len(), 4);
+        for (kind, length) in [(MosKind::N, 0.15), (MosKind::N, 0.5), (MosKind::P, 0.15), (MosKind::P, 0.5)] {
+            measured.mos(kind, length).unwrap();
+        }
+        assert_eq!(measured.dummy.len(), 7);
+    }
+}
+
+#[test]
+fn passives_move_the_mim_capacitance() {
+    let constants = committed();
+    let area = |name: &str| constants.corner(name).unwrap().mim.area;
+    assert!(area("slow_hot_low") > area("typical") * 1.05, "cap high");
+    assert!(area("fast_cold_high") < area("typical") * 0.95, "cap low");
+}
+
+#[test]
+fn command_reproduces_the_committed_file() {
+    let folder = scratch("reproduce");
+    let output = hois(&["characterise", "sky130", "--out", "sky130.toml"], &folder, None);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let made = fs::read_to_string(folder.join("sky130.toml")).unwrap();
+    let kept = fs::read_to_string(root().join("kits/sky130.toml")).unwrap();
+    assert!(made == kept, "the committed kits/sky130.toml differs from a new run");
+    for corner in ["typical", "slow_hot_low", "fast_cold_high"] {
+        assert!(folder.join("build/characterise/sky130").join(corner).join("characterise.log").is_file());
+    }
+}
+
+// constants against single-device runs
+
+#[test]
+fn on_resistance_holds_against_a_wider_switch() {
+    let figures = typical_run("on_resistance.sp", "");
+    let current = figures.value("channel_current").unwrap();
+    let hand = 1e-3 / current * 7.5;
+    let constants = committed();
+    let fitted = constants.corner("typical").unwrap().mos(MosKind::N, 0.15).unwrap().ron_width_at(0.35);
+    let error = (fitted - hand).abs() / hand;
+    assert!(error < 0.03, "R W by hand {hand:.1} ohm um, fitted {fitted:.1}, {:.2} % apart", error * 100.0);
+}
+
+#[test]
+fn mim_holds_against_a_third_plate() {
+    let figures = typical_run("mim.sp", "");
+    let current = figures.value("plate_current").unwrap();
+    let hand = current / (2.0 * std::f64::consts::PI * 1e6 * 1.0);
+    let side = 22.21;
+    let constants = committed();
+    let mim = &constants.corner("typical").unwrap().mim;
+    let fitted = mim.area * side * side + mim.perimeter * 4.0 * side;
+    let error = (fitted - hand).abs() / hand;
+    assert!(error < 0.02, "C by hand {hand:e} F, fitted {fitted:e} F, {:.2} % apart", error * 100.0);
+}
+
+#[test]
+fn flicker_term_holds_against_a_wider_follower() {
+    let constants = committed();
+    let pfet = constants.corner("typical").unwrap().mos(MosKind::P, 0.5).unwrap();
+    let figures = typical_run("pfet_noise.sp", &format!("gate={}", pfet.vth0 + 0.15));
+    let gm = figures.value("follower_gm").unwrap();
+    let simulated = figures.value("gate_noise_rms").unwrap().powi(2);
+
+    let (width, length, low, high): (f64, f64, f64, f64) = (20.0, 0.5, 1e4, 1e6);
+    let flicker = pfet.flicker / (width * length) * (high / low).ln();
+    let thermal = 4.0 * BOLTZMANN * 300.15 * pfet.gamma / gm * (high - low);
+    let model = flicker + thermal;
+    let error = (model - simulated).abs() / simulated;
+    assert!(
+        error < 0.25,
+        "gate noise 10 kHz to 1 MHz: simulated {simulated:e} V^2, model {model:e} V^2 (flicker {flicker:e}, thermal {thermal:e}), {:.1} % apart",
+        error * 100.0
+    );
+}

@@ -1,0 +1,55 @@
+# Device characterisation
+
+The sizing takes its device constants from `kits/KIT.toml`, which `hois characterise KIT` writes from ngspice runs on single devices at each signed-off corner of the kit. Every corner is one ngspice process, single-threaded, and the corners run at the same time. The process loads the kit's model library at the corner's process section, reads the capacitor and resistor parameter files of the corner's passives over it (`high` or `low`, nothing for `nom`), and sets the temperature and `vdd`. The measurements are five deck bodies in `benches/characterise/`, which a short header written by Hois includes together with the device sizes. Each body prints its figures as `name = value ...` lines, and Hois fits the constants from them.
+
+## Devices
+
+Each MOS constant is measured on four devices at every corner.
+
+| Device | Model | W (µm) | L (µm) | Used for |
+|---|---|---|---|---|
+| nfet, short | `sky130_fd_pr__nfet_01v8` | 2.5 | 0.15 | switch, dummy, bootstrap, clock driver |
+| nfet, long | `sky130_fd_pr__nfet_01v8` | 5 | 0.5 | follower and current-source candidates |
+| pfet, short | `sky130_fd_pr__pfet_01v8` | 2.5 | 0.15 | bootstrap, clock driver |
+| pfet, long | `sky130_fd_pr__pfet_01v8` | 5 | 0.5 | follower and current-source candidates |
+
+The bulk is at ground for the nfet and at `vdd` for the pfet, and voltages are magnitudes. Every diffusion is drawn as the end diffusion of a finger from the MOS generator, which extends max(diffusion extension, contact to gate + contact + contact enclosure) = 0.265 µm beyond the gate on SKY130. Each device therefore has AD = AS = W × 0.265 µm and PD = PS = 2 (W + 0.265 µm). The perimeter includes the gate edge because the SKY130 models use BSIM4 perimeter mode 1.
+
+## Constants
+
+Capacitances are taken from the current into a held terminal in `.ac` at 1 MHz with 1 V on the driven terminal.
+
+| Constant | Unit | Method | Bias |
+|---|---|---|---|
+| `vth0` | V | model threshold (`vth` of the device in `.dc`) at zero source voltage | \|Vgs\| = vdd, \|Vds\| = 1 mV |
+| `body`, `phi` | V^0.5, V | least-squares fit of vth = vth0 + body (√(phi + vsb) − √phi) to the thresholds at \|Vsb\| = 0, 0.2, 0.4, 0.6 and 0.8 V, with vth0 held at the zero-bias point and phi searched from 0.4 to 1.2 V | as `vth0` |
+| `mu_cox` | A/V² | 2 (√I₂ − √I₁)² / (0.15 V)² · L/W from the drain currents I₁ and I₂ at \|Vgs\| = vth0 + 0.15 V and vth0 + 0.3 V | \|Vds\| = vdd/2, Vsb = 0 |
+| `cox` | F/µm² | gate capacitance with the gate driven, less 2 × `overlap` × W, over W × L | \|Vgs\| = vdd, Vds = 0 |
+| `overlap` | F/µm | current into the held gate with the drain driven, over W | gate at the bulk level, source and drain 0.4 V reverse biased |
+| `drain_source` | F/µm | current into the held source with the drain driven, over W | as `overlap` |
+| `junction` | F/µm | current into the held bulk with the drain driven, over W | as `overlap` |
+| `gamma` | | S_th / (4kT gm), with S_th the thermal drain current noise density | \|Vds\| = vdd/2, \|Vgs\| = vth0 + 0.2 V, Vsb = 0 |
+| `flicker` | V²·µm² | (S(10 kHz) − S_th) / gm² × 10 kHz × W × L | as `gamma` |
+| `ron_source`, `ron_width` | V, Ω·µm | 1 mV over the drain current, times W | \|Vgs\| = vdd, \|Vds\| = 1 mV, \|Vsb\| = 0 to 1 V in steps of 0.1 V |
+| `dummy` | C/µm | charge drawn from the hold source by the short nfet (`meas integ` of its current from 0 to 1 ns), over W, as the gate rises from 0 to `gate_high` in 50 ps | source and drain on one source at the hold voltage, bulk at 0, `gate_high` 0.2 to 0.8 V and hold 0 to 1.2 V in steps of 0.1 V |
+| `mim` `area`, `perimeter` | F/µm², F/µm | C = area · s² + perimeter · 4s solved for plates of 10 × 10 µm and 25 × 25 µm | 0 V bias |
+
+The dummy charge is positive when the dummy takes charge from the hold node, which is the sign that cancels the charge an nfet switch releases at turn-off. At the typical corner a dummy with `gate_high` 0.4 V and hold 0.3 V draws 0.197 fC/µm.
+
+The thermal density S_th is the drain current noise density less the model's own 1/f generator, which the noise analysis reports for each device. It is read at 1 MHz and must agree with the same figure at 10 MHz within 1 %. The total density is not used for S_th because the nfet flicker noise falls as f^−0.84, so at L = 0.15 µm it still adds several percent near 10 GHz, where the body-resistor network already raises the density.
+
+Note that `flicker` assumes a 1/f spectrum through the 10 kHz point. This holds for the pfet. For the nfet the model falls as f^−0.84, so the constant understates its flicker noise above 10 kHz (by a factor of 10^(0.16 × 5) = 6.3 at 1 GHz).
+
+The models give a drain-source capacitance of an off channel slightly below zero at most corners (down to −7.4 % of the overlap, pfet at L = 0.15 µm, `slow_hot_low`). Such a value is written as zero, which can only overstate the feedthrough. A value below −25 % of the overlap fails the run.
+
+## Checks
+
+A corner fails, and no file is written, when ngspice exits with an error status, when its log has a line reporting an error, an aborted or interrupted analysis, a missing vector or input, or a singular matrix, or when a figure is missing, printed twice, garbled, not a number, of the wrong length or of the wrong sign. The message names the kit, the corner and the figure. The fits fail when a threshold point lies more than 10 mV from the fitted curve, when the two thermal densities differ by more than 1 %, when the saturation deck's own threshold differs from the triode deck's by more than 0.1 mV, or when `cox`, `gamma` or `flicker` comes out not positive.
+
+## Command
+
+```
+make characterise
+```
+
+This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice log of each corner are written to `build/characterise/sky130/CORNER/`. On SKY130 the three corners take about 5 s of wall time and 15 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly.
