@@ -42,6 +42,10 @@ const OVERDRIVE_HIGH: f64 = 0.3;
 const NOISE_FREQUENCIES: [f64; 4] = [1e4, 1e5, 1e6, 1e7];
 const FLICKER_POINT: usize = 0;
 const THERMAL_POINTS: (usize, usize) = (2, 3);
+/// smallest off current resolved, A: gmin of 1e-18 S across 0.4 V
+pub const OFF_RESOLUTION: f64 = 1e-18;
+/// exponents of 1/f noise that the fit accepts
+pub const FLICKER_EXPONENT_RANGE: (f64, f64) = (0.5, 1.5);
 /// largest relative difference of the thermal density between its two points
 pub const THERMAL_AGREEMENT: f64 = 0.01;
 
@@ -254,9 +258,12 @@ pub fn run_corner(kit: &Kit, corner: &Corner, root: &Path, folder: &Path) -> Res
     if !root.join(kit.models).is_file() {
         return fail(format!("{run}: model library {} not found", root.join(kit.models).display()));
     }
+    // the two streams go to their own files, since a warning written between two
+    // blocks of buffered output can split a figure's line
     let log = folder.join("characterise.log");
     let file = File::create(&log).map_err(|e| io(e, &log))?;
-    let errors = file.try_clone().map_err(|e| io(e, &log))?;
+    let messages = folder.join("characterise.err");
+    let errors = File::create(&messages).map_err(|e| io(e, &messages))?;
     let status = Command::new("ngspice")
         .arg("-b")
         .arg(&deck)
@@ -270,10 +277,14 @@ pub fn run_corner(kit: &Kit, corner: &Corner, root: &Path, folder: &Path) -> Res
         .map_err(|e| CharacteriseError(format!("{run}: ngspice could not be started: {e}")))?;
 
     let text = fs::read_to_string(&log).map_err(|e| io(e, &log))?;
+    let error_text = fs::read_to_string(&messages).map_err(|e| io(e, &messages))?;
     if !status.success() {
-        return fail(format!("{run}: ngspice failed ({status}), see {}", log.display()));
+        return fail(format!("{run}: ngspice failed ({status}), see {}", messages.display()));
     }
-    check_log(&text).map_err(|line| CharacteriseError(format!("{run}: ngspice reports '{line}', see {}", log.display())))?;
+    for (stream, path) in [(&text, &log), (&error_text, &messages)] {
+        check_log(stream)
+            .map_err(|line| CharacteriseError(format!("{run}: ngspice reports '{line}', see {}", path.display())))?;
+    }
     Ok(Figures::parse(&text))
 }
 
@@ -361,18 +372,39 @@ pub fn thermal_density(first: f64, second: f64) -> Result<f64, CharacteriseError
 }
 
 /// Drain-source capacitance per width. The models give a small negative value for an off
-/// channel at some corners, which is written as zero so that the feedthrough is not underestimated.
+/// channel at some corners, which is kept with its sign; the feedthrough takes its magnitude.
 pub fn drain_source(capacitance: f64, overlap: f64, width: f64) -> Result<f64, CharacteriseError> {
-    if capacitance >= 0.0 {
+    if capacitance >= 0.0 || -capacitance <= DRAIN_SOURCE_FLOOR * overlap {
         return Ok(capacitance / width);
-    }
-    if -capacitance <= DRAIN_SOURCE_FLOOR * overlap {
-        return Ok(0.0);
     }
     fail(format!(
         "drain-source capacitance {capacitance:e} F is negative beyond {} % of the overlap",
         DRAIN_SOURCE_FLOOR * 100.0
     ))
+}
+
+/// Off current, read as zero below what the lowered gmin resolves; a larger negative
+/// reading means the bias is wrong.
+pub fn off_current(current: f64) -> Result<f64, CharacteriseError> {
+    if current > 0.0 {
+        return Ok(current);
+    }
+    if current.abs() <= OFF_RESOLUTION {
+        return Ok(0.0);
+    }
+    fail(format!("off current {current:e} A is negative beyond {OFF_RESOLUTION:e} A"))
+}
+
+/// Exponent of the model's own 1/f generator between its first two frequencies.
+pub fn flicker_exponent(flicker_part: &[f64]) -> Result<f64, CharacteriseError> {
+    let (first, second) = (flicker_part[0], flicker_part[1]);
+    let exponent = (first / second).log10() / (NOISE_FREQUENCIES[1] / NOISE_FREQUENCIES[0]).log10();
+    if !(first > 0.0 && second > 0.0) || !(FLICKER_EXPONENT_RANGE.0..=FLICKER_EXPONENT_RANGE.1).contains(&exponent) {
+        return fail(format!(
+            "1/f densities {first:e} and {second:e} give an exponent of {exponent}, outside {FLICKER_EXPONENT_RANGE:?}"
+        ));
+    }
+    Ok(exponent)
 }
 
 /// Area and perimeter capacitance from two square plates.
@@ -405,6 +437,7 @@ fn mos_constants(corner: &Corner, kind: MosKind, size: &Size, figures: &Figures)
     let thresholds: Vec<f64> = THRESHOLD_STEPS.iter().map(|&i| vth[i]).collect();
     let (vth0, body, phi) = fit_threshold(&points, &thresholds).map_err(at)?;
     let ron_width = current.iter().map(|i| round(1e-3 / i * width)).collect();
+    let off = off_current(figures.value(&format!("triode_off_{tag}"))?).map_err(at)?;
 
     // square law, at overdrives taken from the probe's threshold
     let probe = figures.positive(&format!("sat_vth0_{tag}"), 1)?[0];
@@ -426,7 +459,8 @@ fn mos_constants(corner: &Corner, kind: MosKind, size: &Size, figures: &Figures)
     .map_err(at)?;
     let kelvin = corner.temp + 273.15;
     let gamma = thermal / (4.0 * BOLTZMANN * kelvin * gm);
-    let flicker = (total[FLICKER_POINT] - thermal) / (gm * gm) * NOISE_FREQUENCIES[FLICKER_POINT] * width * length;
+    let exponent = flicker_exponent(&flicker_part).map_err(at)?;
+    let flicker = (total[FLICKER_POINT] - thermal) / (gm * gm) * NOISE_FREQUENCIES[FLICKER_POINT].powf(exponent) * width * length;
 
     // capacitances
     let gate = figures.positive(&format!("cap_gate_{tag}"), 1)?[0];
@@ -449,6 +483,8 @@ fn mos_constants(corner: &Corner, kind: MosKind, size: &Size, figures: &Figures)
         junction: round(junction / width),
         gamma: round(gamma),
         flicker: round(flicker),
+        flicker_exponent: round(exponent),
+        off_current: round(off / width),
         ron_source: source,
         ron_width,
     };
@@ -538,7 +574,35 @@ pub fn characterise(kit: &Kit, root: &Path, work: &Path) -> Result<Constants, Ch
 }
 
 /// The constants file: the generated line, then the TOML.
+/// Small numbers in exponent form, which TOML reads as well and people read better.
+pub fn exponent_form(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    let mut token = String::new();
+    let mut quoted = false;
+    let flush = |token: &mut String, out: &mut String| {
+        match token.parse::<f64>() {
+            Ok(v) if v != 0.0 && v.abs() < 1e-3 && token.contains('.') => out.push_str(&format!("{v:e}")),
+            _ => out.push_str(token),
+        }
+        token.clear();
+    };
+    for c in text.chars() {
+        if c == '"' {
+            quoted = !quoted;
+        }
+        if !quoted && (c.is_ascii_digit() || c == '.' || c == '-' || c == 'e' || c == '+') {
+            token.push(c);
+        } else {
+            flush(&mut token, &mut out);
+            out.push(c);
+        }
+    }
+    flush(&mut token, &mut out);
+    out
+}
+
 pub fn file_text(constants: &Constants) -> Result<String, CharacteriseError> {
     let body = constants.to_toml().map_err(|e| CharacteriseError(e.0))?;
+    let body = exponent_form(&body);
     Ok(format!("{}\n\n{body}", generated_line(&constants.kit)))
 }

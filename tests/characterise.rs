@@ -3,8 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use hois::characterise::{
-    check_fit, check_log, corner_constants, drain_source, fit_mim, fit_threshold, generated_line, pdk_root, square_law,
-    thermal_density, Figures, DRAIN_SOURCE_FLOOR, FIT_RESIDUAL, PHI_RANGE, THERMAL_AGREEMENT,
+    check_fit, check_log, corner_constants, drain_source, exponent_form, fit_mim, fit_threshold, flicker_exponent,
+    generated_line, off_current, pdk_root, square_law, thermal_density, Figures, DRAIN_SOURCE_FLOOR,
+    FIT_RESIDUAL, FLICKER_EXPONENT_RANGE, OFF_RESOLUTION, PHI_RANGE, THERMAL_AGREEMENT,
 };
 use hois::kit::{Constants, Kit, MosKind};
 
@@ -145,11 +146,44 @@ fn thermal_points_must_agree() {
 }
 
 #[test]
-fn drain_source_below_zero_is_zero_down_to_the_floor() {
+fn drain_source_keeps_its_sign_down_to_the_floor() {
     let overlap = 1e-15;
     assert_eq!(drain_source(2e-18, overlap, 2.0).unwrap(), 1e-18);
-    assert_eq!(drain_source(-0.99 * DRAIN_SOURCE_FLOOR * overlap, overlap, 2.0).unwrap(), 0.0);
+    let within = -0.99 * DRAIN_SOURCE_FLOOR * overlap;
+    assert_eq!(drain_source(within, overlap, 2.0).unwrap(), within / 2.0);
     assert!(drain_source(-1.01 * DRAIN_SOURCE_FLOOR * overlap, overlap, 2.0).is_err());
+}
+
+#[test]
+fn off_current_reads_zero_only_below_the_resolution() {
+    assert_eq!(off_current(3e-15).unwrap(), 3e-15);
+    assert_eq!(off_current(-0.0).unwrap(), 0.0);
+    assert_eq!(off_current(-0.99 * OFF_RESOLUTION).unwrap(), 0.0);
+    assert!(off_current(-1.01 * OFF_RESOLUTION).is_err());
+    assert!(off_current(f64::NAN).is_err());
+}
+
+#[test]
+fn flicker_exponent_within_its_range() {
+    // densities a decade apart fall by ten to the exponent
+    let density = |exponent: f64| [1e-20, 1e-20 / 10f64.powf(exponent)];
+    assert!((flicker_exponent(&density(0.84)).unwrap() - 0.84).abs() < 1e-9);
+    assert!((flicker_exponent(&density(1.0)).unwrap() - 1.0).abs() < 1e-9);
+    assert!(flicker_exponent(&density(FLICKER_EXPONENT_RANGE.0 - 0.01)).is_err());
+    assert!(flicker_exponent(&density(FLICKER_EXPONENT_RANGE.1 + 0.01)).is_err());
+    assert!(flicker_exponent(&[1e-20, 0.0]).is_err());
+    assert!(flicker_exponent(&[-1e-20, -1e-21]).is_err());
+}
+
+#[test]
+fn small_numbers_are_written_with_an_exponent() {
+    let text = "kit = \"sky130\"\narea = 0.00000000000000199983\nvdd = 1.8\nron = [773.343, 0.0]\nnegative = -0.000000000000000000274431\n";
+    let written = exponent_form(text);
+    assert_eq!(
+        written,
+        "kit = \"sky130\"\narea = 1.99983e-15\nvdd = 1.8\nron = [773.343, 0.0]\nnegative = -2.74431e-19\n"
+    );
+    assert_eq!(toml::from_str::<toml::Value>(&written).unwrap()["area"].as_float(), Some(1.99983e-15));
 }
 
 fn curve(vth0: f64, body: f64, phi: f64) -> (Vec<f64>, Vec<f64>) {
@@ -309,7 +343,7 @@ fn flicker_term_holds_against_a_wider_follower() {
     let simulated = figures.value("gate_noise_rms").unwrap().powi(2);
 
     let (width, length, low, high): (f64, f64, f64, f64) = (20.0, 0.5, 1e4, 1e6);
-    let flicker = pfet.flicker / (width * length) * (high / low).ln();
+    let flicker = pfet.flicker_between(width * length, low, high);
     let thermal = 4.0 * BOLTZMANN * 300.15 * pfet.gamma / gm * (high - low);
     let model = flicker + thermal;
     let error = (model - simulated).abs() / simulated;

@@ -1,7 +1,11 @@
 use std::path::Path;
 
-use hois::sizing::{misses, pedestal_range, CornerFigures, Transistor};
-use hois::kit::MosKind;
+use hois::kit::{Constants, CornerConstants, MosKind};
+use hois::sizing::model::Devices;
+use hois::sizing::{
+    headroom, misses, pedestal_range, window, CornerFigures, Transistor, BOOST_RATIO, SINK_LENGTH,
+    HEADROOM_MARGIN, SWITCH_LENGTH, SWITCH_OVERDRIVE,
+};
 use hois::spec::Spec;
 
 fn root(path: &str) -> std::path::PathBuf {
@@ -128,4 +132,117 @@ fn drawn_transistors_split_into_even_fingers_on_the_grid() {
     assert_eq!((exact.fingers, exact.width), (2, 5_000));
     let past = Transistor::drawn(MosKind::N, 5.001, 0.15, 2_500, 5);
     assert_eq!(past.fingers, 4);
+}
+
+fn constants() -> Constants {
+    Constants::read(&root("kits/sky130.toml")).unwrap()
+}
+
+fn typical(constants: &Constants) -> &CornerConstants {
+    constants.corner("typical").unwrap()
+}
+
+/// The dummy study's half circuit: 10 um switch, ideal bootstrap, 1 pF, no follower.
+fn study<'a>(corner: &'a CornerConstants, dummy_width: f64, gate_high: f64) -> Devices<'a> {
+    Devices {
+        corner,
+        switch: corner.mos(MosKind::N, SWITCH_LENGTH).unwrap(),
+        follower: corner.mos(MosKind::P, SINK_LENGTH).unwrap(),
+        sink: corner.mos(MosKind::P, SINK_LENGTH).unwrap(),
+        switch_width: 10.0,
+        dummy_width,
+        follower_width: 0.0,
+        sink_width: 0.0,
+        follower_current: 0.0,
+        hold_capacitance: 1e-12,
+        output_capacitance: 0.0,
+        // an ideal bootstrap puts the whole supply across the gate
+        boost_capacitance: 1.0,
+        dummy_gate_high: gate_high,
+        body_tied: true,
+    }
+}
+
+/// The pedestal bounds of the predictions: 0.3 mV and 30 %.
+fn within_pedestal_bound(predicted: f64, simulated: f64) -> bool {
+    (predicted - simulated).abs() <= 0.3e-3 + 0.3 * simulated.abs()
+}
+
+#[test]
+fn switch_step_against_the_dummy_study() {
+    let constants = constants();
+    let devices = study(typical(&constants), 0.0, 0.4);
+    let step = |hold: f64| devices.hold_step(hold, false, 0.0);
+    // steps of one side without a dummy, from the dummy study's run
+    for (hold, simulated) in [(0.15, -11.34e-3), (0.35, -11.71e-3), (0.55, -12.08e-3)] {
+        let predicted = step(hold);
+        assert!(within_pedestal_bound(predicted, simulated), "{hold} V: predicted {predicted}, simulated {simulated}");
+    }
+    let range = pedestal_range(step, 0.35, 0.2);
+    assert!(within_pedestal_bound(range, 0.74e-3), "range {range}");
+}
+
+#[test]
+fn dummy_width_against_the_dummy_study() {
+    let constants = constants();
+    let corner = typical(&constants);
+    let bare = study(corner, 0.0, 0.4);
+    let per_width = corner.dummy(0.4).unwrap().charge_at(0.35);
+    let width = bare.switch_charge(0.35, 0.0) / per_width;
+    // the study's solved width for a dummy held off at 0.4 V
+    assert!((width - 59.6).abs() <= 0.3 * 59.6, "width {width} um");
+
+    let devices = study(corner, width, 0.4);
+    assert!(devices.hold_step(0.35, true, 0.0).abs() < 1e-6);
+    let range = pedestal_range(|hold| devices.hold_step(hold, true, 0.0), 0.35, 0.2);
+    assert!(within_pedestal_bound(range, 0.89e-3), "range {range}");
+}
+
+#[test]
+fn dummy_channel_is_zero_above_its_gate_less_threshold() {
+    let constants = constants();
+    let corner = typical(&constants);
+    for gate_high in [corner.vdd, 0.4] {
+        let devices = study(corner, 60.0, gate_high);
+        let switch = devices.switch;
+        // hold voltage where the dummy's gate-source voltage equals its threshold
+        let mut edge = 0.0;
+        for _ in 0..50 {
+            edge = gate_high - switch.vth(edge);
+        }
+        assert_eq!(devices.dummy_channel(edge + 0.01), 0.0, "gate at {gate_high} V");
+        assert_eq!(devices.dummy_channel(edge + 0.5), 0.0, "gate at {gate_high} V");
+        if edge - 0.01 >= 0.0 {
+            assert!(devices.dummy_channel(edge - 0.01) > 0.0, "gate at {gate_high} V");
+        }
+    }
+    // a dummy held at 0.4 V is off over the whole swing
+    let devices = study(corner, 60.0, 0.4);
+    assert_eq!(devices.dummy_channel(0.0), 0.0);
+}
+
+#[test]
+fn sky130_window_has_the_switch_in_triode() {
+    let constants = constants();
+    let corners: Vec<&CornerConstants> = constants.corner.iter().collect();
+    let found = window(&corners, MosKind::P, 0.15, 0.2, 0.15).unwrap();
+    assert!(found.shortfall.is_none(), "{found:?}");
+    assert!(found.width() >= 0.05, "{found:?}");
+
+    let middle = found.middle();
+    for corner in &corners {
+        let switch = corner.mos(MosKind::N, SWITCH_LENGTH).unwrap();
+        let boosted = BOOST_RATIO / (BOOST_RATIO + 1.0) * corner.vdd;
+        let overdrive = boosted - switch.vth(middle + 0.2);
+        assert!(overdrive >= SWITCH_OVERDRIVE + HEADROOM_MARGIN, "{}: {overdrive}", corner.name);
+    }
+
+    // one step past either edge, some corner leaves its region
+    for common_mode in [found.low - 0.005, found.high + 0.005] {
+        let least = corners
+            .iter()
+            .map(|c| headroom(c, MosKind::P, 0.15, common_mode, 0.2, 0.15, 0.2).unwrap().0)
+            .fold(f64::INFINITY, f64::min);
+        assert!(least < 0.0, "{common_mode} V still has {least} V");
+    }
 }

@@ -47,4 +47,17 @@ foreach size short long
   echo triode_vth_p_{$size} = $&vth
   echo triode_current_p_{$size} = $&current
 end
+
+* off current, gate on the source and 0.4 V across the channel, sources on their bulk
+* gmin is lowered first, since its default passes as much current as a cold device leaks
+option gmin=1e-18
+foreach device n_short n_long p_short p_long
+  alter vgate_{$device} dc = 0
+  alter vchannel_{$device} dc = 0.4
+end
+op
+foreach device n_short n_long p_short p_long
+  let current = -i(vchannel_{$device})
+  echo triode_off_{$device} = $&current
+end
 .endc

@@ -55,7 +55,7 @@ pub struct MosConstants {
     pub cox: f64,
     /// F/um, gate to one diffusion with the channel off, fringe included
     pub overlap: f64,
-    /// F/um, drain to source with the channel off
+    /// F/um, drain to source with the channel off; the models give it either sign
     pub drain_source: f64,
     /// F/um, one diffusion of the drawn finger to bulk
     pub junction: f64,
@@ -63,6 +63,10 @@ pub struct MosConstants {
     pub gamma: f64,
     /// V^2 um^2, gate-referred flicker density at 1 Hz times gate area
     pub flicker: f64,
+    /// the density falls as 1/f to this power
+    pub flicker_exponent: f64,
+    /// A/um, gate on the source and 0.4 V across the channel
+    pub off_current: f64,
     /// V, source voltages of the on-resistance points
     pub ron_source: Vec<f64>,
     /// ohm um, at a gate-source voltage of vdd and 1 mV across the channel
@@ -137,14 +141,15 @@ impl Constants {
                     ("junction", mos.junction),
                     ("gamma", mos.gamma),
                     ("flicker", mos.flicker),
+                    ("flicker_exponent", mos.flicker_exponent),
                 ];
                 for (field, value) in positive {
                     if !(value > 0.0) || !value.is_finite() {
                         return Err(ConstantsError(at(&format!("{:?} {} um: {field} must be positive", mos.kind, mos.length))));
                     }
                 }
-                if !(mos.body >= 0.0) || !(mos.drain_source >= 0.0) {
-                    return Err(ConstantsError(at("body and drain_source must not be negative")));
+                if !(mos.body >= 0.0) || !(mos.off_current >= 0.0) || !mos.drain_source.is_finite() {
+                    return Err(ConstantsError(at("body and off_current must not be negative, drain_source must be a number")));
                 }
                 table(&mos.ron_source, &mos.ron_width).map_err(|e| ConstantsError(at(&format!("on-resistance: {e}"))))?;
             }
@@ -202,6 +207,19 @@ impl MosConstants {
     /// On-resistance times width at a gate-source voltage of vdd, at this source voltage.
     pub fn ron_width_at(&self, source: f64) -> f64 {
         interpolate(&self.ron_source, &self.ron_width, source)
+    }
+}
+
+impl MosConstants {
+    /// Gate-referred flicker variance of a gate area from `low` to `high`.
+    pub fn flicker_between(&self, area: f64, low: f64, high: f64) -> f64 {
+        let rise = 1.0 - self.flicker_exponent;
+        let spread = if rise.abs() < 1e-6 {
+            (high / low).ln()
+        } else {
+            (high.powf(rise) - low.powf(rise)) / rise
+        };
+        self.flicker / area * spread
     }
 }
 

@@ -12,9 +12,10 @@ use crate::spec::Spec;
 use model::{overdrive, width_for, Devices};
 pub use predicted::{misses, CornerFigures, Miss, Predicted};
 
-/// switch and dummy length, and the follower and sink length, um
+/// switch and dummy length, the follower lengths tried, and the sink length, um
 pub const SWITCH_LENGTH: f64 = 0.15;
-pub const FOLLOWER_LENGTH: f64 = 0.5;
+pub const FOLLOWER_LENGTHS: [f64; 2] = [0.15, 0.5];
+pub const SINK_LENGTH: f64 = 0.5;
 /// widest fingers drawn
 pub const SWITCH_FINGER: Nm = 2_500;
 pub const FOLLOWER_FINGER: Nm = 5_000;
@@ -22,11 +23,13 @@ pub const FOLLOWER_FINGER: Nm = 5_000;
 /// bootstrap devices and wiring on the switch gate, as a fraction of the switch gate
 pub const BOOT_PARASITIC: f64 = 0.5;
 /// boost capacitor over everything it drives
-pub const BOOST_RATIO: f64 = 6.0;
+pub const BOOST_RATIO: f64 = 8.0;
 /// least switch overdrive at the top of the swing
 pub const SWITCH_OVERDRIVE: f64 = 0.3;
 /// region margin of every device in the headroom window
 pub const HEADROOM_MARGIN: f64 = 0.05;
+/// follower overdrives tried at the slow corner, the first one assumed by the headroom window
+pub const FOLLOWER_OVERDRIVES: [f64; 3] = [0.15, 0.1, 0.07];
 /// sink overdrive at the slow corner
 pub const SINK_OVERDRIVE: f64 = 0.2;
 /// follower current over the peak current of the full-scale sine into the output
@@ -44,11 +47,11 @@ pub const CANCEL_RESIDUAL: f64 = 0.1;
 /// lower edge of the noise integral, Hz
 pub const NOISE_LOW: f64 = 10e3;
 
-/// Design margins against the bounds within which predictions must hold.
+/// design margins: the figure the sizing aims at is the limit divided by these
 pub const BANDWIDTH_MARGIN: f64 = 1.10;
-pub const NOISE_MARGIN: f64 = 1.15;
-pub const CURRENT_MARGIN: f64 = 1.15;
-pub const PEDESTAL_MARGIN: (f64, f64) = (0.3e-3, 1.3);
+pub const NOISE_MARGIN: f64 = 1.10;
+pub const CURRENT_MARGIN: f64 = 1.10;
+pub const PEDESTAL_MARGIN: f64 = 1.15;
 
 /// A transistor as drawn: total width split into equal fingers.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -225,6 +228,7 @@ struct Context<'a> {
     typical: &'a CornerConstants,
     slow: &'a CornerConstants,
     kind: MosKind,
+    length: f64,
     body_tied: bool,
     common_mode: f64,
 }
@@ -235,7 +239,8 @@ impl<'a> Context<'a> {
         Ok(Devices {
             corner,
             switch: corner.mos(MosKind::N, SWITCH_LENGTH).map_err(error)?,
-            follower: corner.mos(self.kind, FOLLOWER_LENGTH).map_err(error)?,
+            follower: corner.mos(self.kind, self.length).map_err(error)?,
+            sink: corner.mos(self.kind, SINK_LENGTH).map_err(error)?,
             switch_width: trial.switch,
             dummy_width: trial.dummy,
             follower_width: trial.follower,
@@ -262,6 +267,7 @@ fn gate_levels(corner: &CornerConstants) -> Vec<f64> {
 pub fn headroom(
     corner: &CornerConstants,
     kind: MosKind,
+    length: f64,
     common_mode: f64,
     swing: f64,
     follower_overdrive: f64,
@@ -269,7 +275,7 @@ pub fn headroom(
 ) -> Result<(f64, &'static str), SizingError> {
     let error = |e: crate::kit::ConstantsError| SizingError(e.to_string());
     let switch = corner.mos(MosKind::N, SWITCH_LENGTH).map_err(error)?;
-    let follower = corner.mos(kind, FOLLOWER_LENGTH).map_err(error)?;
+    let follower = corner.mos(kind, length).map_err(error)?;
     let vdd = corner.vdd;
     let low = common_mode - swing;
     let high = common_mode + swing;
@@ -309,6 +315,7 @@ pub fn headroom(
 #[derive(Clone, Debug, PartialEq)]
 pub struct Window {
     pub kind: MosKind,
+    pub length: f64,
     pub low: f64,
     pub high: f64,
     /// where there is none: the least shortfall, its common mode, corner and device
@@ -337,6 +344,7 @@ const WINDOW_STEP: f64 = 0.005;
 pub fn window(
     corners: &[&CornerConstants],
     kind: MosKind,
+    length: f64,
     swing: f64,
     follower_overdrive: f64,
 ) -> Result<Window, SizingError> {
@@ -353,7 +361,7 @@ pub fn window(
         let mut worst: Option<(f64, String, &'static str)> = None;
         for corner in corners {
             let gate_high = gate_levels(corner).last().copied().unwrap_or(0.0);
-            let (margin, device) = headroom(corner, kind, common_mode, swing, follower_overdrive, gate_high)?;
+            let (margin, device) = headroom(corner, kind, length, common_mode, swing, follower_overdrive, gate_high)?;
             if worst.as_ref().map_or(true, |w| margin < w.0) {
                 worst = Some((margin, corner.name.clone(), device));
             }
@@ -372,8 +380,8 @@ pub fn window(
         }
     }
     Ok(match best {
-        Some((low, high)) => Window { kind, low, high, shortfall: None },
-        None => Window { kind, low: f64::NAN, high: f64::NAN, shortfall: least },
+        Some((low, high)) => Window { kind, length, low, high, shortfall: None },
+        None => Window { kind, length, low: f64::NAN, high: f64::NAN, shortfall: least },
     })
 }
 
@@ -406,10 +414,12 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     let mut steps = Vec::new();
 
     // headroom and follower type
-    let follower_overdrive = 0.15;
+    let follower_overdrive = FOLLOWER_OVERDRIVES[0];
     let mut windows = Vec::new();
     for kind in [MosKind::P, MosKind::N] {
-        windows.push(window(&corners, kind, conditions.swing, follower_overdrive)?);
+        for length in FOLLOWER_LENGTHS {
+            windows.push(window(&corners, kind, length, conditions.swing, follower_overdrive)?);
+        }
     }
     let chosen = windows
         .iter()
@@ -428,14 +438,20 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     let mut lines = Vec::new();
     for w in &windows {
         lines.push(match &w.shortfall {
-            None => format!("{:?} follower: common mode {:.3} to {:.3} V", w.kind, w.low, w.high),
-            Some((m, at, corner, device)) => {
-                format!("{:?} follower: no window, {:.0} mV short at {at:.3} V ({corner}, {device})", w.kind, -m * 1e3)
-            }
+            None => format!("{:?} follower of {} um: common mode {:.3} to {:.3} V", w.kind, w.length, w.low, w.high),
+            Some((m, at, corner, device)) => format!(
+                "{:?} follower of {} um: no window, {:.0} mV short at {at:.3} V ({corner}, {device})",
+                w.kind,
+                w.length,
+                -m * 1e3
+            ),
         });
     }
     let common_mode = chosen.middle();
-    lines.push(format!("chosen: {:?} follower at a common mode of {common_mode:.3} V", chosen.kind));
+    lines.push(format!(
+        "chosen: {:?} follower of {} um at a common mode of {common_mode:.3} V",
+        chosen.kind, chosen.length
+    ));
     steps.push(Step { title: "headroom".into(), lines });
 
     let context = Context {
@@ -444,12 +460,13 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         typical,
         slow,
         kind: chosen.kind,
+        length: chosen.length,
         body_tied: chosen.kind == MosKind::P,
         common_mode,
     };
 
     // search
-    let mut best: Option<(f64, Trial, f64)> = None;
+    let mut best: Option<(f64, Trial, f64, f64, &'static str)> = None;
     let mut feasible = 0usize;
     let mut tried = 0usize;
     for hold_step in 4..=18 {
@@ -458,23 +475,25 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
             let output = output_step as f64 * 0.1e-12;
             for split_step in 0..16 {
                 let split = 1.1 * (4.0f64 / 1.1).powf(split_step as f64 / 15.0);
-                for overdrive_target in [0.25, 0.2, 0.15, 0.1] {
+                for (overdrive_target, aim) in FOLLOWER_OVERDRIVES.iter().flat_map(|&o| BANDWIDTH_AIMS.map(|a| (o, a))) {
                     tried += 1;
-                    let Some(trial) = trial(&context, hold, output, split, overdrive_target)? else {
+                    let Some(trial) = trial(&context, hold, output, split, overdrive_target, aim)? else {
                         continue;
                     };
-                    let (cost, ok) = score(&context, &trial)?;
+                    // judged as drawn, since rounding up a finger moves the output pole
+                    let trial = undraw(&draw(&context, kit, spec, &trial));
+                    let (cost, ok, shortfall, figure) = score(&context, &trial)?;
                     if ok {
                         feasible += 1;
                     }
                     if best.as_ref().map_or(true, |b| cost < b.0) {
-                        best = Some((cost, trial, split));
+                        best = Some((cost, trial, split, shortfall, figure));
                     }
                 }
             }
         }
     }
-    let (_, trial, split) = best.ok_or_else(|| SizingError("no trial could be sized".into()))?;
+    let (_, trial, split, shortfall, figure) = best.ok_or_else(|| SizingError("no trial could be sized".into()))?;
     let mut design = draw(&context, kit, spec, &trial);
     let drawn = undraw(&design);
 
@@ -483,11 +502,16 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         title: "search".into(),
         lines: vec![
             format!("{tried} trials, {feasible} meet every figure with margin"),
+            if shortfall > 0.0 {
+                format!("none does, so the closest is taken: its {figure} falls {:.1} % short of its target", shortfall * 100.0)
+            } else {
+                format!("the one of least supply current is taken, {:.1} % inside its closest target ({figure})", -shortfall * 100.0)
+            },
             format!(
                 "targets: bandwidth {:.2} GHz, noise {:.0} uV, range {:.2} mV, current {:.2} mA",
                 c.bandwidth * BANDWIDTH_MARGIN / 1e9,
                 c.noise / NOISE_MARGIN * 1e6,
-                (c.pedestal - PEDESTAL_MARGIN.0) / PEDESTAL_MARGIN.1 * 1e3,
+                c.pedestal / PEDESTAL_MARGIN * 1e3,
                 c.current / CURRENT_MARGIN * 1e3
             ),
         ],
@@ -555,9 +579,9 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
                 "{:?} follower {:.1} um by {:.2} um, sink {:.1} um by {:.2} um, {:.0} uA each side",
                 design.follower_kind,
                 design.follower.width_um(),
-                FOLLOWER_LENGTH,
+                context.length,
                 design.sink.width_um(),
-                FOLLOWER_LENGTH,
+                SINK_LENGTH,
                 design.follower_current_ua
             ),
             format!(
@@ -582,10 +606,23 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     Ok(Sizing { design, steps, predicted })
 }
 
+/// bandwidths aimed at, over its target, so that rounding to the grid can be absorbed
+const BANDWIDTH_AIMS: [f64; 3] = [1.0, 1.02, 1.05];
+
+/// passes over the coupled sizes of one trial; the hold and output nodes settle within them
+const TRIAL_PASSES: usize = 12;
+
 /// Continuous sizes for one point of the search, or None where it cannot be built.
-fn trial(context: &Context, hold: f64, output: f64, split: f64, follower_overdrive: f64) -> Result<Option<Trial>, SizingError> {
+fn trial(
+    context: &Context,
+    hold: f64,
+    output: f64,
+    split: f64,
+    follower_overdrive: f64,
+    aim: f64,
+) -> Result<Option<Trial>, SizingError> {
     let c = &context.conditions;
-    let target = c.bandwidth * BANDWIDTH_MARGIN;
+    let target = c.bandwidth * BANDWIDTH_MARGIN * aim;
     let switch_pole = target * split;
     let Some(follower_pole) = two_pole_partner(target, switch_pole) else {
         return Ok(None);
@@ -602,7 +639,7 @@ fn trial(context: &Context, hold: f64, output: f64, split: f64, follower_overdri
         boost: 0.0,
     };
     let slow = context.slow;
-    for _ in 0..6 {
+    for _ in 0..TRIAL_PASSES {
         // switch from the slow corner's pole
         let devices = context.devices(slow, &t)?;
         let gate = devices.switch_gate() / t.switch;
@@ -620,10 +657,11 @@ fn trial(context: &Context, hold: f64, output: f64, split: f64, follower_overdri
         let load = c.load + devices.output_node();
         let gm = 2.0 * PI * follower_pole * load;
         let slew = SLEW_FACTOR * load * 2.0 * PI * c.signal * c.swing;
-        t.current = (gm * follower_overdrive / 2.0).max(slew);
+        let per_current = (2.0 / follower_overdrive).min(1.0 / (model::SLOPE_FACTOR * model::thermal_voltage(slow.temp)));
+        t.current = (gm / per_current).max(slew);
         let follower = devices.follower;
         t.follower = width_for(follower, t.current, follower_overdrive);
-        t.sink = width_for(follower, t.current, SINK_OVERDRIVE);
+        t.sink = width_for(devices.sink, t.current, SINK_OVERDRIVE);
 
         // dummy cancels the step of its half at the common mode
         let (gate_high, dummy) = dummy_for(context, &t)?;
@@ -678,29 +716,32 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
 }
 
 /// Cost of a trial: its current where every figure holds with margin, else a penalty
-/// that grows with the worst relative shortfall.
-fn score(context: &Context, trial: &Trial) -> Result<(f64, bool), SizingError> {
+/// that grows with the worst relative shortfall, which is returned with its figure.
+fn score(context: &Context, trial: &Trial) -> Result<(f64, bool, f64, &'static str), SizingError> {
     let c = &context.conditions;
-    let mut worst: f64 = 0.0;
+    let mut worst: (f64, &'static str) = (f64::NEG_INFINITY, "");
     let mut current: f64 = 0.0;
     for corner in &context.corners {
         let d = context.devices(corner, trial)?;
         let figures = corner_figures(context, &d, false);
         let shortfalls = [
-            c.bandwidth * BANDWIDTH_MARGIN / figures.bandwidth - 1.0,
-            figures.noise / (c.noise / NOISE_MARGIN) - 1.0,
-            figures.pedestal_range / ((c.pedestal - PEDESTAL_MARGIN.0) / PEDESTAL_MARGIN.1) - 1.0,
-            DUMMY_REMOVED_FACTOR * c.pedestal / figures.dummy_removed - 1.0,
-            figures.supply_current / (c.current / CURRENT_MARGIN) - 1.0,
+            (c.bandwidth * BANDWIDTH_MARGIN / figures.bandwidth - 1.0, "bandwidth"),
+            (figures.noise / (c.noise / NOISE_MARGIN) - 1.0, "noise"),
+            (figures.pedestal_range / (c.pedestal / PEDESTAL_MARGIN) - 1.0, "pedestal_range"),
+            (DUMMY_REMOVED_FACTOR * c.pedestal / figures.dummy_removed - 1.0, "dummy_removed"),
+            (figures.supply_current / (c.current / CURRENT_MARGIN) - 1.0, "supply_current"),
         ];
-        for s in shortfalls {
-            worst = worst.max(if s.is_nan() { f64::INFINITY } else { s });
+        for (shortfall, name) in shortfalls {
+            let shortfall = if shortfall.is_nan() { f64::INFINITY } else { shortfall };
+            if shortfall > worst.0 {
+                worst = (shortfall, name);
+            }
         }
         current = current.max(figures.supply_current);
     }
-    let ok = worst <= 0.0;
-    let cost = if ok { current } else { 1.0 + worst };
-    Ok((cost, ok))
+    let ok = worst.0 <= 0.0;
+    let cost = if ok { current } else { 1.0 + worst.0 };
+    Ok((cost, ok, worst.0, worst.1))
 }
 
 /// Worst absolute differential step over the differential inputs of -2, 0 and +2 swings,
@@ -722,7 +763,7 @@ pub fn pedestal_range(step: impl Fn(f64) -> f64, common_mode: f64, swing: f64) -
 }
 
 fn feedthrough_db(devices: &Devices, cancelled: bool) -> f64 {
-    let mut coupling = devices.switch_width * devices.switch.drain_source;
+    let mut coupling = (devices.switch_width * devices.switch.drain_source).abs();
     if cancelled {
         coupling *= CANCEL_RESIDUAL;
     }
@@ -832,8 +873,8 @@ fn draw(context: &Context, kit: &Kit, spec: &Spec, t: &Trial) -> Design {
         feedthrough_cancel: false,
         switch: Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid),
         dummy: Transistor::drawn(MosKind::N, t.dummy, SWITCH_LENGTH, SWITCH_FINGER, grid),
-        follower: Transistor::drawn(kind, t.follower, FOLLOWER_LENGTH, FOLLOWER_FINGER, grid),
-        sink: Transistor::drawn(kind, t.sink, FOLLOWER_LENGTH, FOLLOWER_FINGER, grid),
+        follower: Transistor::drawn(kind, t.follower, context.length, FOLLOWER_FINGER, grid),
+        sink: Transistor::drawn(kind, t.sink, SINK_LENGTH, FOLLOWER_FINGER, grid),
     }
 }
 
@@ -861,6 +902,7 @@ fn predict(context: &Context, spec: &Spec, design: &Design, drawn: &Trial) -> Re
         let (margin, device) = headroom(
             corner,
             context.kind,
+            context.length,
             context.common_mode,
             context.conditions.swing,
             follower_overdrive,

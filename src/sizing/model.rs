@@ -4,7 +4,7 @@ use crate::kit::{CornerConstants, MosConstants};
 /// electron charge, C
 const CHARGE: f64 = 1.602176634e-19;
 /// subthreshold slope factor that bounds gm/I
-const SLOPE_FACTOR: f64 = 1.3;
+pub const SLOPE_FACTOR: f64 = 1.3;
 
 /// One corner's view of a design, in SI units and magnitudes.
 #[derive(Clone, Debug)]
@@ -12,6 +12,7 @@ pub struct Devices<'a> {
     pub corner: &'a CornerConstants,
     pub switch: &'a MosConstants,
     pub follower: &'a MosConstants,
+    pub sink: &'a MosConstants,
     /// sized widths in um, lengths come with the constants
     pub switch_width: f64,
     pub dummy_width: f64,
@@ -102,10 +103,9 @@ impl Devices<'_> {
 
     /// Everything on one output node.
     pub fn output_node(&self) -> f64 {
-        let f = self.follower;
         // a tied body puts the drain junction on the output, a grounded one the source junction
-        let follower = self.follower_width * f.junction;
-        let sink = self.sink_width * (f.junction + f.overlap);
+        let follower = self.follower_width * self.follower.junction;
+        let sink = self.sink_width * (self.sink.junction + self.sink.overlap);
         self.output_capacitance + follower + sink
     }
 
@@ -114,7 +114,7 @@ impl Devices<'_> {
     }
 
     pub fn sink_gm(&self) -> f64 {
-        transconductance(self.follower, self.sink_width, self.follower_current, self.corner.temp)
+        transconductance(self.sink, self.sink_width, self.follower_current, self.corner.temp)
     }
 
     pub fn switch_pole(&self, hold: f64, source: f64, parasitic: f64) -> f64 {
@@ -129,13 +129,15 @@ impl Devices<'_> {
         two_pole_bandwidth(self.switch_pole(hold, source, parasitic), self.follower_pole(load))
     }
 
-    /// Charge the switch leaves on the hold node at turn-off: half its channel,
-    /// and its overlap from the turn-off level down to ground.
+    /// Charge the switch leaves on the hold node at turn-off: half its channel, and its
+    /// hold-side overlap over the whole fall of the gate. The gate falls faster than the
+    /// channel can hand back the overlap charge of the part above threshold, so that part
+    /// lands on the hold node too.
     pub fn switch_charge(&self, hold: f64, parasitic: f64) -> f64 {
         let s = self.switch;
         let area = self.switch_width * s.length;
-        0.5 * channel_charge(area, s.cox, self.switch_overdrive(hold, parasitic))
-            + self.switch_width * s.overlap * (hold + s.vth(hold))
+        let gate_high = hold + self.boost_fraction(parasitic) * self.vdd();
+        0.5 * channel_charge(area, s.cox, self.switch_overdrive(hold, parasitic)) + self.switch_width * s.overlap * gate_high
     }
 
     /// Charge the dummy takes back as its gate rises to the high level.
@@ -167,12 +169,11 @@ impl Devices<'_> {
         let ratio = self.sink_gm() / gm;
         let thermal = f.gamma * (1.0 + ratio) * kt / (load + self.output_node());
 
-        // 1/f from `low` through the follower pole, as 0.5 ln(1 + (fp/low)^2)
+        // 1/f from `low` to the follower pole
         let pole = self.follower_pole(load);
-        let decades = 0.5 * (1.0 + (pole / low).powi(2)).ln();
-        let follower = f.flicker / (self.follower_width * f.length);
-        let sink = f.flicker / (self.sink_width * f.length) * ratio * ratio;
-        let flicker = (follower + sink) * decades;
+        let follower = f.flicker_between(self.follower_width * f.length, low, pole);
+        let sink = self.sink.flicker_between(self.sink_width * self.sink.length, low, pole) * ratio * ratio;
+        let flicker = follower + sink;
         [sampled, thermal, flicker]
     }
 }
