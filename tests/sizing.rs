@@ -1,7 +1,8 @@
 use std::path::Path;
 
 use hois::kit::{Constants, CornerConstants, MosKind};
-use hois::sizing::model::Devices;
+use hois::sizing::model::{self, Devices};
+use hois::sizing::Design;
 use hois::sizing::{
     headroom, misses, pedestal_range, window, CornerFigures, Transistor, BOOST_RATIO, SINK_LENGTH,
     HEADROOM_MARGIN, SWITCH_LENGTH, SWITCH_OVERDRIVE,
@@ -30,6 +31,7 @@ fn clean() -> CornerFigures {
         supply_current: 1.5e-3,
         slew_swing: 1.0,
         settling_error: 1e-6,
+        droop: 1e-6,
     }
 }
 
@@ -244,5 +246,144 @@ fn sky130_window_has_the_switch_in_triode() {
             .map(|c| headroom(c, MosKind::P, 0.15, common_mode, 0.2, 0.15, 0.2).unwrap().0)
             .fold(f64::INFINITY, f64::min);
         assert!(least < 0.0, "{common_mode} V still has {least} V");
+    }
+}
+
+#[test]
+fn small_figures_against_hand_calculations() {
+    // 0.5 mA on 0.5 pF follows 1.598 V at 99.6 MHz
+    assert!((model::slew_swing(0.5e-3, 0.5e-12, 99.609375e6) - 1.5977).abs() < 1e-3);
+    // two poles of 1 and 2 GHz: 159.15 + 79.58 ps, so 2 ns leaves exp(-8.3776)
+    let error = model::settling_error(2e-9, &[1e9, 2e9]);
+    assert!((error / 2.2997e-4 - 1.0).abs() < 1e-3, "{error}");
+    // 0.8 mA followers, ratio 4 with two mirror branches, 50 uA switched: 2.05 mA
+    assert!((model::supply_current(0.8e-3, 4.0, 2.0, 50e-6) - 2.05e-3).abs() < 1e-12);
+    assert!((model::supply_current(0.8e-3, 4.0, 1.0, 0.0) - 1.8e-3).abs() < 1e-12);
+}
+
+#[test]
+fn noise_terms_against_hand_calculations() {
+    let constants = constants();
+    let corner = constants.corner("slow_hot_low").unwrap();
+    let mut devices = study(corner, 60.0, 0.2);
+    devices.follower = corner.mos(MosKind::P, 0.15).unwrap();
+    devices.follower_width = 300.0;
+    devices.sink_width = 400.0;
+    devices.follower_current = 0.8e-3;
+    devices.output_capacitance = 0.3e-12;
+    let [sampled, thermal, flicker] = devices.noise_terms(0.33, 25.0, 200e-15, 0.0, 10e3);
+
+    // kT/C on the hold node, shared with the noiseless source resistance
+    let kt = 1.380649e-23 * (125.0 + 273.15);
+    let ron = devices.on_resistance(0.33, 0.0);
+    let hand = kt / devices.hold_node(true) * ron / (ron + 25.0);
+    assert!((sampled / hand - 1.0).abs() < 1e-9);
+    assert!(ron > 50.0 && ron < 500.0, "{ron}");
+
+    // gamma (1 + gm_sink / gm) kT / C_out
+    let gm = devices.follower_gm();
+    let hand = devices.follower.gamma * (1.0 + devices.sink_gm() / gm) * kt / (200e-15 + devices.output_node());
+    assert!((thermal / hand - 1.0).abs() < 1e-9);
+
+    // 1/f of both devices from 10 kHz to the follower pole; the pfet's exponent is one
+    assert!((devices.follower.flicker_exponent - 1.0).abs() < 0.01);
+    let pole = devices.follower_pole(200e-15);
+    let decades = (pole / 10e3).ln();
+    let ratio = devices.sink_gm() / gm;
+    let hand = devices.follower.flicker / (300.0 * 0.15) * decades + devices.sink.flicker / (400.0 * 0.5) * decades * ratio * ratio;
+    assert!((flicker / hand - 1.0).abs() < 0.02, "{flicker} against {hand}");
+}
+
+#[test]
+fn on_resistance_scales_with_the_boosted_overdrive() {
+    let constants = constants();
+    let corner = constants.corner("slow_hot_low").unwrap();
+    let mut devices = study(corner, 0.0, 0.2);
+    // a full supply across the gate reads the characterised point
+    let full = devices.on_resistance(0.3, 0.0);
+    assert!((full - devices.switch.ron_width_at(0.3) / 10.0).abs() < 1e-6 * full);
+    // a boost capacitor equal to its load halves the gate voltage
+    devices.boost_capacitance = devices.switch_gate();
+    let half = devices.on_resistance(0.3, 0.0);
+    let vth = devices.switch.vth(0.3);
+    let hand = full * (corner.vdd - vth) / (corner.vdd / 2.0 - vth);
+    assert!((half / hand - 1.0).abs() < 1e-9, "{half} against {hand}");
+}
+
+fn hois(args: &[&str]) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_hois")).args(args).output().unwrap()
+}
+
+fn scratch(name: &str) -> std::path::PathBuf {
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+#[test]
+fn size_command_prints_every_step_and_writes_its_files() {
+    let dir = scratch("size_command");
+    let out = hois(&["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--out", dir.to_str().unwrap()]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let text = String::from_utf8_lossy(&out.stdout);
+    for (number, step) in ["headroom", "search", "noise budget", "bandwidth split", "switch", "pedestal", "feedthrough", "follower", "current"]
+        .iter()
+        .enumerate()
+    {
+        assert!(text.contains(&format!("{}. {step}\n", number + 1)), "step {step} missing:\n{text}");
+    }
+
+    let design = Design::read(&dir.join("design.toml")).unwrap();
+    assert_eq!(design.kit, "sky130");
+    assert!(design.dummy_gate_high_v > 0.0 && design.dummy_gate_high_v < 0.8);
+    assert!(design.dummy.width > design.switch.width, "{design:?}");
+    let predicted: toml::Value = toml::from_str(&std::fs::read_to_string(dir.join("predicted.toml")).unwrap()).unwrap();
+    let corners = predicted["corner"].as_array().unwrap();
+    assert_eq!(corners.len(), 3);
+    for corner in corners {
+        for figure in ["track.bw_ghz", "noise.out_uv", "pedestal.range_mv", "pedestal.dummy_removed_mv", "feedthrough.ft_db", "dynamic.idd_ma"] {
+            assert!(corner[figure].as_float().is_some_and(f64::is_finite), "{figure}");
+        }
+    }
+    let first = std::fs::read_to_string(dir.join("predicted.toml")).unwrap();
+    assert!(first.starts_with("# generated by hois size specs/track_hold_250m.toml --kit sky130"));
+}
+
+#[test]
+fn sizing_is_the_same_every_run() {
+    let spec = spec();
+    let kit = hois::kit::Kit::by_name("sky130").unwrap();
+    let constants = constants();
+    let first = hois::sizing::size(&spec, &kit, &constants).unwrap();
+    let second = hois::sizing::size(&spec, &kit, &constants).unwrap();
+    assert_eq!(first.design, second.design);
+    assert_eq!(first.predicted, second.predicted);
+}
+
+#[test]
+fn size_command_refuses_what_it_cannot_size() {
+    let dir = scratch("size_refuses");
+    let out_dir = dir.to_str().unwrap();
+    let other_kit = dir.join("other_kit.toml");
+    std::fs::write(&other_kit, std::fs::read_to_string("kits/sky130.toml").unwrap().replace("kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
+    let garbled = dir.join("garbled.toml");
+    std::fs::write(&garbled, "kit = [").unwrap();
+    let cases: Vec<Vec<&str>> = vec![
+        vec!["size", "specs/track_hold_250m.toml", "--kit", "nokit", "--out", out_dir],
+        vec!["size", "specs/no_such_spec.toml", "--kit", "sky130", "--out", out_dir],
+        vec!["size", "tests/cases/spec/garbled.toml", "--kit", "sky130", "--out", out_dir],
+        vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--constants", other_kit.to_str().unwrap(), "--out", out_dir],
+        vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--constants", garbled.to_str().unwrap(), "--out", out_dir],
+        vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--constants", "kits/no_such_kit.toml", "--out", out_dir],
+        vec!["size", "specs/track_hold_250m.toml", "--out", out_dir],
+        vec!["size", "--kit", "sky130"],
+        vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--extra"],
+    ];
+    for args in cases {
+        let out = hois(&args);
+        assert!(!out.status.success(), "{args:?} passed");
+        assert!(!out.stderr.is_empty(), "{args:?} said nothing");
+        assert!(!dir.join("design.toml").exists(), "{args:?} wrote a design");
     }
 }

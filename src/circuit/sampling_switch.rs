@@ -52,14 +52,17 @@ impl Cell for SamplingSwitch {
             &MosNets { gate: "dummy_gate".into(), source: "hold".into(), drain: "hold".into() },
         )?;
 
-        // dummy to the right, hold bus carried across
+        // dummy to the right with its hold bus level with the switch's, the bus carried across
         let mut layout = Layout::new();
         layout.merge(&switch.layout, 0, 0);
         let left = switch.layout.bbox().unwrap();
         let right = dummy.layout.bbox().unwrap();
         let dx = left.x1 + 2 * kit.rules.diff_space - right.x0;
-        layout.merge(&dummy.layout, dx, 0);
-        let far = dummy.drain.translate(dx, 0);
+        let grid = kit.rules.grid;
+        let offset = (switch.drain.y0 + switch.drain.y1) - (dummy.drain.y0 + dummy.drain.y1);
+        let dy = (offset / 2).div_euclid(grid) * grid;
+        layout.merge(&dummy.layout, dx, dy);
+        let far = dummy.drain.translate(dx, dy);
         let hold = Rect::new(
             switch.drain.x0,
             switch.drain.y0.max(far.y0),
@@ -75,7 +78,7 @@ impl Cell for SamplingSwitch {
         layout.pin("in", Layer::Met1, switch.source.expect("switch source bus"));
         layout.pin("hold", Layer::Met2, hold);
         layout.pin("gate", Layer::Met1, switch.gate);
-        layout.pin("dummy_gate", Layer::Met1, dummy.gate.translate(dx, 0));
+        layout.pin("dummy_gate", Layer::Met1, dummy.gate.translate(dx, dy));
         layout.pin("vss", Layer::Met1, ring[0]);
         layout.normalize();
         Ok(layout)

@@ -6,7 +6,7 @@ use std::fmt;
 
 use serde::{Deserialize, Serialize};
 
-use crate::equations::two_pole_partner;
+use crate::equations::{droop, two_pole_partner};
 use crate::kit::{Constants, CornerConstants, Kit, MosKind, Nm};
 use crate::spec::Spec;
 use model::{overdrive, width_for, Devices};
@@ -785,16 +785,15 @@ fn corner_figures(context: &Context, d: &Devices, cancelled: bool) -> CornerFigu
     let gate = d.switch_gate() * (1.0 + BOOT_PARASITIC);
     let dummy_gate = d.dummy_width * 2.0 * d.switch.overlap * d.dummy_gate_high / vdd;
     // the clock driver and bootstrap device gates taken as much again as the switch gate
-    let dynamic = c.sample_rate * vdd * 2.0 * (2.0 * gate + dummy_gate);
-    let reference = d.follower_current / MIRROR_RATIO;
+    let switched = 2.0 * (2.0 * gate + dummy_gate);
     let branches = if context.kind == MosKind::P { 2.0 } else { 1.0 };
-    let supply_current = 2.0 * d.follower_current + branches * reference + dynamic;
+    let supply_current = model::supply_current(d.follower_current, MIRROR_RATIO, branches, c.sample_rate * vdd * switched);
 
-    let switch_pole = d.switch_pole(cm, c.source, BOOT_PARASITIC);
-    let follower_pole = d.follower_pole(c.load);
-    let tau = 1.0 / (2.0 * PI * switch_pole) + 1.0 / (2.0 * PI * follower_pole);
-    let settling = (-(c.duty / c.sample_rate) / tau).exp();
-    let slew = d.follower_current / (c.load + d.output_node()) / (2.0 * PI * c.signal);
+    let poles = [d.switch_pole(cm, c.source, BOOT_PARASITIC), d.follower_pole(c.load)];
+    let settling = model::settling_error(c.duty / c.sample_rate, &poles);
+    let slew = model::slew_swing(d.follower_current, c.load + d.output_node(), c.signal);
+    let hold_time = (1.0 - c.duty) / c.sample_rate;
+    let droop = -droop(d.switch_width * d.switch.off_current, hold_time, d.hold_node(true));
 
     CornerFigures {
         corner: d.corner.name.clone(),
@@ -808,6 +807,7 @@ fn corner_figures(context: &Context, d: &Devices, cancelled: bool) -> CornerFigu
         supply_current,
         slew_swing: slew,
         settling_error: settling,
+        droop,
     }
 }
 

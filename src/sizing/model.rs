@@ -1,3 +1,5 @@
+use std::f64::consts::PI;
+
 use crate::equations::{kelvin, rc_pole, two_pole_bandwidth, BOLTZMANN};
 use crate::kit::{CornerConstants, MosConstants};
 
@@ -29,6 +31,23 @@ pub struct Devices<'a> {
 
 pub fn thermal_voltage(celsius: f64) -> f64 {
     BOLTZMANN * kelvin(celsius) / CHARGE
+}
+
+/// Both followers, the reference and any mirror branch at the reference current, and the
+/// switched charge drawn from the supply.
+pub fn supply_current(follower: f64, mirror_ratio: f64, branches: f64, switched: f64) -> f64 {
+    2.0 * follower + branches * follower / mirror_ratio + switched
+}
+
+/// What is left of a step after `time`, the poles taken as time constants in series.
+pub fn settling_error(time: f64, poles: &[f64]) -> f64 {
+    let tau: f64 = poles.iter().map(|p| 1.0 / (2.0 * PI * p)).sum();
+    (-time / tau).exp()
+}
+
+/// Amplitude of a sine at `frequency` that a fixed current can follow on a capacitance.
+pub fn slew_swing(current: f64, capacitance: f64, frequency: f64) -> f64 {
+    current / capacitance / (2.0 * PI * frequency)
 }
 
 /// Channel charge of a gate area at an overdrive, none below threshold.

@@ -23,6 +23,8 @@ pub struct CornerFigures {
     pub slew_swing: f64,
     /// fraction left after one track phase
     pub settling_error: f64,
+    /// fall of one hold node over a hold phase, through the off switch
+    pub droop: f64,
 }
 
 impl CornerFigures {
@@ -54,6 +56,7 @@ impl CornerFigures {
             ("dynamic.idd_ma", self.supply_current * 1e3),
             ("slew.swing_v", self.slew_swing),
             ("settling.error_ppm", self.settling_error * 1e6),
+            ("droop.hold_uv", self.droop * 1e6),
         ]
     }
 }
