@@ -334,22 +334,36 @@ fn mim_holds_against_a_third_plate() {
     assert!(error < 0.02, "C by hand {hand:e} F, fitted {fitted:e} F, {:.2} % apart", error * 100.0);
 }
 
-#[test]
-fn flicker_term_holds_against_a_wider_follower() {
+/// Gate noise from 10 kHz to 1 MHz of one device by `.noise`, against the fitted 1/f term
+/// and the thermal term.
+fn flicker_against_noise(deck: &str, kind: MosKind, length: f64, width: f64) {
     let constants = committed();
-    let pfet = constants.corner("typical").unwrap().mos(MosKind::P, 0.5).unwrap();
-    let figures = typical_run("pfet_noise.sp", &format!("gate={}", pfet.vth0 + 0.15));
+    let device = constants.corner("typical").unwrap().mos(kind, length).unwrap();
+    let gate = device.vth0 + 0.15;
+    let figures = typical_run(deck, &format!("gate={gate} width={width} length={length}"));
     let gm = figures.value("follower_gm").unwrap();
     let simulated = figures.value("gate_noise_rms").unwrap().powi(2);
 
-    let (width, length, low, high): (f64, f64, f64, f64) = (20.0, 0.5, 1e4, 1e6);
-    let flicker = pfet.flicker_between(width * length, low, high);
-    let thermal = 4.0 * BOLTZMANN * 300.15 * pfet.gamma / gm * (high - low);
+    let (low, high) = (1e4, 1e6);
+    let flicker = device.flicker_between(width * length, low, high);
+    let thermal = 4.0 * BOLTZMANN * 300.15 * device.gamma / gm * (high - low);
     let model = flicker + thermal;
     let error = (model - simulated).abs() / simulated;
     assert!(
         error < 0.25,
-        "gate noise 10 kHz to 1 MHz: simulated {simulated:e} V^2, model {model:e} V^2 (flicker {flicker:e}, thermal {thermal:e}), {:.1} % apart",
+        "{deck} {width}/{length}: simulated {simulated:e} V^2, model {model:e} V^2 (flicker {flicker:e}, thermal {thermal:e}), {:.1} % apart",
         error * 100.0
     );
+}
+
+#[test]
+fn flicker_term_holds_against_a_wider_follower() {
+    flicker_against_noise("pfet_noise.sp", MosKind::P, 0.5, 20.0);
+    flicker_against_noise("pfet_noise.sp", MosKind::P, 0.15, 40.0);
+}
+
+#[test]
+fn flicker_term_holds_with_its_exponent_on_a_wider_nfet() {
+    flicker_against_noise("nfet_noise.sp", MosKind::N, 0.5, 20.0);
+    flicker_against_noise("nfet_noise.sp", MosKind::N, 0.15, 10.0);
 }

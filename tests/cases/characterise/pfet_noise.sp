@@ -1,8 +1,8 @@
-* gate-referred noise of a 20 um by 0.5 um pfet in saturation, |vds| vdd/2, gate at {gate} below the source
+* gate-referred noise of a pfet in saturation, |vds| vdd/2, gate at {gate} below the source
 vsupply supply 0 {vdd}
 vdrain supply drain {vdd/2}
 vgate supply gate dc {gate} ac 1
-xfollower drain gate supply supply sky130_fd_pr__pfet_01v8 w=20 l=0.5
+xfollower drain gate supply supply sky130_fd_pr__pfet_01v8 w={width} l={length}
 hsense sense 0 vdrain 1
 
 .control

@@ -29,7 +29,9 @@ Capacitances are taken from the current into a held terminal in `.ac` at 1 MHz w
 | `drain_source` | F/µm | current into the held source with the drain driven, over W | as `overlap` |
 | `junction` | F/µm | current into the held bulk with the drain driven, over W | as `overlap` |
 | `gamma` | | S_th / (4kT gm), with S_th the thermal drain current noise density | \|Vds\| = vdd/2, \|Vgs\| = vth0 + 0.2 V, Vsb = 0 |
-| `flicker` | V²·µm² | (S(10 kHz) − S_th) / gm² × 10 kHz × W × L | as `gamma` |
+| `flicker_exponent` | | slope of the model's own 1/f generator between 10 kHz and 100 kHz, so that the density falls as 1/f^exponent | as `gamma` |
+| `flicker` | V²·µm² | (S(10 kHz) − S_th) / gm² × (10 kHz)^exponent × W × L, the gate-referred density at 1 Hz times the gate area | as `gamma` |
+| `off_current` | A/µm | drain current over W, with gmin lowered to 1e-18 S | \|Vgs\| = 0, \|Vds\| = 0.4 V, \|Vsb\| = 0 |
 | `ron_source`, `ron_width` | V, Ω·µm | 1 mV over the drain current, times W | \|Vgs\| = vdd, \|Vds\| = 1 mV, \|Vsb\| = 0 to 1 V in steps of 0.1 V |
 | `dummy` | C/µm | charge drawn from the hold source by the short nfet (`meas integ` of its current from 0 to 1 ns), over W, as the gate rises from 0 to `gate_high` in 50 ps | source and drain on one source at the hold voltage, bulk at 0, `gate_high` 0.2 to 0.8 V and hold 0 to 1.2 V in steps of 0.1 V |
 | `mim` `area`, `perimeter` | F/µm², F/µm | C = area · s² + perimeter · 4s solved for plates of 10 × 10 µm and 25 × 25 µm | 0 V bias |
@@ -38,13 +40,15 @@ The dummy charge is positive when the dummy takes charge from the hold node, whi
 
 The thermal density S_th is the drain current noise density less the model's own 1/f generator, which the noise analysis reports for each device. It is read at 1 MHz and must agree with the same figure at 10 MHz within 1 %. The total density is not used for S_th because the nfet flicker noise falls as f^−0.84, so at L = 0.15 µm it still adds several percent near 10 GHz, where the body-resistor network already raises the density.
 
-Note that `flicker` assumes a 1/f spectrum through the 10 kHz point. This holds for the pfet. For the nfet the model falls as f^−0.84, so the constant understates its flicker noise above 10 kHz (by a factor of 10^(0.16 × 5) = 6.3 at 1 GHz).
+The pfet models give an exponent of 1.0 and the nfet models 0.84. The sizing integrates the gate-referred density S(f) = flicker / (W L f^exponent) between its limits.
 
-The models give a drain-source capacitance of an off channel slightly below zero at most corners (down to −7.4 % of the overlap, pfet at L = 0.15 µm, `slow_hot_low`). Such a value is written as zero, which can only overstate the feedthrough. A value below −25 % of the overlap fails the run.
+The models give a drain-source capacitance of an off channel slightly below zero at most corners (down to −7.4 % of the overlap, pfet at L = 0.15 µm, `slow_hot_low`). The value is written with its sign, and the feedthrough prediction takes its magnitude. A value below −25 % of the overlap fails the run. An off current below 1e-18 A, the resolution of the lowered gmin across 0.4 V, reads as zero (pfet at L = 0.5 µm, `fast_cold_high`), and a negative one beyond it fails the run.
 
 ## Checks
 
-A corner fails, and no file is written, when ngspice exits with an error status, when its log has a line reporting an error, an aborted or interrupted analysis, a missing vector or input, or a singular matrix, or when a figure is missing, printed twice, garbled, not a number, of the wrong length or of the wrong sign. The message names the kit, the corner and the figure. The fits fail when a threshold point lies more than 10 mV from the fitted curve, when the two thermal densities differ by more than 1 %, when the saturation deck's own threshold differs from the triode deck's by more than 0.1 mV, or when `cox`, `gamma` or `flicker` comes out not positive.
+A corner fails, and no file is written, when ngspice exits with an error status, when its log has a line reporting an error, an aborted or interrupted analysis, a missing vector or input, or a singular matrix, or when a figure is missing, printed twice, garbled, not a number, of the wrong length or of the wrong sign. The message names the kit, the corner and the figure. The fits fail when a threshold point lies more than 10 mV from the fitted curve, when the two thermal densities differ by more than 1 %, when the saturation deck's own threshold differs from the triode deck's by more than 0.1 mV, when the 1/f exponent falls outside 0.5 to 1.5, or when `cox`, `gamma` or `flicker` comes out not positive. ngspice writes its figures to `characterise.log` and its messages to `characterise.err`, and both are checked. The figures are read from the first alone, because a warning written between two blocks of buffered output splits a figure's line when both streams share one file.
+
+Three tests hold the constants against single-device runs at other sizes, all at the typical corner. The on-resistance of a 7.5 µm nfet at 0.35 V, worked by hand from its current, is within 3 % of `ron_width`, and the capacitance of a 22.21 µm MIM square from its current at 1 MHz is within 2 % of the fitted area and perimeter. The gate noise of four devices by `.noise` from 10 kHz to 1 MHz (pfet 20/0.5 and 40/0.15, nfet 20/0.5 and 10/0.15, at |Vgs| = vth0 + 0.15 V) is within 25 % of the fitted 1/f term plus the thermal term.
 
 ## Command
 
@@ -52,4 +56,4 @@ A corner fails, and no file is written, when ngspice exits with an error status,
 make characterise
 ```
 
-This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice log of each corner are written to `build/characterise/sky130/CORNER/`. On SKY130 the three corners take about 5 s of wall time and 15 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly.
+This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice output of each corner are written to `build/characterise/sky130/CORNER/`. One run of `make characterise` for SKY130 on an 8-core machine took 4.4 s of wall time and 12.9 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly.
