@@ -189,3 +189,18 @@ fn views_command_refuses_bad_input() {
         assert!(!out.stderr.is_empty(), "{args:?} said nothing");
     }
 }
+
+#[test]
+fn switch_and_dummy_of_unequal_fingers_share_one_hold_bus() {
+    let kit = sky130();
+    let mut unequal = design();
+    unequal.switch.width = 10_290;
+    unequal.switch.fingers = 6;
+    unequal.dummy.width = 92_530;
+    unequal.dummy.fingers = 38;
+    let cell = SamplingSwitch::from_design(&unequal);
+    let layout = cell.layout(&kit).unwrap();
+    let hold: Vec<_> = layout.pins.iter().filter(|p| p.net == "hold").collect();
+    assert_eq!(hold.len(), 1);
+    assert!(layout.shapes.iter().filter(|s| s.net.as_deref() == Some("hold")).count() > 1);
+}

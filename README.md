@@ -2,21 +2,31 @@
 
 Hois sizes and lays out sampling front ends on open process kits. It draws every device itself, writes the SPICE netlist, GDS and LEF of each cell from the same Rust values, and hands the result to `signoff` for DRC, LVS, extraction and the specification's benches. Its first block is its own proof: a differential bootstrapped-switch track/hold with dummy-switch charge cancellation and a source-follower buffer, sampling at 250 MS/s with a 0.8 Vpp differential input, on SKY130 and SG13G2.
 
-The cells drawn so far are the sampling network of one half on SKY130. Every other cell, bench, view and fault of the block is listed in `signoff/pending` with its reason.
+Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with the design equations of the track/hold method and device constants that it measures on the kit, and it predicts every figure of the specification before the block is simulated. The cells drawn so far are the sampling network of one half on SKY130, at the sizes of the SKY130 design. Every other cell, bench, view and fault of the block is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` of 10 µm by 0.15 µm in four fingers from `in` to `hold`, and the dummy of 5 µm in two fingers with source and drain on `hold`, in one substrate tap ring on `vss` |
-| `hold_capacitor` | `hold`, `vss` | `cap_mim_m3_1` of 22.21 µm by 22.21 µm (1.0 pF), top plate on met4 to `hold`, bottom plate on met3 to `vss` |
+| `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` from `in` to `hold`, and the dummy with source and drain on `hold`, in one substrate tap ring on `vss` |
+| `hold_capacitor` | `hold`, `vss` | square `cap_mim_m3_1` of the hold capacitance, top plate on met4 to `hold`, bottom plate on met3 to `vss` |
 
-The sizes are stand-ins, held as named constants in `src/circuit/mod.rs` until the sizing provides them. The dummy in `sampling_switch` is a stand-in of half the switch width with its gate on the supply, so it conducts. Such a dummy takes charge that follows the held voltage, and the dummy study gave 3.02 mV of `range_mv` with this switch on 1 pF, against the 2 mV limit of the binding `pedestal_range` row (*Design review*, case S1). The sampler will hold its dummy by the dummy switch rule of that page. The dummy gate rises from ground to a separate level V_DH after the switch turns off, the dummy is below threshold at V_DH at the lowest hold voltage at every corner, and its overlap capacitance cancels the switch charge at a width that the sizing solves from the characterisation (about six times the switch width on SKY130 at the typical corner). Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 10.29 µm by 0.15 µm in six fingers, a dummy of 92.53 µm in 38 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. Its gate is a pin of the cell, which the sampler will drive from ground to V_DH (0.2 V in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+
+## Method
+
+| Command | Reads | Writes |
+|---|---|---|
+| `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT` | `kits/sky130.toml`, the device constants at each corner |
+| `hois size specs/track_hold_250m.toml --kit sky130` | the specification and `kits/sky130.toml` | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
+| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell |
+
+`kits/sky130.toml` is generated and committed, and a test holds it equal to a new run. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
 
 ## Build and test
 
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make          # builds hois and writes every view into build/sky130/
+make          # builds hois, sizes the SKY130 design and writes every view into build/sky130/
 make test     # Rust tests, then signoff on both configurations, then prints signoff/pending
 ```
 
@@ -28,9 +38,9 @@ make test     # Rust tests, then signoff on both configurations, then prints sig
 
 | Tool | Used for |
 |---|---|
-| Rust (cargo, 1.95) | Hois itself; the crates come from crates.io (`gds21` and `lef21` 3.0.0-pre.2) |
+| Rust (cargo, 1.95) | Hois itself; the crates come from crates.io (`gds21` and `lef21` 3.0.0-pre.2, `serde`, `toml` 0.5) |
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF, benches and faults |
-| ngspice, Magic, netgen, KLayout | called by `signoff`; ngspice also runs the study decks |
+| ngspice, Magic, netgen, KLayout | called by `signoff`; ngspice also runs the characterisation, the study decks and some Rust tests |
 | SKY130 under `$PDK_ROOT` | the process kit |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`, which CI prints.
@@ -39,15 +49,21 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Path | Contents |
 |---|---|
-| `src/kit/` | kit values: device names, the layers and their GDS map, the rules the generators draw by |
+| `src/kit/` | kit values: device names, corners, the layers and their GDS map, the rules the generators draw by, and the reader of the device constants |
+| `src/characterise.rs` | the characterisation command and its fits |
+| `src/equations.rs` | the design equations of the track/hold method |
+| `src/spec.rs` | the specification file |
+| `src/sizing/` | from specification and constants to a `Design`, with its predictions |
 | `src/port.rs` | cell ports, read by the cells and by the LEF writer |
 | `src/layout/` | geometry, the MOS and MIM generators, the tap ring, GDS and LEF writers |
-| `src/circuit/` | typed cells, each writing its netlist and layout |
+| `src/circuit/` | typed cells, each writing its netlist and layout at the design's sizes |
 | `src/views/` | the SPICE writer and the build of every view |
+| `specs/` | shipped specifications |
+| `kits/` | generated device constants |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
-| `benches/` | ngspice decks; `studies/` holds decks run outside signoff |
+| `benches/` | ngspice decks; `characterise/` holds the characterisation decks and `studies/` decks run outside signoff |
 | `tests/` | Rust tests; `cases/` holds own inputs |
 | `perf/` | the views benchmark and the CI timing script |
-| `doc/` | the design review table, the CI budget |
+| `doc/` | the design review table, the characterisation and sizing manuals, the CI budget |
 
-Modules depend one way, in the order views, circuit, layout and kit. `port` depends on nothing, and `tests/modules.rs` holds that order.
+Modules depend one way, in the order views, circuit, sizing, spec, equations, characterise, layout and kit. `port` depends on nothing, and `tests/modules.rs` holds that order.
