@@ -53,7 +53,7 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - pedestal model and the 3 mV requirement built (17.86 mV predicted at worst), the fault runs not yet
+     - pedestal model and the 3 mV requirement built (20.24 mV predicted at worst), the fault runs not yet
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious
@@ -191,4 +191,4 @@ The dummy switch is held below threshold over the whole input swing, and its ove
 
 The dummy gate swings from ground to a separate level V_DH. This level is never VDD and never bootstrapped, and it is made without a resistor. V_DH is the highest level at which the dummy, at its cancelling width, absorbs charges at the lowest and the highest hold voltage that differ by at most 0.2 mV times C_H (a tenth of the pedestal limit), at every corner. The pedestal model takes both charges from the characterisation. On SKY130 at the typical corner, of the levels in the study, this gives 0.4 V for 1 pF. The SKY130 design has a hold capacitor of 0.4 pF, which narrows the allowance to 0.08 fC, and the sizing takes 0.2 V.
 
-The dummy width is set so that the step of each half at the input common mode is zero. The width is the switch charge over the dummy's charge per width at V_DH, measured per kit and corner by the characterisation command. The dummy's junction capacitance adds to the hold node, so it sets the steps at the other hold voltages and corners but not the zero. The study gives 59.6 µm for a 10 µm switch on 1 pF at the typical corner on SKY130, six times the switch width, and the sizing's model gives 52.7 µm for the same case. The headroom window then requires the dummy to be below threshold at V_DH at the lowest hold voltage, at every corner, rather than to have positive overdrive. Because the dummy carries the whole per-half step, ``dummy_removed`` leaves that step uncancelled on one side (11.7 mV in the study).
+The dummy width is set so that the step of each half at the input common mode is zero. The width is the switch charge over the dummy's charge per width at V_DH, measured per kit and corner by the characterisation command. The dummy's junction capacitance adds to the hold node, so it sets the steps at the other hold voltages and corners but not the zero. The study gives 59.6 µm for a 10 µm switch on 1 pF at the typical corner on SKY130, six times the switch width, and the sizing's model gives 58.7 µm for the same case. The headroom window then requires the dummy to be below threshold at V_DH at the lowest hold voltage, at every corner, rather than to have positive overdrive. Because the dummy carries the whole per-half step, ``dummy_removed`` leaves that step uncancelled on one side (11.7 mV in the study).

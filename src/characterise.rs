@@ -4,18 +4,25 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::thread;
 
-use crate::kit::{Constants, Corner, CornerConstants, DummyCharge, Kit, MimConstants, MosConstants, MosKind};
+use crate::kit::{Constants, Corner, CornerConstants, DummyCharge, Kit, MimConstants, MosConstants, MosKind, Release};
 
 const BOLTZMANN: f64 = 1.380649e-23;
 
 /// Deck bodies, in the order the header includes them.
-pub const DECKS: [(&str, &str); 5] = [
+pub const DECKS: [(&str, &str); 6] = [
     ("triode.sp", include_str!("../benches/characterise/triode.sp")),
     ("saturation.sp", include_str!("../benches/characterise/saturation.sp")),
     ("capacitance.sp", include_str!("../benches/characterise/capacitance.sp")),
     ("mim.sp", include_str!("../benches/characterise/mim.sp")),
     ("dummy.sp", include_str!("../benches/characterise/dummy.sp")),
+    ("release.sp", include_str!("../benches/characterise/release.sp")),
 ];
+
+/// the release deck's switch: fingers of the short nfet, and its hold capacitor
+pub const RELEASE_FINGERS: f64 = 4.0;
+pub const RELEASE_HOLD: f64 = 1e-12;
+/// largest miss of the release fit at any input, as a part of the charge there
+pub const RELEASE_RESIDUAL: f64 = 0.03;
 
 /// A characterised MOS size. The name is the one the decks use in their parameters.
 #[derive(Clone, Copy, Debug)]
@@ -527,6 +534,15 @@ pub fn corner_constants(corner: &Corner, figures: &Figures) -> Result<CornerCons
         });
     }
 
+    let step = figures.values("release_step", SOURCE_STEPS)?;
+    let short = mos.iter().find(|m| m.kind == MosKind::N && m.length == SIZES[0].length).expect("short nfet");
+    let switch_width = RELEASE_FINGERS * width;
+    let charge: Vec<f64> = step
+        .iter()
+        .map(|v| -v * (RELEASE_HOLD + switch_width * short.junction) / switch_width)
+        .collect();
+    let release = fit_release(corner.vdd, short, &source_voltages(), &charge)?;
+
     Ok(CornerConstants {
         name: corner.name.to_string(),
         process: corner.process.to_string(),
@@ -535,6 +551,49 @@ pub fn corner_constants(corner: &Corner, figures: &Figures) -> Result<CornerCons
         mim,
         mos,
         dummy,
+        release,
+    })
+}
+
+/// Channel share and overlap that fit the charge a switch leaves per width at each input:
+/// q = share L Cox (vdd - Vth(v)) + overlap (v + vdd), by least squares.
+pub fn fit_release(vdd: f64, switch: &MosConstants, input: &[f64], charge: &[f64]) -> Result<Release, CharacteriseError> {
+    if input.len() != charge.len() || input.len() < 3 || charge.iter().any(|q| !(*q > 0.0)) {
+        return fail(format!("release charges {charge:?} are not a positive value at each input"));
+    }
+    let basis: Vec<(f64, f64)> = input
+        .iter()
+        .map(|&v| (switch.length * switch.cox * (vdd - switch.vth(v)).max(0.0), v + vdd))
+        .collect();
+    let (mut aa, mut ab, mut bb, mut aq, mut bq) = (0.0, 0.0, 0.0, 0.0, 0.0);
+    for ((a, b), q) in basis.iter().zip(charge) {
+        aa += a * a;
+        ab += a * b;
+        bb += b * b;
+        aq += a * q;
+        bq += b * q;
+    }
+    let determinant = aa * bb - ab * ab;
+    let share = (aq * bb - bq * ab) / determinant;
+    let overlap = (aa * bq - ab * aq) / determinant;
+    if !(share > 0.0 && share < 1.0) || !(overlap > 0.0) {
+        return fail(format!("release fit gives a channel share of {share} and an overlap of {overlap:e} F/um"));
+    }
+    for (((a, b), q), v) in basis.iter().zip(charge).zip(input) {
+        let miss = (share * a + overlap * b - q).abs() / q;
+        if miss > RELEASE_RESIDUAL {
+            return fail(format!(
+                "release fit misses the charge at {v} V by {:.1} %, more than {} %",
+                miss * 100.0,
+                RELEASE_RESIDUAL * 100.0
+            ));
+        }
+    }
+    Ok(Release {
+        channel_share: round(share),
+        overlap: round(overlap),
+        input: input.to_vec(),
+        charge: charge.iter().map(|q| round(*q)).collect(),
     })
 }
 

@@ -3,9 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use hois::characterise::{
-    check_fit, check_log, corner_constants, drain_source, exponent_form, fit_mim, fit_threshold, flicker_exponent,
+    check_fit, check_log, corner_constants, drain_source, exponent_form, fit_mim, fit_release, fit_threshold, flicker_exponent,
     generated_line, off_current, pdk_root, square_law, thermal_density, Figures, DRAIN_SOURCE_FLOOR,
-    FIT_RESIDUAL, FLICKER_EXPONENT_RANGE, OFF_RESOLUTION, PHI_RANGE, THERMAL_AGREEMENT,
+    FIT_RESIDUAL, FLICKER_EXPONENT_RANGE, OFF_RESOLUTION, PHI_RANGE, RELEASE_RESIDUAL, THERMAL_AGREEMENT,
 };
 use hois::kit::{Constants, Kit, MosKind};
 
@@ -366,4 +366,34 @@ fn flicker_term_holds_against_a_wider_follower() {
 fn flicker_term_holds_with_its_exponent_on_a_wider_nfet() {
     flicker_against_noise("nfet_noise.sp", MosKind::N, 0.5, 20.0);
     flicker_against_noise("nfet_noise.sp", MosKind::N, 0.15, 10.0);
+}
+
+#[test]
+fn release_fit_recovers_its_terms_and_fails_past_its_residual() {
+    let constants = committed();
+    let corner = constants.corner("typical").unwrap();
+    let switch = corner.mos(MosKind::N, 0.15).unwrap();
+    let input: Vec<f64> = (0..11).map(|i| i as f64 / 10.0).collect();
+    let charge = |share: f64, overlap: f64| -> Vec<f64> {
+        input
+            .iter()
+            .map(|&v| share * switch.length * switch.cox * (corner.vdd - switch.vth(v)) + overlap * (v + corner.vdd))
+            .collect()
+    };
+    let fitted = fit_release(corner.vdd, switch, &input, &charge(0.55, 2.6e-16)).unwrap();
+    assert!((fitted.channel_share - 0.55).abs() < 1e-5, "{fitted:?}");
+    assert!((fitted.overlap / 2.6e-16 - 1.0).abs() < 1e-5, "{fitted:?}");
+
+    // one point moved just inside and just past the residual
+    for (factor, passes) in [(1.0 + 0.9 * RELEASE_RESIDUAL, true), (1.0 + 1.6 * RELEASE_RESIDUAL, false)] {
+        let mut moved = charge(0.55, 2.6e-16);
+        moved[10] *= factor;
+        assert_eq!(fit_release(corner.vdd, switch, &input, &moved).is_ok(), passes, "factor {factor}");
+    }
+
+    let mut negative = charge(0.55, 2.6e-16);
+    negative[3] = -negative[3];
+    assert!(fit_release(corner.vdd, switch, &input, &negative).is_err());
+    assert!(fit_release(corner.vdd, switch, &input, &charge(1.2, 2.6e-16)).is_err());
+    assert!(fit_release(corner.vdd, switch, &input[..5], &charge(0.55, 2.6e-16)).is_err());
 }

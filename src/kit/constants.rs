@@ -25,6 +25,23 @@ pub struct CornerConstants {
     pub mos: Vec<MosConstants>,
     /// the held-off dummy, nfet at the switch length
     pub dummy: Vec<DummyCharge>,
+    /// the switch's charge at turn-off, nfet at the switch length
+    pub release: Release,
+}
+
+/// Charge per width that a switch leaves on its hold node as its gate falls from the input
+/// plus vdd to ground, and the two terms fitted to it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Release {
+    /// part of the channel charge that goes to the hold node
+    pub channel_share: f64,
+    /// F/um, hold-side overlap over the whole fall of the gate
+    pub overlap: f64,
+    /// V
+    pub input: Vec<f64>,
+    /// C/um
+    pub charge: Vec<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -153,6 +170,11 @@ impl Constants {
                 }
                 table(&mos.ron_source, &mos.ron_width).map_err(|e| ConstantsError(at(&format!("on-resistance: {e}"))))?;
             }
+            let release = &corner.release;
+            if !(release.channel_share > 0.0 && release.channel_share < 1.0) || !(release.overlap > 0.0) {
+                return Err(ConstantsError(at("release share must lie in (0, 1) and its overlap be positive")));
+            }
+            table(&release.input, &release.charge).map_err(|e| ConstantsError(at(&format!("release: {e}"))))?;
             for dummy in &corner.dummy {
                 table(&dummy.hold, &dummy.charge).map_err(|e| ConstantsError(at(&format!("dummy at {} V: {e}", dummy.gate_high))))?;
             }

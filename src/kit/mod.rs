@@ -4,7 +4,7 @@ mod sky130;
 
 use std::fmt;
 
-pub use constants::{interpolate, Constants, ConstantsError, CornerConstants, DummyCharge, MimConstants, MosConstants};
+pub use constants::{interpolate, Constants, ConstantsError, CornerConstants, DummyCharge, MimConstants, MosConstants, Release};
 pub use layer::Layer;
 
 use serde::{Deserialize, Serialize};

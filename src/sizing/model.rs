@@ -148,15 +148,16 @@ impl Devices<'_> {
         two_pole_bandwidth(self.switch_pole(hold, source, parasitic), self.follower_pole(load))
     }
 
-    /// Charge the switch leaves on the hold node at turn-off: half its channel, and its
-    /// hold-side overlap over the whole fall of the gate. The gate falls faster than the
-    /// channel can hand back the overlap charge of the part above threshold, so that part
-    /// lands on the hold node too.
+    /// Charge the switch leaves on the hold node at turn-off: its share of the channel, and
+    /// its hold-side overlap over the whole fall of the gate, both fitted to the release
+    /// of the characterised switch.
     pub fn switch_charge(&self, hold: f64, parasitic: f64) -> f64 {
         let s = self.switch;
+        let release = &self.corner.release;
         let area = self.switch_width * s.length;
         let gate_high = hold + self.boost_fraction(parasitic) * self.vdd();
-        0.5 * channel_charge(area, s.cox, self.switch_overdrive(hold, parasitic)) + self.switch_width * s.overlap * gate_high
+        release.channel_share * channel_charge(area, s.cox, self.switch_overdrive(hold, parasitic))
+            + self.switch_width * release.overlap * gate_high
     }
 
     /// Charge the dummy takes back as its gate rises to the high level.

@@ -1,6 +1,6 @@
 # Device characterisation
 
-The sizing takes its device constants from `kits/KIT.toml`, which `hois characterise KIT` writes from ngspice runs on single devices at each signed-off corner of the kit. Every corner is one ngspice process, single-threaded, and the corners run at the same time. The process loads the kit's model library at the corner's process section, reads the capacitor and resistor parameter files of the corner's passives over it (`high` or `low`, nothing for `nom`), and sets the temperature and `vdd`. The measurements are five deck bodies in `benches/characterise/`, which a short header written by Hois includes together with the device sizes. Each body prints its figures as `name = value ...` lines, and Hois fits the constants from them.
+The sizing takes its device constants from `kits/KIT.toml`, which `hois characterise KIT` writes from ngspice runs on single devices at each signed-off corner of the kit. Every corner is one ngspice process, single-threaded, and the corners run at the same time. The process loads the kit's model library at the corner's process section, reads the capacitor and resistor parameter files of the corner's passives over it (`high` or `low`, nothing for `nom`), and sets the temperature and `vdd`. The measurements are six deck bodies in `benches/characterise/`, which a short header written by Hois includes together with the device sizes. Each body prints its figures as `name = value ...` lines, and Hois fits the constants from them.
 
 ## Devices
 
@@ -34,6 +34,7 @@ Capacitances are taken from the current into a held terminal in `.ac` at 1 MHz w
 | `off_current` | A/µm | drain current over W, with gmin lowered to 1e-18 S | \|Vgs\| = 0, \|Vds\| = 0.4 V, \|Vsb\| = 0 |
 | `ron_source`, `ron_width` | V, Ω·µm | 1 mV over the drain current, times W | \|Vgs\| = vdd, \|Vds\| = 1 mV, \|Vsb\| = 0 to 1 V in steps of 0.1 V |
 | `dummy` | C/µm | charge drawn from the hold source by the short nfet (`meas integ` of its current from 0 to 1 ns), over W, as the gate rises from 0 to `gate_high` in 50 ps | source and drain on one source at the hold voltage, bulk at 0, `gate_high` 0.2 to 0.8 V and hold 0 to 1.2 V in steps of 0.1 V |
+| `release` `channel_share`, `overlap` | ratio, F/µm | the charge per width that four fingers of the short nfet leave on 1 pF as the gate falls from the input plus vdd to ground in 50 ps, fed from 25 Ω, is (1 pF + junction) × step / W; share and overlap are fitted to q = share · L Cox (vdd − Vth(v)) + overlap (v + vdd) by least squares | input v = 0 to 1 V in steps of 0.1 V, every point within 3 % of the fit |
 | `mim` `area`, `perimeter` | F/µm², F/µm | C = area · s² + perimeter · 4s solved for plates of 10 × 10 µm and 25 × 25 µm | 0 V bias |
 
 The dummy charge is positive when the dummy takes charge from the hold node, which is the sign that cancels the charge an nfet switch releases at turn-off. At the typical corner a dummy with `gate_high` 0.4 V and hold 0.3 V draws 0.197 fC/µm.

@@ -55,7 +55,7 @@ The met trial of least supply current is taken. Where none is met, the trial who
 | switch on-resistance | `ron_width` at the hold voltage over W, times (vdd − Vth) / (Vgs − Vth) |
 | hold node | C_H + switch diffusion and overlap + 2 × dummy diffusion and overlap + follower gate load |
 | output node | load + own capacitor + follower drain diffusion + sink diffusion and overlap |
-| switch charge on the hold node | ½ W L Cox · max(0, Vgs − Vth(V_hold)) + W C_ov (V_hold + Vgs) |
+| switch charge on the hold node | k W L Cox · max(0, Vgs − Vth(V_hold)) + W C_ov,r (V_hold + Vgs), k and C_ov,r from the characterised release |
 | dummy charge | W_dummy × `dummy` charge per width at V_DH and the hold voltage |
 | step of one half | (dummy charge − switch charge) / hold node |
 | pedestal range | worst \|step(V_cm + v/2) − step(V_cm − v/2)\| over v = −0.4, 0 and +0.4 V |
@@ -68,16 +68,16 @@ The met trial of least supply current is taken. Where none is met, the trial who
 | settling | exp(−track time / Σ 1/(2π f_pole)) |
 | slew | I / C_out / (2π · 99.6 MHz), at least the 0.2 V swing |
 
-The switch charge counts the hold-side overlap over the whole fall of the gate, because the gate falls faster than the channel can hand back the overlap charge taken while it still conducts. The dummy width makes the step of one half zero at the common mode at the typical corner. V_DH is the highest characterised level at which the dummy charges at the lowest and highest hold voltage differ by at most 0.2 mV × C_H at every corner and the dummy stays below threshold at the lowest hold voltage.
+The switch charge counts the hold-side overlap over the whole fall of the gate, because the gate falls faster than the channel can hand back the overlap charge taken while it still conducts. The channel share k and the overlap C_ov,r are fitted at each corner to the charge that a 10 µm switch leaves on 1 pF as its gate falls from the input plus vdd to ground in 50 ps (*Device characterisation*). On SKY130 they come out at 0.56 to 0.57 and 0.25 to 0.29 fF/µm. With half the channel and the off-state overlap instead, the model read the study's steps 11 % low. The dummy width makes the step of one half zero at the common mode at the typical corner. V_DH is the highest characterised level at which the dummy charges at the lowest and highest hold voltage differ by at most 0.2 mV × C_H at every corner and the dummy stays below threshold at the lowest hold voltage.
 
 The model was held against the dummy study (*Design review*, Dummy study), a 10 µm switch on 1 pF with an ideal bootstrap at the typical corner. The tests in `tests/sizing.rs` require the bounds of the pedestal predictions, 0.3 mV and 30 %.
 
 | Figure | Model | Study |
 |---|---|---|
-| step at 0.15, 0.35 and 0.55 V, no dummy (mV) | −10.04, −10.37, −10.72 | −11.34, −11.71, −12.08 |
-| `range_mv`, no dummy | 0.68 | 0.74 |
-| cancelling width at 0.4 V (µm) | 52.7 | 59.6 |
-| `range_mv`, dummy held off at 0.4 V | 0.98 | 0.89 |
+| step at 0.15, 0.35 and 0.55 V, no dummy (mV) | −11.20, −11.55, −11.93 | −11.34, −11.71, −12.08 |
+| `range_mv`, no dummy | 0.73 | 0.74 |
+| cancelling width at 0.4 V (µm) | 58.7 | 59.6 |
+| `range_mv`, dummy held off at 0.4 V | 1.05 | 0.89 |
 
 ## Named values
 
@@ -106,27 +106,27 @@ One run of `make sky130` from this commit gave the design and figures below.
 
 | Part | Size |
 |---|---|
-| follower | P, 536.76 µm by 0.15 µm in 108 fingers, body on its source, 516.3 µA |
-| sink | P, 300.7 µm by 0.5 µm in 62 fingers |
+| follower | P, 348.95 µm by 0.15 µm in 70 fingers, body on its source, 754.9 µA |
+| sink | P, 439.56 µm by 0.5 µm in 88 fingers |
 | input common mode | 0.33 V (window 0.255 to 0.405 V) |
-| switch | 10.29 µm by 0.15 µm in 6 fingers |
-| dummy | 92.53 µm by 0.15 µm in 38 fingers, gate from 0 to 0.2 V |
+| switch | 9.98 µm by 0.15 µm in 4 fingers |
+| dummy | 99.6 µm by 0.15 µm in 40 fingers, gate from 0 to 0.2 V |
 | hold capacitor | 0.4 pF |
-| boost capacitor | 182.9 fF |
+| boost capacitor | 177.3 fF |
 | own output capacitor | none |
-| reference current | 129.1 µA |
+| reference current | 188.7 µA |
 | feedthrough cancellation | none |
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `track.bw_ghz` | 1.585 | 1.097 | 2.045 | ≥ 1.0 |
-| `noise.out_uv` | 189.4 | 212.8 | 190.7 | ≤ 250 |
-| `pedestal.range_mv` | 1.349 | 1.726 | 1.353 | ≤ 2 |
-| `pedestal.dummy_removed_mv` | 18.68 | 17.86 | 19.74 | ≥ 3 |
-| `feedthrough.ft_db` | −107.0 | −87.5 | −127.0 | ≤ −50 |
-| `dynamic.idd_ma` | 1.337 | 1.332 | 1.343 | ≤ 3 |
-| `headroom.margin_mv` | 80 | 80 | 80 | ≥ 0 |
+| `track.bw_ghz` | 1.589 | 1.099 | 2.053 | ≥ 1.0 |
+| `noise.out_uv` | 203.0 | 227.6 | 206.3 | ≤ 250 |
+| `pedestal.range_mv` | 1.448 | 1.808 | 1.552 | ≤ 2 |
+| `pedestal.dummy_removed_mv` | 21.37 | 20.24 | 22.75 | ≥ 3 |
+| `feedthrough.ft_db` | −107.0 | −83.8 | −127.0 | ≤ −50 |
+| `dynamic.idd_ma` | 1.933 | 1.928 | 1.938 | ≤ 3 |
+| `headroom.margin_mv` | 80 | 75.3 | 80 | ≥ 0 |
 
-No figure is predicted outside its limit. No trial of the search meets every aim: pedestal range and bandwidth trade against each other through the switch width over the hold capacitance, and the design taken falls 0.2 % short of the 1.1 GHz bandwidth aim at `slow_hot_low`.
+No figure is predicted outside its limit. No trial of the search meets every aim. Pedestal range and bandwidth trade against each other through the switch width over the hold capacitance, and the design taken has a pedestal range at `slow_hot_low` 4.0 % above its 1.74 mV aim.
 
-The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −87 to −127 dB. Coupling between the input and hold wiring is not in it, and the prediction is listed as a miss until extraction gives it. The output node also leaves out the capacitance of the follower's n-well to the substrate, which the tied body puts on the output.
+The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −84 to −127 dB. Coupling between the input and hold wiring is not in it, and the prediction is listed as a miss until extraction gives it. The output node also leaves out the capacitance of the follower's n-well to the substrate, which the tied body puts on the output.
