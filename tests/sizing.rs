@@ -387,3 +387,28 @@ fn size_command_refuses_what_it_cannot_size() {
         assert!(!dir.join("design.toml").exists(), "{args:?} wrote a design");
     }
 }
+
+#[test]
+fn window_and_misses_do_not_follow_the_corner_order() {
+    let constants = constants();
+    let forward: Vec<&CornerConstants> = constants.corner.iter().collect();
+    let backward: Vec<&CornerConstants> = constants.corner.iter().rev().collect();
+    for (kind, length) in [(MosKind::P, 0.15), (MosKind::P, 0.5), (MosKind::N, 0.5)] {
+        assert_eq!(window(&forward, kind, length, 0.2, 0.15).unwrap(), window(&backward, kind, length, 0.2, 0.15).unwrap());
+    }
+
+    let mut slow = clean();
+    slow.corner = "slow_hot_low".into();
+    slow.pedestal_range = 2.5e-3;
+    let mut fast = clean();
+    fast.corner = "fast_cold_high".into();
+    fast.bandwidth = 0.9e9;
+    let rows = |figures: &[CornerFigures]| {
+        let mut found: Vec<(String, String)> = misses(&spec(), figures, &[], SWING).into_iter().map(|m| (m.row, m.corner)).collect();
+        found.sort();
+        found
+    };
+    let both = rows(&[slow.clone(), fast.clone()]);
+    assert_eq!(both, rows(&[fast, slow]));
+    assert_eq!(both.len(), 2);
+}

@@ -362,7 +362,9 @@ pub fn window(
         for corner in corners {
             let gate_high = gate_levels(corner).last().copied().unwrap_or(0.0);
             let (margin, device) = headroom(corner, kind, length, common_mode, swing, follower_overdrive, gate_high)?;
-            if worst.as_ref().map_or(true, |w| margin < w.0) {
+            // a tie goes to the corner first by name, so the corners' order does not matter
+            let worse = worst.as_ref().map_or(true, |w| margin < w.0 || (margin == w.0 && corner.name < w.1));
+            if worse {
                 worst = Some((margin, corner.name.clone(), device));
             }
         }
@@ -381,7 +383,10 @@ pub fn window(
     }
     Ok(match best {
         Some((low, high)) => Window { kind, length, low, high, shortfall: None },
-        None => Window { kind, length, low: f64::NAN, high: f64::NAN, shortfall: least },
+        None => {
+            let at = least.as_ref().map_or(0.0, |l| l.1);
+            Window { kind, length, low: at, high: at, shortfall: least }
+        }
     })
 }
 
