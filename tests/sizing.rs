@@ -161,7 +161,6 @@ fn study<'a>(corner: &'a CornerConstants, dummy_width: f64, gate_high: f64) -> D
         // an ideal bootstrap puts the whole supply across the gate
         boost_capacitance: 1.0,
         dummy_gate_high: gate_high,
-        body_tied: true,
     }
 }
 

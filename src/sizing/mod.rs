@@ -229,7 +229,6 @@ struct Context<'a> {
     slow: &'a CornerConstants,
     kind: MosKind,
     length: f64,
-    body_tied: bool,
     common_mode: f64,
 }
 
@@ -250,7 +249,6 @@ impl<'a> Context<'a> {
             output_capacitance: trial.output,
             boost_capacitance: trial.boost,
             dummy_gate_high: trial.gate_high,
-            body_tied: self.body_tied,
         })
     }
 }
@@ -466,7 +464,6 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         slow,
         kind: chosen.kind,
         length: chosen.length,
-        body_tied: chosen.kind == MosKind::P,
         common_mode,
     };
 

@@ -25,8 +25,6 @@ pub struct Devices<'a> {
     pub output_capacitance: f64,
     pub boost_capacitance: f64,
     pub dummy_gate_high: f64,
-    /// the follower's bulk is tied to its source
-    pub body_tied: bool,
 }
 
 pub fn thermal_voltage(celsius: f64) -> f64 {

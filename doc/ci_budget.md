@@ -18,7 +18,7 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 | generator signoff | `signoff run signoff/generators_sky130.toml` | 15 s | 20 s |
 | block signoff | `signoff run signoff/track_hold_sky130.toml` | 5 s | 6 s |
 
-The serial steps take about 3 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. The two signoff runs take about 26 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder.
+The serial steps take about 3 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. The two signoff runs take about 26 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 57 s on every core of the development machine, and 2 min 30 s under `taskset -c 0,1`.
 
 The per-bench budgets (25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, 4 minutes for `dynamic` and `stress`) are measured when those benches exist.
 
