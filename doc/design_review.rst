@@ -53,7 +53,7 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - pedestal model and the 3 mV requirement built (20.24 mV predicted at worst), the fault runs not yet
+     - pedestal model and the 3 mV requirement built (20.30 mV predicted at worst), the fault runs not yet
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious

@@ -161,6 +161,7 @@ fn study<'a>(corner: &'a CornerConstants, dummy_width: f64, gate_high: f64) -> D
         // an ideal bootstrap puts the whole supply across the gate
         boost_capacitance: 1.0,
         dummy_gate_high: gate_high,
+        well: 0.0,
     }
 }
 
@@ -410,4 +411,15 @@ fn window_and_misses_do_not_follow_the_corner_order() {
     let both = rows(&[slow.clone(), fast.clone()]);
     assert_eq!(both, rows(&[fast, slow]));
     assert_eq!(both.len(), 2);
+}
+
+#[test]
+fn a_tied_p_follower_carries_its_well_and_an_n_follower_none() {
+    let kit = hois::kit::Kit::by_name("sky130").unwrap();
+    assert_eq!(hois::sizing::well_per_width(&kit, MosKind::N, 0.15).unwrap(), 0.0);
+    let short = hois::sizing::well_per_width(&kit, MosKind::P, 0.15).unwrap();
+    let long = hois::sizing::well_per_width(&kit, MosKind::P, 0.5).unwrap();
+    // the well covers at least the channel and its two diffusions, 0.15 + 2 x 0.265 um a finger
+    assert!(short > 0.68 * kit.well_capacitance && short < 5.0 * kit.well_capacitance, "{short:e}");
+    assert!(long > short);
 }

@@ -152,6 +152,8 @@ pub struct Kit {
     pub rules: Rules,
     /// conductors from the device contacts upward; the generators route on these
     pub stack: Vec<Layer>,
+    /// F/um^2 of n-well to substrate, as the kit's extraction rules give it
+    pub well_capacitance: f64,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]

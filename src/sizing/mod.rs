@@ -8,6 +8,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::equations::{droop, two_pole_partner};
 use crate::kit::{Constants, CornerConstants, Kit, MosKind, Nm};
+use crate::layout::{draw_mos, tap_ring, DrawError, Layer, MosNets, MosSpec};
 use crate::spec::Spec;
 use model::{overdrive, width_for, Devices};
 pub use predicted::{misses, CornerFigures, Miss, Predicted};
@@ -230,6 +231,7 @@ struct Context<'a> {
     kind: MosKind,
     length: f64,
     common_mode: f64,
+    well: f64,
 }
 
 impl<'a> Context<'a> {
@@ -249,8 +251,40 @@ impl<'a> Context<'a> {
             output_capacitance: trial.output,
             boost_capacitance: trial.boost,
             dummy_gate_high: trial.gate_high,
+            well: self.well,
         })
     }
+}
+
+/// Well capacitance per um of a P follower's width, from a drawn device of twenty fingers
+/// in its tap ring. An N follower sits in the substrate and has none.
+pub fn well_per_width(kit: &Kit, kind: MosKind, length: f64) -> Result<f64, SizingError> {
+    if kind == MosKind::N {
+        return Ok(0.0);
+    }
+    let fingers = 20;
+    let spec = MosSpec {
+        kind,
+        finger_width: FOLLOWER_FINGER,
+        length: (length * 1000.0).round() as Nm,
+        fingers,
+    };
+    let error = |e: DrawError| SizingError(format!("follower well: {e}"));
+    let mut layout = draw_mos(kit, &spec, &MosNets { gate: "g".into(), source: "s".into(), drain: "d".into() })
+        .map_err(error)?
+        .layout;
+    tap_ring(&mut layout, kit, kind, "s").map_err(error)?;
+    let area: f64 = layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::NWell)
+        .map(|s| s.rect.width() as f64 * s.rect.height() as f64 * 1e-6)
+        .sum();
+    if !(area > 0.0) {
+        return Err(SizingError("follower well: the drawn P device has no n-well".into()));
+    }
+    let width = fingers as f64 * FOLLOWER_FINGER as f64 / 1000.0;
+    Ok(area / width * kit.well_capacitance)
 }
 
 /// Level of the rising dummy gate, each characterised one tried from the top.
@@ -465,6 +499,7 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         kind: chosen.kind,
         length: chosen.length,
         common_mode,
+        well: well_per_width(kit, chosen.kind, chosen.length)?,
     };
 
     // search

@@ -25,6 +25,8 @@ pub struct Devices<'a> {
     pub output_capacitance: f64,
     pub boost_capacitance: f64,
     pub dummy_gate_high: f64,
+    /// F per um of follower width: the well that a body tied to the output puts on it
+    pub well: f64,
 }
 
 pub fn thermal_voltage(celsius: f64) -> f64 {
@@ -120,8 +122,8 @@ impl Devices<'_> {
 
     /// Everything on one output node.
     pub fn output_node(&self) -> f64 {
-        // a tied body puts the drain junction on the output, a grounded one the source junction
-        let follower = self.follower_width * self.follower.junction;
+        // a tied body puts the drain junction and the well on the output, a grounded one the source junction
+        let follower = self.follower_width * (self.follower.junction + self.well);
         let sink = self.sink_width * (self.sink.junction + self.sink.overlap);
         self.output_capacitance + follower + sink
     }

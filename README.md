@@ -9,7 +9,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` from `in` to `hold`, and the dummy with source and drain on `hold`, in one substrate tap ring on `vss` |
 | `hold_capacitor` | `hold`, `vss` | square `cap_mim_m3_1` of the hold capacitance, top plate on met4 to `hold`, bottom plate on met3 to `vss` |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 9.98 µm by 0.15 µm in four fingers, a dummy of 99.6 µm in 40 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. Its gate is a pin of the cell, which the sampler will drive from ground to V_DH (0.2 V in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 10.2 µm by 0.15 µm in six fingers, a dummy of 101.85 µm in 42 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. Its gate is a pin of the cell, which the sampler will drive from ground to V_DH (0.2 V in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 

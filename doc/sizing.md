@@ -54,7 +54,7 @@ The met trial of least supply current is taken. Where none is met, the trial who
 | switch gate-source voltage | vdd · C_B / (C_B + 1.5 C_gate), C_gate = W (L Cox + 2 C_ov), C_B = 8 · 1.5 C_gate |
 | switch on-resistance | `ron_width` at the hold voltage over W, times (vdd − Vth) / (Vgs − Vth) |
 | hold node | C_H + switch diffusion and overlap + 2 × dummy diffusion and overlap + follower gate load |
-| output node | load + own capacitor + follower drain diffusion + sink diffusion and overlap |
+| output node | load + own capacitor + follower drain diffusion + follower n-well for a P follower (its drawn area per width, from twenty fingers in their tap ring, times 0.12 fF/µm², the extraction rules' value) + sink diffusion and overlap |
 | switch charge on the hold node | k W L Cox · max(0, Vgs − Vth(V_hold)) + W C_ov,r (V_hold + Vgs), k and C_ov,r from the characterised release |
 | dummy charge | W_dummy × `dummy` charge per width at V_DH and the hold voltage |
 | step of one half | (dummy charge − switch charge) / hold node |
@@ -106,27 +106,27 @@ One run of `make sky130` from this commit gave the design and figures below.
 
 | Part | Size |
 |---|---|
-| follower | P, 348.95 µm by 0.15 µm in 70 fingers, body on its source, 754.9 µA |
-| sink | P, 439.56 µm by 0.5 µm in 88 fingers |
+| follower | P, 410 µm by 0.15 µm in 82 fingers, body on its source, 887.2 µA |
+| sink | P, 516.36 µm by 0.5 µm in 104 fingers |
 | input common mode | 0.33 V (window 0.255 to 0.405 V) |
-| switch | 9.98 µm by 0.15 µm in 4 fingers |
-| dummy | 99.6 µm by 0.15 µm in 40 fingers, gate from 0 to 0.2 V |
+| switch | 10.2 µm by 0.15 µm in 6 fingers |
+| dummy | 101.85 µm by 0.15 µm in 42 fingers, gate from 0 to 0.2 V |
 | hold capacitor | 0.4 pF |
-| boost capacitor | 177.3 fF |
+| boost capacitor | 181.1 fF |
 | own output capacitor | none |
-| reference current | 188.7 µA |
+| reference current | 221.8 µA |
 | feedthrough cancellation | none |
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `track.bw_ghz` | 1.589 | 1.099 | 2.053 | ≥ 1.0 |
-| `noise.out_uv` | 203.0 | 227.6 | 206.3 | ≤ 250 |
-| `pedestal.range_mv` | 1.448 | 1.808 | 1.552 | ≤ 2 |
-| `pedestal.dummy_removed_mv` | 21.37 | 20.24 | 22.75 | ≥ 3 |
-| `feedthrough.ft_db` | −107.0 | −83.8 | −127.0 | ≤ −50 |
-| `dynamic.idd_ma` | 1.933 | 1.928 | 1.938 | ≤ 3 |
+| `track.bw_ghz` | 1.584 | 1.097 | 2.044 | ≥ 1.0 |
+| `noise.out_uv` | 190.6 | 214.2 | 192.5 | ≤ 250 |
+| `pedestal.range_mv` | 1.450 | 1.811 | 1.554 | ≤ 2 |
+| `pedestal.dummy_removed_mv` | 21.41 | 20.30 | 22.79 | ≥ 3 |
+| `feedthrough.ft_db` | −107.0 | −83.7 | −127.0 | ≤ −50 |
+| `dynamic.idd_ma` | 2.265 | 2.260 | 2.270 | ≤ 3 |
 | `headroom.margin_mv` | 80 | 75.3 | 80 | ≥ 0 |
 
-No figure is predicted outside its limit. No trial of the search meets every aim. Pedestal range and bandwidth trade against each other through the switch width over the hold capacitance, and the design taken has a pedestal range at `slow_hot_low` 4.0 % above its 1.74 mV aim.
+No figure is predicted outside its limit. No trial of the search meets every aim. Pedestal range and bandwidth trade against each other through the switch width over the hold capacitance, and the design taken has a pedestal range at `slow_hot_low` 4.2 % above its 1.74 mV aim.
 
-The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −84 to −127 dB. Coupling between the input and hold wiring is not in it, and the prediction is listed as a miss until extraction gives it. The output node also leaves out the capacitance of the follower's n-well to the substrate, which the tied body puts on the output.
+The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −84 to −127 dB. Coupling between the input and hold wiring is not in it, and the prediction is listed as a miss until extraction gives it.
