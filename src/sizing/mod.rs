@@ -7,9 +7,9 @@ use std::fmt;
 use serde::{Deserialize, Serialize};
 
 use crate::equations::{droop, two_pole_partner};
-use crate::kit::{Constants, CornerConstants, Kit, MosKind, Nm};
+use crate::kit::{Constants, ConstantsError, CornerConstants, Kit, MosConstants, MosKind, Nm};
 use crate::layout::{draw_mos, tap_ring, DrawError, Layer, MosNets, MosSpec};
-use crate::spec::Spec;
+use crate::spec::{Spec, SpecError};
 use model::{overdrive, width_for, Devices};
 pub use predicted::{misses, CornerFigures, Miss, Predicted};
 
@@ -153,6 +153,18 @@ impl fmt::Display for SizingError {
 
 impl std::error::Error for SizingError {}
 
+impl From<ConstantsError> for SizingError {
+    fn from(e: ConstantsError) -> SizingError {
+        SizingError(e.to_string())
+    }
+}
+
+impl From<SpecError> for SizingError {
+    fn from(e: SpecError) -> SizingError {
+        SizingError(e.to_string())
+    }
+}
+
 /// Conditions of the specification that every step reads.
 #[derive(Clone, Debug)]
 pub struct Conditions {
@@ -166,6 +178,7 @@ pub struct Conditions {
     pub bandwidth: f64,
     pub noise: f64,
     pub pedestal: f64,
+    pub pedestal_range: f64,
     pub feedthrough: f64,
     pub current: f64,
 }
@@ -177,7 +190,7 @@ pub fn signal_frequency(sample_rate: f64) -> f64 {
 
 impl Conditions {
     pub fn from_spec(spec: &Spec) -> Result<Conditions, SizingError> {
-        let limit = |row: &str| spec.row(row).map(|r| r.limit.value()).map_err(|e| SizingError(e.to_string()));
+        let limit = |row: &str| spec.row(row).map(|r| r.limit.value());
         Ok(Conditions {
             source: spec.source_resistance,
             load: spec.load_capacitance,
@@ -187,7 +200,8 @@ impl Conditions {
             signal: signal_frequency(spec.sample_rate),
             bandwidth: limit("bandwidth")? * 1e9,
             noise: limit("noise")? * 1e-6,
-            pedestal: limit("pedestal_range")? * 1e-3,
+            pedestal: limit("pedestal")? * 1e-3,
+            pedestal_range: limit("pedestal_range")? * 1e-3,
             feedthrough: limit("feedthrough")?,
             current: limit("supply_current")? * 1e-3,
         })
@@ -236,12 +250,11 @@ struct Context<'a> {
 
 impl<'a> Context<'a> {
     fn devices(&self, corner: &'a CornerConstants, trial: &Trial) -> Result<Devices<'a>, SizingError> {
-        let error = |e: crate::kit::ConstantsError| SizingError(e.to_string());
         Ok(Devices {
             corner,
-            switch: corner.mos(MosKind::N, SWITCH_LENGTH).map_err(error)?,
-            follower: corner.mos(self.kind, self.length).map_err(error)?,
-            sink: corner.mos(self.kind, SINK_LENGTH).map_err(error)?,
+            switch: corner.mos(MosKind::N, SWITCH_LENGTH)?,
+            follower: corner.mos(self.kind, self.length)?,
+            sink: corner.mos(self.kind, SINK_LENGTH)?,
             switch_width: trial.switch,
             dummy_width: trial.dummy,
             follower_width: trial.follower,
@@ -305,9 +318,8 @@ pub fn headroom(
     follower_overdrive: f64,
     gate_high: f64,
 ) -> Result<(f64, &'static str), SizingError> {
-    let error = |e: crate::kit::ConstantsError| SizingError(e.to_string());
-    let switch = corner.mos(MosKind::N, SWITCH_LENGTH).map_err(error)?;
-    let follower = corner.mos(kind, length).map_err(error)?;
+    let switch = corner.mos(MosKind::N, SWITCH_LENGTH)?;
+    let follower = corner.mos(kind, length)?;
     let vdd = corner.vdd;
     let low = common_mode - swing;
     let high = common_mode + swing;
@@ -317,7 +329,7 @@ pub fn headroom(
         (low, "input above ground"),
         (vdd - high, "input below the supply"),
         (boosted - switch.vth(high) - SWITCH_OVERDRIVE, "switch in triode with its overdrive"),
-        (switch.vth(low) - (gate_high - low), "dummy below threshold"),
+        (dummy_headroom(switch, gate_high, low), "dummy below threshold"),
     ];
     match kind {
         MosKind::P => {
@@ -341,6 +353,11 @@ pub fn headroom(
         .min_by(|a, b| a.0.partial_cmp(&b.0).unwrap())
         .unwrap();
     Ok((worst.0 - HEADROOM_MARGIN, worst.1))
+}
+
+/// How far the dummy's gate-source voltage at `gate_high` stays below its threshold at `low`.
+fn dummy_headroom(switch: &MosConstants, gate_high: f64, low: f64) -> f64 {
+    switch.vth(low) - (gate_high - low)
 }
 
 /// The window of common mode where every corner has headroom, as (low, high).
@@ -425,7 +442,7 @@ pub fn window(
 fn corners_of<'a>(kit: &Kit, constants: &'a Constants) -> Result<Vec<&'a CornerConstants>, SizingError> {
     kit.corners
         .iter()
-        .map(|c| constants.corner(c.name).map_err(|e| SizingError(e.to_string())))
+        .map(|c| Ok(constants.corner(c.name)?))
         .collect()
 }
 
@@ -443,7 +460,7 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     if constants.kit != kit.name {
         return Err(SizingError(format!("constants are for kit '{}', not '{}'", constants.kit, kit.name)));
     }
-    spec.supply(kit.name).map_err(|e| SizingError(e.to_string()))?;
+    spec.supply(kit.name)?;
     let conditions = Conditions::from_spec(spec)?;
     let corners = corners_of(kit, constants)?;
     let typical = find(&corners, "typical")?;
@@ -548,7 +565,7 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
                 "targets: bandwidth {:.2} GHz, noise {:.0} uV, range {:.2} mV, current {:.2} mA",
                 c.bandwidth * BANDWIDTH_MARGIN / 1e9,
                 c.noise / NOISE_MARGIN * 1e6,
-                c.pedestal / PEDESTAL_MARGIN * 1e3,
+                c.pedestal_range / PEDESTAL_MARGIN * 1e3,
                 c.current / CURRENT_MARGIN * 1e3
             ),
         ],
@@ -678,9 +695,7 @@ fn trial(
     let slow = context.slow;
     for _ in 0..TRIAL_PASSES {
         // switch from the slow corner's pole
-        let devices = context.devices(slow, &t)?;
-        let gate = devices.switch_gate() / t.switch;
-        t.boost = BOOST_RATIO * (1.0 + BOOT_PARASITIC) * gate * t.switch;
+        t.boost = BOOST_RATIO * (1.0 + BOOT_PARASITIC) * context.devices(slow, &t)?.switch_gate();
         let devices = context.devices(slow, &t)?;
         let resistance = 1.0 / (2.0 * PI * switch_pole * devices.hold_node(true)) - c.source;
         if resistance <= 0.0 {
@@ -739,7 +754,7 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
                 ok = false;
                 break;
             };
-            let below = devices.switch.vth(low) - (gate_high - low) >= HEADROOM_MARGIN;
+            let below = dummy_headroom(devices.switch, gate_high, low) >= HEADROOM_MARGIN;
             if (at_low - at_high).abs() > DUMMY_SPREAD * c.pedestal * trial.hold || !below {
                 ok = false;
                 break;
@@ -764,7 +779,7 @@ fn score(context: &Context, trial: &Trial) -> Result<(f64, bool, f64, &'static s
         let shortfalls = [
             (c.bandwidth * BANDWIDTH_MARGIN / figures.bandwidth - 1.0, "bandwidth"),
             (figures.noise / (c.noise / NOISE_MARGIN) - 1.0, "noise"),
-            (figures.pedestal_range / (c.pedestal / PEDESTAL_MARGIN) - 1.0, "pedestal_range"),
+            (figures.pedestal_range / (c.pedestal_range / PEDESTAL_MARGIN) - 1.0, "pedestal_range"),
             (DUMMY_REMOVED_FACTOR * c.pedestal / figures.dummy_removed - 1.0, "dummy_removed"),
             (figures.supply_current / (c.current / CURRENT_MARGIN) - 1.0, "supply_current"),
         ];
