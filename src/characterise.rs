@@ -527,10 +527,15 @@ pub fn corner_constants(corner: &Corner, figures: &Figures) -> Result<CornerCons
     let mut dummy = Vec::new();
     for level in GATE_STEPS {
         let charge = figures.values(&format!("dummy_g{level}"), HOLD_STEPS)?;
+        let gate = -figures.values(&format!("dummy_gate_g{level}"), 1)?[0] / (HOLD_STEPS as f64 * width);
+        if !(gate > 0.0) {
+            return fail(format!("figure dummy_gate_g{level}: the gate draws {gate} C/um from its driver"));
+        }
         dummy.push(DummyCharge {
             gate_high: level as f64 / 10.0,
             hold: hold_voltages(),
             charge: charge.iter().map(|q| round(q / width)).collect(),
+            gate: round(gate),
         });
     }
 

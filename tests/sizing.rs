@@ -161,6 +161,7 @@ fn study<'a>(corner: &'a CornerConstants, dummy_width: f64, gate_high: f64) -> D
         // an ideal bootstrap puts the whole supply across the gate
         boost_capacitance: 1.0,
         dummy_gate_high: gate_high,
+        dummy_couple: 0.0,
         well: 0.0,
     }
 }

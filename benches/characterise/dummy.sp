@@ -40,7 +40,8 @@ xg8 dummy_g8 dummy_level
 option noinit
 tran 1p 1n
 
-* charge in C, positive when current flows from the hold node into its source
+* charge in C, positive when current flows from the hold node into its source;
+* the gate charge is that of all thirteen hold levels, negative when drawn from the driver
 foreach level 2 3 4 5 6 7 8
   let charge = vector(13)
   foreach hold 0 1 2 3 4 5 6 7 8 9 10 11 12
@@ -48,5 +49,7 @@ foreach level 2 3 4 5 6 7 8
     let charge[{$hold}] = drawn
   end
   echo dummy_g{$level} = $&charge
+  meas tran gate_drawn integ i(vdummy_g{$level}) from=0 to=1n
+  echo dummy_gate_g{$level} = $&gate_drawn
 end
 .endc

@@ -1,9 +1,15 @@
+mod bootstrap;
+mod clock_driver;
 mod hold_capacitor;
 mod probes;
+mod sampler;
 mod sampling_switch;
 
+pub use bootstrap::Bootstrap;
+pub use clock_driver::{ClockDriver, Inverter};
 pub use hold_capacitor::HoldCapacitor;
 pub use probes::{MimProbe, MosProbe};
+pub use sampler::Sampler;
 pub use sampling_switch::SamplingSwitch;
 
 use crate::kit::{Kit, MosKind, Nm};
@@ -44,6 +50,11 @@ pub trait Cell {
     fn ports(&self) -> Vec<Port>;
     fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError>;
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError>;
+
+    /// Cells that the netlist instantiates, whose subcircuits go in the same file.
+    fn children(&self) -> Vec<Box<dyn Cell>> {
+        Vec::new()
+    }
 }
 
 /// A transistor by its total width, split into equal fingers.

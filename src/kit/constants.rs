@@ -99,6 +99,8 @@ pub struct DummyCharge {
     pub hold: Vec<f64>,
     /// C/um
     pub charge: Vec<f64>,
+    /// C/um drawn from the gate driver, the mean over the hold voltages
+    pub gate: f64,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -217,6 +219,36 @@ impl CornerConstants {
             .iter()
             .find(|d| (d.gate_high - gate_high).abs() < 1e-6)
             .ok_or_else(|| ConstantsError(format!("corner {}: no dummy charge at {gate_high} V", self.name)))
+    }
+
+    /// Charge per um taken from the hold node and charge per um drawn from the gate driver,
+    /// at a gate level between characterised ones, linear in the level. A level outside the
+    /// table is taken at most half a step beyond it.
+    pub fn dummy_between(&self, gate_high: f64, hold: f64) -> Result<(f64, f64), ConstantsError> {
+        let mut levels: Vec<&DummyCharge> = self.dummy.iter().collect();
+        levels.sort_by(|a, b| a.gate_high.partial_cmp(&b.gate_high).unwrap());
+        if levels.len() < 2 {
+            return Err(ConstantsError(format!("corner {}: fewer than two dummy levels", self.name)));
+        }
+        let upper = levels
+            .iter()
+            .position(|d| d.gate_high >= gate_high)
+            .unwrap_or(levels.len() - 1)
+            .max(1);
+        let (a, b) = (levels[upper - 1], levels[upper]);
+        let step = b.gate_high - a.gate_high;
+        if gate_high < a.gate_high - step / 2.0 || gate_high > b.gate_high + step / 2.0 || !gate_high.is_finite() {
+            return Err(ConstantsError(format!(
+                "corner {}: dummy level {gate_high} V is beyond the characterised {} to {} V",
+                self.name,
+                levels[0].gate_high,
+                levels[levels.len() - 1].gate_high
+            )));
+        }
+        let share = (gate_high - a.gate_high) / step;
+        let charge = a.charge_at(hold) + share * (b.charge_at(hold) - a.charge_at(hold));
+        let gate = a.gate + share * (b.gate - a.gate);
+        Ok((charge, gate))
     }
 }
 

@@ -45,6 +45,10 @@ pub const DUMMY_REMOVED_FACTOR: f64 = 1.5;
 pub const FEEDTHROUGH_GUARD: f64 = 6.0;
 /// residual coupling of a cancelled pair, as a fraction of one device
 pub const CANCEL_RESIDUAL: f64 = 0.1;
+/// the divider's capacitor to ground over the dummy gates it lifts
+pub const DIVIDER_GROUND: f64 = 1.0;
+/// passes of the divider's level, whose load follows the level
+const DIVIDER_PASSES: usize = 8;
 /// lower edge of the noise integral, Hz
 pub const NOISE_LOW: f64 = 10e3;
 
@@ -100,10 +104,59 @@ pub struct Design {
     pub follower_current_ua: f64,
     pub reference_current_ua: f64,
     pub feedthrough_cancel: bool,
+    /// the dummy gate divider: from the late phase to the dummy gates, and from there to ground
+    pub dummy_couple_ff: f64,
+    pub dummy_ground_ff: f64,
     pub switch: Transistor,
     pub dummy: Transistor,
     pub follower: Transistor,
     pub sink: Transistor,
+    pub bootstrap: Bootstrap,
+}
+
+/// The bootstrap of one half. Its devices scale with the switch.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Bootstrap {
+    /// boosted plate to the switch gate
+    pub turn_on: Transistor,
+    /// supply to the boosted plate, gate on the switch gate
+    pub charge_top: Transistor,
+    /// supply to the turn-on gate in hold
+    pub release: Transistor,
+    /// turn-on gate to the lower plate in track
+    pub start: Transistor,
+    /// input to the lower plate, gate on the switch gate
+    pub input_side: Transistor,
+    /// lower plate to ground in hold
+    pub charge_bottom: Transistor,
+    /// switch gate pull-down and its cascode
+    pub cascode: Transistor,
+    pub pull_down: Transistor,
+}
+
+/// bootstrap device widths over the switch width
+pub const TURN_ON_RATIO: f64 = 0.6;
+pub const CHARGE_TOP_RATIO: f64 = 0.4;
+pub const INPUT_SIDE_RATIO: f64 = 0.3;
+pub const CHARGE_BOTTOM_RATIO: f64 = 0.2;
+pub const PULL_DOWN_RATIO: f64 = 0.3;
+pub const TURN_ON_GATE_RATIO: f64 = 0.1;
+
+impl Bootstrap {
+    pub fn scaled(switch_um: f64, grid: Nm) -> Bootstrap {
+        let device = |kind, ratio: f64| Transistor::drawn(kind, ratio * switch_um, SWITCH_LENGTH, SWITCH_FINGER, grid);
+        Bootstrap {
+            turn_on: device(MosKind::P, TURN_ON_RATIO),
+            charge_top: device(MosKind::P, CHARGE_TOP_RATIO),
+            release: device(MosKind::P, TURN_ON_GATE_RATIO),
+            start: device(MosKind::N, TURN_ON_GATE_RATIO),
+            input_side: device(MosKind::N, INPUT_SIDE_RATIO),
+            charge_bottom: device(MosKind::N, CHARGE_BOTTOM_RATIO),
+            cascode: device(MosKind::N, PULL_DOWN_RATIO),
+            pull_down: device(MosKind::N, PULL_DOWN_RATIO),
+        }
+    }
 }
 
 impl Design {
@@ -235,6 +288,8 @@ struct Trial {
     sink: f64,
     current: f64,
     boost: f64,
+    couple: f64,
+    ground: f64,
 }
 
 struct Context<'a> {
@@ -249,6 +304,24 @@ struct Context<'a> {
 }
 
 impl<'a> Context<'a> {
+    /// The level the divider puts on the dummy gates at this corner, or the typical level
+    /// scaled with the supply before the divider is sized.
+    fn dummy_level(&self, corner: &CornerConstants, trial: &Trial) -> f64 {
+        let scaled = trial.gate_high * corner.vdd / self.typical.vdd;
+        if trial.couple <= 0.0 {
+            return scaled;
+        }
+        let mut level = scaled;
+        for _ in 0..DIVIDER_PASSES {
+            let Ok((_, gate)) = corner.dummy_between(level, self.common_mode) else {
+                return f64::NAN;
+            };
+            let dummies = 2.0 * trial.dummy * gate / level;
+            level = corner.vdd * trial.couple / (trial.couple + trial.ground + dummies);
+        }
+        level
+    }
+
     fn devices(&self, corner: &'a CornerConstants, trial: &Trial) -> Result<Devices<'a>, SizingError> {
         Ok(Devices {
             corner,
@@ -263,7 +336,8 @@ impl<'a> Context<'a> {
             hold_capacitance: trial.hold,
             output_capacitance: trial.output,
             boost_capacitance: trial.boost,
-            dummy_gate_high: trial.gate_high,
+            dummy_gate_high: self.dummy_level(corner, trial),
+            dummy_couple: trial.couple,
             well: self.well,
         })
     }
@@ -691,6 +765,8 @@ fn trial(
         sink: 20.0,
         current: 100e-6,
         boost: 0.0,
+        couple: 0.0,
+        ground: 0.0,
     };
     let slow = context.slow;
     for _ in 0..TRIAL_PASSES {
@@ -716,9 +792,11 @@ fn trial(
         t.sink = width_for(devices.sink, t.current, SINK_OVERDRIVE);
 
         // dummy cancels the step of its half at the common mode
+        t.couple = 0.0;
         let (gate_high, dummy) = dummy_for(context, &t)?;
         t.gate_high = gate_high;
         t.dummy = dummy;
+        (t.couple, t.ground) = divider(context.typical, &t, context.common_mode)?;
     }
     if !(t.switch.is_finite() && t.follower.is_finite() && t.dummy.is_finite()) || t.switch > 2000.0 || t.follower > 5000.0 {
         return Ok(None);
@@ -754,7 +832,7 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
                 ok = false;
                 break;
             };
-            let below = dummy_headroom(devices.switch, gate_high, low) >= HEADROOM_MARGIN;
+            let below = dummy_headroom(devices.switch, devices.dummy_gate_high, low) >= HEADROOM_MARGIN;
             if (at_low - at_high).abs() > DUMMY_SPREAD * c.pedestal * trial.hold || !below {
                 ok = false;
                 break;
@@ -765,6 +843,16 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
         }
     }
     fallback.ok_or_else(|| SizingError("the constants hold no dummy charge".into()))
+}
+
+/// The divider from the late phase that lifts both halves' dummy gates to the typical level:
+/// a capacitor to ground as large as the dummy gates, and the coupling capacitor above them.
+fn divider(typical: &CornerConstants, trial: &Trial, common_mode: f64) -> Result<(f64, f64), SizingError> {
+    let (_, gate) = typical.dummy_between(trial.gate_high, common_mode)?;
+    let dummies = 2.0 * trial.dummy * gate / trial.gate_high;
+    let ground = DIVIDER_GROUND * dummies;
+    let couple = trial.gate_high / (typical.vdd - trial.gate_high) * (ground + dummies);
+    Ok((couple, ground))
 }
 
 /// Cost of a trial: its current where every figure holds with margin, else a penalty
@@ -835,9 +923,9 @@ fn corner_figures(context: &Context, d: &Devices, cancelled: bool) -> CornerFigu
 
     let vdd = d.vdd();
     let gate = d.switch_gate() * (1.0 + BOOT_PARASITIC);
-    let dummy_gate = d.dummy_width * 2.0 * d.switch.overlap * d.dummy_gate_high / vdd;
-    // the clock driver and bootstrap device gates taken as much again as the switch gate
-    let switched = 2.0 * (2.0 * gate + dummy_gate);
+    // the clock driver and bootstrap device gates taken as much again as the switch gate,
+    // and the divider's coupling capacitor once for both halves
+    let switched = 2.0 * 2.0 * 2.0 * gate + d.dummy_couple;
     let branches = if context.kind == MosKind::P { 2.0 } else { 1.0 };
     let supply_current = model::supply_current(d.follower_current, MIRROR_RATIO, branches, c.sample_rate * vdd * switched);
 
@@ -919,6 +1007,8 @@ fn draw(context: &Context, kit: &Kit, spec: &Spec, t: &Trial) -> Design {
         hold_pf: round(t.hold * 1e12, 3),
         output_pf: round(t.output * 1e12, 3),
         boost_ff: round(t.boost * 1e15, 1),
+        dummy_couple_ff: round(t.couple * 1e15, 1),
+        dummy_ground_ff: round(t.ground * 1e15, 1),
         dummy_gate_high_v: t.gate_high,
         follower_current_ua: round(t.current * 1e6, 1),
         reference_current_ua: round(t.current / MIRROR_RATIO * 1e6, 1),
@@ -927,6 +1017,7 @@ fn draw(context: &Context, kit: &Kit, spec: &Spec, t: &Trial) -> Design {
         dummy: Transistor::drawn(MosKind::N, t.dummy, SWITCH_LENGTH, SWITCH_FINGER, grid),
         follower: Transistor::drawn(kind, t.follower, context.length, FOLLOWER_FINGER, grid),
         sink: Transistor::drawn(kind, t.sink, SINK_LENGTH, FOLLOWER_FINGER, grid),
+        bootstrap: Bootstrap::scaled(Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid).width_um(), grid),
     }
 }
 
@@ -941,6 +1032,8 @@ fn undraw(design: &Design) -> Trial {
         sink: design.sink.width_um(),
         current: design.follower_current(),
         boost: design.boost_capacitance(),
+        couple: design.dummy_couple_ff * 1e-15,
+        ground: design.dummy_ground_ff * 1e-15,
     }
 }
 

@@ -24,7 +24,10 @@ pub struct Devices<'a> {
     pub hold_capacitance: f64,
     pub output_capacitance: f64,
     pub boost_capacitance: f64,
+    /// the level on the dummy gates at this corner
     pub dummy_gate_high: f64,
+    /// the divider's coupling capacitor, shared by both halves
+    pub dummy_couple: f64,
     /// F per um of follower width: the well that a body tied to the output puts on it
     pub well: f64,
 }
@@ -162,8 +165,8 @@ impl Devices<'_> {
 
     /// Charge the dummy takes back as its gate rises to the high level.
     pub fn dummy_charge(&self, hold: f64) -> Option<f64> {
-        let table = self.corner.dummy(self.dummy_gate_high).ok()?;
-        Some(self.dummy_width * table.charge_at(hold))
+        let (charge, _) = self.corner.dummy_between(self.dummy_gate_high, hold).ok()?;
+        Some(self.dummy_width * charge)
     }
 
     /// Step of one hold node, negative when charge is lost.

@@ -3,7 +3,7 @@ pub mod spice;
 use std::fs;
 use std::path::Path;
 
-use crate::circuit::{Cell, HoldCapacitor, MimProbe, MosProbe, SamplingSwitch};
+use crate::circuit::{Cell, HoldCapacitor, MimProbe, MosProbe, SamplingSwitch, Subcircuit};
 use crate::kit::{Kit, MosKind};
 use crate::layout::{gds, lef};
 use crate::sizing::Design;
@@ -26,6 +26,20 @@ pub fn cells(kit: &Kit, design: &Design) -> Vec<Box<dyn Cell>> {
     ]
 }
 
+/// The subcircuits a cell's file holds: every cell below it once, deepest first, then its own.
+pub fn netlists(kit: &Kit, cell: &dyn Cell) -> Result<Vec<Subcircuit>, crate::layout::DrawError> {
+    let mut found: Vec<Subcircuit> = Vec::new();
+    for child in cell.children() {
+        for sub in netlists(kit, child.as_ref())? {
+            if !found.iter().any(|f| f.name == sub.name) {
+                found.push(sub);
+            }
+        }
+    }
+    found.push(cell.netlist(kit)?);
+    Ok(found)
+}
+
 /// Write CELL.spice, CELL.gds and CELL.lef for every cell into `out`.
 pub fn write_all(kit: &Kit, design: &Design, out: &Path) -> Result<Vec<String>, String> {
     if design.kit != kit.name {
@@ -36,11 +50,11 @@ pub fn write_all(kit: &Kit, design: &Design, out: &Path) -> Result<Vec<String>, 
     for cell in cells(kit, design) {
         let name = cell.name().to_string();
         let fail = |e: crate::layout::DrawError| format!("{name}: {e}");
-        let netlist = cell.netlist(kit).map_err(fail)?;
+        let netlists = netlists(kit, cell.as_ref()).map_err(fail)?;
         let layout = cell.layout(kit).map_err(fail)?;
 
         let spice_path = out.join(format!("{name}.spice"));
-        fs::write(&spice_path, spice::file(kit, &[netlist])).map_err(|e| format!("{}: {e}", spice_path.display()))?;
+        fs::write(&spice_path, spice::file(kit, &netlists)).map_err(|e| format!("{}: {e}", spice_path.display()))?;
 
         gds::write(kit, &[(&name, &layout)], &out.join(format!("{name}.gds")))?;
 
