@@ -3,6 +3,7 @@ pub mod circuit;
 pub mod equations;
 pub mod kit;
 pub mod layout;
+pub mod measure;
 pub mod port;
 pub mod sizing;
 pub mod spec;

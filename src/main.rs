@@ -9,7 +9,8 @@ use hois::spec::Spec;
 const USAGE: &str = "usage:
     hois size SPEC --kit KIT [--constants FILE] [--out DIR]
     hois views --design FILE --out DIR
-    hois characterise KIT";
+    hois characterise KIT
+    hois measure pedestal [DIR]";
 
 fn views(args: &[String]) -> Result<(), String> {
     let mut design = None;
@@ -56,6 +57,23 @@ fn characterise(args: &[String]) -> Result<(), String> {
     }
     std::fs::write(&out, text).map_err(|e| format!("{}: {e}", out.display()))?;
     println!("{}: {} corners of {}", out.display(), constants.corner.len(), kit.name);
+    Ok(())
+}
+
+fn measure(args: &[String]) -> Result<(), String> {
+    let (name, rest) = args.split_first().ok_or(format!("measure needs a measurement name\n{USAGE}"))?;
+    if name != "pedestal" {
+        return Err(format!("unknown measurement '{name}'\n{USAGE}"));
+    }
+    let folder = match rest {
+        [] => std::env::var_os("SIGNOFF_DIR").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(".")),
+        [folder] => PathBuf::from(folder),
+        [_, extra, ..] => return Err(format!("unknown argument '{extra}'\n{USAGE}")),
+    };
+
+    let pedestal = hois::measure::pedestal::read_folder(&folder).map_err(|e| e.to_string())?;
+    println!("diff_mv = {:.4}", pedestal.diff_mv);
+    println!("range_mv = {:.4}", pedestal.range_mv);
     Ok(())
 }
 
@@ -119,6 +137,7 @@ fn main() -> ExitCode {
         Some("views") => views(&args[1..]),
         Some("characterise") => characterise(&args[1..]),
         Some("size") => size(&args[1..]),
+        Some("measure") => measure(&args[1..]),
         Some("help") | Some("--help") => {
             println!("{USAGE}");
             Ok(())

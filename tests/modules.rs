@@ -2,7 +2,7 @@ use std::fs;
 use std::path::Path;
 
 /// a module may use only those after it, and `port`
-const ORDER: [&str; 8] = ["views", "circuit", "sizing", "spec", "equations", "characterise", "layout", "kit"];
+const ORDER: [&str; 9] = ["measure", "views", "circuit", "sizing", "spec", "equations", "characterise", "layout", "kit"];
 
 fn sources(path: &Path, found: &mut Vec<(String, String)>) {
     if path.is_dir() {
