@@ -4,7 +4,7 @@ CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy clean
+.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal clean
 
 all: sky130
 
@@ -35,6 +35,17 @@ study-dummy:
 	mkdir -p build/studies
 	ngspice -b benches/studies/dummy_charge.sp > build/studies/dummy_charge.log
 	grep -E '^(none|plain|off[1-4]) |^threshold|^ *[0-9]+\s' build/studies/dummy_charge.log
+
+# the pedestal bench with one dummy idle, in a patched copy; SIM=--schematic before layout
+IDLE := build/studies/one_dummy_idle
+study-pedestal: sky130
+	rm -rf $(IDLE)
+	mkdir -p $(IDLE)/build $(IDLE)/target
+	cp -r benches signoff $(IDLE)/
+	cp -r build/sky130 $(IDLE)/build/
+	ln -s $(CURDIR)/target/release $(IDLE)/target/release
+	cd $(IDLE) && patch -p1 --quiet < $(CURDIR)/benches/studies/one_dummy_idle.patch
+	cd $(IDLE) && signoff sim signoff/track_hold_sky130.toml pedestal --samples 0 $(SIM)
 
 clean:
 	rm -rf build

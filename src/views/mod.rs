@@ -1,4 +1,5 @@
 pub mod spice;
+pub mod stand_in;
 
 use std::fs;
 use std::path::Path;
@@ -46,6 +47,11 @@ pub fn write_all(kit: &Kit, design: &Design, out: &Path) -> Result<Vec<String>, 
         return Err(format!("the design is for kit '{}', not '{}'", design.kit, kit.name));
     }
     fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let operating = out.join("operating.spice");
+    fs::write(&operating, spice::operating(kit, design)).map_err(|e| format!("{}: {e}", operating.display()))?;
+    let follower = stand_in::follower(kit, design).map_err(|e| format!("follower stand-in: {e}"))?;
+    let stand_in_path = out.join("follower_stand_in.spice");
+    fs::write(&stand_in_path, spice::file(kit, &[follower])).map_err(|e| format!("{}: {e}", stand_in_path.display()))?;
     let mut written = Vec::new();
     for cell in cells(kit, design) {
         let name = cell.name().to_string();

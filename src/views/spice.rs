@@ -1,11 +1,14 @@
 use crate::circuit::Subcircuit;
 use crate::kit::Kit;
+use crate::sizing::Design;
 
 pub fn subcircuit(sub: &Subcircuit) -> String {
     let mut text = format!(".subckt {} {}\n", sub.name, sub.ports.join(" "));
     for inst in &sub.instances {
         let params: Vec<String> = inst.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
-        text.push_str(&format!("{} {} {} {}\n", inst.name, inst.nodes.join(" "), inst.model, params.join(" ")));
+        let line = format!("{} {} {} {}", inst.name, inst.nodes.join(" "), inst.model, params.join(" "));
+        text.push_str(line.trim_end());
+        text.push('\n');
     }
     text.push_str(&format!(".ends {}\n", sub.name));
     text
@@ -19,4 +22,12 @@ pub fn file(kit: &Kit, subs: &[Subcircuit]) -> String {
         text.push_str(&subcircuit(sub));
     }
     text
+}
+
+/// The design's operating conditions as parameters for the benches.
+pub fn operating(kit: &Kit, design: &Design) -> String {
+    format!(
+        "* operating point of the {} design, written by hois views\n.param vcm={}\n",
+        kit.name, design.common_mode_v
+    )
 }

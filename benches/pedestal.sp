@@ -1,0 +1,70 @@
+* pedestal at the track-to-hold edge: two sampler halves, the clock driver, follower stand-ins
+.param side=0
+.csparam fs={fs}
+
+vsup vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0 50p 50p {0.5/fs-50p} {1/fs})
+
+* differential dc input, side = -1, 0 or +1 for -vid/2, 0 and +vid/2
+vinp srcp 0 {vcm+side*vid/4}
+vinn srcn 0 {vcm-side*vid/4}
+rsp srcp inp {rsrc} noisy=0
+rsn srcn inn {rsrc} noisy=0
+
+xclock clk track trackb late dummy_gate vdd 0 clock_driver
+xp inp holdp gatep track trackb late dummy_gate vdd 0 sampler
+xn inn holdn gaten track trackb late dummy_gate vdd 0 sampler
+
+* followers and their loads
+xfp holdp outp vdd 0 follower_stand_in
+xfn holdn outn vdd 0 follower_stand_in
+clp outp 0 {cload}
+cln outn 0 {cload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* three opening cycles, the measured edge at 3.5 periods, and the next rising edge
+let stop = 4.02/fs
+let lag_least = 1e9
+
+alterparam side=-1
+reset
+tran 10p $&stop
+wrdata pedestal_neg.txt v(clk) v(outp) v(outn)
+let vgs = v(gatep) - v(holdp)
+meas tran switch_off when vgs=0.3 fall=last
+meas tran dummy_on when v(dummy_gate)=0.02 rise=last
+let lag = (dummy_on - switch_off)*1e12
+let lag_least = lag
+
+alterparam side=0
+reset
+tran 10p $&stop
+wrdata pedestal_zero.txt v(clk) v(outp) v(outn)
+let vgs = v(gatep) - v(holdp)
+meas tran switch_off when vgs=0.3 fall=last
+meas tran dummy_on when v(dummy_gate)=0.02 rise=last
+let lag = (dummy_on - switch_off)*1e12
+if lag < lag_least
+  let lag_least = lag
+end
+
+alterparam side=1
+reset
+tran 10p $&stop
+wrdata pedestal_pos.txt v(clk) v(outp) v(outn)
+let vgs = v(gatep) - v(holdp)
+meas tran switch_off when vgs=0.3 fall=last
+meas tran dummy_on when v(dummy_gate)=0.02 rise=last
+let lag = (dummy_on - switch_off)*1e12
+if lag < lag_least
+  let lag_least = lag
+end
+
+* the dummy gate rises only once both switches are off
+echo dummy_lag_ps = $&lag_least
+.endc
+.end
