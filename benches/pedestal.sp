@@ -66,5 +66,11 @@ end
 
 * the dummy gate rises only once both switches are off
 echo dummy_lag_ps = $&lag_least
+
+* dummy gate level near the end of the last hold phase
+let level_time = 3.975/fs
+meas tran dummy_level find v(dummy_gate) at=$&level_time
+let dummy_level_mv = dummy_level*1e3
+echo dummy_level_mv = $&dummy_level_mv
 .endc
 .end

@@ -27,6 +27,7 @@ fn clean() -> CornerFigures {
         pedestal: 0.0,
         pedestal_range: 0.5e-3,
         dummy_removed: 10e-3,
+        dummy_level: 0.2,
         feedthrough: -70.0,
         supply_current: 1.5e-3,
         slew_swing: 1.0,

@@ -943,6 +943,7 @@ fn corner_figures(context: &Context, d: &Devices, cancelled: bool) -> CornerFigu
         pedestal: 0.0,
         pedestal_range: range,
         dummy_removed: removed,
+        dummy_level: d.dummy_gate_high,
         feedthrough: feedthrough_db(d, cancelled),
         supply_current,
         slew_swing: slew,

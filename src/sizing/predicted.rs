@@ -17,6 +17,8 @@ pub struct CornerFigures {
     pub pedestal_range: f64,
     /// differential step at zero input with one dummy taken away
     pub dummy_removed: f64,
+    /// level the divider lifts the dummy gates to
+    pub dummy_level: f64,
     pub feedthrough: f64,
     pub supply_current: f64,
     /// largest amplitude of the sfdr tone that the follower current can follow
@@ -52,6 +54,7 @@ impl CornerFigures {
             ("pedestal.diff_mv", self.pedestal * 1e3),
             ("pedestal.range_mv", self.pedestal_range * 1e3),
             ("pedestal.dummy_removed_mv", self.dummy_removed * 1e3),
+            ("pedestal.dummy_level_mv", self.dummy_level * 1e3),
             ("feedthrough.ft_db", self.feedthrough),
             ("dynamic.idd_ma", self.supply_current * 1e3),
             ("slew.swing_v", self.slew_swing),

@@ -34,10 +34,11 @@ Capacitances are taken from the current into a held terminal in `.ac` at 1 MHz w
 | `off_current` | A/µm | drain current over W, with gmin lowered to 1e-18 S | \|Vgs\| = 0, \|Vds\| = 0.4 V, \|Vsb\| = 0 |
 | `ron_source`, `ron_width` | V, Ω·µm | 1 mV over the drain current, times W | \|Vgs\| = vdd, \|Vds\| = 1 mV, \|Vsb\| = 0 to 1 V in steps of 0.1 V |
 | `dummy` | C/µm | charge drawn from the hold source by the short nfet (`meas integ` of its current from 0 to 1 ns), over W, as the gate rises from 0 to `gate_high` in 50 ps | source and drain on one source at the hold voltage, bulk at 0, `gate_high` 0.2 to 0.8 V and hold 0 to 1.2 V in steps of 0.1 V |
+| `dummy` `gate` | C/µm | charge drawn from the gate source in the same runs, over W and over the thirteen hold voltages that share it | as above |
 | `release` `channel_share`, `overlap` | ratio, F/µm | the charge per width that four fingers of the short nfet leave on 1 pF as the gate falls from the input plus vdd to ground in 50 ps, fed from 25 Ω, is (1 pF + junction) × step / W; share and overlap are fitted to q = share · L Cox (vdd − Vth(v)) + overlap (v + vdd) by least squares | input v = 0 to 1 V in steps of 0.1 V, every point within 3 % of the fit |
 | `mim` `area`, `perimeter` | F/µm², F/µm | C = area · s² + perimeter · 4s solved for plates of 10 × 10 µm and 25 × 25 µm | 0 V bias |
 
-The dummy charge is positive when the dummy takes charge from the hold node, which is the sign that cancels the charge an nfet switch releases at turn-off. At the typical corner a dummy with `gate_high` 0.4 V and hold 0.3 V draws 0.197 fC/µm.
+The dummy charge is positive when the dummy takes charge from the hold node, which is the sign that cancels the charge an nfet switch releases at turn-off. At the typical corner a dummy with `gate_high` 0.4 V and hold 0.3 V draws 0.197 fC/µm. Its gate draws 0.171 fC/µm at 0.2 V, of which the two overlaps (0.247 fF/µm each) account for 0.099 fC/µm, and the rest is gate-to-bulk charge under the channel, which is off. The sizing reads this gate charge for the divider that lifts the dummy gates (*Sizing*), and the pedestal bench's dummy gate level checks it (*Pedestal*).
 
 The thermal density S_th is the drain current noise density less the model's own 1/f generator, which the noise analysis reports for each device. It is read at 1 MHz and must agree with the same figure at 10 MHz within 1 %. The total density is not used for S_th because the nfet flicker noise falls as f^−0.84, so at L = 0.15 µm it still adds several percent near 10 GHz, where the body-resistor network already raises the density.
 

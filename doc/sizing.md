@@ -17,7 +17,7 @@ The command prints each step with its numbers and writes `design.toml` and `pred
 | 3. Noise budget | three terms of the output noise | every corner, worst taken |
 | 4. Bandwidth split | switch and follower poles by the exact two-pole condition | `slow_hot_low` |
 | 5. Switch | switch width, boost capacitor | `slow_hot_low` |
-| 6. Pedestal | dummy gate level V_DH and dummy width | `typical` for the width, every corner for V_DH |
+| 6. Pedestal | dummy gate level V_DH, dummy width and the divider that makes V_DH | `typical` for the width and the divider, every corner for V_DH |
 | 7. Feedthrough | cancellation devices or none | `typical` |
 | 8. Follower | follower and sink widths, follower current, reference current | `slow_hot_low` |
 | 9. Current | mean supply current | every corner |
@@ -56,19 +56,20 @@ The met trial of least supply current is taken. Where none is met, the trial who
 | hold node | C_H + switch diffusion and overlap + 2 × dummy diffusion and overlap + follower gate load |
 | output node | load + own capacitor + follower drain diffusion + follower n-well for a P follower (its drawn area per width, from twenty fingers in their tap ring, times 0.12 fF/µm², the extraction rules' value) + sink diffusion and overlap |
 | switch charge on the hold node | k W L Cox · max(0, Vgs − Vth(V_hold)) + W C_ov,r (V_hold + Vgs), k and C_ov,r from the characterised release |
-| dummy charge | W_dummy × `dummy` charge per width at V_DH and the hold voltage |
+| dummy gate level | vdd · C_couple / (C_couple + C_ground + 2 W_dummy q_gate(V_DH) / V_DH) at each corner, q_gate the characterised gate charge per width |
+| dummy charge | W_dummy × `dummy` charge per width at the corner's V_DH and the hold voltage, linear between characterised levels |
 | step of one half | (dummy charge − switch charge) / hold node |
 | pedestal range | worst \|step(V_cm + v/2) − step(V_cm − v/2)\| over v = −0.4, 0 and +0.4 V |
 | `dummy_removed` step | \|step without the dummy − step with it\| at the common mode |
 | follower transconductance | √(2 µCox W/L I), at most I / (1.3 kT/q) |
 | noise of one side | kT/C_hold · R_on/(R_on + 25 Ω) + γ(1 + g_m,sink/g_m) kT/C_out + 1/f of follower and sink from 10 kHz to the follower pole |
 | feedthrough | \|W C_ds\| / (hold node + \|W C_ds\|) |
-| supply current | 2 I + I/4 per mirror branch (two for a P follower) + f_s · vdd · 2 (3 C_gate + 2 W_dummy C_ov V_DH / vdd), the clock driver and bootstrap gates taken as much again as the switch gate |
+| supply current | 2 I + I/4 per mirror branch (two for a P follower) + f_s · vdd · (8 C_gate + C_couple), the clock driver and bootstrap gates taken as much again as the switch gate |
 | droop | W `off_current` × hold time / hold node |
 | settling | exp(−track time / Σ 1/(2π f_pole)) |
 | slew | I / C_out / (2π · 99.6 MHz), at least the 0.2 V swing |
 
-The switch charge counts the hold-side overlap over the whole fall of the gate, because the gate falls faster than the channel can hand back the overlap charge taken while it still conducts. The channel share k and the overlap C_ov,r are fitted at each corner to the charge that a 10 µm switch leaves on 1 pF as its gate falls from the input plus vdd to ground in 50 ps (*Device characterisation*). On SKY130 they come out at 0.56 to 0.57 and 0.25 to 0.29 fF/µm. With half the channel and the off-state overlap instead, the model read the study's steps 11 % low. The dummy width makes the step of one half zero at the common mode at the typical corner. V_DH is the highest characterised level at which the dummy charges at the lowest and highest hold voltage differ by at most 0.2 mV × C_H at every corner and the dummy stays below threshold at the lowest hold voltage.
+The switch charge counts the hold-side overlap over the whole fall of the gate, because the gate falls faster than the channel can hand back the overlap charge taken while it still conducts. The channel share k and the overlap C_ov,r are fitted at each corner to the charge that a 10 µm switch leaves on 1 pF as its gate falls from the input plus vdd to ground in 50 ps (*Device characterisation*). On SKY130 they come out at 0.56 to 0.57 and 0.25 to 0.29 fF/µm. With half the channel and the off-state overlap instead, the model read the study's steps 11 % low. The dummy width makes the step of one half zero at the common mode at the typical corner. V_DH is the highest characterised level at which the dummy charges at the lowest and highest hold voltage differ by at most 0.2 mV × C_H at every corner and the dummy stays below threshold at the lowest hold voltage. The level is chosen at the typical corner. It is made by a capacitive divider from the `late` phase of the clock driver, so at the other corners it follows the supply and the dummies' gate charge. The capacitor to ground is as large as both dummies' gate capacitance at the typical level, and the coupling capacitor gives the typical level. Levels between the characterised ones are taken linearly, and at most half a step beyond the table.
 
 The model was held against the dummy study (*Design review*, Dummy study), a 10 µm switch on 1 pF with an ideal bootstrap at the typical corner. The tests in `tests/sizing.rs` require the bounds of the pedestal predictions, 0.3 mV and 30 %.
 
@@ -85,7 +86,7 @@ These are in `src/sizing/mod.rs`.
 
 | Name | Value | Meaning |
 |---|---|---|
-| `BOOT_PARASITIC` | 0.5 | bootstrap devices on the switch gate, as a part of the switch gate, until the bootstrap is drawn |
+| `BOOT_PARASITIC` | 0.5 | bootstrap devices and wiring on the switch gate, as a part of the switch gate |
 | `BOOST_RATIO` | 8 | boost capacitor over all it drives |
 | `SWITCH_OVERDRIVE` | 0.3 V | least switch overdrive at the top of the swing |
 | `HEADROOM_MARGIN` | 50 mV | region margin of every device |
@@ -95,10 +96,12 @@ These are in `src/sizing/mod.rs`.
 | `DUMMY_SPREAD` | 0.1 | dummy charge spread over the swing, as a part of the pedestal limit |
 | `DUMMY_REMOVED_FACTOR` | 1.5 | how far the `dummy_removed` step must clear the pedestal limit |
 | `FEEDTHROUGH_GUARD` | 6 dB | a feedthrough closer than this to its limit adds cancellation devices |
+| `DIVIDER_GROUND` | 1 | the divider's capacitor to ground over both dummies' gate capacitance |
+| `TURN_ON_RATIO`, `CHARGE_TOP_RATIO`, `INPUT_SIDE_RATIO`, `CHARGE_BOTTOM_RATIO`, `PULL_DOWN_RATIO`, `TURN_ON_GATE_RATIO` | 0.6, 0.4, 0.3, 0.2, 0.3, 0.1 | bootstrap device widths over the switch width (`turn_on`, `charge_top`, `input_side`, `charge_bottom`, `cascode` and `pull_down`, `release` and `start`) |
 
 ## Predictions
 
-`predicted.toml` holds a table for each corner with the figures under the names signoff reports them (`track.bw_ghz`, `noise.out_uv`, `pedestal.diff_mv`, `pedestal.range_mv`, `feedthrough.ft_db`, `dynamic.idd_ma`) and the sizing's own (`noise.switch_uv`, `noise.thermal_uv`, `noise.flicker_uv`, `pedestal.dummy_removed_mv`, `slew.swing_v`, `settling.error_ppm`, `droop.hold_uv`, `headroom.margin_mv`). A `[[miss]]` table follows for each predicted figure outside the specification's limit, for a `dummy_removed` step below 3 mV, a slew swing below 0.2 V and negative headroom. Rows over mismatch samples and stretch rows are not predicted. The differential pedestal at zero input is predicted as zero, because the halves are identical without mismatch.
+`predicted.toml` holds a table for each corner with the figures under the names signoff reports them (`track.bw_ghz`, `noise.out_uv`, `pedestal.diff_mv`, `pedestal.range_mv`, `feedthrough.ft_db`, `dynamic.idd_ma`) and the sizing's own (`noise.switch_uv`, `noise.thermal_uv`, `noise.flicker_uv`, `pedestal.dummy_removed_mv`, `pedestal.dummy_level_mv`, `slew.swing_v`, `settling.error_ppm`, `droop.hold_uv`, `headroom.margin_mv`). A `[[miss]]` table follows for each predicted figure outside the specification's limit, for a `dummy_removed` step below 3 mV, a slew swing below 0.2 V and negative headroom. Rows over mismatch samples and stretch rows are not predicted. The differential pedestal at zero input is predicted as zero, because the halves are identical without mismatch.
 
 ## SKY130
 
@@ -106,27 +109,29 @@ One run of `make sky130` from this commit gave the design and figures below.
 
 | Part | Size |
 |---|---|
-| follower | P, 410 µm by 0.15 µm in 82 fingers, body on its source, 887.2 µA |
-| sink | P, 516.36 µm by 0.5 µm in 104 fingers |
+| follower | P, 747 µm by 0.15 µm in 150 fingers, body on its source, 718.7 µA |
+| sink | P, 418.32 µm by 0.5 µm in 84 fingers |
 | input common mode | 0.33 V (window 0.255 to 0.405 V) |
-| switch | 10.2 µm by 0.15 µm in 6 fingers |
-| dummy | 101.85 µm by 0.15 µm in 42 fingers, gate from 0 to 0.2 V |
+| switch | 11.91 µm by 0.15 µm in 6 fingers |
+| dummy | 118.8 µm by 0.15 µm in 48 fingers, gate from 0 to 0.2 V at `typical` |
+| dummy gate divider | 50.7 fF from `late`, 202.7 fF to ground, shared by both halves |
 | hold capacitor | 0.4 pF |
-| boost capacitor | 181.1 fF |
+| boost capacitor | 210.6 fF |
 | own output capacitor | none |
-| reference current | 221.8 µA |
+| reference current | 179.7 µA |
 | feedthrough cancellation | none |
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `track.bw_ghz` | 1.584 | 1.097 | 2.044 | ≥ 1.0 |
-| `noise.out_uv` | 190.6 | 214.2 | 192.5 | ≤ 250 |
-| `pedestal.range_mv` | 1.450 | 1.811 | 1.554 | ≤ 2 |
-| `pedestal.dummy_removed_mv` | 21.41 | 20.30 | 22.79 | ≥ 3 |
-| `feedthrough.ft_db` | −107.0 | −83.7 | −127.0 | ≤ −50 |
-| `dynamic.idd_ma` | 2.265 | 2.260 | 2.270 | ≤ 3 |
-| `headroom.margin_mv` | 80 | 75.3 | 80 | ≥ 0 |
+| `track.bw_ghz` | 1.596 | 1.115 | 2.052 | ≥ 1.0 |
+| `noise.out_uv` | 166.1 | 187.6 | 165.8 | ≤ 250 |
+| `pedestal.range_mv` | 1.504 | 1.710 | 1.640 | ≤ 2 |
+| `pedestal.dummy_removed_mv` | 22.48 | 19.91 | 25.51 | ≥ 3 |
+| `pedestal.dummy_level_mv` | 200.1 | 182.0 | 217.9 | |
+| `feedthrough.ft_db` | −106.7 | −83.4 | −126.7 | ≤ −50 |
+| `dynamic.idd_ma` | 1.917 | 1.903 | 1.931 | ≤ 3 |
+| `headroom.margin_mv` | 80 | 80 | 80 | ≥ 0 |
 
-No figure is predicted outside its limit. No trial of the search meets every aim. Pedestal range and bandwidth trade against each other through the switch width over the hold capacitance, and the design taken has a pedestal range at `slow_hot_low` 4.2 % above its 1.74 mV aim.
+No figure is predicted outside its limit. Of 45,360 trials of the search, two meet every aim, and the one of least supply current is taken. Its closest aim is the bandwidth, 1.3 % inside. Beside the 0.4 pF capacitor, the 0.70 pF hold node at `typical` carries about 0.18 pF of dummy junction and overlap and 0.11 pF of follower gate.
 
 The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −84 to −127 dB. Coupling between the input and hold wiring is not in it, and the prediction is listed as a miss until extraction gives it.

@@ -1,0 +1,59 @@
+# Pedestal
+
+Each half of the track/hold samples through a bootstrapped NMOS switch onto its MIM hold capacitor. When the switch turns off, its channel and overlap charge land on the hold node as a step, the pedestal. A dummy NMOS with source and drain on the hold node, held below threshold, takes back the charge at its common-mode value with its overlap capacitance. Its gate rises from ground to a low level V_DH once the switch is off and falls when the next track phase starts.
+
+## Sampler
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `bootstrap` | `in`, `gate`, `track`, `trackb`, `late`, `vdd`, `vss` | boost MIM between `top` and `bottom`, the p devices `turn_on` and `charge_top` in an n-well on `top`, `release` (p), `start`, `input_side`, `charge_bottom`, and the `cascode` over `pull_down` |
+| `clock_driver` | `clk`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | input inverter, the `track` and `trackb` drivers, four delay inverters, the nor that makes `late`, the dummy gate divider (`xcouple` from `late`, `xground` to `vss`) and its reset device |
+| `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` (switch and dummy) and `hold_capacitor` |
+
+In track the boost capacitor sits between the input and the switch gate, so the gate-source voltage is the capacitor's charge, a fixed part of the supply whatever the input. In hold the `trackb` phase pulls the gate down through the cascode, whose gate is on `vdd`, so no device sees the boosted gate across it. The lower plate is taken to ground by `charge_bottom` only on the `late` phase. Were it taken down on `trackb`, the plate would be pulled down while `input_side` still joins it to the input, and the input would dip as the switch opens. An unkept check deck (the earlier design of a 10.2 µm switch, ideal clock phases, steps read on the hold nodes at the typical corner) gave a gate-source voltage of 0.87 of the supply, and a step difference over the range of 2.65 mV with `charge_bottom` on `trackb` against 1.17 mV with it on `late`.
+
+The clock driver makes three phases from `clk` (high in track). `track` follows `clk` through two inverters and `trackb` is its inverse. `late` is the nor of `track` and `track` delayed by four inverters, so it rises about 70 to 170 ps after `track` falls and falls as soon as `track` rises. It drives `charge_bottom` in both halves and the divider that lifts the dummy gates, shared by both halves so that their levels are equal.
+
+V_DH is made without a resistor. The divider's coupling capacitor and its capacitor to ground, with the dummy gates' own capacitance, set V_DH as a fixed part of the supply, and the reset device holds the dummy gates at ground in track. The sizing takes the capacitor to ground as large as both dummies' gate capacitance and chooses the coupling capacitor for the typical level. The dummy's gate charge per width comes from the characterisation at each level, so V_DH at the other corners follows from the same divider.
+
+## Bench
+
+`benches/pedestal.sp` drives two `sampler` halves and the `clock_driver` from DC inputs through the 25 Ω source resistors, with each hold node buffered by a follower stand-in into the 200 fF load. The stand-in, `build/KIT/follower_stand_in.spice`, is written by `hois views` from the design: the sized follower and sink as kit devices, fingers as a multiplier, and a diode of the sink fed by an ideal reference current. It stands for the `source_follower` and `bias` cells until the top cell is drawn. The common mode comes from `build/KIT/operating.spice`, also written by `hois views`. Both files are included by the configuration's `[spice]` table.
+
+The deck runs three transients, with the differential input at −vid/2, 0 and +vid/2 set by `alterparam`. Each is four clock periods long: three opening cycles, then the measured track-to-hold edge and its hold phase. It writes `pedestal_neg.txt`, `pedestal_zero.txt` and `pedestal_pos.txt` (time, `clk`, `outp`, `outn`), and signoff then runs `hois measure pedestal` on them as the bench's post command.
+
+`hois measure pedestal` finds the last falling clock crossing that has a rising one after it, and requires three falling crossings before it. The step of one input is the differential output 10 ps before the rising crossing less the differential output 10 ps before the falling crossing.
+
+| Figure | Meaning |
+|---|---|
+| `pedestal.diff_mv` | \|step\| at zero differential input, mV |
+| `pedestal.range_mv` | largest \|step\| over the three inputs, mV |
+| `pedestal.dummy_lag_ps` | least time over the three inputs from the switch gate falling to 0.3 V above its hold node to the dummy gate reaching 20 mV |
+| `pedestal.dummy_level_mv` | dummy gate level near the end of the hold phase |
+
+`dummy_timing` is the project's own row on `dummy_lag_ps`, at least 0 ps, so that the dummy never starts to take charge while the switch still conducts.
+
+## Results
+
+### Schematic
+
+```
+make sky130
+signoff sim signoff/track_hold_sky130.toml pedestal --schematic --samples 0
+make study-pedestal SIM=--schematic
+```
+
+`make study-pedestal` copies the benches, the configuration and the built views into `build/studies/one_dummy_idle/`, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that holds the negative half's dummy gate at ground) and runs the same bench there. An idle dummy takes back no charge, as a removed one would, but keeps its capacitance on the hold node. Its rows fail by design, so the command ends with signoff's failure status.
+
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
+|---|---|---|---|---|
+| `pedestal.diff_mv` | 0 | 0 | 0 | ≤ 2 |
+| `pedestal.range_mv` | 1.099 | 1.468 | 1.069 | ≤ 2 |
+| `pedestal.range_mv`, predicted | 1.504 | 1.710 | 1.640 | |
+| `pedestal.diff_mv`, one dummy idle | 22.28 | 19.68 | 24.00 | > 2 |
+| `pedestal.dummy_removed_mv`, predicted | 22.48 | 19.91 | 25.51 | ≥ 3 |
+| `pedestal.dummy_lag_ps` | 101.9 | 166.2 | 70.9 | ≥ 0 |
+| `pedestal.dummy_level_mv` | 196.7 | 186.3 | 198.1 | |
+| `pedestal.dummy_level_mv`, predicted | 200.1 | 182.0 | 217.9 | |
+
+The two halves are identical without mismatch, so the step at zero input cancels exactly. The predictions are the sizing's, from `build/sky130/predicted.toml`, and are held against these runs within the plan's bound of ±(0.3 mV + 30 %). Every pair is inside it. The predicted range is at the hold node, while the bench measures after the follower stand-in, whose gain is below one. The predicted dummy level counts the dummies' gate charge from the characterisation, and it reads 9 % high at `fast_cold_high`.
