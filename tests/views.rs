@@ -3,9 +3,9 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
-use hois::circuit::{Cell, HoldCapacitor, SamplingSwitch};
+use hois::circuit::{Cell, ClockDriver, HoldCapacitor, SamplingSwitch};
 use hois::kit::Kit;
-use hois::layout::{gds, lef};
+use hois::layout::{encloses, gds, lef, via_between, Layer, Layout, Rect};
 use hois::sizing::Design;
 use hois::views::{spice, write_all};
 
@@ -154,7 +154,7 @@ fn views_command_writes_every_view() {
     let dir = scratch("views_command");
     let out = hois(&["views", "--design", DESIGN, "--out", dir.to_str().unwrap()]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    for name in ["sampling_switch", "hold_capacitor"] {
+    for name in ["sampling_switch", "hold_capacitor", "clock_driver"] {
         for ext in ["spice", "gds", "lef"] {
             assert!(dir.join(format!("{name}.{ext}")).is_file(), "{name}.{ext}");
         }
@@ -203,4 +203,117 @@ fn switch_and_dummy_of_unequal_fingers_share_one_hold_bus() {
     let hold: Vec<_> = layout.pins.iter().filter(|p| p.net == "hold").collect();
     assert_eq!(hold.len(), 1);
     assert!(layout.shapes.iter().filter(|s| s.net.as_deref() == Some("hold")).count() > 1);
+}
+
+#[test]
+fn clock_driver_ports_in_order() {
+    let ports: Vec<String> = ClockDriver::from_design(&design()).ports().into_iter().map(|p| p.name).collect();
+    assert_eq!(ports, ["clk", "track", "trackb", "late", "dummy_gate", "vdd", "vss"]);
+}
+
+#[test]
+fn clock_driver_divider_at_the_design_values() {
+    let kit = sky130();
+    let design = design();
+    let netlist = ClockDriver::from_design(&design).netlist(&kit).unwrap();
+    let nm = |text: &str| (text.parse::<f64>().unwrap() * 1000.0).round() as i64;
+    for (name, bottom, farads) in [
+        ("xcouple", "late", design.dummy_couple_ff * 1e-15),
+        ("xground", "vss", design.dummy_ground_ff * 1e-15),
+    ] {
+        let cap = netlist.instances.iter().find(|i| i.name == name).unwrap();
+        assert_eq!(cap.nodes, ["dummy_gate", bottom], "{name}");
+        let param = |key: &str| nm(&cap.params.iter().find(|p| p.0 == key).unwrap().1);
+        let drawn = kit.mim.capacitance(param("W"), param("L"));
+        assert!((drawn / farads - 1.0).abs() < 0.005, "{name}: {drawn} F against {farads} F");
+    }
+}
+
+#[test]
+fn clock_driver_pins_every_port_where_the_floorplan_needs_it() {
+    let kit = sky130();
+    let cell = ClockDriver::from_design(&design());
+    let layout = cell.layout(&kit).unwrap();
+    let bbox = layout.bbox().unwrap();
+    for port in cell.ports() {
+        assert!(layout.pins.iter().any(|p| p.net == port.name), "no pin for {}", port.name);
+    }
+    let pin = |net: &str| layout.pins.iter().find(|p| p.net == net).unwrap().rect;
+    for net in ["track", "trackb", "late", "dummy_gate"] {
+        assert_eq!((pin(net).x0, pin(net).x1), (bbox.x0, bbox.x1), "{net} does not span the cell");
+    }
+    assert_eq!(pin("clk").y1, bbox.y1);
+}
+
+#[test]
+fn rect_mirrors_about_a_horizontal_line() {
+    let rect = Rect::new(10, 20, 30, 70);
+    assert_eq!(rect.mirror_y(0), Rect::new(10, -70, 30, -20));
+    assert_eq!(rect.mirror_y(100).mirror_y(100), rect);
+    let mut layout = Layout::new();
+    layout.add(Layer::Met1, rect);
+    layout.pin("a", Layer::Met1, rect);
+    layout.mirror_y(50);
+    assert_eq!(layout.shapes[0].rect, Rect::new(10, 30, 30, 80));
+    assert_eq!(layout.pins[0].rect, Rect::new(10, 30, 30, 80));
+}
+
+#[test]
+fn enclosure_at_the_rule() {
+    let cut = Rect::new(0, 0, 150, 150);
+    let rule = (55, 85);
+    assert!(encloses(&Rect::new(-85, -55, 235, 205), &cut, rule));
+    assert!(encloses(&Rect::new(-55, -85, 205, 235), &cut, rule));
+    for short in [
+        Rect::new(-80, -55, 235, 205),
+        Rect::new(-85, -55, 230, 205),
+        Rect::new(-85, -50, 235, 205),
+        Rect::new(-85, -55, 235, 200),
+    ] {
+        assert!(!encloses(&short, &cut, rule), "{short:?}");
+    }
+}
+
+#[test]
+fn via_between_wires_that_hold_it() {
+    let kit = sky130();
+    let rule = kit.via_above(Layer::Met1);
+    let width = rule.size + 2 * rule.below.0;
+    let landing = Rect::centered(0, 0, rule.size + 2 * rule.below.1, width);
+    let riser = Rect::centered(0, 1000, width, 3000);
+    let mut layout = Layout::new();
+    let cut = via_between(&mut layout, &kit, Layer::Met1, landing, riser, "a").unwrap();
+    assert_eq!(cut.center(), (0, 0));
+    assert_eq!(layout.on(Layer::Via1).count(), 1);
+
+    let narrow = Rect::centered(0, 1000, width - 10, 3000);
+    let error = via_between(&mut layout, &kit, Layer::Met1, landing, narrow, "a").unwrap_err().to_string();
+    assert!(error.contains("not enclosed"), "{error}");
+    let apart = landing.translate(5000, 0);
+    let error = via_between(&mut layout, &kit, Layer::Met1, apart, riser, "a").unwrap_err().to_string();
+    assert!(error.contains("do not cross"), "{error}");
+    assert!(via_between(&mut layout, &kit, Layer::Met4, riser, riser, "a").is_err());
+    assert!(via_between(&mut layout, &kit, Layer::Poly, riser, riser, "a").is_err());
+    assert_eq!(layout.on(Layer::Via1).count(), 1);
+}
+
+#[test]
+fn clock_driver_keeps_other_metal3_off_each_plate() {
+    let kit = sky130();
+    let clearance = kit.rules.mim_to_unrelated_metal;
+    let mut swapped = design();
+    std::mem::swap(&mut swapped.dummy_couple_ff, &mut swapped.dummy_ground_ff);
+    for design in [design(), swapped] {
+        let layout = ClockDriver::from_design(&design).layout(&kit).unwrap();
+        let plates: Vec<Rect> = layout.on(Layer::Mim).map(|s| s.rect).collect();
+        assert_eq!(plates.len(), 2);
+        for plate in plates {
+            let bottom = layout.on(Layer::Met3).find(|s| s.rect.contains(&plate)).unwrap().net.clone();
+            for shape in layout.on(Layer::Met3).filter(|s| s.net != bottom) {
+                let dx = (shape.rect.x0 - plate.x1).max(plate.x0 - shape.rect.x1);
+                let dy = (shape.rect.y0 - plate.y1).max(plate.y0 - shape.rect.y1);
+                assert!(dx.max(dy) >= clearance, "{:?} {:?} is {} nm from {plate:?}", shape.net, shape.rect, dx.max(dy));
+            }
+        }
+    }
 }
