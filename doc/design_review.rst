@@ -41,19 +41,19 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - Each device is checked in the region it needs. The switch and the bootstrap input device must be in triode with the assumed overdrive, the follower and its sink in saturation, and the dummy must have positive overdrive or have its channel charge predicted as zero. Every charge term uses max(0, overdrive).
      - Unit tests of the window on both kits, including the SG13G2 PMOS-follower shortfall, and the ``pedestal`` bench against the prediction
-     - window tests on SKY130 built, SG13G2 and the ``pedestal`` bench not yet
+     - window tests on SKY130 and the ``pedestal`` bench on the schematic against the prediction built (*Pedestal*), SG13G2 not yet
    * - R5
      - A pedestal limit taken as the worst step over ±0.4 V cannot be met together with the bandwidth row on SKY130 with a plain dummy.
      - serious
      - A first fix made the worst step over the range a stretch row, which eased the pedestal row, and was withdrawn. The dummy is now held below threshold and cancels with its overlap capacitance (S1 below), which removes the conflict. ``pedestal_range`` (``range_mv`` at most 2 mV over −0.4, 0 and +0.4 V differential) is binding on both kits beside ``pedestal`` and ``pedestal_mismatch``.
      - ``pedestal`` bench printing ``diff_mv`` and ``range_mv``, and the binding ``pedestal_range`` row at three corners
-     - the held-off dummy sized and drawn, the bench not yet
+     - the held-off dummy sized and drawn, and the ``pedestal`` bench printing both figures at three corners on two ``sampler`` halves with follower stand-ins (*Pedestal*); the bench on the top cell not yet
    * - R6
      - A bootstrapped dummy gate fails both ways. Boosted from the hold node it cancels no channel charge and ``dummy_removed`` goes uncaught, and boosted from the input it couples the input into the held sample at −37 dB.
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - pedestal model and the 3 mV requirement built (20.30 mV predicted at worst), the fault runs not yet
+     - pedestal model and the 3 mV requirement built, and ``pedestal`` on the schematic with one dummy idle at three corners (19.68 mV at worst against 19.91 mV predicted, *Pedestal*); the ``dummy_removed`` fault runs not yet
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious
@@ -101,7 +101,7 @@ The second review filed one case against the dummy switch. It concerns the bindi
      - With a 10 µm switch on 1 pF, ``range_mv`` is 3.02 with the plain dummy and 0.74 without a dummy. The range is proportional to switch width per hold capacitance, so 2 mV allows 6.6 µm/pF with the plain dummy. R_on at the slow corner is 127 Ω for 10 µm (1.27 kΩ·µm), which keeps the switch pole below 0.83 GHz for any C_H at that ratio. A dummy held off at 0.4 V and sized to 59.6 µm gives a ``range_mv`` of 0.89.
      - The dummy is held below threshold over the whole swing and cancels with its overlap capacitance, as the dummy switch rule below gives. ``pedestal_range`` is binding (R5).
      - The dummy study deck, the ``pedestal`` bench's ``range_mv`` at three corners on the extracted block, and ``dummy_removed`` caught
-     - study run, and the sizing builds the dummy of the rule, the bench and the fault run not yet
+     - study run, the sizing builds the dummy of the rule, the sampler drives it, and the ``pedestal`` bench gives ``range_mv`` at three corners on the sampler halves (*Pedestal*); the bench on the extracted top cell and the fault run not yet
 
 The study deck is ``benches/studies/dummy_charge.sp``. It loads the models from the kit root in ``$PDK_ROOT``, which the Makefile sets to ``/opt/pdk`` where it is not given. Every figure in this section comes from one run of it, from the repository root, which took 15 s on one core and writes ``build/studies/dummy_charge.log``::
 
@@ -187,8 +187,8 @@ The same run loads the slow corner (ss, 1.62 V, 125 °C) for one switch of 10 µ
 Dummy switch rule
 -----------------
 
-The dummy switch is held below threshold over the whole input swing, and its overlap capacitance alone cancels the charge that the sampling switch releases onto the hold node. *Hois architecture* takes this rule in The proof block and its Sizing method (Pedestal, Headroom). The sizing builds it (*Sizing*, Models), and the ``sampling_switch`` cell holds the dummy at the sized width. The sampler, which will drive the dummy gate to V_DH, is not built yet.
+The dummy switch is held below threshold over the whole input swing, and its overlap capacitance alone cancels the charge that the sampling switch releases onto the hold node. *Hois architecture* takes this rule in The proof block and its Sizing method (Pedestal, Headroom). The sizing builds it (*Sizing*, Models), and the ``sampling_switch`` cell holds the dummy at the sized width. The ``sampler`` drives the dummy gate to V_DH from the clock driver's divider (*Pedestal*).
 
-The dummy gate swings from ground to a separate level V_DH. This level is never VDD and never bootstrapped, and it is made without a resistor. V_DH is the highest level at which the dummy, at its cancelling width, absorbs charges at the lowest and the highest hold voltage that differ by at most 0.2 mV times C_H (a tenth of the pedestal limit), at every corner. The pedestal model takes both charges from the characterisation. On SKY130 at the typical corner, of the levels in the study, this gives 0.4 V for 1 pF. The SKY130 design has a hold capacitor of 0.4 pF, which narrows the allowance to 0.08 fC, and the sizing takes 0.2 V.
+The dummy gate swings from ground to a separate level V_DH. This level is never VDD and never bootstrapped, and it is made without a resistor. V_DH is the highest level at which the dummy, at its cancelling width, absorbs charges at the lowest and the highest hold voltage that differ by at most 0.2 mV times C_H (a tenth of the pedestal limit), at every corner. The pedestal model takes both charges from the characterisation. On SKY130 at the typical corner, of the levels in the study, this gives 0.4 V for 1 pF. The SKY130 design has a hold capacitor of 0.4 pF, which narrows the allowance to 0.08 fC, and the sizing takes 0.2 V at the typical corner. The divider that makes it gives 0.18 to 0.22 V at the other corners in the sizing's model.
 
 The dummy width is set so that the step of each half at the input common mode is zero. The width is the switch charge over the dummy's charge per width at V_DH, measured per kit and corner by the characterisation command. The dummy's junction capacitance adds to the hold node, so it sets the steps at the other hold voltages and corners but not the zero. The study gives 59.6 µm for a 10 µm switch on 1 pF at the typical corner on SKY130, six times the switch width, and the sizing's model gives 58.7 µm for the same case. The headroom window then requires the dummy to be below threshold at V_DH at the lowest hold voltage, at every corner, rather than to have positive overdrive. Because the dummy carries the whole per-half step, ``dummy_removed`` leaves that step uncancelled on one side (11.7 mV in the study).

@@ -2,14 +2,17 @@
 
 Hois sizes and lays out sampling front ends on open process kits. It draws every device itself, writes the SPICE netlist, GDS and LEF of each cell from the same Rust values, and hands the result to `signoff` for DRC, LVS, extraction and the specification's benches. Its first block is its own proof: a differential bootstrapped-switch track/hold with dummy-switch charge cancellation and a source-follower buffer, sampling at 250 MS/s with a 0.8 Vpp differential input, on SKY130 and SG13G2.
 
-Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with the design equations of the track/hold method and device constants that it measures on the kit, and it predicts every figure of the specification before the block is simulated. The cells drawn so far are the sampling network of one half on SKY130, at the sizes of the SKY130 design. Every other cell, bench, view and fault of the block is listed in `signoff/pending` with its reason.
+Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with the design equations of the track/hold method and device constants that it measures on the kit, and it predicts every figure of the specification before the block is simulated. The cells drawn so far are the sampling network of one half and the clock driver on SKY130, at the sizes of the SKY130 design. Every other cell, bench, view and fault of the block is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` from `in` to `hold`, and the dummy with source and drain on `hold`, in one substrate tap ring on `vss` |
 | `hold_capacitor` | `hold`, `vss` | square `cap_mim_m3_1` of the hold capacitance, top plate on met4 to `hold`, bottom plate on met3 to `vss` |
+| `bootstrap` | `in`, `gate`, `track`, `trackb`, `late`, `vdd`, `vss` | boost `cap_mim_m3_1` and eight MOS that hold the switch gate at the input plus the boost capacitor's charge in track, and pull it down through a cascode in hold |
+| `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` and `hold_capacitor` |
+| `clock_driver` | `clk`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | the `track`, `trackb` and `late` phases of both halves from `clk`, and the capacitive divider that lifts the dummy gates to V_DH on `late` |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 10.2 µm by 0.15 µm in six fingers, a dummy of 101.85 µm in 42 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. Its gate is a pin of the cell, which the sampler will drive from ground to V_DH (0.2 V in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 11.91 µm by 0.15 µm in six fingers, a dummy of 118.8 µm in 48 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 
@@ -17,7 +20,8 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 |---|---|---|
 | `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT` | `kits/sky130.toml`, the device constants at each corner |
 | `hois size specs/track_hold_250m.toml --kit sky130` | the specification and `kits/sky130.toml` | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
-| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell |
+| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point and follower stand-in |
+| `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 
 `kits/sky130.toml` is generated and committed, and a test holds it equal to a new run. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
 
@@ -30,7 +34,7 @@ make          # builds hois, sizes the SKY130 design and writes every view into 
 make test     # Rust tests, then signoff on both configurations, then prints signoff/pending
 ```
 
-`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table.
+`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench with one dummy idle in a patched copy (add `SIM=--schematic` for the schematic).
 
 `.ci/run` installs the Debian packages and crates that these use and then calls `make test`. `make bench` reports how long Hois takes to write every view of one kit.
 
@@ -57,13 +61,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `src/port.rs` | cell ports, read by the cells and by the LEF writer |
 | `src/layout/` | geometry, the MOS and MIM generators, the tap ring, GDS and LEF writers |
 | `src/circuit/` | typed cells, each writing its netlist and layout at the design's sizes |
-| `src/views/` | the SPICE writer and the build of every view |
+| `src/views/` | the SPICE writer, the benches' follower stand-in and the build of every view |
+| `src/measure/` | figures from ngspice waveforms (`hois measure`) |
 | `specs/` | shipped specifications |
 | `kits/` | generated device constants |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
-| `benches/` | ngspice decks; `characterise/` holds the characterisation decks and `studies/` decks run outside signoff |
+| `benches/` | ngspice decks (`pedestal.sp` is the first of the specification's benches); `characterise/` holds the characterisation decks and `studies/` the decks and patches run outside signoff |
 | `tests/` | Rust tests; `cases/` holds own inputs |
 | `perf/` | the views benchmark and the CI timing script |
 | `doc/` | the design review table, the characterisation and sizing manuals, the CI budget |
 
-Modules depend one way, in the order views, circuit, sizing, spec, equations, characterise, layout and kit. `port` depends on nothing, and `tests/modules.rs` holds that order.
+Modules depend one way, in the order measure, views, circuit, sizing, spec, equations, characterise, layout and kit. `port` depends on nothing, and `tests/modules.rs` holds that order.
