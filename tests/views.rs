@@ -3,9 +3,9 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
-use hois::circuit::{Cell, HoldCapacitor, SamplingSwitch};
+use hois::circuit::{Bootstrap, Cell, HoldCapacitor, SamplingSwitch};
 use hois::kit::Kit;
-use hois::layout::{gds, lef};
+use hois::layout::{gds, lef, route_channel, trunk, via, Along, Channel, Layer, Layout, Rect, Wiring};
 use hois::sizing::Design;
 use hois::views::{spice, write_all};
 
@@ -154,7 +154,7 @@ fn views_command_writes_every_view() {
     let dir = scratch("views_command");
     let out = hois(&["views", "--design", DESIGN, "--out", dir.to_str().unwrap()]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    for name in ["sampling_switch", "hold_capacitor"] {
+    for name in ["sampling_switch", "hold_capacitor", "bootstrap"] {
         for ext in ["spice", "gds", "lef"] {
             assert!(dir.join(format!("{name}.{ext}")).is_file(), "{name}.{ext}");
         }
@@ -203,4 +203,185 @@ fn switch_and_dummy_of_unequal_fingers_share_one_hold_bus() {
     let hold: Vec<_> = layout.pins.iter().filter(|p| p.net == "hold").collect();
     assert_eq!(hold.len(), 1);
     assert!(layout.shapes.iter().filter(|s| s.net.as_deref() == Some("hold")).count() > 1);
+}
+
+fn port_names(cell: &dyn Cell) -> Vec<String> {
+    cell.ports().into_iter().map(|p| p.name).collect()
+}
+
+#[test]
+fn bootstrap_ports_in_order() {
+    assert_eq!(port_names(&Bootstrap::from_design(&design())), ["in", "gate", "track", "trackb", "late", "vdd", "vss"]);
+}
+
+#[test]
+fn bootstrap_devices_follow_the_design() {
+    let kit = sky130();
+    let design = design();
+    let netlist = Bootstrap::from_design(&design).netlist(&kit).unwrap();
+    let b = &design.bootstrap;
+    let devices = [
+        ("xturn_on", &b.turn_on, ["gate", "turn", "top", "top"]),
+        ("xcharge_top", &b.charge_top, ["top", "gate", "vdd", "top"]),
+        ("xrelease", &b.release, ["turn", "track", "vdd", "vdd"]),
+        ("xstart", &b.start, ["turn", "track", "bottom", "vss"]),
+        ("xinput_side", &b.input_side, ["bottom", "gate", "in", "vss"]),
+        ("xcharge_bottom", &b.charge_bottom, ["bottom", "late", "vss", "vss"]),
+        ("xcascode", &b.cascode, ["gate", "vdd", "pull", "vss"]),
+        ("xpull_down", &b.pull_down, ["pull", "trackb", "vss", "vss"]),
+    ];
+    for (prefix, size, nodes) in devices {
+        let fingers: Vec<_> = netlist.instances.iter().filter(|i| i.name.starts_with(&format!("{prefix}_"))).collect();
+        assert_eq!(fingers.len(), size.fingers, "{prefix}");
+        let width: f64 = fingers
+            .iter()
+            .map(|i| i.params.iter().find(|p| p.0 == "W").unwrap().1.parse::<f64>().unwrap())
+            .sum();
+        assert!((width - size.width as f64 / 1000.0).abs() < 1e-9, "{prefix}: {width}");
+        for finger in fingers {
+            assert_eq!(finger.nodes, nodes, "{prefix}");
+        }
+    }
+    let boost: Vec<_> = netlist.instances.iter().filter(|i| i.name == "xboost").collect();
+    assert_eq!(boost.len(), 1);
+    assert_eq!(boost[0].nodes, ["top", "bottom"]);
+    assert_eq!(netlist.instances.len(), 1 + devices.iter().map(|d| d.1.fingers).sum::<usize>());
+}
+
+/// Every port has a pin, and every pin lies on drawn metal of its own net.
+fn assert_pinned(cell: &dyn Cell, layout: &Layout) {
+    for port in port_names(cell) {
+        assert!(layout.pins.iter().any(|p| p.net == port), "{}: no pin for {port}", cell.name());
+    }
+    for pin in &layout.pins {
+        let covered = layout
+            .on(pin.layer)
+            .any(|s| s.net.as_deref() == Some(pin.net.as_str()) && s.rect.contains(&pin.rect));
+        assert!(covered, "{}: the {} pin is not on its own metal", cell.name(), pin.net);
+    }
+}
+
+#[test]
+fn bootstrap_pins_every_port() {
+    let kit = sky130();
+    let bootstrap = Bootstrap::from_design(&design());
+    assert_pinned(&bootstrap, &bootstrap.layout(&kit).unwrap());
+}
+
+#[test]
+fn bootstrap_draws_at_other_sizes() {
+    let kit = sky130();
+    let base = design();
+    let mut widths = Vec::new();
+    for (switch_um, boost_ff) in [(5.0, 60.0), (25.0, 500.0)] {
+        let mut design = base.clone();
+        design.bootstrap = hois::sizing::Bootstrap::scaled(switch_um, kit.rules.grid);
+        design.boost_ff = boost_ff;
+        let bootstrap = Bootstrap::from_design(&design);
+        let layout = bootstrap.layout(&kit).unwrap();
+        assert_pinned(&bootstrap, &layout);
+        widths.push(layout.bbox().unwrap().width());
+    }
+    assert!(widths[1] > widths[0], "{widths:?}");
+}
+
+fn stub_channel(xs: &[(&str, i64)]) -> Channel {
+    let mut channel = Channel::new(Layer::Met2, 0, true);
+    for (net, x) in xs {
+        channel.stub(net, *x, -2_000);
+    }
+    channel
+}
+
+fn tracks_used(channel: &Channel) -> usize {
+    let kit = sky130();
+    let mut layout = Layout::new();
+    let tracks = route_channel(&mut layout, &kit, channel).unwrap();
+    let mut levels: Vec<i64> = tracks.iter().map(|t| t.rect.y0).collect();
+    levels.sort();
+    levels.dedup();
+    levels.len()
+}
+
+#[test]
+fn channel_nets_share_a_track_only_at_the_spacing() {
+    let kit = sky130();
+    let w = Wiring::of(&kit, Layer::Met2).unwrap();
+    let long = 2_000;
+    let gap = |space: i64| {
+        let mut channel = stub_channel(&[("a", 0), ("b", long + space + w.track_end)]);
+        channel.reach("a", 0, long);
+        channel.reach("b", long + space, 2 * long);
+        channel
+    };
+    let mut apart = gap(w.track_space);
+    assert_eq!(tracks_used(&apart), 1);
+    assert_eq!(tracks_used(&gap(w.track_space - kit.rules.grid)), 2);
+    apart.outer = Some("a".into());
+    assert_eq!(tracks_used(&apart), 2);
+}
+
+#[test]
+fn channel_refuses_crowded_stubs_and_a_missing_outer_net() {
+    let kit = sky130();
+    let w = Wiring::of(&kit, Layer::Met2).unwrap();
+    let pitch = w.stub + w.stub_space;
+    assert_eq!(tracks_used(&stub_channel(&[("a", 0), ("b", pitch)])), 2);
+    for (first, second) in [(0, pitch - kit.rules.grid), (pitch - kit.rules.grid, 0)] {
+        let error = route_channel(&mut Layout::new(), &kit, &stub_channel(&[("a", first), ("b", second)])).unwrap_err();
+        assert!(error.0.contains("stubs of"), "{error}");
+    }
+    let mut outer = stub_channel(&[("a", 0)]);
+    outer.outer = Some("nowhere".into());
+    let error = route_channel(&mut Layout::new(), &kit, &outer).unwrap_err();
+    assert!(error.0.contains("nowhere"), "{error}");
+}
+
+#[test]
+fn channel_refuses_a_terminal_beyond_its_track() {
+    let kit = sky130();
+    let w = Wiring::of(&kit, Layer::Met2).unwrap();
+    let centre = w.track_height / 2;
+    let mut reaching = Channel::new(Layer::Met2, 0, true);
+    reaching.stub("a", 0, centre - w.stub_end);
+    assert!(route_channel(&mut Layout::new(), &kit, &reaching).is_ok());
+    let mut beyond = Channel::new(Layer::Met2, 0, true);
+    beyond.stub("a", 0, centre - w.stub_end + kit.rules.grid);
+    assert!(route_channel(&mut Layout::new(), &kit, &beyond).is_err());
+}
+
+#[test]
+fn trunk_joins_tracks_in_either_order() {
+    let kit = sky130();
+    let w = Wiring::of(&kit, Layer::Met2).unwrap();
+    let low = Rect::new(-1_000, 0, 1_000, w.track_height);
+    let high = low.translate(0, 5_000);
+    let one = trunk(&mut Layout::new(), &kit, Layer::Met2, 0, &[low, high], "a").unwrap();
+    let other = trunk(&mut Layout::new(), &kit, Layer::Met2, 0, &[high, low], "a").unwrap();
+    assert_eq!(one, other);
+    assert!(one.y0 < low.y0 && one.y1 > high.y1);
+
+    let short = Rect::new(-1_000, 0, w.track_end - kit.rules.grid, w.track_height);
+    assert!(trunk(&mut Layout::new(), &kit, Layer::Met2, 0, &[short], "a").is_err());
+    assert!(trunk(&mut Layout::new(), &kit, Layer::Met2, 0, &[], "a").is_err());
+}
+
+#[test]
+fn via_refuses_the_grid_and_the_top_metal() {
+    let kit = sky130();
+    assert!(via(&mut Layout::new(), &kit, Layer::Met1, 0, 0, [Along::X, Along::Y], "a").is_ok());
+    assert!(via(&mut Layout::new(), &kit, Layer::Met1, 2, 0, [Along::X, Along::Y], "a").is_err());
+    assert!(via(&mut Layout::new(), &kit, Layer::Met4, 0, 0, [Along::X, Along::Y], "a").is_err());
+}
+
+#[test]
+fn mirror_y_turns_a_layout_over() {
+    let mut layout = Layout::new();
+    layout.add(Layer::Met1, Rect::new(0, 100, 50, 300));
+    layout.pin("a", Layer::Met1, Rect::new(0, 100, 50, 200));
+    layout.mirror_y(0);
+    assert_eq!(layout.shapes[0].rect, Rect::new(0, -300, 50, -100));
+    assert_eq!(layout.pins[0].rect, Rect::new(0, -200, 50, -100));
+    layout.mirror_y(0);
+    assert_eq!(layout.shapes[0].rect, Rect::new(0, 100, 50, 300));
 }

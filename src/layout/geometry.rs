@@ -60,6 +60,11 @@ impl Rect {
         Rect::new(2 * axis - self.x1, self.y0, 2 * axis - self.x0, self.y1)
     }
 
+    /// Mirror about the horizontal line y = axis.
+    pub fn mirror_y(&self, axis: Nm) -> Rect {
+        Rect::new(self.x0, 2 * axis - self.y1, self.x1, 2 * axis - self.y0)
+    }
+
     pub fn contains(&self, other: &Rect) -> bool {
         other.x0 >= self.x0 && other.x1 <= self.x1 && other.y0 >= self.y0 && other.y1 <= self.y1
     }
@@ -149,6 +154,15 @@ impl Layout {
         }
         for pin in &mut self.pins {
             pin.rect = pin.rect.mirror_x(axis);
+        }
+    }
+
+    pub fn mirror_y(&mut self, axis: Nm) {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.mirror_y(axis);
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.mirror_y(axis);
         }
     }
 

@@ -4,9 +4,11 @@ pub mod gds;
 pub mod lef;
 mod mim;
 mod mos;
+mod route;
 
-pub use draw::{tap_ring, via_stack, DrawError};
+pub use draw::{meet_area, tap_ring, via_stack, DrawError};
 pub use crate::kit::Layer;
 pub use geometry::{cut_count, cut_positions, snap_down, snap_up, Layout, Pin, Rect, Shape};
 pub use mim::{check_mim, draw_mim, MimLayout};
 pub use mos::{check_mos, draw_mos, MosLayout, MosNets, MosSpec};
+pub use route::{route_channel, trunk, via, Along, Channel, Stub, Track, Wiring};
