@@ -3,11 +3,11 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
-use hois::circuit::{Bootstrap, Cell, HoldCapacitor, SamplingSwitch};
+use hois::circuit::{Bootstrap, Cell, HoldCapacitor, Sampler, SamplingSwitch};
 use hois::kit::Kit;
 use hois::layout::{gds, lef, route_channel, trunk, via, Along, Channel, Layer, Layout, Rect, Wiring};
 use hois::sizing::Design;
-use hois::views::{spice, write_all};
+use hois::views::{netlists, spice, write_all};
 
 const DESIGN: &str = "tests/cases/design_sky130.toml";
 
@@ -154,7 +154,7 @@ fn views_command_writes_every_view() {
     let dir = scratch("views_command");
     let out = hois(&["views", "--design", DESIGN, "--out", dir.to_str().unwrap()]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    for name in ["sampling_switch", "hold_capacitor", "bootstrap"] {
+    for name in ["sampling_switch", "hold_capacitor", "bootstrap", "sampler"] {
         for ext in ["spice", "gds", "lef"] {
             assert!(dir.join(format!("{name}.{ext}")).is_file(), "{name}.{ext}");
         }
@@ -210,8 +210,13 @@ fn port_names(cell: &dyn Cell) -> Vec<String> {
 }
 
 #[test]
-fn bootstrap_ports_in_order() {
-    assert_eq!(port_names(&Bootstrap::from_design(&design())), ["in", "gate", "track", "trackb", "late", "vdd", "vss"]);
+fn bootstrap_and_sampler_ports_in_order() {
+    let design = design();
+    assert_eq!(port_names(&Bootstrap::from_design(&design)), ["in", "gate", "track", "trackb", "late", "vdd", "vss"]);
+    assert_eq!(
+        port_names(&Sampler::from_design(&design)),
+        ["in", "hold", "gate", "track", "trackb", "late", "dummy_gate", "vdd", "vss"]
+    );
 }
 
 #[test]
@@ -248,6 +253,24 @@ fn bootstrap_devices_follow_the_design() {
     assert_eq!(netlist.instances.len(), 1 + devices.iter().map(|d| d.1.fingers).sum::<usize>());
 }
 
+#[test]
+fn sampler_file_holds_its_children() {
+    let kit = sky130();
+    let sampler = Sampler::from_design(&design());
+    let subs = netlists(&kit, &sampler).unwrap();
+    let names: Vec<&str> = subs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(names, ["bootstrap", "sampling_switch", "hold_capacitor", "sampler"]);
+    let text = spice::file(&kit, &subs);
+    for name in ["bootstrap", "sampling_switch", "hold_capacitor"] {
+        assert_eq!(text.matches(&format!(".subckt {name} ")).count(), 1, "{name}");
+    }
+    let top = subs.last().unwrap();
+    let nodes = |name: &str| top.instances.iter().find(|i| i.name == name).unwrap().nodes.clone();
+    assert_eq!(nodes("xbootstrap"), ["in", "gate", "track", "trackb", "late", "vdd", "vss"]);
+    assert_eq!(nodes("xswitch"), ["in", "hold", "gate", "dummy_gate", "vss"]);
+    assert_eq!(nodes("xhold"), ["hold", "vss"]);
+}
+
 /// Every port has a pin, and every pin lies on drawn metal of its own net.
 fn assert_pinned(cell: &dyn Cell, layout: &Layout) {
     for port in port_names(cell) {
@@ -262,14 +285,21 @@ fn assert_pinned(cell: &dyn Cell, layout: &Layout) {
 }
 
 #[test]
-fn bootstrap_pins_every_port() {
+fn bootstrap_and_sampler_pin_every_port() {
     let kit = sky130();
-    let bootstrap = Bootstrap::from_design(&design());
+    let design = design();
+    let bootstrap = Bootstrap::from_design(&design);
     assert_pinned(&bootstrap, &bootstrap.layout(&kit).unwrap());
+    let sampler = Sampler::from_design(&design);
+    let layout = sampler.layout(&kit).unwrap();
+    assert_pinned(&sampler, &layout);
+    for (net, layer) in [("gate", Layer::Met3), ("hold", Layer::Met4)] {
+        assert!(layout.pins.iter().any(|p| p.net == net && p.layer == layer), "{net}");
+    }
 }
 
 #[test]
-fn bootstrap_draws_at_other_sizes() {
+fn bootstrap_and_sampler_draw_at_other_sizes() {
     let kit = sky130();
     let base = design();
     let mut widths = Vec::new();
@@ -281,6 +311,8 @@ fn bootstrap_draws_at_other_sizes() {
         let layout = bootstrap.layout(&kit).unwrap();
         assert_pinned(&bootstrap, &layout);
         widths.push(layout.bbox().unwrap().width());
+        let sampler = Sampler::from_design(&design);
+        assert_pinned(&sampler, &sampler.layout(&kit).unwrap());
     }
     assert!(widths[1] > widths[0], "{widths:?}");
 }

@@ -103,7 +103,7 @@ struct Device<'a> {
     gate: &'a str,
     source: &'a str,
     drain: &'a str,
-    /// the source column that gets a stub; none where the ring strap alone carries the source
+    /// the source column that gets a stub, or none where the ring strap alone carries the source
     source_stub: Option<Column>,
     drain_stub: Column,
     /// source strapped to the ring

@@ -1,6 +1,7 @@
+use super::bootstrap::WIDE_SPACE;
 use super::{Bootstrap, Cell, Design, Direction, HoldCapacitor, Instance, Port, PortUse, SamplingSwitch, Subcircuit};
-use crate::kit::Kit;
-use crate::layout::{DrawError, Layout};
+use crate::kit::{Kit, Layer};
+use crate::layout::{meet_area, snap_down, snap_up, via, via_stack, Along, DrawError, Layout, Rect, Wiring};
 
 /// One half of the sampling network: the bootstrap, the sampling switch with its dummy,
 /// and the hold capacitor. The boosted gate and the hold node are ports, so the level
@@ -63,7 +64,145 @@ impl Cell for Sampler {
         Ok(Subcircuit::of(self, instances))
     }
 
-    fn layout(&self, _kit: &Kit) -> Result<Layout, DrawError> {
-        Err(DrawError("sampler: the layout is not drawn yet".into()))
+    fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
+        draw(self, kit)
     }
+}
+
+fn pin(layout: &Layout, net: &str) -> Result<Rect, DrawError> {
+    layout
+        .pins
+        .iter()
+        .find(|p| p.net == net)
+        .map(|p| p.rect)
+        .ok_or_else(|| DrawError(format!("sampler: a child has no {net} pin")))
+}
+
+/// The switch on top, the bootstrap under it with its gate track below the switch gate,
+/// and the hold capacitor to the right of both.
+fn draw(cell: &Sampler, kit: &Kit) -> Result<Layout, DrawError> {
+    let grid = kit.rules.grid;
+    let wiring = Wiring::of(kit, Layer::Met2)?;
+    let via1 = kit.via_above(Layer::Met1);
+    let switch = cell.switch.layout(kit)?;
+    let boot = cell.bootstrap.layout(kit)?;
+    let hold = cell.hold.layout(kit)?;
+
+    // placement
+    let bar = pin(&switch, "gate")?;
+    let drop_x = snap_down(bar.center().0, grid);
+    let boot_gate = pin(&boot, "gate")?;
+    let bx = snap_down(drop_x - boot_gate.center().0, grid);
+    let boot_box = boot.bbox().unwrap().translate(bx, 0);
+    let at_boot = |r: Rect| r.translate(bx, 0);
+    let boost = at_boot(boot.bbox_of(&[Layer::Mim]).ok_or_else(|| DrawError("sampler: the bootstrap has no boost plate".into()))?);
+    let sy = (boot_box.y1 + wiring.track_space).max(boost.y1 + kit.rules.mim_to_unrelated_metal);
+    let switch_box = switch.bbox().unwrap().translate(0, sy);
+    let at_switch = |r: Rect| r.translate(0, sy);
+    let ring_right = switch
+        .on(Layer::Met1)
+        .filter(|s| s.net.as_deref() == Some("vss"))
+        .map(|s| s.rect)
+        .max_by_key(|r| r.x0)
+        .map(at_switch)
+        .ok_or_else(|| DrawError("sampler: the switch has no ground ring".into()))?;
+
+    let mut layout = Layout::new();
+    layout.merge(&switch, 0, sy);
+    layout.merge(&boot, bx, 0);
+
+    // hold: a stack at the right end of the bus, strapped on the top metal to the capacitor
+    let bus = at_switch(pin(&switch, "hold")?);
+    let via3 = kit.via_above(Layer::Met3);
+    let landing = via3.size + 2 * via3.below.1;
+    let stack = Rect::centered(snap_down(bus.x1 - landing / 2, grid), snap_down(bus.center().1, grid), landing, landing);
+    let metals = via_stack(&mut layout, kit, Layer::Met2, Layer::Met4, stack, "hold")?;
+    let tab = pin(&hold, "vss")?;
+    let tab_x = (metals[1].x1 + WIDE_SPACE)
+        .max(ring_right.center().0 - tab.width() / 2)
+        .max(boot_box.x1 + kit.rules.mim_to_unrelated_metal);
+    let hx = snap_up(tab_x - tab.x0, grid);
+    let hy = switch_box.y1 - hold.bbox().unwrap().y1;
+    layout.merge(&hold, hx, hy);
+    let tab = tab.translate(hx, hy);
+    let plate = pin(&hold, "hold")?.translate(hx, hy);
+    let strap = metals[2];
+    layout.add_net(Layer::Met4, Rect::new(strap.x0, strap.y0, plate.x0 + wiring.track_height, strap.y1), "hold");
+
+    // gate: a pad under the switch gate bar, dropped on second metal to the bootstrap's gate track
+    let bar = at_switch(bar);
+    let gate_track = at_boot(boot_gate);
+    if gate_track.x0 > drop_x - wiring.track_end || gate_track.x1 < drop_x + wiring.track_end {
+        return Err(DrawError("sampler: the bootstrap's gate track does not reach the switch gate".into()));
+    }
+    let pad_y = bar.y1 - via1.size / 2 - via1.below.0;
+    via(&mut layout, kit, Layer::Met1, drop_x, pad_y, [Along::X, Along::Y], "gate")?;
+    let track_y = gate_track.center().1;
+    let drop = Rect::new(
+        drop_x - wiring.stub / 2,
+        track_y - wiring.stub_end,
+        drop_x - wiring.stub / 2 + wiring.stub,
+        pad_y + via1.size / 2 + via1.above.1,
+    );
+    layout.add_net(Layer::Met2, drop, "gate");
+    via(&mut layout, kit, Layer::Met2, drop_x, track_y, [Along::Y, Along::X], "gate")?;
+
+    // ground: the bootstrap spine up to the switch ring, and the ring across to the hold tab
+    let spine = at_boot(pin(&boot, "vss")?);
+    let ring_bottom = at_switch(pin(&switch, "vss")?);
+    let spine_x = spine.center().0;
+    if (spine_x - drop_x).abs() < wiring.stub + wiring.stub_space {
+        return Err(DrawError("sampler: the ground spine runs into the gate drop".into()));
+    }
+    let ground_y = snap_down(ring_bottom.center().1, grid);
+    via(&mut layout, kit, Layer::Met1, spine_x, ground_y, [Along::X, Along::Y], "vss")?;
+    layout.add_net(Layer::Met2, Rect::new(spine.x0, spine.y0, spine.x1, ground_y + via1.size / 2 + via1.above.1), "vss");
+    let join_x = snap_down(tab.center().0, grid);
+    let join_y = snap_down(ring_right.center().1, grid);
+    let half = via1.size / 2 + via1.below.1;
+    if tab.y0 > join_y - wiring.track_end || tab.y1 < join_y + wiring.track_end {
+        return Err(DrawError("sampler: the hold capacitor's ground tab does not reach the switch ring".into()));
+    }
+    layout.add_net(Layer::Met1, Rect::new(ring_right.x0, join_y - half, join_x + half, join_y + half), "vss");
+    via(&mut layout, kit, Layer::Met1, join_x, join_y, [Along::X, Along::Y], "vss")?;
+    via(&mut layout, kit, Layer::Met2, join_x, join_y, [Along::Y, Along::X], "vss")?;
+
+    // input: from the switch source bus out to the left and down to the bootstrap's input track
+    let source = at_switch(pin(&switch, "in")?);
+    let in_track = at_boot(pin(&boot, "in")?);
+    let in_x = snap_down(boot_box.x0.min(switch_box.x0) - wiring.stub_space - wiring.stub / 2, grid);
+    let source_x = snap_down(source.x0 + via1.size / 2 + via1.below.1, grid);
+    let source_y = snap_down(source.center().1, grid);
+    via(&mut layout, kit, Layer::Met1, source_x, source_y, [Along::X, Along::Y], "in")?;
+    let run = Rect::new(
+        in_x - wiring.stub / 2,
+        source_y - wiring.stub / 2,
+        source_x + via1.size / 2 + via1.above.1,
+        source_y - wiring.stub / 2 + wiring.stub,
+    );
+    layout.add_net(Layer::Met2, run, "in");
+    let down = Rect::new(in_x - wiring.stub / 2, in_track.center().1 - wiring.stub_end, in_x - wiring.stub / 2 + wiring.stub, run.y1);
+    layout.add_net(Layer::Met2, down, "in");
+    layout.add_net(Layer::Met3, Rect::new(in_x - wiring.track_end, in_track.y0, in_track.x1, in_track.y1), "in");
+    via(&mut layout, kit, Layer::Met2, in_x, in_track.center().1, [Along::Y, Along::X], "in")?;
+
+    // dummy gate brought up to third metal at the middle of its bar
+    let dummy = at_switch(pin(&switch, "dummy_gate")?);
+    let dummy_x = snap_down(dummy.center().0, grid);
+    let dummy_y = dummy.y1 - via1.size / 2 - via1.below.0;
+    via(&mut layout, kit, Layer::Met1, dummy_x, dummy_y, [Along::X, Along::Y], "dummy_gate")?;
+    let [_, dummy_top] = via(&mut layout, kit, Layer::Met2, dummy_x, dummy_y, [Along::Y, Along::X], "dummy_gate")?;
+    let dummy_pin = meet_area(dummy_top, kit.metal(Layer::Met3).min_area, grid);
+    layout.add_net(Layer::Met3, dummy_pin, "dummy_gate");
+
+    layout.pin("in", Layer::Met2, down);
+    layout.pin("hold", kit.mim.upper, plate);
+    layout.pin("gate", Layer::Met3, gate_track);
+    for net in ["track", "trackb", "late", "vdd"] {
+        layout.pin(net, Layer::Met3, at_boot(pin(&boot, net)?));
+    }
+    layout.pin("dummy_gate", Layer::Met3, dummy_pin);
+    layout.pin("vss", kit.mim.lower, tab);
+    layout.normalize();
+    Ok(layout)
 }

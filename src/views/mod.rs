@@ -3,7 +3,7 @@ pub mod spice;
 use std::fs;
 use std::path::Path;
 
-use crate::circuit::{Bootstrap, Cell, HoldCapacitor, MimProbe, MosProbe, SamplingSwitch, Subcircuit};
+use crate::circuit::{Bootstrap, Cell, HoldCapacitor, MimProbe, MosProbe, Sampler, SamplingSwitch, Subcircuit};
 use crate::kit::{Kit, MosKind};
 use crate::layout::{gds, lef};
 use crate::sizing::Design;
@@ -17,6 +17,7 @@ pub fn cells(kit: &Kit, design: &Design) -> Vec<Box<dyn Cell>> {
         Box::new(SamplingSwitch::from_design(design)),
         Box::new(HoldCapacitor::from_design(design)),
         Box::new(Bootstrap::from_design(design)),
+        Box::new(Sampler::from_design(design)),
         Box::new(MosProbe::new("nfet_probe", MosKind::N, 3 * min_width, min_length, 3)),
         Box::new(MosProbe::new("pfet_probe", MosKind::P, 2_000, kit.pmos.min_length, 2)),
         Box::new(MimProbe {
