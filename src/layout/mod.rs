@@ -4,11 +4,13 @@ pub mod gds;
 pub mod lef;
 mod mim;
 mod mos;
+mod crossing;
 mod route;
 
-pub use draw::{tap_ring, via_stack, DrawError};
+pub use draw::{meet_area, tap_ring, via_stack, DrawError};
 pub use crate::kit::Layer;
 pub use geometry::{cut_count, cut_positions, snap_down, snap_up, Layout, Pin, Rect, Shape};
 pub use mim::{check_mim, draw_mim, MimLayout};
 pub use mos::{check_mos, draw_mos, MosLayout, MosNets, MosSpec};
-pub use route::{encloses, via_between};
+pub use crossing::{encloses, via_between};
+pub use route::{route_channel, trunk, via, Along, Channel, Stub, Track, Wiring};

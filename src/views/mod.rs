@@ -4,7 +4,7 @@ pub mod stand_in;
 use std::fs;
 use std::path::Path;
 
-use crate::circuit::{Cell, ClockDriver, HoldCapacitor, MimProbe, MosProbe, SamplingSwitch, Subcircuit};
+use crate::circuit::{Bootstrap, Cell, ClockDriver, HoldCapacitor, MimProbe, MosProbe, Sampler, SamplingSwitch, Subcircuit};
 use crate::kit::{Kit, MosKind};
 use crate::layout::{gds, lef};
 use crate::sizing::Design;
@@ -17,6 +17,8 @@ pub fn cells(kit: &Kit, design: &Design) -> Vec<Box<dyn Cell>> {
     vec![
         Box::new(SamplingSwitch::from_design(design)),
         Box::new(HoldCapacitor::from_design(design)),
+        Box::new(Bootstrap::from_design(design)),
+        Box::new(Sampler::from_design(design)),
         Box::new(ClockDriver::from_design(design)),
         Box::new(MosProbe::new("nfet_probe", MosKind::N, 3 * min_width, min_length, 3)),
         Box::new(MosProbe::new("pfet_probe", MosKind::P, 2_000, kit.pmos.min_length, 2)),
