@@ -45,6 +45,10 @@ reset
 tran 10p $&stop
 wrdata pedestal_zero.txt v(clk) v(outp) v(outn)
 let vgs = v(gatep) - v(holdp)
+let track_end = 3.49/fs
+meas tran switch_vgs find vgs at=$&track_end
+let switch_vgs_mv = switch_vgs*1e3
+echo switch_vgs_mv = $&switch_vgs_mv
 meas tran switch_off when vgs=0.3 fall=last
 meas tran dummy_on when v(dummy_gate)=0.02 rise=last
 let lag = (dummy_on - switch_off)*1e12

@@ -22,7 +22,7 @@ pub const SWITCH_FINGER: Nm = 2_500;
 pub const FOLLOWER_FINGER: Nm = 5_000;
 
 /// bootstrap devices and wiring on the switch gate, as a fraction of the switch gate
-pub const BOOT_PARASITIC: f64 = 0.5;
+pub const BOOT_PARASITIC: f64 = 1.6;
 /// boost capacitor over everything it drives
 pub const BOOST_RATIO: f64 = 8.0;
 /// least switch overdrive at the top of the swing

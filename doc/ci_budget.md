@@ -20,7 +20,13 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 
 The serial steps take about 3 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. The two signoff runs take about 26 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 57 s on every core of the development machine, and 2 min 30 s under `taskset -c 0,1`.
 
-The per-bench budgets (25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, 4 minutes for `dynamic` and `stress`) are measured when those benches exist.
+The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, and 4 minutes for `dynamic` and `stress`. Only `pedestal` exists so far.
+
+| Bench | Netlist | One run | Pinned to one core | Budget |
+|---|---|---|---|---|
+| `pedestal` | extracted `sampler` halves and `clock_driver`, follower stand-ins | 7.4 s | 8.9 s | 25 s |
+
+The time is that of ngspice on the deck that signoff wrote for the extracted cells at `typical` (`run.sp` in its run folder), three transients and the model loading included, measured with `/usr/bin/time` on 2026-12-21, once free and once under `taskset -c 0`. The block's signoff run now holds four pedestal rows at three corners and `pedestal_mismatch` over 30 samples, about 33 pedestal runs or 5 core-minutes.
 
 ## Views benchmark
 

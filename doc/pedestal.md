@@ -35,25 +35,42 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 
 ## Results
 
-### Schematic
+The runs below were made on the design of `make sky130` at this commit (switch 11.91 µm, dummy 118.8 µm, boost capacitor 365.1 fF, hold capacitor 0.4 pF, divider 50.7 fF and 202.7 fF), with these commands:
 
 ```
 make sky130
-signoff sim signoff/track_hold_sky130.toml pedestal --schematic --samples 0
+signoff sim signoff/track_hold_sky130.toml pedestal --samples 0 --schematic
+signoff sim signoff/track_hold_sky130.toml pedestal --samples 0
 make study-pedestal SIM=--schematic
+make study-pedestal
+signoff sim signoff/track_hold_sky130.toml pedestal --corner typical
 ```
 
-`make study-pedestal` copies the benches, the configuration and the built views into `build/studies/one_dummy_idle/`, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that holds the negative half's dummy gate at ground) and runs the same bench there. An idle dummy takes back no charge, as a removed one would, but keeps its capacitance on the hold node. Its rows fail by design, so the command ends with signoff's failure status.
+`make study-pedestal` copies the benches, the configuration and the built views into `build/studies/one_dummy_idle/`, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that holds the negative half's dummy gate at ground) and runs the same bench there. An idle dummy takes back no charge, as a removed one would, but keeps its capacitance on the hold node, and the divider then lifts only one dummy, so the other one rises to a higher level. Its rows fail by design, so the command ends with signoff's failure status.
 
-| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
-|---|---|---|---|---|
-| `pedestal.diff_mv` | 0 | 0 | 0 | ≤ 2 |
-| `pedestal.range_mv` | 1.099 | 1.468 | 1.069 | ≤ 2 |
-| `pedestal.range_mv`, predicted | 1.504 | 1.710 | 1.640 | |
-| `pedestal.diff_mv`, one dummy idle | 22.28 | 19.68 | 24.00 | > 2 |
-| `pedestal.dummy_removed_mv`, predicted | 22.48 | 19.91 | 25.51 | ≥ 3 |
-| `pedestal.dummy_lag_ps` | 101.9 | 166.2 | 70.9 | ≥ 0 |
-| `pedestal.dummy_level_mv` | 196.7 | 186.3 | 198.1 | |
-| `pedestal.dummy_level_mv`, predicted | 200.1 | 182.0 | 217.9 | |
+| Figure | Netlist | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
+|---|---|---|---|---|---|
+| `pedestal.diff_mv` | schematic, extracted | 0 | 0 | 0 | ≤ 2 |
+| `pedestal.range_mv` | schematic | 1.317 | 1.624 | 1.338 | ≤ 2 |
+| | extracted | 1.190 | 1.385 | 1.178 | ≤ 2 |
+| | predicted | 1.504 | 1.710 | 1.640 | |
+| `pedestal.diff_mv`, one dummy idle | schematic | 22.26 | 19.68 | 23.96 | > 2 |
+| | extracted | 20.32 | 17.54 | 22.28 | > 2 |
+| `pedestal.dummy_removed_mv` | predicted | 22.48 | 19.91 | 25.51 | ≥ 3 |
+| `pedestal.dummy_lag_ps` | schematic | 99.6 | 162.6 | 68.2 | ≥ 0 |
+| | extracted | 272.1 | 430.0 | 188.6 | ≥ 0 |
+| `pedestal.dummy_level_mv` | schematic | 196.2 | 186.0 | 197.3 | |
+| | extracted | 184.4 | 171.4 | 186.8 | |
+| | predicted | 200.1 | 182.0 | 217.9 | |
+| `pedestal.switch_vgs_mv` | schematic | 1638 | 1483 | 1779 | |
+| | extracted | 1580 | 1418 | 1719 | |
 
-The two halves are identical without mismatch, so the step at zero input cancels exactly. The predictions are the sizing's, from `build/sky130/predicted.toml`, and are held against these runs within the plan's bound of ±(0.3 mV + 30 %). Every pair is inside it. The predicted range is at the hold node, while the bench measures after the follower stand-in, whose gain is below one. The predicted dummy level counts the dummies' gate charge from the characterisation, and it reads 9 % high at `fast_cold_high`.
+Over 30 mismatch samples at `typical` on the extracted cells, `diff_mv` lies between 0.0006 and 0.186 mV, against 2 mV.
+
+The two halves are identical without mismatch, so the step at zero input cancels exactly. The predictions are the sizing's, from `build/sky130/predicted.toml`, and every predicted range and `dummy_removed` step is within the plan's bound of ±(0.3 mV + 30 %) of the runs on both netlists. The predicted figures are steps of the hold node, while the bench measures after the follower stand-in, whose gain is about 0.87. The extracted dummy gate level is 6 to 14 % below the prediction, because the wiring of the `dummy_gate` net adds to the divider's lower side, which the sizing does not count. The dummy timing lag grows in extraction because the wiring slows the delay stages more than the switch's turn-off, and the dummy stays clear of the switch at every corner. The per-side step at the common mode is not cancelled exactly. A copy of the bench that also wrote the hold nodes gave about −0.5, +1.3 and −3.8 mV on the extracted cells at the three corners, which the differential figures do not see.
+
+A first extracted run, of the design sized with `BOOT_PARASITIC` at 0.5 and a boost capacitor of 210.6 fF, gave `range_mv` of 0.792, 1.107 and 0.675 mV, outside the bound at `typical` and `fast_cold_high`, and a switch gate-source voltage 8 % below the model's. The model's bootstrap parasitic was then taken from that extraction (*Sizing*), which brought the gate-source voltage within 2 % and the figures above within the bound.
+
+## Time
+
+One pedestal run of the extracted cells at `typical`, three transients and the SKY130 model loading included, took 7.4 s of wall time, and 8.9 s pinned to one core (`taskset -c 0`), against the budget of 25 s. The measurement adds under 0.01 s. The 30 mismatch samples took 34 s of wall time on the eight cores of the development machine.

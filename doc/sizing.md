@@ -86,7 +86,7 @@ These are in `src/sizing/mod.rs`.
 
 | Name | Value | Meaning |
 |---|---|---|
-| `BOOT_PARASITIC` | 0.5 | bootstrap devices and wiring on the switch gate, as a part of the switch gate |
+| `BOOT_PARASITIC` | 1.6 | bootstrap devices and wiring on the switch gate and the boosted plate, as a part of the switch gate |
 | `BOOST_RATIO` | 8 | boost capacitor over all it drives |
 | `SWITCH_OVERDRIVE` | 0.3 V | least switch overdrive at the top of the swing |
 | `HEADROOM_MARGIN` | 50 mV | region margin of every device |
@@ -98,6 +98,8 @@ These are in `src/sizing/mod.rs`.
 | `FEEDTHROUGH_GUARD` | 6 dB | a feedthrough closer than this to its limit adds cancellation devices |
 | `DIVIDER_GROUND` | 1 | the divider's capacitor to ground over both dummies' gate capacitance |
 | `TURN_ON_RATIO`, `CHARGE_TOP_RATIO`, `INPUT_SIDE_RATIO`, `CHARGE_BOTTOM_RATIO`, `PULL_DOWN_RATIO`, `TURN_ON_GATE_RATIO` | 0.6, 0.4, 0.3, 0.2, 0.3, 0.1 | bootstrap device widths over the switch width (`turn_on`, `charge_top`, `input_side`, `charge_bottom`, `cascode` and `pull_down`, `release` and `start`) |
+
+`BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gives (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model.
 
 ## Predictions
 
@@ -116,7 +118,7 @@ One run of `make sky130` from this commit gave the design and figures below.
 | dummy | 118.8 µm by 0.15 µm in 48 fingers, gate from 0 to 0.2 V at `typical` |
 | dummy gate divider | 50.7 fF from `late`, 202.7 fF to ground, shared by both halves |
 | hold capacitor | 0.4 pF |
-| boost capacitor | 210.6 fF |
+| boost capacitor | 365.1 fF |
 | own output capacitor | none |
 | reference current | 179.7 µA |
 | feedthrough cancellation | none |
@@ -129,7 +131,7 @@ One run of `make sky130` from this commit gave the design and figures below.
 | `pedestal.dummy_removed_mv` | 22.48 | 19.91 | 25.51 | ≥ 3 |
 | `pedestal.dummy_level_mv` | 200.1 | 182.0 | 217.9 | |
 | `feedthrough.ft_db` | −106.7 | −83.4 | −126.7 | ≤ −50 |
-| `dynamic.idd_ma` | 1.917 | 1.903 | 1.931 | ≤ 3 |
+| `dynamic.idd_ma` | 1.989 | 1.966 | 2.011 | ≤ 3 |
 | `headroom.margin_mv` | 80 | 80 | 80 | ≥ 0 |
 
 No figure is predicted outside its limit. Of 45,360 trials of the search, two meet every aim, and the one of least supply current is taken. Its closest aim is the bandwidth, 1.3 % inside. Beside the 0.4 pF capacitor, the 0.70 pF hold node at `typical` carries about 0.18 pF of dummy junction and overlap and 0.11 pF of follower gate.
