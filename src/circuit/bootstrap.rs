@@ -5,11 +5,6 @@ use crate::layout::{
     Rect, Stub, Track, Wiring,
 };
 
-/// Rules the kit's table does not hold: n-well to n-well on different nets (nwell.2a), and
-/// third metal to a plate wider than 3 um (met3.3c, met3.3d).
-const WELL_SPACE: Nm = 1_270;
-pub(super) const WIDE_SPACE: Nm = 400;
-
 /// nets joined by a vertical trunk left of the rows, the first one nearest
 const TRUNKS: [&str; 4] = ["gate", "turn", "track", "vdd"];
 
@@ -268,7 +263,7 @@ fn draw(cell: &Bootstrap, kit: &Kit) -> Result<Layout, DrawError> {
     let boosted_box = boosted.bbox();
     boosted.translate(-boosted_box.x0, 0);
     let well = |g: &Group| g.layout.bbox_of(&[Layer::NWell]).unwrap();
-    let dx = well(&boosted).x1 + WELL_SPACE - well(&release).x0;
+    let dx = well(&boosted).x1 + kit.rules.well_space - well(&release).x0;
     release.translate(dx, 0);
 
     // trunks left of every second-metal shape of the rows
@@ -366,9 +361,9 @@ fn draw(cell: &Bootstrap, kit: &Kit) -> Result<Layout, DrawError> {
     let rows_right = layout.bbox().unwrap().x1;
     let landing = via3.size + 2 * via3.below.1;
     let tab_x = snap_up(
-        (others + WIDE_SPACE)
-            .max(top.x1 + landing + WIDE_SPACE)
-            .max(bottom.x1 + WIDE_SPACE)
+        (others + kit.rules.wide_metal_space)
+            .max(top.x1 + landing + kit.rules.wide_metal_space)
+            .max(bottom.x1 + kit.rules.wide_metal_space)
             .max(spine.x1 + wiring.stub_space)
             .max(rows_right),
         grid,
@@ -391,7 +386,7 @@ fn draw(cell: &Bootstrap, kit: &Kit) -> Result<Layout, DrawError> {
     layout.add_net(Layer::Met3, Rect::new(bottom.x1 - wiring.track_height, bottom.y0, tab.x0 + wiring.track_height, bottom.y1), "bottom");
 
     // boosted plate: the track runs to a via under the top-plate metal strap
-    let via_x = tab.x0 - WIDE_SPACE - landing / 2;
+    let via_x = tab.x0 - kit.rules.wide_metal_space - landing / 2;
     let via_y = top.center().1;
     layout.add_net(Layer::Met3, Rect::new(top.x1 - wiring.track_height, top.y0, via_x + landing / 2, top.y1), "top");
     let [_, landing4] = via(&mut layout, kit, Layer::Met3, via_x, via_y, [Along::X, Along::X], "top")?;

@@ -1,4 +1,3 @@
-use super::bootstrap::WIDE_SPACE;
 use super::{Bootstrap, Cell, Design, Direction, HoldCapacitor, Instance, Port, PortUse, SamplingSwitch, Subcircuit};
 use crate::kit::{Kit, Layer};
 use crate::layout::{meet_area, snap_down, snap_up, via, via_stack, Along, DrawError, Layout, Rect, Wiring};
@@ -118,7 +117,7 @@ fn draw(cell: &Sampler, kit: &Kit) -> Result<Layout, DrawError> {
     let stack = Rect::centered(snap_down(bus.x1 - landing / 2, grid), snap_down(bus.center().1, grid), landing, landing);
     let metals = via_stack(&mut layout, kit, Layer::Met2, Layer::Met4, stack, "hold")?;
     let tab = pin(&hold, "vss")?;
-    let tab_x = (metals[1].x1 + WIDE_SPACE)
+    let tab_x = (metals[1].x1 + kit.rules.wide_metal_space)
         .max(ring_right.center().0 - tab.width() / 2)
         .max(boot_box.x1 + kit.rules.mim_to_unrelated_metal);
     let hx = snap_up(tab_x - tab.x0, grid);

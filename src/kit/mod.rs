@@ -94,6 +94,8 @@ pub struct Rules {
     pub implant_enclosure: Nm,
     pub well_enclosure: Nm,
     pub ndiff_to_well: Nm,
+    /// n-well to n-well on different nets
+    pub well_space: Nm,
     pub tap_ring_clearance: Nm,
     pub local: WireRule,
     pub local_contact_end: Nm,
@@ -103,6 +105,8 @@ pub struct Rules {
     pub mim_metal_enclosure: Nm,
     pub mim_via_enclosure: Nm,
     pub mim_to_unrelated_metal: Nm,
+    /// metal beside a wide plate, such as a capacitor tab
+    pub wide_metal_space: Nm,
 }
 
 #[derive(Clone, Debug)]

@@ -97,6 +97,7 @@ fn rules() -> Rules {
         implant_enclosure: 125,
         well_enclosure: 180,
         ndiff_to_well: 340,
+        well_space: 1270,
         tap_ring_clearance: 300,
         local: WireRule {
             width: 170,
@@ -125,5 +126,7 @@ fn rules() -> Rules {
         mim_metal_enclosure: 140,
         mim_via_enclosure: 200,
         mim_to_unrelated_metal: 1340,
+        // met3 beside a plate wider than 3 um
+        wide_metal_space: 400,
     }
 }

@@ -12,7 +12,7 @@ Each half of the track/hold samples through a bootstrapped NMOS switch onto its 
 
 In track the boost capacitor sits between the input and the switch gate, so the gate-source voltage is the capacitor's charge, a fixed part of the supply whatever the input. In hold the `trackb` phase pulls the gate down through the cascode, whose gate is on `vdd`, so no device sees the boosted gate across it. The lower plate is taken to ground by `charge_bottom` only on the `late` phase. Were it taken down on `trackb`, the plate would be pulled down while `input_side` still joins it to the input, and the input would dip as the switch opens. An unkept check deck (the earlier design of a 10.2 µm switch, ideal clock phases, steps read on the hold nodes at the typical corner) gave a gate-source voltage of 0.87 of the supply, and a step difference over the range of 2.65 mV with `charge_bottom` on `trackb` against 1.17 mV with it on `late`.
 
-The clock driver makes three phases from `clk` (high in track). `track` follows `clk` through two inverters and `trackb` is its inverse. `late` is the nor of `track` and `track` delayed by four inverters, so it rises about 70 to 170 ps after `track` falls and falls as soon as `track` rises. It drives `charge_bottom` in both halves and the divider that lifts the dummy gates, shared by both halves so that their levels are equal.
+The clock driver makes three phases from `clk` (high in track). `track` follows `clk` through two inverters and `trackb` is its inverse. `late` is the nor of `track` and `track` delayed by four inverters, so it rises once the delay stages have followed `track` down and falls as soon as `track` rises. It drives `charge_bottom` in both halves and the divider that lifts the dummy gates, shared by both halves so that their levels are equal.
 
 V_DH is made without a resistor. The divider's coupling capacitor and its capacitor to ground, with the dummy gates' own capacitance, set V_DH as a fixed part of the supply, and the reset device holds the dummy gates at ground in track. The sizing takes the capacitor to ground as large as both dummies' gate capacitance and chooses the coupling capacitor for the typical level. The dummy's gate charge per width comes from the characterisation at each level, so V_DH at the other corners follows from the same divider.
 

@@ -51,7 +51,7 @@ The met trial of least supply current is taken. Where none is met, the trial who
 
 | Quantity | Model |
 |---|---|
-| switch gate-source voltage | vdd · C_B / (C_B + 1.5 C_gate), C_gate = W (L Cox + 2 C_ov), C_B = 8 · 1.5 C_gate |
+| switch gate-source voltage | vdd · C_B / (C_B + 2.6 C_gate), C_gate = W (L Cox + 2 C_ov), C_B = 8 · 2.6 C_gate, 2.6 being 1 + `BOOT_PARASITIC` |
 | switch on-resistance | `ron_width` at the hold voltage over W, times (vdd − Vth) / (Vgs − Vth) |
 | hold node | C_H + switch diffusion and overlap + 2 × dummy diffusion and overlap + follower gate load |
 | output node | load + own capacitor + follower drain diffusion + follower n-well for a P follower (its drawn area per width, from twenty fingers in their tap ring, times 0.12 fF/µm², the extraction rules' value) + sink diffusion and overlap |
@@ -64,7 +64,7 @@ The met trial of least supply current is taken. Where none is met, the trial who
 | follower transconductance | √(2 µCox W/L I), at most I / (1.3 kT/q) |
 | noise of one side | kT/C_hold · R_on/(R_on + 25 Ω) + γ(1 + g_m,sink/g_m) kT/C_out + 1/f of follower and sink from 10 kHz to the follower pole |
 | feedthrough | \|W C_ds\| / (hold node + \|W C_ds\|) |
-| supply current | 2 I + I/4 per mirror branch (two for a P follower) + f_s · vdd · (8 C_gate + C_couple), the clock driver and bootstrap gates taken as much again as the switch gate |
+| supply current | 2 I + I/4 per mirror branch (two for a P follower) + f_s · vdd · (8 · 2.6 C_gate + C_couple), the clock driver and bootstrap gates taken as much again as the switch gate and its parasitics |
 | droop | W `off_current` × hold time / hold node |
 | settling | exp(−track time / Σ 1/(2π f_pole)) |
 | slew | I / C_out / (2π · 99.6 MHz), at least the 0.2 V swing |
