@@ -30,4 +30,4 @@ The time is that of ngspice on the deck that signoff wrote for the extracted cel
 
 ## Views benchmark
 
-`make bench` runs `perf/views.rs`, which writes the SPICE, GDS and LEF of every SKY130 cell 20 times and prints the mean. It builds the cells from the design in `tests/cases/design_sky130.toml`. On 2026-12-21 on the development machine, with the sizing in place, it gave 5.26 ms a build for the five cells (`sampling_switch`, `hold_capacitor` and the three probes). It is a benchmark, not a test, and gates nothing.
+`make bench` runs `perf/views.rs`, which writes the SPICE, GDS and LEF of every SKY130 cell 20 times and prints the mean. It builds the cells from the design in `tests/cases/design_sky130.toml`. On 2026-12-21 on the development machine, with the sizing in place, it gave 5.26 ms a build for the five cells (`sampling_switch`, `hold_capacitor` and the three probes). With `bootstrap`, `sampler` and `clock_driver` added it gave 8.22 ms a build for the eight cells. It is a benchmark, not a test, and gates nothing.
