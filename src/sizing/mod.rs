@@ -138,8 +138,8 @@ pub struct Bootstrap {
 /// bootstrap device widths over the switch width
 pub const TURN_ON_RATIO: f64 = 0.6;
 pub const CHARGE_TOP_RATIO: f64 = 0.4;
-pub const INPUT_SIDE_RATIO: f64 = 0.3;
-pub const CHARGE_BOTTOM_RATIO: f64 = 0.2;
+pub const INPUT_SIDE_RATIO: f64 = 0.6;
+pub const CHARGE_BOTTOM_RATIO: f64 = 0.4;
 pub const PULL_DOWN_RATIO: f64 = 0.3;
 pub const TURN_ON_GATE_RATIO: f64 = 0.1;
 

@@ -30,12 +30,13 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 | `pedestal.range_mv` | largest \|step\| over the three inputs, mV |
 | `pedestal.dummy_lag_ps` | least time over the three inputs from the switch gate falling to 0.3 V above its hold node to the dummy gate reaching 20 mV |
 | `pedestal.dummy_level_mv` | dummy gate level near the end of the hold phase |
+| `pedestal.switch_vgs_mv` | switch gate-source voltage of the positive half at the end of the last track phase, zero input |
 
 `dummy_timing` is the project's own row on `dummy_lag_ps`, at least 0 ps, so that the dummy never starts to take charge while the switch still conducts.
 
 ## Results
 
-The runs below were made on the design of `make sky130` at this commit (switch 11.91 µm, dummy 118.8 µm, boost capacitor 365.1 fF, hold capacitor 0.4 pF, divider 50.7 fF and 202.7 fF), with these commands:
+The runs below were made on the design of `make sky130` at this commit (switch 11.91 µm, dummy 118.8 µm, boost capacitor 365.1 fF, input-side device 7.16 µm, hold capacitor 0.4 pF, divider 50.7 fF and 202.7 fF), with these commands:
 
 ```
 make sky130
@@ -51,25 +52,43 @@ signoff sim signoff/track_hold_sky130.toml pedestal --corner typical
 | Figure | Netlist | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|---|
 | `pedestal.diff_mv` | schematic, extracted | 0 | 0 | 0 | ≤ 2 |
-| `pedestal.range_mv` | schematic | 1.317 | 1.624 | 1.338 | ≤ 2 |
-| | extracted | 1.190 | 1.385 | 1.178 | ≤ 2 |
+| `pedestal.range_mv` | schematic | 1.319 | 1.619 | 1.315 | ≤ 2 |
+| | extracted | 1.147 | 1.368 | 1.173 | ≤ 2 |
 | | predicted | 1.504 | 1.710 | 1.640 | |
-| `pedestal.diff_mv`, one dummy idle | schematic | 22.26 | 19.68 | 23.96 | > 2 |
-| | extracted | 20.32 | 17.54 | 22.28 | > 2 |
+| `pedestal.diff_mv`, one dummy idle | schematic | 22.26 | 19.66 | 23.96 | > 2 |
+| | extracted | 20.31 | 17.46 | 22.27 | > 2 |
 | `pedestal.dummy_removed_mv` | predicted | 22.48 | 19.91 | 25.51 | ≥ 3 |
-| `pedestal.dummy_lag_ps` | schematic | 99.6 | 162.6 | 68.2 | ≥ 0 |
-| | extracted | 272.1 | 430.0 | 188.6 | ≥ 0 |
-| `pedestal.dummy_level_mv` | schematic | 196.2 | 186.0 | 197.3 | |
-| | extracted | 184.4 | 171.4 | 186.8 | |
+| `pedestal.dummy_lag_ps` | schematic | 97.5 | 160.4 | 67.4 | ≥ 0 |
+| | extracted | 271.8 | 429.1 | 189.1 | ≥ 0 |
+| `pedestal.dummy_level_mv` | schematic | 195.9 | 185.4 | 197.0 | |
+| | extracted | 183.9 | 169.7 | 186.5 | |
 | | predicted | 200.1 | 182.0 | 217.9 | |
-| `pedestal.switch_vgs_mv` | schematic | 1638 | 1483 | 1779 | |
-| | extracted | 1580 | 1418 | 1719 | |
+| `pedestal.switch_vgs_mv` | schematic | 1618 | 1469 | 1753 | |
+| | extracted | 1564 | 1412 | 1696 | |
+| | predicted | 1595 | 1435 | 1754 | |
 
-Over 30 mismatch samples at `typical` on the extracted cells, `diff_mv` lies between 0.0006 and 0.186 mV, against 2 mV.
+Over 30 mismatch samples at `typical` on the extracted cells, `diff_mv` lies between 0.0089 and 0.165 mV, against 2 mV.
 
-The two halves are identical without mismatch, so the step at zero input cancels exactly. The predictions are the sizing's, from `build/sky130/predicted.toml`, and every predicted range and `dummy_removed` step is within the plan's bound of ±(0.3 mV + 30 %) of the runs on both netlists. The predicted figures are steps of the hold node, while the bench measures after the follower stand-in, whose gain is about 0.87. The extracted dummy gate level is 6 to 14 % below the prediction, because the wiring of the `dummy_gate` net adds to the divider's lower side, which the sizing does not count. The dummy timing lag grows in extraction because the wiring slows the delay stages more than the switch's turn-off, and the dummy stays clear of the switch at every corner. The per-side step at the common mode is not cancelled exactly. A copy of the bench that also wrote the hold nodes gave about −0.5, +1.3 and −3.8 mV on the extracted cells at the three corners, which the differential figures do not see.
+The two halves are identical without mismatch, so the step at zero input cancels exactly. The predictions are the sizing's, from `build/sky130/predicted.toml`, and every predicted range and `dummy_removed` step is within the plan's bound of ±(0.3 mV + 30 %) of the runs on both netlists. The predicted figures are steps of the hold node, while the bench measures after the follower stand-in, whose gain is about 0.87. The extracted gate-source voltage of the switch is 2 to 3 % below the prediction. The extracted dummy gate level is 7 to 14 % below the prediction, because the wiring of the `dummy_gate` net adds to the divider's lower side, which the sizing does not count. The dummy timing lag grows in extraction because the wiring slows the delay stages more than the switch's turn-off, and the dummy stays clear of the switch at every corner. The per-side step at the common mode is not cancelled exactly. A copy of the bench that also wrote the hold nodes gave about −0.5, +1.3 and −3.8 mV on the extracted cells at the three corners, which the differential figures do not see.
 
-A first extracted run, of the design sized with `BOOT_PARASITIC` at 0.5 and a boost capacitor of 210.6 fF, gave `range_mv` of 0.792, 1.107 and 0.675 mV, outside the bound at `typical` and `fast_cold_high`, and a switch gate-source voltage 8 % below the model's. The model's bootstrap parasitic was then taken from that extraction (*Sizing*), which brought the gate-source voltage within 2 % and the figures above within the bound.
+A first extracted run, of the design sized with `BOOT_PARASITIC` at 0.5 and a boost capacitor of 210.6 fF, gave `range_mv` of 0.792, 1.107 and 0.675 mV, outside the bound at `typical` and `fast_cold_high`, and a switch gate-source voltage 8 % below the model's. The model's bootstrap parasitic was then taken from that extraction (*Sizing*), which brought the gate-source voltage within 1 to 2 % and the figures within the bound. The input-side and `charge_bottom` devices were then doubled for the device voltages below, which added load on the gate and left the gate-source voltage 2 to 3 % below the model.
+
+## Device voltages
+
+The bootstrap keeps every settled voltage across a device within the supply: the cascode takes the boosted gate's excess over the supply off the pull-down, the turn-on device's gate follows the lower plate in track, and the boosted plate's p devices sit in a well on that plate. Edges add brief excursions. An unkept copy of the bench that wrote every bootstrap node, on the schematic over the three cycles after the first, gave these largest \|Vgs\|, \|Vgd\| or \|Vds\| over the corner's supply.
+
+| Device | `typical` | `slow_hot_low` | `fast_cold_high` |
+|---|---|---|---|
+| `release` | 1.073 | 1.073 | 1.062 |
+| `pull_down` | 1.050 | 1.052 | 1.045 |
+| `turn_on` | 1.048 | 1.050 | 1.043 |
+| `start` | 1.046 | 1.047 | 1.041 |
+| `cascode` | 1.029 | 1.037 | 1.024 |
+| `charge_top` | 1.024 | 1.027 | 1.017 |
+| `charge_bottom` | 1.011 | 1.012 | 1.011 |
+| switch | 0.911 | 0.926 | 0.894 |
+
+At the start of track the lower plate dips below ground while the turn-on device shares the boost charge with the gate, and `turn`, which follows the plate, takes `release` past the supply. With the input-side and `charge_bottom` devices at 0.3 and 0.2 of the switch width the dip gave 1.12 on `release`. At twice those widths it gives 1.07. The other excursions are edges of `track` and `trackb` coupled past the rails, about 90 mV at `typical`. The project's `device_stress` row allows 1.1, and its bench is not written yet, so these figures stand as the listed miss `hois:miss:bootstrap_edge_voltages` against the supply itself.
 
 ## Time
 

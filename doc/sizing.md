@@ -97,9 +97,9 @@ These are in `src/sizing/mod.rs`.
 | `DUMMY_REMOVED_FACTOR` | 1.5 | how far the `dummy_removed` step must clear the pedestal limit |
 | `FEEDTHROUGH_GUARD` | 6 dB | a feedthrough closer than this to its limit adds cancellation devices |
 | `DIVIDER_GROUND` | 1 | the divider's capacitor to ground over both dummies' gate capacitance |
-| `TURN_ON_RATIO`, `CHARGE_TOP_RATIO`, `INPUT_SIDE_RATIO`, `CHARGE_BOTTOM_RATIO`, `PULL_DOWN_RATIO`, `TURN_ON_GATE_RATIO` | 0.6, 0.4, 0.3, 0.2, 0.3, 0.1 | bootstrap device widths over the switch width (`turn_on`, `charge_top`, `input_side`, `charge_bottom`, `cascode` and `pull_down`, `release` and `start`) |
+| `TURN_ON_RATIO`, `CHARGE_TOP_RATIO`, `INPUT_SIDE_RATIO`, `CHARGE_BOTTOM_RATIO`, `PULL_DOWN_RATIO`, `TURN_ON_GATE_RATIO` | 0.6, 0.4, 0.6, 0.4, 0.3, 0.1 | bootstrap device widths over the switch width (`turn_on`, `charge_top`, `input_side`, `charge_bottom`, `cascode` and `pull_down`, `release` and `start`) |
 
-`BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gives (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model.
+`BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gave (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model. Doubling the input-side and `charge_bottom` devices for their voltages (*Pedestal*) added gate load, and the extracted sampler now gives 1.564, 1.412 and 1.696 V, 2 to 3 % below the model, which is left so.
 
 ## Predictions
 
