@@ -68,7 +68,7 @@ if lag < lag_least
   let lag_least = lag
 end
 
-* the dummy gate rises only once both switches are off
+* the dummy gates rise only once the switch is off, least over the three inputs
 echo dummy_lag_ps = $&lag_least
 
 * dummy gate level near the end of the last hold phase

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-21 with the sizing and characterisation in place, on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder.
+CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-21 with the sampler, the clock driver and the pedestal bench in place, on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder.
 
 ```
 perf/ci_budget.sh          # every core
@@ -11,14 +11,14 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 
 | Step | Command | 8 cores | 2 cores |
 |---|---|---|---|
-| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 4 s | 3 s |
-| Rust build | `cargo build --release --locked` | 23 s | 54 s |
-| Rust tests | `cargo test --release --locked` | 18 s | 121 s |
-| sizing and views | `make` (after the build) | 0 s | 0 s |
-| generator signoff | `signoff run signoff/generators_sky130.toml` | 15 s | 20 s |
-| block signoff | `signoff run signoff/track_hold_sky130.toml` | 5 s | 6 s |
+| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 3 s | 4 s |
+| Rust build | `cargo build --release --locked` | 16 s | 61 s |
+| Rust tests | `cargo test --release --locked` | 11 s | 77 s |
+| sizing and views | `make` (after the build) | 0 s | 1 s |
+| generator signoff | `signoff run signoff/generators_sky130.toml` | 14 s | 23 s |
+| block signoff | `signoff run signoff/track_hold_sky130.toml` | 35 s | 100 s |
 
-The serial steps take about 3 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. The two signoff runs take about 26 s of wall time on 2 cores, because the block has no bench yet and its configuration runs only DRC, LVS, extraction and LEF on `sampling_switch` and `hold_capacitor`. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 57 s on every core of the development machine, and 2 min 30 s under `taskset -c 0,1`.
+The serial steps take about 2.4 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. The block signoff now runs DRC, LVS, extraction and LEF on five cells and the pedestal bench on the extracted `sampler` and `clock_driver`, at three corners and over 30 mismatch samples, 100 s of wall time on 2 cores or about 3.3 core-minutes. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 1 min 26 s on every core of the development machine, and 5 min 2 s under `taskset -c 0,1`.
 
 The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, and 4 minutes for `dynamic` and `stress`. Only `pedestal` exists so far.
 
@@ -26,7 +26,7 @@ The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `fe
 |---|---|---|---|---|
 | `pedestal` | extracted `sampler` halves and `clock_driver`, follower stand-ins | 7.4 s | 8.9 s | 25 s |
 
-The time is that of ngspice on the deck that signoff wrote for the extracted cells at `typical` (`run.sp` in its run folder), three transients and the model loading included, measured with `/usr/bin/time` on 2026-12-21, once free and once under `taskset -c 0`. The block's signoff run now holds four pedestal rows at three corners and `pedestal_mismatch` over 30 samples, about 33 pedestal runs or 5 core-minutes.
+The time is that of ngspice on the deck that signoff wrote for the extracted cells at `typical` (`run.sp` in its run folder), three transients and the model loading included, measured with `/usr/bin/time` on 2026-12-21, once free and once under `taskset -c 0`. The block's signoff run holds four pedestal rows at three corners and `pedestal_mismatch` over 30 samples, 33 pedestal runs.
 
 ## Views benchmark
 
