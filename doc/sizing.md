@@ -125,7 +125,7 @@ One run of `make sky130` from this commit gave the design and figures below.
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `track.bw_ghz` | 1.596 | 1.115 | 2.052 | ≥ 1.0 |
+| `track.bw_ghz` | 1.597 | 1.115 | 2.052 | ≥ 1.0 |
 | `noise.out_uv` | 166.1 | 187.6 | 165.8 | ≤ 250 |
 | `pedestal.range_mv` | 1.504 | 1.710 | 1.640 | ≤ 2 |
 | `pedestal.dummy_removed_mv` | 22.48 | 19.91 | 25.51 | ≥ 3 |
