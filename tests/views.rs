@@ -238,7 +238,7 @@ fn clock_driver_pins_every_port_where_the_floorplan_needs_it() {
     for port in cell.ports() {
         assert!(layout.pins.iter().any(|p| p.net == port.name), "no pin for {}", port.name);
     }
-    let pin = |net: &str| layout.pins.iter().find(|p| p.net == net).unwrap().rect;
+    let pin = |net: &str| layout.pin_rect(net).unwrap();
     for net in ["track", "trackb", "late", "dummy_gate"] {
         assert_eq!((pin(net).x0, pin(net).x1), (bbox.x0, bbox.x1), "{net} does not span the cell");
     }

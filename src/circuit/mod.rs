@@ -26,6 +26,18 @@ pub struct Instance {
     pub params: Vec<(String, String)>,
 }
 
+impl Instance {
+    /// An instance of another cell, its nodes in that cell's port order.
+    pub fn of(name: &str, cell: &dyn Cell, nodes: &[&str]) -> Instance {
+        Instance {
+            name: name.to_string(),
+            nodes: nodes.iter().map(|n| n.to_string()).collect(),
+            model: cell.name().to_string(),
+            params: Vec::new(),
+        }
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Subcircuit {
     pub name: String,

@@ -22,15 +22,6 @@ impl Sampler {
     }
 }
 
-fn instance(name: &str, cell: &dyn Cell, nodes: &[&str]) -> Instance {
-    Instance {
-        name: name.to_string(),
-        nodes: nodes.iter().map(|n| n.to_string()).collect(),
-        model: cell.name().to_string(),
-        params: Vec::new(),
-    }
-}
-
 impl Cell for Sampler {
     fn name(&self) -> &str {
         "sampler"
@@ -56,9 +47,9 @@ impl Cell for Sampler {
 
     fn netlist(&self, _kit: &Kit) -> Result<Subcircuit, DrawError> {
         let instances = vec![
-            instance("xbootstrap", &self.bootstrap, &["in", "gate", "track", "trackb", "late", "vdd", "vss"]),
-            instance("xswitch", &self.switch, &["in", "hold", "gate", "dummy_gate", "vss"]),
-            instance("xhold", &self.hold, &["hold", "vss"]),
+            Instance::of("xbootstrap", &self.bootstrap, &["in", "gate", "track", "trackb", "late", "vdd", "vss"]),
+            Instance::of("xswitch", &self.switch, &["in", "hold", "gate", "dummy_gate", "vss"]),
+            Instance::of("xhold", &self.hold, &["hold", "vss"]),
         ];
         Ok(Subcircuit::of(self, instances))
     }
@@ -70,10 +61,7 @@ impl Cell for Sampler {
 
 fn pin(layout: &Layout, net: &str) -> Result<Rect, DrawError> {
     layout
-        .pins
-        .iter()
-        .find(|p| p.net == net)
-        .map(|p| p.rect)
+        .pin_rect(net)
         .ok_or_else(|| DrawError(format!("sampler: a child has no {net} pin")))
 }
 

@@ -120,6 +120,11 @@ impl Layout {
         });
     }
 
+    /// The first pin shape of a net.
+    pub fn pin_rect(&self, net: &str) -> Option<Rect> {
+        self.pins.iter().find(|p| p.net == net).map(|p| p.rect)
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes
             .iter()

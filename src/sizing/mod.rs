@@ -817,7 +817,7 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
         let mut t = *trial;
         t.gate_high = gate_high;
         let typical = context.devices(context.typical, &t)?;
-        let Some(per_width) = context.typical.dummy(gate_high).ok().map(|d| d.charge_at(context.common_mode)) else {
+        let Ok((per_width, _)) = context.typical.dummy_between(gate_high, context.common_mode) else {
             continue;
         };
         if per_width <= 0.0 {
