@@ -11,8 +11,9 @@ all: sky130
 hois:
 	cargo build --release --locked
 
+# a predicted miss (status 3) still goes on to the views and signoff
 sky130: hois
-	$(HOIS) size $(SPEC) --kit sky130 --out build/sky130
+	$(HOIS) size $(SPEC) --kit sky130 --out build/sky130 || [ $$? -eq 3 ]
 	$(HOIS) views --design build/sky130/design.toml --out build/sky130
 
 characterise: hois

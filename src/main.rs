@@ -12,6 +12,9 @@ const USAGE: &str = "usage:
     hois characterise KIT
     hois measure pedestal [DIR]";
 
+/// `hois size` wrote its design, with one or more figures predicted outside their limits
+const PREDICTED_MISS: u8 = 3;
+
 fn views(args: &[String]) -> Result<(), String> {
     let mut design = None;
     let mut out = None;
@@ -77,7 +80,7 @@ fn measure(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn size(args: &[String]) -> Result<(), String> {
+fn size(args: &[String]) -> Result<ExitCode, String> {
     let mut spec_path = None;
     let mut kit = None;
     let mut constants_path = None;
@@ -96,8 +99,11 @@ fn size(args: &[String]) -> Result<(), String> {
     let kit_name = kit.ok_or(format!("--kit is required\n{USAGE}"))?;
     let spec = Spec::read(&spec_path).map_err(|e| e.to_string())?;
     let kit = Kit::by_name(&kit_name).map_err(|e| e.to_string())?;
-    let constants_path = constants_path.unwrap_or_else(|| PathBuf::from(format!("kits/{}.toml", kit.name)));
-    let constants = Constants::read(&constants_path).map_err(|e| e.to_string())?;
+    let constants = match &constants_path {
+        Some(path) => Constants::read(path),
+        None => Constants::built_in(&kit),
+    }
+    .map_err(|e| e.to_string())?;
     let out = out.unwrap_or_else(|| PathBuf::from(format!("build/{}", kit.name)));
 
     let sizing = hois::sizing::size(&spec, &kit, &constants).map_err(|e| e.to_string())?;
@@ -108,7 +114,10 @@ fn size(args: &[String]) -> Result<(), String> {
         }
     }
 
-    let command = format!("hois size {} --kit {}", spec_path.display(), kit.name);
+    let mut command = format!("hois size {} --kit {}", spec_path.display(), kit.name);
+    if let Some(path) = &constants_path {
+        command.push_str(&format!(" --constants {}", path.display()));
+    }
     fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
     let design_path = out.join("design.toml");
     let design_text = sizing.design.to_toml(&command).map_err(|e| e.to_string())?;
@@ -117,8 +126,9 @@ fn size(args: &[String]) -> Result<(), String> {
     fs::write(&predicted_path, sizing.predicted.to_toml(&sizing.design, &command))
         .map_err(|e| format!("{}: {e}", predicted_path.display()))?;
 
-    if sizing.predicted.misses.is_empty() {
+    let status = if sizing.predicted.misses.is_empty() {
         println!("predicted: every figure within its limit");
+        ExitCode::SUCCESS
     } else {
         for miss in &sizing.predicted.misses {
             println!(
@@ -126,26 +136,28 @@ fn size(args: &[String]) -> Result<(), String> {
                 miss.row, miss.corner, miss.figure, miss.value, miss.limit
             );
         }
-    }
+        ExitCode::from(PREDICTED_MISS)
+    };
     println!("{} {}", design_path.display(), predicted_path.display());
-    Ok(())
+    Ok(status)
 }
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    let done = |result: Result<(), String>| result.map(|()| ExitCode::SUCCESS);
     let result = match args.first().map(String::as_str) {
-        Some("views") => views(&args[1..]),
-        Some("characterise") => characterise(&args[1..]),
+        Some("views") => done(views(&args[1..])),
+        Some("characterise") => done(characterise(&args[1..])),
         Some("size") => size(&args[1..]),
-        Some("measure") => measure(&args[1..]),
+        Some("measure") => done(measure(&args[1..])),
         Some("help") | Some("--help") => {
             println!("{USAGE}");
-            Ok(())
+            Ok(ExitCode::SUCCESS)
         }
         _ => Err(USAGE.to_string()),
     };
     match result {
-        Ok(()) => ExitCode::SUCCESS,
+        Ok(code) => code,
         Err(message) => {
             eprintln!("hois: {message}");
             ExitCode::FAILURE

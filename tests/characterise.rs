@@ -303,6 +303,7 @@ fn command_reproduces_the_committed_file() {
     let made = fs::read_to_string(folder.join("sky130.toml")).unwrap();
     let kept = fs::read_to_string(root().join("kits/sky130.toml")).unwrap();
     assert!(made == kept, "the committed kits/sky130.toml differs from a new run");
+    assert!(made == Kit::by_name("sky130").unwrap().constants, "the constants built into hois differ from a new run");
     for corner in ["typical", "slow_hot_low", "fast_cold_high"] {
         assert!(folder.join("build/characterise/sky130").join(corner).join("characterise.log").is_file());
     }

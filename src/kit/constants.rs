@@ -126,6 +126,11 @@ impl Constants {
         Constants::parse(&text).map_err(|e| ConstantsError(format!("{}: {e}", path.display())))
     }
 
+    /// The constants built into hois from the committed `kits/KIT.toml`.
+    pub fn built_in(kit: &super::Kit) -> Result<Constants, ConstantsError> {
+        Constants::parse(kit.constants).map_err(|e| ConstantsError(format!("built-in kits/{}.toml: {e}", kit.name)))
+    }
+
     pub fn to_toml(&self) -> Result<String, ConstantsError> {
         toml::to_string(self).map_err(|e| ConstantsError(e.to_string()))
     }

@@ -158,6 +158,8 @@ pub struct Kit {
     pub stack: Vec<Layer>,
     /// F/um^2 of n-well to substrate, as the kit's extraction rules give it
     pub well_capacitance: f64,
+    /// the committed `kits/KIT.toml`, built in so that hois needs no file beside it
+    pub constants: &'static str,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]

@@ -37,6 +37,7 @@ pub fn kit() -> Kit {
         stack: vec![Layer::Local, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4],
         // defaultareacap of nwell in Magic's sky130A.tech, 120 aF/um^2
         well_capacitance: 0.12e-15,
+        constants: include_str!("../../kits/sky130.toml"),
     }
 }
 

@@ -19,11 +19,11 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 | Command | Reads | Writes |
 |---|---|---|
 | `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT` | `kits/sky130.toml`, the device constants at each corner |
-| `hois size specs/track_hold_250m.toml --kit sky130` | the specification and `kits/sky130.toml` | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
+| `hois size specs/track_hold_250m.toml --kit sky130` | the specification and the constants of `kits/sky130.toml`, built into `hois` (`--constants FILE` reads another file) | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
 | `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point and follower stand-in |
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 
-`kits/sky130.toml` is generated and committed, and a test holds it equal to a new run. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
+`kits/sky130.toml` is generated and committed, and a test holds it and the copy built into `hois` equal to a new run, so `hois size` needs no file of the repository beside it. `hois size` exits with 0 when every figure is predicted within its limit, 3 when it has written the design with one or more predicted misses, and 1 on an input error, with nothing written (`doc/sizing.md`). `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
 
 ## Build and test
 
@@ -42,7 +42,7 @@ make test     # Rust tests, then signoff on both configurations, then prints sig
 
 | Tool | Used for |
 |---|---|
-| Rust (cargo, 1.95) | Hois itself; the crates come from crates.io (`gds21` and `lef21` 3.0.0-pre.2, `serde`, `toml` 0.5) |
+| Rust (cargo, 1.95) | Hois itself; the crates come from the Rust package registry (`gds21` and `lef21` 3.0.0-pre.2, `serde`, `toml` 0.5) |
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF, benches and faults |
 | ngspice, Magic, netgen, KLayout | called by `signoff`; ngspice also runs the characterisation, the study decks and some Rust tests |
 | SKY130 under `$PDK_ROOT` | the process kit |

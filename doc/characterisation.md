@@ -1,6 +1,6 @@
 # Device characterisation
 
-The sizing takes its device constants from `kits/KIT.toml`, which `hois characterise KIT` writes from ngspice runs on single devices at each signed-off corner of the kit. Every corner is one ngspice process, single-threaded, and the corners run at the same time. The process loads the kit's model library at the corner's process section, reads the capacitor and resistor parameter files of the corner's passives over it (`high` or `low`, nothing for `nom`), and sets the temperature and `vdd`. The measurements are six deck bodies in `benches/characterise/`, which a short header written by Hois includes together with the device sizes. Each body prints its figures as `name = value ...` lines, and Hois fits the constants from them.
+The sizing takes its device constants from `kits/KIT.toml`, which is compiled into `hois` and which `hois characterise KIT` writes from ngspice runs on single devices at each signed-off corner of the kit. Every corner is one ngspice process, single-threaded, and the corners run at the same time. The process loads the kit's model library at the corner's process section, reads the capacitor and resistor parameter files of the corner's passives over it (`high` or `low`, nothing for `nom`), and sets the temperature and `vdd`. The measurements are six deck bodies in `benches/characterise/`, which a short header written by Hois includes together with the device sizes. Each body prints its figures as `name = value ...` lines, and Hois fits the constants from them.
 
 ## Devices
 
@@ -58,4 +58,4 @@ Three tests hold the constants against single-device runs at other sizes, all at
 make characterise
 ```
 
-This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice output of each corner are written to `build/characterise/sky130/CORNER/`. One run of `make characterise` for SKY130 on an 8-core machine took 4.4 s of wall time and 12.9 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly.
+This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. `hois size` reads the new constants once `hois` is built again, which `make sky130` does first. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice output of each corner are written to `build/characterise/sky130/CORNER/`. One run of `make characterise` for SKY130 on an 8-core machine took 4.4 s of wall time and 12.9 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly.

@@ -1,12 +1,20 @@
 # Sizing
 
-Hois sizes one half of the track/hold from the specification in `specs/track_hold_250m.toml` and the device constants in `kits/KIT.toml`. The other half is its mirror image. The sizing works at the kit's three signed-off corners, and every step judges the quantity it sizes at the corner where it is worst. It always returns its best design. It refuses only a specification or a constants file that cannot be read, a kit it does not know, or constants written for another kit.
+Hois sizes one half of the track/hold from the specification in `specs/track_hold_250m.toml` and the device constants of `kits/KIT.toml`, which are built into `hois`, so it runs from any folder. The other half is its mirror image. The sizing works at the kit's three signed-off corners, and every step judges the quantity it sizes at the corner where it is worst. It always returns its best design. It refuses only a specification or a constants file that cannot be read, a kit it does not know, or constants written for another kit.
 
 ```
 hois size specs/track_hold_250m.toml --kit sky130 [--constants FILE] [--out DIR]
 ```
 
-The command prints each step with its numbers and writes `design.toml` and `predicted.toml` into `DIR` (`build/KIT` by default). `make sky130` runs it and then builds the views from `build/sky130/design.toml`. Both files name the command in their first line.
+The command prints each step with its numbers and writes `design.toml` and `predicted.toml` into `DIR` (`build/KIT` under the working folder by default). `--constants FILE` reads the constants from a file instead. Both files name the command in their first line.
+
+| Status | Meaning |
+|---|---|
+| 0 | design written, every figure predicted within its limit |
+| 3 | design written, one or more predicted misses, each printed as a `predicted miss:` line and listed in `predicted.toml` |
+| 1 | input error: a specification or constants file that is missing, garbled or short of a field, an unknown kit, or constants of another kit. Nothing is written. |
+
+A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The two statuses of a design are held in `tests/sizing.rs` on the shipped specification with the `pedestal_range` limit at 1.65 mV and at 1.64 mV, one step either side of the 1.643 mV that the sizing reaches at `slow_hot_low`.
 
 ## Steps
 
