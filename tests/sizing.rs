@@ -316,7 +316,11 @@ const INPUT_ERROR: i32 = 1;
 const PREDICTED_MISS: i32 = 3;
 
 fn hois(args: &[&str]) -> std::process::Output {
-    std::process::Command::new(env!("CARGO_BIN_EXE_hois")).args(args).output().unwrap()
+    hois_in(&root(""), args)
+}
+
+fn hois_in(folder: &Path, args: &[&str]) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_hois")).args(args).current_dir(folder).output().unwrap()
 }
 
 fn scratch(name: &str) -> std::path::PathBuf {
@@ -400,10 +404,6 @@ fn outside(name: &str) -> std::path::PathBuf {
     std::fs::create_dir_all(&dir).unwrap();
     assert!(!dir.starts_with(env!("CARGO_MANIFEST_DIR")));
     dir
-}
-
-fn hois_in(folder: &Path, args: &[&str]) -> std::process::Output {
-    std::process::Command::new(env!("CARGO_BIN_EXE_hois")).args(args).current_dir(folder).output().unwrap()
 }
 
 fn after_first_line(path: &Path) -> String {
