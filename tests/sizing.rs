@@ -373,7 +373,8 @@ fn sizing_is_the_same_every_run() {
 #[test]
 fn size_command_refuses_what_it_cannot_size() {
     let dir = scratch("size_refuses");
-    let out_dir = dir.to_str().unwrap();
+    let out_folder = dir.join("out");
+    let out_dir = out_folder.to_str().unwrap();
     let other_kit = dir.join("other_kit.toml");
     std::fs::write(&other_kit, std::fs::read_to_string("kits/sky130.toml").unwrap().replace("kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
     let garbled = dir.join("garbled.toml");
@@ -382,6 +383,7 @@ fn size_command_refuses_what_it_cannot_size() {
         vec!["size", "specs/track_hold_250m.toml", "--kit", "nokit", "--out", out_dir],
         vec!["size", "specs/no_such_spec.toml", "--kit", "sky130", "--out", out_dir],
         vec!["size", "tests/cases/spec/garbled.toml", "--kit", "sky130", "--out", out_dir],
+        vec!["size", "tests/cases/spec/missing_sample_rate.toml", "--kit", "sky130", "--out", out_dir],
         vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--constants", other_kit.to_str().unwrap(), "--out", out_dir],
         vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--constants", garbled.to_str().unwrap(), "--out", out_dir],
         vec!["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--constants", "kits/no_such_kit.toml", "--out", out_dir],
@@ -392,8 +394,9 @@ fn size_command_refuses_what_it_cannot_size() {
     for args in cases {
         let out = hois(&args);
         assert_eq!(out.status.code(), Some(INPUT_ERROR), "{args:?}");
+        assert!(out.stdout.is_empty(), "{args:?}: {}", String::from_utf8_lossy(&out.stdout));
         assert!(!out.stderr.is_empty(), "{args:?} said nothing");
-        assert!(!dir.join("design.toml").exists(), "{args:?} wrote a design");
+        assert!(!out_folder.exists(), "{args:?} wrote its folder");
     }
 }
 
@@ -483,20 +486,6 @@ fn size_status_on_a_range_one_step_either_side_of_reach() {
     assert_eq!(design, Design::read(&inside.join("design.toml")).unwrap());
     let range = worst_range(&past.join("predicted.toml"));
     assert!(range > 1.64 && range <= 1.65, "worst range {range} mV: the two cases must move with the sizing's reach");
-}
-
-#[test]
-fn size_input_errors_write_nothing() {
-    let dir = scratch("size_input_error");
-    for case in ["garbled", "missing_sample_rate"] {
-        let out_dir = dir.join(case);
-        let spec = format!("tests/cases/spec/{case}.toml");
-        let out = hois(&["size", &spec, "--kit", "sky130", "--out", out_dir.to_str().unwrap()]);
-        assert_eq!(out.status.code(), Some(INPUT_ERROR), "{case}");
-        assert!(out.stdout.is_empty(), "{case}: {}", String::from_utf8_lossy(&out.stdout));
-        assert!(!out.stderr.is_empty(), "{case} said nothing");
-        assert!(!out_dir.exists(), "{case} wrote its folder");
-    }
 }
 
 #[test]

@@ -23,7 +23,7 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 | `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point and follower stand-in |
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 
-`kits/sky130.toml` is generated and committed, and a test holds it and the copy built into `hois` equal to a new run, so `hois size` needs no file of the repository beside it. `hois size` exits with 0 when every figure is predicted within its limit, 3 when it has written the design with one or more predicted misses, and 1 on an input error, with nothing written (`doc/sizing.md`). `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
+`kits/sky130.toml` is generated and committed, and a test holds it and the copy built into `hois` equal to a new run, so `hois size` needs no file of the repository beside it. The exit statuses of `hois size` are listed in `doc/sizing.md`. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
 
 ## Build and test
 
