@@ -1,16 +1,22 @@
+mod bias;
 mod bootstrap;
 mod clock_driver;
 mod hold_capacitor;
 mod probes;
 mod sampler;
 mod sampling_switch;
+mod source_follower;
+mod track_hold;
 
+pub use bias::Bias;
 pub use bootstrap::Bootstrap;
 pub use clock_driver::{ClockDriver, Inverter};
 pub use hold_capacitor::HoldCapacitor;
 pub use probes::{MimProbe, MosProbe};
 pub use sampler::Sampler;
 pub use sampling_switch::SamplingSwitch;
+pub use source_follower::SourceFollower;
+pub use track_hold::{TrackHold, LABELLED};
 
 use crate::kit::{Kit, MosKind, Nm};
 use crate::layout::{DrawError, Layout, MosSpec};

@@ -4,7 +4,9 @@ pub mod stand_in;
 use std::fs;
 use std::path::Path;
 
-use crate::circuit::{Bootstrap, Cell, ClockDriver, HoldCapacitor, MimProbe, MosProbe, Sampler, SamplingSwitch, Subcircuit};
+use crate::circuit::{
+    Bias, Bootstrap, Cell, ClockDriver, HoldCapacitor, MimProbe, MosProbe, Sampler, SamplingSwitch, SourceFollower, Subcircuit, TrackHold,
+};
 use crate::kit::{Kit, MosKind};
 use crate::layout::{gds, lef};
 use crate::sizing::Design;
@@ -20,6 +22,9 @@ pub fn cells(kit: &Kit, design: &Design) -> Vec<Box<dyn Cell>> {
         Box::new(Bootstrap::from_design(design)),
         Box::new(Sampler::from_design(design)),
         Box::new(ClockDriver::from_design(design)),
+        Box::new(SourceFollower::from_design(design)),
+        Box::new(Bias::from_design(kit, design)),
+        Box::new(TrackHold::from_design(kit, design)),
         Box::new(MosProbe::new("nfet_probe", MosKind::N, 3 * min_width, min_length, 3)),
         Box::new(MosProbe::new("pfet_probe", MosKind::P, 2_000, kit.pmos.min_length, 2)),
         Box::new(MimProbe {
@@ -55,16 +60,18 @@ pub fn write_all(kit: &Kit, design: &Design, out: &Path) -> Result<Vec<String>, 
     let follower = stand_in::follower(kit, design).map_err(|e| format!("follower stand-in: {e}"))?;
     let stand_in_path = out.join("follower_stand_in.spice");
     fs::write(&stand_in_path, spice::file(kit, &[follower])).map_err(|e| format!("{}: {e}", stand_in_path.display()))?;
-    let mut written = Vec::new();
-    for cell in cells(kit, design) {
-        let name = cell.name().to_string();
-        let fail = |e: crate::layout::DrawError| format!("{name}: {e}");
-        let netlists = netlists(kit, cell.as_ref()).map_err(fail)?;
-        let layout = cell.layout(kit).map_err(fail)?;
-
+    // every netlist before any layout, so the schematic is whole even where a layout fails
+    let cells = cells(kit, design);
+    for cell in &cells {
+        let name = cell.name();
+        let netlists = netlists(kit, cell.as_ref()).map_err(|e| format!("{name}: {e}"))?;
         let spice_path = out.join(format!("{name}.spice"));
         fs::write(&spice_path, spice::file(kit, &netlists)).map_err(|e| format!("{}: {e}", spice_path.display()))?;
-
+    }
+    let mut written = Vec::new();
+    for cell in &cells {
+        let name = cell.name().to_string();
+        let layout = cell.layout(kit).map_err(|e| format!("{name}: {e}"))?;
         gds::write(kit, &[(&name, &layout)], &out.join(format!("{name}.gds")))?;
 
         let abstract_ = lef::abstract_of(kit, &name, &layout, &cell.ports())?;

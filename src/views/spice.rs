@@ -27,7 +27,7 @@ pub fn file(kit: &Kit, subs: &[Subcircuit]) -> String {
 /// The design's operating conditions as parameters for the benches.
 pub fn operating(kit: &Kit, design: &Design) -> String {
     format!(
-        "* operating point of the {} design, written by hois views\n.param vcm={}\n",
-        kit.name, design.common_mode_v
+        "* operating point of the {} design, written by hois views\n.param vcm={}\n.param iref={}u\n",
+        kit.name, design.common_mode_v, design.reference_current_ua
     )
 }
