@@ -52,6 +52,24 @@ pub fn library(kit: &Kit, cells: &[(&str, &Layout)]) -> Result<GdsLibrary, Strin
                 ..Default::default()
             }));
         }
+        for label in &layout.labels {
+            let (layer, _) = kit
+                .layers
+                .gds(label.layer)
+                .ok_or_else(|| format!("kit {} has no GDS layer for {:?}", kit.name, label.layer))?;
+            let (texttype, _, _) = kit
+                .layers
+                .pin(label.layer)
+                .ok_or_else(|| format!("kit {} has no label purpose on {:?}", kit.name, label.layer))?;
+            let (cx, cy) = label.rect.center();
+            strukt.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.net.clone(),
+                layer,
+                texttype,
+                xy: GdsPoint::new(cx as i32, cy as i32),
+                ..Default::default()
+            }));
+        }
         lib.structs.push(strukt);
     }
     Ok(lib)

@@ -93,6 +93,8 @@ pub struct Pin {
 pub struct Layout {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    /// net names on a layer that are not ports
+    pub labels: Vec<Pin>,
 }
 
 impl Layout {
@@ -118,6 +120,29 @@ impl Layout {
             layer,
             rect,
         });
+    }
+
+    pub fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.labels.push(Pin {
+            net: net.to_string(),
+            layer,
+            rect,
+        });
+    }
+
+    /// Give the shapes of each net in `names` their new name.
+    pub fn rename(&mut self, names: &[(&str, &str)]) {
+        let new = |net: &str| names.iter().find(|(from, _)| *from == net).map(|(_, to)| to.to_string());
+        for shape in &mut self.shapes {
+            if let Some(to) = shape.net.as_deref().and_then(new) {
+                shape.net = Some(to);
+            }
+        }
+        for pin in self.pins.iter_mut().chain(self.labels.iter_mut()) {
+            if let Some(to) = new(&pin.net) {
+                pin.net = to;
+            }
+        }
     }
 
     /// The first pin shape of a net.
@@ -148,7 +173,7 @@ impl Layout {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.translate(dx, dy);
         }
-        for pin in &mut self.pins {
+        for pin in self.pins.iter_mut().chain(self.labels.iter_mut()) {
             pin.rect = pin.rect.translate(dx, dy);
         }
     }
@@ -157,7 +182,7 @@ impl Layout {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.mirror_x(axis);
         }
-        for pin in &mut self.pins {
+        for pin in self.pins.iter_mut().chain(self.labels.iter_mut()) {
             pin.rect = pin.rect.mirror_x(axis);
         }
     }
@@ -166,12 +191,12 @@ impl Layout {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.mirror_y(axis);
         }
-        for pin in &mut self.pins {
+        for pin in self.pins.iter_mut().chain(self.labels.iter_mut()) {
             pin.rect = pin.rect.mirror_y(axis);
         }
     }
 
-    /// Place another layout into this one, moved by (dx, dy), its pins dropped.
+    /// Place another layout into this one, moved by (dx, dy), its pins and labels dropped.
     pub fn merge(&mut self, other: &Layout, dx: Nm, dy: Nm) {
         for shape in &other.shapes {
             self.shapes.push(Shape {
