@@ -37,16 +37,19 @@ study-dummy:
 	ngspice -b benches/studies/dummy_charge.sp > build/studies/dummy_charge.log
 	grep -E '^(none|plain|off[1-4]) |^threshold|^ *[0-9]+\s' build/studies/dummy_charge.log
 
-# the pedestal bench with one dummy idle, in a patched copy; SIM=--schematic before layout
+# the pedestal bench with the negative half's dummy idle, in a patched and rebuilt copy;
+# the patch changes the top cell's netlist only, so the bench runs on the schematic
 IDLE := build/studies/one_dummy_idle
 study-pedestal: sky130
 	rm -rf $(IDLE)
 	mkdir -p $(IDLE)/build $(IDLE)/target
-	cp -r benches signoff $(IDLE)/
+	cp -r Cargo.toml Cargo.lock src kits benches perf signoff $(IDLE)/
 	cp -r build/sky130 $(IDLE)/build/
 	ln -s $(CURDIR)/target/release $(IDLE)/target/release
 	cd $(IDLE) && patch -p1 --quiet < $(CURDIR)/benches/studies/one_dummy_idle.patch
-	cd $(IDLE) && signoff sim signoff/track_hold_sky130.toml pedestal --samples 0 $(SIM)
+	cd $(IDLE) && CARGO_TARGET_DIR=$(CURDIR)/target/study cargo build --release --locked --quiet
+	cd $(IDLE) && $(CURDIR)/target/study/release/hois views --design build/sky130/design.toml --out build/sky130
+	cd $(IDLE) && signoff sim signoff/track_hold_sky130.toml pedestal --samples 0 --schematic
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use hois::circuit::{Cell, Sampler};
 use hois::kit::Kit;
 use hois::sizing::{Design, MIRROR_RATIO};
 use hois::views::{spice, stand_in};
@@ -56,21 +57,26 @@ fn follower_stand_in_has_the_design_sizes() {
 }
 
 #[test]
-fn idle_dummy_study_applies_to_a_copy_of_the_bench() {
+fn idle_dummy_study_applies_to_a_copy_of_the_top_cell() {
     let copy = scratch("idle_dummy");
-    fs::create_dir_all(copy.join("benches")).unwrap();
-    fs::copy("benches/pedestal.sp", copy.join("benches/pedestal.sp")).unwrap();
+    fs::create_dir_all(copy.join("src/circuit")).unwrap();
+    fs::copy("src/circuit/track_hold.rs", copy.join("src/circuit/track_hold.rs")).unwrap();
     let patch = fs::read_to_string("benches/studies/one_dummy_idle.patch").unwrap();
     assert!(patch.starts_with("deliberate test bug"));
 
-    let status = Command::new("patch")
-        .args(["-p1", "--quiet", "-i"])
+    let output = Command::new("patch")
+        .args(["-p1", "--batch", "-i"])
         .arg(fs::canonicalize("benches/studies/one_dummy_idle.patch").unwrap())
         .current_dir(&copy)
-        .status()
+        .output()
         .expect("patch runs");
-    assert!(status.success());
-    let patched = fs::read_to_string(copy.join("benches/pedestal.sp")).unwrap();
-    assert!(patched.contains("xn inn holdn gaten track trackb late 0 vdd 0 sampler"));
-    assert!(patched.contains("xp inp holdp gatep track trackb late dummy_gate vdd 0 sampler"));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stdout));
+    assert!(!String::from_utf8_lossy(&output.stdout).contains("fuzz"));
+    let patched = fs::read_to_string(copy.join("src/circuit/track_hold.rs")).unwrap();
+    let negative = patched.lines().find(|l| l.contains("\"xsamplern\"")).unwrap();
+    assert!(negative.contains(r#"&["inn", "holdn", "gaten", "track", "trackb", "late", "vss", "vdd", "vss"]"#), "{negative}");
+    let ports: Vec<String> = Sampler::from_design(&design()).ports().into_iter().map(|p| p.name).collect();
+    assert_eq!(ports[6], "dummy_gate", "the seventh node of the negative sampler is its dummy gate");
+    let positive = patched.lines().find(|l| l.contains("\"xsamplerp\"")).unwrap();
+    assert!(positive.contains(r#"&half("inp", "holdp", "gatep")"#), "{positive}");
 }

@@ -18,7 +18,9 @@ V_DH is made without a resistor. The divider's coupling capacitor and its capaci
 
 ## Bench
 
-`benches/pedestal.sp` drives two `sampler` halves and the `clock_driver` from DC inputs through the 25 Ω source resistors, with each hold node buffered by a follower stand-in into the 200 fF load. The stand-in, `build/KIT/follower_stand_in.spice`, is written by `hois views` from the design: the sized follower and sink as kit devices, fingers as a multiplier, and a diode of the sink fed by an ideal reference current. It stands for the `source_follower` and `bias` cells until the top cell is drawn. The common mode comes from `build/KIT/operating.spice`, also written by `hois views`. Both files are included by the configuration's `[spice]` table.
+`benches/pedestal.sp` drives the `track_hold` top cell from DC inputs through the 25 Ω source resistors, with each output into the 200 fF load and the reference current from an ideal source. It reads the positive half's boosted gate and hold node and the shared dummy gate as nets of the top cell (`xdut.gatep`, `xdut.holdp`, `xdut.dummy_gate`). The common mode and the reference current come from `build/KIT/operating.spice`, written by `hois views` and included by the configuration's `[spice]` table.
+
+An earlier form of the bench, on which the results below were run, drove two `sampler` halves and the `clock_driver`, with each hold node buffered by a follower stand-in (`build/KIT/follower_stand_in.spice`: the sized follower and sink as kit devices, fingers as a multiplier, and a diode of the sink fed by an ideal reference current).
 
 The deck runs three transients, with the differential input at −vid/2, 0 and +vid/2 set by `alterparam`. Each is four clock periods long: three opening cycles, then the measured track-to-hold edge and its hold phase. It writes `pedestal_neg.txt`, `pedestal_zero.txt` and `pedestal_pos.txt` (time, `clk`, `outp`, `outn`), and signoff then runs `hois measure pedestal` on them as the bench's post command.
 
@@ -36,7 +38,7 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 
 ## Results
 
-The runs below were made on the design of `make sky130` at this commit (switch 11.91 µm, dummy 118.8 µm, boost capacitor 365.1 fF, input-side device 7.16 µm, hold capacitor 0.4 pF, divider 50.7 fF and 202.7 fF), with these commands:
+The runs below were made at commit 90dd435, on the earlier bench of two `sampler` halves with follower stand-ins, and on the design of `make sky130` (switch 11.91 µm, dummy 118.8 µm, boost capacitor 365.1 fF, input-side device 7.16 µm, hold capacitor 0.4 pF, divider 50.7 fF and 202.7 fF), with these commands:
 
 ```
 make sky130
@@ -47,7 +49,9 @@ make study-pedestal
 signoff sim signoff/track_hold_sky130.toml pedestal --corner typical
 ```
 
-`make study-pedestal` copies the benches, the configuration and the built views into `build/studies/one_dummy_idle/`, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that holds the negative half's dummy gate at ground) and runs the same bench there. An idle dummy takes back no charge, as a removed one would, but keeps its capacitance on the hold node, and the divider then lifts only one dummy, so the other one rises to a higher level. Its rows fail by design, so the command ends with signoff's failure status.
+At that commit `make study-pedestal` copied the benches, the configuration and the built views into `build/studies/one_dummy_idle/`, applied a patch to the bench that held the negative half's dummy gate at ground, and ran the same bench there. An idle dummy takes back no charge, as a removed one would, but keeps its capacitance on the hold node, and the divider then lifts only one dummy, so the other one rises to a higher level. Its rows fail by design, so the command ends with signoff's failure status.
+
+The study now runs on the top cell. `make study-pedestal` copies the crate, the benches, the configuration and the built views into the same folder, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that ties the negative half's dummy gate to `vss` in the `track_hold` netlist), rebuilds `hois` there and writes the views again, then runs the bench on the schematic. The patch leaves the layout alone, so the study has no extracted run. One run at `typical` gave a `diff_mv` of 22.40 mV and a `range_mv` of 23.88 mV, against 22.26 mV of `diff_mv` on the earlier bench. It was made by the target's steps run by hand, because `hois views` does not finish while the `source_follower`, `bias` and `track_hold` layouts are not drawn, and the netlists it writes first were used.
 
 | Figure | Netlist | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|---|
