@@ -10,7 +10,9 @@ const USAGE: &str = "usage:
     hois size SPEC --kit KIT [--constants FILE] [--out DIR]
     hois views --design FILE --out DIR
     hois characterise KIT
-    hois measure pedestal [DIR]";
+    hois measure pedestal [DIR]
+    hois measure track [DIR]
+    hois measure feedthrough [DIR] [--fin HZ]";
 
 /// `hois size` wrote its design, with one or more figures predicted outside their limits
 const PREDICTED_MISS: u8 = 3;
@@ -65,18 +67,44 @@ fn characterise(args: &[String]) -> Result<(), String> {
 
 fn measure(args: &[String]) -> Result<(), String> {
     let (name, rest) = args.split_first().ok_or(format!("measure needs a measurement name\n{USAGE}"))?;
-    if name != "pedestal" {
+    if !["pedestal", "track", "feedthrough"].contains(&name.as_str()) {
         return Err(format!("unknown measurement '{name}'\n{USAGE}"));
     }
-    let folder = match rest {
-        [] => std::env::var_os("SIGNOFF_DIR").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(".")),
-        [folder] => PathBuf::from(folder),
-        [_, extra, ..] => return Err(format!("unknown argument '{extra}'\n{USAGE}")),
-    };
 
-    let pedestal = hois::measure::pedestal::read_folder(&folder).map_err(|e| e.to_string())?;
-    println!("diff_mv = {:.4}", pedestal.diff_mv);
-    println!("range_mv = {:.4}", pedestal.range_mv);
+    let mut folder = None;
+    let mut frequency = None;
+    let mut rest = rest.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--fin" if name == "feedthrough" => frequency = Some(rest.next().ok_or("--fin needs a frequency in Hz")?.clone()),
+            other if folder.is_none() && !other.starts_with('-') => folder = Some(PathBuf::from(other)),
+            other => return Err(format!("unknown argument '{other}'\n{USAGE}")),
+        }
+    }
+    let folder = folder
+        .or_else(|| std::env::var_os("SIGNOFF_DIR").map(PathBuf::from))
+        .unwrap_or_else(|| PathBuf::from("."));
+
+    match name.as_str() {
+        "pedestal" => {
+            let pedestal = hois::measure::pedestal::read_folder(&folder).map_err(|e| e.to_string())?;
+            println!("diff_mv = {:.4}", pedestal.diff_mv);
+            println!("range_mv = {:.4}", pedestal.range_mv);
+        }
+        "track" => {
+            let bandwidth = hois::measure::bandwidth::read_folder(&folder).map_err(|e| e.to_string())?;
+            println!("bw_ghz = {bandwidth:.4}");
+        }
+        _ => {
+            // signoff passes the bench's conditions to its post script
+            let text = frequency
+                .or_else(|| std::env::var("SIGNOFF_FIN").ok())
+                .ok_or(format!("feedthrough needs --fin or SIGNOFF_FIN\n{USAGE}"))?;
+            let frequency: f64 = text.trim().parse().map_err(|_| format!("--fin '{text}' is not a number"))?;
+            let feedthrough = hois::measure::tone::read_folder(&folder, frequency).map_err(|e| e.to_string())?;
+            println!("ft_db = {:.3}", feedthrough.ft_db);
+        }
+    }
     Ok(())
 }
 

@@ -2,7 +2,9 @@ use std::fmt;
 use std::fs;
 use std::path::Path;
 
+pub mod bandwidth;
 pub mod pedestal;
+pub mod tone;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct MeasureError(pub String);
@@ -16,7 +18,7 @@ impl fmt::Display for MeasureError {
 impl std::error::Error for MeasureError {}
 
 /// An ngspice `wrdata` file written with `wr_singlescale` and `wr_vecnames`.
-/// The first column is time.
+/// The first column is the scale, time or frequency, and never falls.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Waveform {
     pub source: String,
@@ -62,9 +64,10 @@ impl Waveform {
                     .ok_or_else(|| error(number, format!("'{field}' is not a number")))?;
                 column.push(value);
             }
-            let time = &columns[0];
-            if time.len() > 1 && time[time.len() - 1] < time[time.len() - 2] {
-                return Err(error(number, format!("time falls from {} to {}", time[time.len() - 2], time[time.len() - 1])));
+            let scale = &columns[0];
+            if scale.len() > 1 && scale[scale.len() - 1] < scale[scale.len() - 2] {
+                let (before, after) = (scale[scale.len() - 2], scale[scale.len() - 1]);
+                return Err(error(number, format!("{} falls from {before} to {after}", names[0])));
             }
         }
         if columns[0].is_empty() {
