@@ -12,7 +12,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` and `hold_capacitor` |
 | `clock_driver` | `clk`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | the `track`, `trackb` and `late` phases of both halves from `clk`, and the capacitive divider that lifts the dummy gates to V_DH on `late` |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 11.91 µm by 0.15 µm in six fingers, a dummy of 118.8 µm in 48 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 11.91 µm by 0.15 µm in six fingers, a dummy of 118.8 µm in 48 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, and `doc/small_signal.md` the track, noise and feedthrough benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 
@@ -22,6 +22,8 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 | `hois size specs/track_hold_250m.toml --kit sky130` | the specification and the constants of `kits/sky130.toml`, built into `hois` (`--constants FILE` reads another file) | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
 | `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point and follower stand-in |
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
+| `hois measure track [DIR]` | the track bench's response, `track_ac.txt` | `bw_ghz`, run by signoff after each track run |
+| `hois measure feedthrough [DIR] [--fin HZ]` | the feedthrough bench's transient, `feedthrough.txt`, at the tone of `--fin` or `$SIGNOFF_FIN` | `ft_db`, run by signoff after each feedthrough run |
 
 `kits/sky130.toml` is generated and committed, and a test holds it and the copy built into `hois` equal to a new run, so `hois size` needs no file of the repository beside it. The exit statuses of `hois size` are listed in `doc/sizing.md`. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
 

@@ -1,0 +1,38 @@
+# Track, noise and feedthrough benches
+
+A bootstrapped switch has no DC operating point that matches its operation. In `.op` the boost capacitor is open, so the switch gate cannot rise above the supply, and in hold the hold node floats. The `track` and `noise` benches therefore take their operating point from a transient, and `feedthrough` is measured by transient alone.
+
+## Held operating point
+
+`benches/track.sp` and `benches/noise.sp` drive the top cell from the common mode through the 25 Ω source resistors (noiseless) into the 200 fF loads, and run a transient of 3.45 clock periods: three opening cycles and most of the fourth track phase. Each of the labelled nets `gatep`, `gaten`, `holdp` and `holdn` is tied to a DC source through a 1 GH inductor, a top-level element on `xdut.NET`. The inductor is a short in `.op` and open at every analysed frequency (63 TΩ at 10 kHz).
+
+After the transient each source is set with `alter` to its net's value at the end of the transient, and the clock is held high by a DC source in series with the pulse source. The `.op` that follows then prints the switch gate-source voltage of each half (`vgsp_op_mv`, `vgsn_op_mv`, gate less hold node) beside the transient's (`vgsp_tran_mv`, `vgsn_tran_mv`). A difference over 20 mV is echoed as a line starting with `Error:`, which signoff counts as an ngspice error, so the run gives no figure and the row fails.
+
+The held-net sources start at the hold-phase values (gate at 0 V, hold node at the common mode), and the clock is low at time zero, so the inductors carry about 1.6 nA and 35 pA out of the transient's operating point at `typical`. A 1 GH inductor holds that current through the transient, which is why the starting values matter.
+
+SPARSE, ngspice's default solver, finds no pivot at the first time step with the 1 GH inductors and stops with "Timestep too small". Both decks therefore use KLU (`.option klu`). ngspice has no `.noise` under KLU, so `noise.sp` goes back to SPARSE with `option sparse` after the transient. With 1 MH inductors SPARSE converges, and the switch gate at the end of that transient is within 1 µV of the KLU run with 1 GH. `out_uv` is the same to 0.001 % whether the transient runs under KLU or under SPARSE with 1 MH inductors raised to 1 GH by `alter` before `.noise`.
+
+| Bench | Analysis | Written | Figure |
+|---|---|---|---|
+| `track` | `.ac` with ±0.5 V on the two sources, 240 points a decade from 1 MHz to 100 GHz | `track_ac.txt`, \|v(outp) − v(outn)\| | `bw_ghz`, by `hois measure track` |
+| `noise` | `.noise` at `v(outp,outn)`, 40 points a decade from 10 kHz to 100 GHz | none | `out_uv`, the integrated `onoise_total` in µV rms |
+
+`hois measure track` takes the gain at the lowest frequency from 1 MHz up as the reference and returns the first frequency at which the gain is 3.0103 dB below it, interpolated linearly in dB against log frequency. It fails with fewer than two points, a frequency that does not rise, a gain that is not positive, or no crossing.
+
+## Feedthrough
+
+`benches/feedthrough.sp` gives the clock four pulses, three opening cycles and the track phase that is held, and then holds it low. From the last falling edge the full-scale differential sine (±vid/4 on each side about the common mode) runs at `fin` for eight periods. The transient steps at most 50 ps, 200 steps a period, and writes `feedthrough.txt` (time, `clk`, `inp`, `inn`, `outp`, `outn`).
+
+`hois measure feedthrough` finds the last falling clock crossing, requires three before it and the clock low at the end, and skips one period of `fin` after it, so the hold step is left out. Over the whole periods that follow (seven in the bench) it interpolates the differential input and output onto a uniform grid of 256 points a period, takes off the straight line through the two ends of the window, and takes one DFT bin at `fin`. The line is flat for anything that repeats over the window, so it changes no tone and removes droop. `ft_db` is 20 log10 of the output amplitude over the input amplitude. The tone frequency comes from `--fin` or `$SIGNOFF_FIN`, which signoff sets from the row's `at` parameters. It fails with fewer than 20 simulated points a period in the window, no whole period, or a silent input or output.
+
+## Results
+
+On the schematic of `make sky130` at the `typical` corner, from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`:
+
+| Figure | Simulated | Predicted | Limit |
+|---|---|---|---|
+| `track.bw_ghz` | 1.786 | 1.597 | ≥ 1.0 |
+| `noise.out_uv` | 167.14 | 166.1 | ≤ 250 |
+| `feedthrough.ft_db` | −103.63 | −106.7 | ≤ −50 |
+
+The switch gate-source voltage was 1617.5 mV on both halves, in the transient and at the held operating point. The bandwidth is 12 % above its prediction, outside the ±10 % bound of `hois compare`. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
