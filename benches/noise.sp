@@ -42,6 +42,8 @@ let gatep_end = 0
 let gaten_end = 0
 let holdp_end = 0
 let holdn_end = 0
+let inp_end = 0
+let inn_end = 0
 
 * three cycles and most of the fourth track phase
 let stop = 3.45/fs
@@ -51,6 +53,8 @@ let gatep_end = v(xdut.gatep)[last]
 let gaten_end = v(xdut.gaten)[last]
 let holdp_end = v(xdut.holdp)[last]
 let holdn_end = v(xdut.holdn)[last]
+let inp_end = v(inp)[last]
+let inn_end = v(inn)[last]
 
 * operating point held at the end of the transient, clock high
 alter vgatep dc = gatep_end
@@ -59,10 +63,11 @@ alter vholdp dc = holdp_end
 alter vholdn dc = holdn_end
 alter vtrack dc = supply
 op
-let vgsp_tran_mv = (gatep_end - holdp_end)*1e3
-let vgsn_tran_mv = (gaten_end - holdn_end)*1e3
-let vgsp_op_mv = (v(xdut.gatep) - v(xdut.holdp))*1e3
-let vgsn_op_mv = (v(xdut.gaten) - v(xdut.holdn))*1e3
+* gate to the input side, which the held nets do not force
+let vgsp_tran_mv = (gatep_end - inp_end)*1e3
+let vgsn_tran_mv = (gaten_end - inn_end)*1e3
+let vgsp_op_mv = (v(xdut.gatep) - v(inp))*1e3
+let vgsn_op_mv = (v(xdut.gaten) - v(inn))*1e3
 echo vgsp_tran_mv = $&vgsp_tran_mv
 echo vgsp_op_mv = $&vgsp_op_mv
 echo vgsn_tran_mv = $&vgsn_tran_mv
