@@ -1,6 +1,7 @@
+use super::source_follower::{edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, spine, tie_sources, Edge};
 use super::{mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
-use crate::kit::{Kit, MosKind};
-use crate::layout::{DrawError, Layout};
+use crate::kit::{Kit, Layer, MosKind};
+use crate::layout::{snap_down, snap_up, tap_ring, DrawError, Layout, MosNets, Rect};
 use crate::sizing::{FOLLOWER_FINGER, MIRROR_RATIO};
 
 /// n input and fold devices over the p diode's width
@@ -56,6 +57,75 @@ impl Cell for Bias {
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
-        Err(DrawError(format!("bias on {}: the layout is not drawn yet", kit.name)))
+        if self.diode.kind != MosKind::P || self.input.kind != MosKind::N || self.fold.kind != MosKind::N {
+            return Err(DrawError("bias: only the fold to p sinks is drawn".into()));
+        }
+        draw(self, kit).map_err(|e| DrawError(format!("bias: {e}")))
     }
+}
+
+/// The input and fold devices side by side in one ring on `vss`, the p diode above them in
+/// its ring on `vdd`, in as many rows as keep it no longer than the n pair. `ibias` rises on
+/// the input's first drain column, `bias` on one spine at the right end of both blocks.
+fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
+    let r = &kit.rules;
+    let grid = r.grid;
+
+    // n pair
+    let input_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "ibias".into() };
+    let fold_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "bias".into() };
+    let input = rows(kit, &cell.input, 1, &input_nets)?;
+    let mut fold = rows(kit, &cell.fold, 1, &fold_nets)?;
+    let input_diff = input.layout.bbox_of(&[Layer::Diff]).unwrap();
+    fold.translate(input_diff.x1 + 2 * r.diff_space, 0);
+    let n_length = fold.layout.bbox_of(&[Layer::Diff]).unwrap().x1 - input_diff.x0;
+    let (input_gate, fold_gate) = (input.gates[0], fold.gates[0]);
+    if (input_gate.y0, input_gate.y1) != (fold_gate.y0, fold_gate.y1) {
+        return Err(DrawError("the input and fold gate bars do not line up".into()));
+    }
+
+    // p diode rows
+    let diode_nets = MosNets { gate: "bias".into(), source: "vdd".into(), drain: "bias".into() };
+    let count = row_count(kit, &cell.diode, &diode_nets, n_length)?;
+    let diode = rows(kit, &cell.diode, count, &diode_nets)?;
+    let ibias_x = input.first_drain;
+    let bias_x = fold.last_drain.max(diode.last_drain).max(snap_up(ibias_x + 2 * pin_pitch(kit), grid));
+
+    let mut lower = Layout::new();
+    lower.merge(&input.layout, 0, 0);
+    lower.merge(&fold.layout, 0, 0);
+    lower.add_net(Layer::Met1, Rect::new(input_gate.x0, input_gate.y0, fold_gate.x1, input_gate.y1), "ibias");
+    gate_pads(&mut lower, kit, &input.gates, ibias_x, "ibias")?;
+    reach_drains(&mut lower, kit, &fold.drains, bias_x, "bias");
+    let ring = tap_ring(&mut lower, kit, MosKind::N, "vss")?;
+    tie_sources(&mut lower, &[input.sources.clone(), fold.sources.clone()].concat(), &ring, "vss");
+    let pin_y = ring[0].center().1;
+    spine(&mut lower, kit, ibias_x, pin_y, input.drains[0].center().1, "ibias");
+    let n_top = lower.bbox().unwrap().y1;
+
+    let mut upper = Layout::new();
+    upper.merge(&diode.layout, 0, 0);
+    let pads = gate_pads(&mut upper, kit, &diode.gates, bias_x, "bias")?;
+    reach_drains(&mut upper, kit, &diode.drains, bias_x, "bias");
+    let mut upper_ring = tap_ring(&mut upper, kit, MosKind::P, "vdd")?;
+    tie_sources(&mut upper, &diode.sources, &upper_ring, "vdd");
+    let dy = snap_up(n_top + r.ndiff_to_well - upper.bbox_of(&[Layer::NWell]).unwrap().y0, grid);
+    upper.translate(0, dy);
+    for side in &mut upper_ring {
+        *side = side.translate(0, dy);
+    }
+
+    let mut layout = Layout::new();
+    layout.merge(&lower, 0, 0);
+    layout.merge(&upper, 0, 0);
+    spine(&mut layout, kit, bias_x, pin_y, pads.iter().max().unwrap() + dy, "bias");
+
+    let bbox = layout.bbox().unwrap();
+    edge_pin(&mut layout, kit, Layer::Met2, ibias_x, pin_y, Edge::Bottom, bbox.y0, "ibias")?;
+    edge_pin(&mut layout, kit, Layer::Met2, bias_x, pin_y, Edge::Bottom, bbox.y0, "bias")?;
+    let top = upper_ring[1];
+    edge_pin(&mut layout, kit, Layer::Met1, snap_down(top.center().0, grid), top.center().1, Edge::Top, bbox.y1, "vdd")?;
+    edge_pin(&mut layout, kit, Layer::Met1, snap_down((ibias_x + bias_x) / 2, grid), pin_y, Edge::Bottom, bbox.y0, "vss")?;
+    layout.normalize();
+    Ok(layout)
 }
