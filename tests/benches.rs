@@ -2,10 +2,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use hois::circuit::{Cell, Sampler};
+use hois::circuit::{Bias, Cell, Sampler, SourceFollower};
 use hois::kit::Kit;
 use hois::sizing::{Design, MIRROR_RATIO};
-use hois::views::{spice, stand_in};
+use hois::views::spice;
 
 fn design() -> Design {
     Design::read(Path::new("tests/cases/design_sky130.toml")).unwrap()
@@ -18,16 +18,6 @@ fn scratch(name: &str) -> PathBuf {
     dir
 }
 
-fn width(line: &str) -> f64 {
-    let field = line.split_whitespace().find(|f| f.starts_with("W=")).unwrap();
-    field[2..].parse().unwrap()
-}
-
-fn multiplier(line: &str) -> f64 {
-    let field = line.split_whitespace().find(|f| f.starts_with("m=")).unwrap();
-    field[2..].parse().unwrap()
-}
-
 #[test]
 fn operating_point_carries_the_common_mode() {
     let kit = Kit::by_name("sky130").unwrap();
@@ -35,25 +25,37 @@ fn operating_point_carries_the_common_mode() {
     assert!(text.lines().any(|l| l == ".param vcm=0.35"), "{text}");
 }
 
+fn total_width(netlist: &hois::circuit::Subcircuit, prefix: &str) -> f64 {
+    netlist
+        .instances
+        .iter()
+        .filter(|i| i.name.starts_with(prefix))
+        .map(|i| i.params.iter().find(|p| p.0 == "W").unwrap().1.parse::<f64>().unwrap())
+        .sum()
+}
+
 #[test]
-fn follower_stand_in_has_the_design_sizes() {
+fn follower_and_bias_mirror_the_reference_at_the_design_ratio() {
     let kit = Kit::by_name("sky130").unwrap();
     let design = design();
-    let text = spice::subcircuit(&stand_in::follower(&kit, &design).unwrap());
-    let line = |name: &str| text.lines().find(|l| l.starts_with(&format!("{name} "))).unwrap().to_string();
-
-    let follower = line("xfollower");
-    assert!(follower.starts_with("xfollower vss hold out out sky130_fd_pr__pfet_01v8"), "{follower}");
-    assert!((width(&follower) * multiplier(&follower) - design.follower.width_um()).abs() < 1e-9);
-
-    let sink = line("xsink");
-    assert!((width(&sink) * multiplier(&sink) - design.sink.width_um()).abs() < 1e-9);
-    let diode = line("xdiode");
-    let ratio = width(&sink) * multiplier(&sink) / (width(&diode) * multiplier(&diode));
+    let follower = SourceFollower::from_design(&design).netlist(&kit).unwrap();
+    let bias = Bias::from_design(&kit, &design).netlist(&kit).unwrap();
+    assert!((total_width(&follower, "xfollower") - design.follower.width_um()).abs() < 1e-9);
+    assert!((total_width(&follower, "xsink") - design.sink.width_um()).abs() < 1e-9);
+    let ratio = total_width(&follower, "xsink") / total_width(&bias, "xdiode");
     assert!((ratio - MIRROR_RATIO).abs() < 0.01, "mirror ratio {ratio}");
+    assert!((total_width(&bias, "xinput") - total_width(&bias, "xfold")).abs() < 1e-9);
+    let sink = follower.instances.iter().find(|i| i.name.starts_with("xsink")).unwrap();
+    assert_eq!(sink.nodes, ["out", "bias", "vdd", "vdd"]);
+    let body = follower.instances.iter().find(|i| i.name.starts_with("xfollower")).unwrap();
+    assert_eq!(body.nodes, ["vss", "hold", "out", "out"]);
+}
 
-    let reference = line("iref");
-    assert_eq!(reference, format!("iref bias vss dc {}u", design.reference_current_ua));
+#[test]
+fn operating_point_carries_the_reference_current() {
+    let kit = Kit::by_name("sky130").unwrap();
+    let text = spice::operating(&kit, &design());
+    assert!(text.lines().any(|l| l == ".param iref=100u"), "{text}");
 }
 
 #[test]

@@ -154,7 +154,7 @@ fn views_command_writes_every_view() {
     let dir = scratch("views_command");
     let out = hois(&["views", "--design", DESIGN, "--out", dir.to_str().unwrap()]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
-    for name in ["sampling_switch", "hold_capacitor", "bootstrap", "sampler", "clock_driver"] {
+    for name in ["sampling_switch", "hold_capacitor", "bootstrap", "sampler", "clock_driver", "source_follower", "bias", "track_hold"] {
         for ext in ["spice", "gds", "lef"] {
             assert!(dir.join(format!("{name}.{ext}")).is_file(), "{name}.{ext}");
         }

@@ -1,5 +1,4 @@
 pub mod spice;
-pub mod stand_in;
 
 use std::fs;
 use std::path::Path;
@@ -57,9 +56,6 @@ pub fn write_all(kit: &Kit, design: &Design, out: &Path) -> Result<Vec<String>, 
     fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
     let operating = out.join("operating.spice");
     fs::write(&operating, spice::operating(kit, design)).map_err(|e| format!("{}: {e}", operating.display()))?;
-    let follower = stand_in::follower(kit, design).map_err(|e| format!("follower stand-in: {e}"))?;
-    let stand_in_path = out.join("follower_stand_in.spice");
-    fs::write(&stand_in_path, spice::file(kit, &[follower])).map_err(|e| format!("{}: {e}", stand_in_path.display()))?;
     // every netlist before any layout, so the schematic is whole even where a layout fails
     let cells = cells(kit, design);
     for cell in &cells {

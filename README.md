@@ -2,7 +2,7 @@
 
 Hois sizes and lays out sampling front ends on open process kits. It draws every device itself, writes the SPICE netlist, GDS and LEF of each cell from the same Rust values, and hands the result to `signoff` for DRC, LVS, extraction and the specification's benches. Its first block is its own proof: a differential bootstrapped-switch track/hold with dummy-switch charge cancellation and a source-follower buffer, sampling at 250 MS/s with a 0.8 Vpp differential input, on SKY130 and SG13G2.
 
-Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with the design equations of the track/hold method and device constants that it measures on the kit, and it predicts every figure of the specification before the block is simulated. The cells drawn so far are the sampling network of one half and the clock driver on SKY130, at the sizes of the SKY130 design. Every other cell, bench, view and fault of the block is listed in `signoff/pending` with its reason.
+Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with the design equations of the track/hold method and device constants that it measures on the kit, and it predicts every figure of the specification before the block is simulated. On SKY130 the whole block is drawn at the sizes of the SKY130 design, from the sampling network of each half to the top cell `track_hold`, described in `doc/track_hold.md`. Every cell, bench, view and fault of the block not built yet, and every figure not met, is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -11,6 +11,9 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `bootstrap` | `in`, `gate`, `track`, `trackb`, `late`, `vdd`, `vss` | boost `cap_mim_m3_1` and eight MOS that hold the switch gate at the input plus the boost capacitor's charge in track, and pull it down through a cascode in hold |
 | `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` and `hold_capacitor` |
 | `clock_driver` | `clk`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | the `track`, `trackb` and `late` phases of both halves from `clk`, and the capacitive divider that lifts the dummy gates to V_DH on `late` |
+| `source_follower` | `hold`, `out`, `bias`, `vdd`, `vss` | the p follower from `hold` to `out` in its own n-well on `out`, its p current sink on `bias`, and an output `cap_mim_m3_1` where the sizing adds one |
+| `bias` | `ibias`, `bias`, `vdd`, `vss` | an n diode that sinks the reference current, an n device that draws it again from the p diode on `bias`, whose gate the followers' sinks mirror |
+| `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
 
 The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 11.91 µm by 0.15 µm in six fingers, a dummy of 118.8 µm in 48 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, and `doc/small_signal.md` the track, noise and feedthrough benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
@@ -20,7 +23,7 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 |---|---|---|
 | `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT` | `kits/sky130.toml`, the device constants at each corner |
 | `hois size specs/track_hold_250m.toml --kit sky130` | the specification and the constants of `kits/sky130.toml`, built into `hois` (`--constants FILE` reads another file) | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
-| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point and follower stand-in |
+| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point (common mode and reference current) |
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 | `hois measure track [DIR]` | the track bench's response, `track_ac.txt` | `bw_ghz`, run by signoff after each track run |
 | `hois measure feedthrough [DIR] [--fin HZ]` | the feedthrough bench's transient, `feedthrough.txt`, at the tone of `--fin` or `$SIGNOFF_FIN` | `ft_db`, run by signoff after each feedthrough run |
@@ -63,12 +66,12 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `src/port.rs` | cell ports, read by the cells and by the LEF writer |
 | `src/layout/` | geometry, the MOS and MIM generators, the tap ring, GDS and LEF writers |
 | `src/circuit/` | typed cells, each writing its netlist and layout at the design's sizes |
-| `src/views/` | the SPICE writer, the benches' follower stand-in and the build of every view |
+| `src/views/` | the SPICE writer, the benches' operating point and the build of every view |
 | `src/measure/` | figures from ngspice waveforms (`hois measure`) |
 | `specs/` | shipped specifications |
 | `kits/` | generated device constants |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
-| `benches/` | ngspice decks (`pedestal.sp` is the first of the specification's benches); `characterise/` holds the characterisation decks and `studies/` the decks and patches run outside signoff |
+| `benches/` | ngspice decks, one for each bench of the specification (`track`, `noise`, `pedestal` and `feedthrough` so far); `characterise/` holds the characterisation decks and `studies/` the decks and patches run outside signoff |
 | `tests/` | Rust tests; `cases/` holds own inputs |
 | `perf/` | the views benchmark and the CI timing script |
 | `doc/` | the design review table, the characterisation and sizing manuals, the CI budget |
