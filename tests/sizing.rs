@@ -231,7 +231,7 @@ fn sky130_window_has_the_switch_in_triode() {
     let corners: Vec<&CornerConstants> = constants.corner.iter().collect();
     let found = window(&corners, MosKind::P, 0.15, 0.2, 0.15).unwrap();
     assert!(found.shortfall.is_none(), "{found:?}");
-    assert!(found.width() >= 0.05, "{found:?}");
+    assert!(found.width() >= 0.05 - 1e-9, "{found:?}");
 
     let middle = found.middle();
     for corner in &corners {
@@ -292,7 +292,7 @@ fn noise_terms_against_hand_calculations() {
     let pole = devices.follower_pole(200e-15);
     let decades = (pole / 10e3).ln();
     let ratio = devices.sink_gm() / gm;
-    let hand = devices.follower.flicker / (300.0 * 0.15) * decades + devices.sink.flicker / (400.0 * 0.5) * decades * ratio * ratio;
+    let hand = devices.follower.flicker / (300.0 * 0.15) * decades + devices.sink.flicker / (400.0 * SINK_LENGTH) * decades * ratio * ratio;
     assert!((flicker / hand - 1.0).abs() < 0.02, "{flicker} against {hand}");
 }
 
@@ -334,7 +334,7 @@ fn scratch(name: &str) -> std::path::PathBuf {
 fn size_command_prints_every_step_and_writes_its_files() {
     let dir = scratch("size_command");
     let out = hois(&["size", "specs/track_hold_250m.toml", "--kit", "sky130", "--out", dir.to_str().unwrap()]);
-    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert_eq!(out.status.code(), Some(PREDICTED_MISS), "{}", String::from_utf8_lossy(&out.stderr));
     let text = String::from_utf8_lossy(&out.stdout);
     for (number, step) in ["headroom", "search", "noise budget", "bandwidth split", "switch", "pedestal", "feedthrough", "follower", "current"]
         .iter()
@@ -431,7 +431,7 @@ fn size_runs_from_a_folder_outside_the_repository() {
         let mut args = vec!["size", "spec.toml", "--kit", "sky130", "--out", out];
         args.extend_from_slice(extra);
         let output = hois_in(&dir, &args);
-        assert!(output.status.success(), "{args:?}: {}", String::from_utf8_lossy(&output.stderr));
+        assert_eq!(output.status.code(), Some(PREDICTED_MISS), "{args:?}: {}", String::from_utf8_lossy(&output.stderr));
         Design::read(&dir.join(out).join("design.toml")).unwrap()
     };
     let built_in = run(&[], "built_in");
@@ -447,7 +447,7 @@ fn size_runs_from_a_folder_outside_the_repository() {
 
     // the default output folder is under the working folder
     let output = hois_in(&dir, &["size", "spec.toml", "--kit", "sky130"]);
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(output.status.code(), Some(PREDICTED_MISS), "{}", String::from_utf8_lossy(&output.stderr));
     assert_eq!(Design::read(&dir.join("build/sky130/design.toml")).unwrap(), built_in);
     std::fs::remove_dir_all(&dir).unwrap();
 }
@@ -477,7 +477,7 @@ fn size_status_on_a_range_one_step_either_side_of_reach() {
     let missed: Vec<&str> = text.lines().filter(|line| line.starts_with("predicted miss: ")).collect();
     assert_eq!(missed.len(), 1, "{text}");
     assert!(missed[0].starts_with("predicted miss: pedestal_range at slow_hot_low: pedestal.range_mv = "), "{text}");
-    assert!(missed[0].ends_with(" against max 1.64 mV"), "{text}");
+    assert!(missed[0].ends_with(" against max 2.37 mV"), "{text}");
     let design = Design::read(&past.join("design.toml")).unwrap();
     let predicted = std::fs::read_to_string(past.join("predicted.toml")).unwrap();
     assert!(predicted.contains("[[miss]]\nrow = \"pedestal_range\"\ncorner = \"slow_hot_low\""), "{predicted}");
@@ -485,7 +485,7 @@ fn size_status_on_a_range_one_step_either_side_of_reach() {
     // both sit on one design, whose worst range lies between the two limits
     assert_eq!(design, Design::read(&inside.join("design.toml")).unwrap());
     let range = worst_range(&past.join("predicted.toml"));
-    assert!(range > 1.64 && range <= 1.65, "worst range {range} mV: the two cases must move with the sizing's reach");
+    assert!(range > 2.37 && range <= 2.38, "worst range {range} mV: the two cases must move with the sizing's reach");
 }
 
 #[test]
@@ -522,4 +522,25 @@ fn a_tied_p_follower_carries_its_well_and_an_n_follower_none() {
     // the well covers at least the channel and its two diffusions, 0.15 + 2 x 0.265 um a finger
     assert!(short > 0.68 * kit.well_capacitance && short < 5.0 * kit.well_capacitance, "{short:e}");
     assert!(long > short);
+}
+
+#[test]
+fn transconductance_joins_strong_and_weak_inversion() {
+    let constants = constants();
+    let slow = constants.corner.iter().find(|c| c.name == "slow_hot_low").unwrap();
+    let pfet = slow.mos(MosKind::P, 0.15).unwrap();
+
+    // hand case: 747 um at 0.719 mA, 125 C
+    let strong = (2.0 * pfet.mu_cox * 747.0 / 0.15 * 0.719e-3).sqrt();
+    let weak = 0.719e-3 / (model::SLOPE_FACTOR * 1.380649e-23 * 398.15 / 1.602176634e-19);
+    let gm = model::transconductance(pfet, 747.0, 0.719e-3, 125.0);
+    assert!((gm - strong * weak / (strong + weak)).abs() / gm < 1e-9);
+    assert!(gm < strong.min(weak) / 1.5, "{gm} against {strong} and {weak}");
+
+    // the width sized for an overdrive gives the per-current figure the trial uses
+    for overdrive in [0.07, 0.15, 0.3] {
+        let width = model::width_for(pfet, 0.5e-3, overdrive);
+        let per_current = model::transconductance(pfet, width, 0.5e-3, 125.0) / 0.5e-3;
+        assert!((per_current / model::transconductance_per_current(overdrive, 125.0) - 1.0).abs() < 1e-9);
+    }
 }

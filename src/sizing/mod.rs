@@ -16,7 +16,7 @@ pub use predicted::{misses, CornerFigures, Miss, Predicted};
 /// switch and dummy length, the follower lengths tried, and the sink length, um
 pub const SWITCH_LENGTH: f64 = 0.15;
 pub const FOLLOWER_LENGTHS: [f64; 2] = [0.15, 0.5];
-pub const SINK_LENGTH: f64 = 0.5;
+pub const SINK_LENGTH: f64 = 0.15;
 /// widest fingers drawn
 pub const SWITCH_FINGER: Nm = 2_500;
 pub const FOLLOWER_FINGER: Nm = 5_000;
@@ -32,7 +32,7 @@ pub const HEADROOM_MARGIN: f64 = 0.05;
 /// follower overdrives tried at the slow corner, the first one assumed by the headroom window
 pub const FOLLOWER_OVERDRIVES: [f64; 3] = [0.15, 0.1, 0.07];
 /// sink overdrive at the slow corner
-pub const SINK_OVERDRIVE: f64 = 0.2;
+pub const SINK_OVERDRIVE: f64 = 0.3;
 /// follower current over the peak current of the full-scale sine into the output
 pub const SLEW_FACTOR: f64 = 4.0;
 /// follower current over the reference current
@@ -785,7 +785,7 @@ fn trial(
         let load = c.load + devices.output_node();
         let gm = 2.0 * PI * follower_pole * load;
         let slew = SLEW_FACTOR * load * 2.0 * PI * c.signal * c.swing;
-        let per_current = (2.0 / follower_overdrive).min(1.0 / (model::SLOPE_FACTOR * model::thermal_voltage(slow.temp)));
+        let per_current = model::transconductance_per_current(follower_overdrive, slow.temp);
         t.current = (gm / per_current).max(slew);
         let follower = devices.follower;
         t.follower = width_for(follower, t.current, follower_overdrive);

@@ -8,6 +8,11 @@ const CHARGE: f64 = 1.602176634e-19;
 /// subthreshold slope factor that bounds gm/I
 pub const SLOPE_FACTOR: f64 = 1.3;
 
+/// wiring per um of follower width, from the extracted top cell: on the hold node, and on
+/// the output node to the rails (the coupling between the two follows the gate and is left out)
+pub const HOLD_WIRING: f64 = 0.063e-15;
+pub const OUTPUT_WIRING: f64 = 0.34e-15;
+
 /// One corner's view of a design, in SI units and magnitudes.
 #[derive(Clone, Debug)]
 pub struct Devices<'a> {
@@ -67,7 +72,13 @@ pub fn overdrive(mos: &MosConstants, width: f64, current: f64) -> f64 {
 pub fn transconductance(mos: &MosConstants, width: f64, current: f64, celsius: f64) -> f64 {
     let strong = (2.0 * mos.mu_cox * width / mos.length * current).sqrt();
     let weak = current / (SLOPE_FACTOR * thermal_voltage(celsius));
-    strong.min(weak)
+    // the two limits joined in series, which holds through moderate inversion
+    1.0 / (1.0 / strong + 1.0 / weak)
+}
+
+/// Transconductance over current at a square-law overdrive, as `transconductance` gives it.
+pub fn transconductance_per_current(overdrive: f64, celsius: f64) -> f64 {
+    1.0 / (overdrive / 2.0 + SLOPE_FACTOR * thermal_voltage(celsius))
 }
 
 /// Width that carries `current` at `overdrive` in saturation.
@@ -116,7 +127,10 @@ impl Devices<'_> {
     /// Everything on one hold node in hold.
     pub fn hold_node(&self, with_dummy: bool) -> f64 {
         let s = self.switch;
-        let mut total = self.hold_capacitance + self.switch_width * (s.junction + s.overlap) + self.follower_input();
+        let mut total = self.hold_capacitance
+            + self.switch_width * (s.junction + s.overlap)
+            + self.follower_input()
+            + self.follower_width * HOLD_WIRING;
         if with_dummy {
             total += 2.0 * self.dummy_width * (s.junction + s.overlap);
         }
@@ -128,7 +142,7 @@ impl Devices<'_> {
         // a tied body puts the drain junction and the well on the output, a grounded one the source junction
         let follower = self.follower_width * (self.follower.junction + self.well);
         let sink = self.sink_width * (self.sink.junction + self.sink.overlap);
-        self.output_capacitance + follower + sink
+        self.output_capacitance + follower + sink + self.follower_width * OUTPUT_WIRING
     }
 
     pub fn follower_gm(&self) -> f64 {

@@ -64,7 +64,7 @@ samples = 30
 name = "pedestal_range"
 figure = "pedestal.range_mv"
 # one 0.01 mV step inside the least range the sizing reaches
-max = 1.65
+max = 2.38
 unit = "mV"
 
 [[row]]

@@ -64,7 +64,7 @@ samples = 30
 name = "pedestal_range"
 figure = "pedestal.range_mv"
 # one 0.01 mV step past the least range the sizing reaches
-max = 1.64
+max = 2.37
 unit = "mV"
 
 [[row]]
