@@ -13,8 +13,8 @@ fn design() -> Design {
     Design::read(std::path::Path::new(DESIGN)).unwrap()
 }
 
-/// the follower and sink of the shipped SKY130 design, without an output capacitor
-fn shipped() -> Design {
+/// the follower and sink of the first SKY130 design (747 um and 418.32 um), without an output capacitor
+fn wide() -> Design {
     let mut design = design();
     design.follower = Transistor { kind: MosKind::P, width: 747_000, length: 150, fingers: 150 };
     design.sink = Transistor { kind: MosKind::P, width: 418_320, length: 500, fingers: 84 };
@@ -56,7 +56,7 @@ const FOLLOWER_EDGES: [(&str, Edge); 5] =
 #[test]
 fn follower_pins_every_port_at_its_edge() {
     let kit = sky130();
-    for design in [shipped(), design()] {
+    for design in [wide(), design()] {
         let cell = SourceFollower::from_design(&design);
         let layout = cell.layout(&kit).unwrap();
         assert_edges(&cell, &layout, &FOLLOWER_EDGES);
@@ -69,7 +69,7 @@ fn follower_pins_every_port_at_its_edge() {
 #[test]
 fn bias_pins_every_port_at_its_edge() {
     let kit = sky130();
-    for design in [shipped(), design()] {
+    for design in [wide(), design()] {
         let cell = Bias::from_design(&kit, &design);
         let layout = cell.layout(&kit).unwrap();
         assert_edges(&cell, &layout, &[("ibias", Edge::Bottom), ("bias", Edge::Bottom), ("vss", Edge::Bottom), ("vdd", Edge::Top)]);
@@ -77,9 +77,9 @@ fn bias_pins_every_port_at_its_edge() {
 }
 
 #[test]
-fn shipped_follower_fits_beside_the_sampler() {
+fn wide_follower_fits_beside_the_sampler() {
     let kit = sky130();
-    let bbox = SourceFollower::from_design(&shipped()).layout(&kit).unwrap().bbox().unwrap();
+    let bbox = SourceFollower::from_design(&wide()).layout(&kit).unwrap().bbox().unwrap();
     assert!(bbox.width() <= 75_000 && bbox.height() <= 35_000, "{bbox:?}");
 }
 
@@ -96,7 +96,7 @@ fn wells_over(layout: &Layout, net: &str) -> Vec<Rect> {
 #[test]
 fn follower_and_sink_wells_are_apart() {
     let kit = sky130();
-    for design in [shipped(), design()] {
+    for design in [wide(), design()] {
         let layout = SourceFollower::from_design(&design).layout(&kit).unwrap();
         let follower = wells_over(&layout, "hold");
         let sink = wells_over(&layout, "bias");
@@ -118,7 +118,7 @@ fn output_capacitor_only_when_sized() {
     let mim = with.netlist(&kit).unwrap().instances.iter().filter(|i| i.model == kit.mim.model).count();
     assert_eq!(mim, 1);
 
-    let without = SourceFollower::from_design(&shipped());
+    let without = SourceFollower::from_design(&wide());
     let layout = without.layout(&kit).unwrap();
     assert_eq!(layout.on(Layer::Mim).count(), 0);
     assert_eq!(layout.on(Layer::Met4).count(), 0);
@@ -128,8 +128,8 @@ fn output_capacitor_only_when_sized() {
 #[test]
 fn third_metal_only_under_pins() {
     let kit = sky130();
-    let follower = SourceFollower::from_design(&shipped()).layout(&kit).unwrap();
-    let bias = Bias::from_design(&kit, &shipped()).layout(&kit).unwrap();
+    let follower = SourceFollower::from_design(&wide()).layout(&kit).unwrap();
+    let bias = Bias::from_design(&kit, &wide()).layout(&kit).unwrap();
     for layout in [follower, bias] {
         for shape in layout.on(Layer::Met3) {
             assert!(layout.pins.iter().any(|p| p.rect.contains(&shape.rect)), "{shape:?}");

@@ -1,24 +1,22 @@
 use gds21::{GdsElement, GdsLibrary};
 use hois::circuit::{Cell, TrackHold, LABELLED};
-use hois::kit::Kit;
+use hois::kit::{Constants, Kit};
 use hois::layout::{gds, lef, Layer, Layout, Rect};
 use hois::sizing::Design;
+use hois::spec::Spec;
 use hois::views::spice;
 
 fn sky130() -> Kit {
     Kit::by_name("sky130").unwrap()
 }
 
-/// the view tests' design, with an output capacitor, and the shipped sizes
+/// the view tests' design, with an output capacitor, and the design the shipped
+/// specification sizes to
 fn designs() -> Vec<Design> {
-    let mut shipped = Design::parse(include_str!("cases/design_sky130.toml")).unwrap();
-    let view = shipped.clone();
-    shipped.output_pf = 0.0;
-    shipped.follower.width = 747_000;
-    shipped.follower.length = 150;
-    shipped.follower.fingers = 150;
-    shipped.sink.width = 418_320;
-    shipped.sink.fingers = 84;
+    let kit = sky130();
+    let view = Design::parse(include_str!("cases/design_sky130.toml")).unwrap();
+    let spec = Spec::read(std::path::Path::new("specs/track_hold_250m.toml")).unwrap();
+    let shipped = hois::sizing::size(&spec, &kit, &Constants::built_in(&kit).unwrap()).unwrap().design;
     vec![view, shipped]
 }
 
