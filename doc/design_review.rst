@@ -23,19 +23,19 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - Every bench opens with a transient of at least three clock cycles. The small-signal benches then hold ``gatep``, ``gaten``, ``holdp`` and ``holdn`` at their transient values through DC sources in series with 1 GH inductors, and fail when the switch gate-source voltage from ``.op`` differs from the transient's by more than 20 mV.
      - ``track`` and ``noise`` benches printing both gate-source voltages, and one transient bandwidth run within 10 % of ``.ac``
-     - not yet built
+     - ``track`` and ``noise`` print the switch gate-source voltage from ``.op`` beside the transient's and fail beyond 20 mV, built and run at three corners on the extracted top (*Track, noise and feedthrough benches*); the one-time transient bandwidth run not yet
    * - R2
      - In hold, ``.ac`` leaves the hold node floating near 0.2 V, which cuts off an NMOS follower, so a block with −45 dB of feedthrough reads about −89 dB.
      - serious
      - ``feedthrough`` is a transient with one track phase, then the clock held low and a full-scale 100 MHz sine for eight periods. ``ft_db`` is the 100 MHz output component over whole periods. ``.ac`` with the held operating point is kept as a one-time cross-check within 3 dB.
      - ``feedthrough`` bench by transient, and the one-time ``.ac`` cross-check
-     - not yet built
+     - ``feedthrough`` by transient built and run at three corners and over 10 samples on the extracted top (*Track/hold top*); the one-time ``.ac`` cross-check not yet
    * - R3
      - Both planted faults sat in the sizing, which refused a design that missed its own prediction, so ``make`` failed and signoff counted the failed build as no catch.
      - serious
      - The fault patches change the step that builds ``TrackHold`` from the ``Design``, which both the netlist and layout writers read. The sizing always returns its best design and records each predicted miss. Each kit has its own make target.
      - A cargo test that applies each patch to a copy, builds it and finds the change in the netlist, and ``signoff run ... --only faults`` catching both faults
-     - the sizing's part built (``hois size`` returns its best design with each predicted miss, tests in ``tests/sizing.rs``), the fault patches not yet
+     - built: the sizing returns its best design, ``tests/faults.rs`` applies each patch to a copy, builds it and finds the change, and signoff catches both faults (*Track/hold top*)
    * - R4
      - The headroom window required the sampling switch to be in saturation, which it never is in track, so no window existed on either kit.
      - serious
@@ -47,13 +47,13 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - A first fix made the worst step over the range a stretch row, which eased the pedestal row, and was withdrawn. The dummy is now held below threshold and cancels with its overlap capacitance (S1 below), which removes the conflict. ``pedestal_range`` (``range_mv`` at most 2 mV over −0.4, 0 and +0.4 V differential) is binding on both kits beside ``pedestal`` and ``pedestal_mismatch``.
      - ``pedestal`` bench printing ``diff_mv`` and ``range_mv``, and the binding ``pedestal_range`` row at three corners
-     - the held-off dummy sized and drawn, and the ``pedestal`` bench printing both figures at three corners on two ``sampler`` halves with follower stand-ins (*Pedestal*); the bench on the top cell not yet
+     - built: the held-off dummy, and ``pedestal`` printing both figures with the binding ``pedestal_range`` at three corners on the extracted top (*Pedestal*)
    * - R6
      - A bootstrapped dummy gate fails both ways. Boosted from the hold node it cancels no channel charge and ``dummy_removed`` goes uncaught, and boosted from the input it couples the input into the held sample at −37 dB.
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - pedestal model and the 3 mV requirement built, and ``pedestal`` on the schematic with one dummy idle at three corners (19.68 mV at worst against 19.91 mV predicted, *Pedestal*); the ``dummy_removed`` fault runs not yet
+     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all three corners on the extracted top (22.7 to 30.6 mV, *Pedestal*)
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious
@@ -65,19 +65,19 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - The budget has three terms, follower and sink flicker noise to the follower pole, follower and sink thermal noise on the output capacitance, and switch noise kT/C_H · R_on/(R_on + r_src). The characterisation measures γ and the flicker coefficient per kit and corner, and the noise compare bound is ±15 %.
      - Characterisation ``.noise`` of single devices at each corner within 25 % of the fitted flicker term, and the ``noise`` bench at ``slow_hot_low`` and ``fast_cold_high``
-     - characterisation ``.noise`` check built on four devices, the ``noise`` bench not yet
+     - built: the characterisation ``.noise`` check on four devices, and the ``noise`` bench at all three corners on the extracted top (at most 186.0 µV)
    * - R9
      - The root-sum-square bandwidth split overstates two real poles by 7 to 9 %, so a block sized to 1 GHz fails the bandwidth row at the corner it was sized at.
      - serious
      - ``rss_bandwidth`` is kept with its reproduction test, but the sizing uses the exact two-pole condition in ``two_pole_bandwidth``. The bandwidth compare bound is ±10 %.
      - Unit test giving 0.910 GHz for two poles at 1.414 GHz, and ``track`` at ``slow_hot_low`` against the exact prediction
-     - unit test built, the ``track`` bench not yet
+     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.176 GHz against 1.096 GHz predicted); ``hois compare``, which holds them, not yet
    * - R10
      - CI was budgeted for 8 cores, and on the 2-core machine the two signoff runs need up to 80 minutes against the 60-minute limit.
      - serious
      - The budget is set in core-minutes for 2 cores, with 15 minutes of serial steps, 80 core-minutes for both signoff runs and a ceiling per bench. Supply current is read from the ``dynamic`` run, ``feedthrough_mismatch`` takes 10 samples and the pedestal inputs share one run.
      - ``.ci/run`` under ``taskset -c 0,1`` with per-bench times from ``report.json``, recorded with the command that made them
-     - not yet built
+     - per-bench times of ``pedestal``, ``track``, ``noise`` and ``feedthrough`` on the extracted top recorded (*CI budget*); the ``dynamic`` and ``stress`` benches not yet
 
 Second review
 -------------
@@ -101,7 +101,7 @@ The second review filed one case against the dummy switch. It concerns the bindi
      - With a 10 µm switch on 1 pF, ``range_mv`` is 3.02 with the plain dummy and 0.74 without a dummy. The range is proportional to switch width per hold capacitance, so 2 mV allows 6.6 µm/pF with the plain dummy. R_on at the slow corner is 127 Ω for 10 µm (1.27 kΩ·µm), which keeps the switch pole below 0.83 GHz for any C_H at that ratio. A dummy held off at 0.4 V and sized to 59.6 µm gives a ``range_mv`` of 0.89.
      - The dummy is held below threshold over the whole swing and cancels with its overlap capacitance, as the dummy switch rule below gives. ``pedestal_range`` is binding (R5).
      - The dummy study deck, the ``pedestal`` bench's ``range_mv`` at three corners on the extracted block, and ``dummy_removed`` caught
-     - study run, the sizing builds the dummy of the rule, the sampler drives it, and the ``pedestal`` bench gives ``range_mv`` at three corners on the sampler halves (*Pedestal*); the bench on the extracted top cell and the fault run not yet
+     - built: the study run, the dummy of the rule, ``range_mv`` at three corners on the extracted top (at most 1.506 mV) and ``dummy_removed`` caught (*Pedestal*)
 
 The study deck is ``benches/studies/dummy_charge.sp``. It loads the models from the kit root in ``$PDK_ROOT``, which the Makefile sets to ``/opt/pdk`` where it is not given. Every figure in this section comes from one run of it, from the repository root, which took 15 s on one core and writes ``build/studies/dummy_charge.log``::
 

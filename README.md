@@ -15,7 +15,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `bias` | `ibias`, `bias`, `vdd`, `vss` | an n diode that sinks the reference current, an n device that draws it again from the p diode on `bias`, whose gate the followers' sinks mirror |
 | `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 11.91 µm by 0.15 µm in six fingers, a dummy of 118.8 µm in 48 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, and `doc/small_signal.md` the track, noise and feedthrough benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.0 µm by 0.15 µm in six fingers, a dummy of 148.2 µm in 60 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, and `doc/small_signal.md` the track, noise and feedthrough benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 

@@ -18,26 +18,24 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 | generator signoff | `signoff run signoff/generators_sky130.toml` | 14 s | 23 s |
 | block signoff | `signoff run signoff/track_hold_sky130.toml` | 35 s | 100 s |
 
-The serial steps take about 2.4 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. The block signoff now runs DRC, LVS, extraction and LEF on five cells and the pedestal bench on the extracted `sampler` and `clock_driver`, at three corners and over 30 mismatch samples, 100 s of wall time on 2 cores or about 3.3 core-minutes. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 1 min 26 s on every core of the development machine, and 5 min 2 s under `taskset -c 0,1`.
+The serial steps take about 2.4 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. At that time the block signoff ran DRC, LVS, extraction and LEF on five cells and the pedestal bench on the extracted `sampler` and `clock_driver`, at three corners and over 30 mismatch samples, 100 s of wall time on 2 cores or about 3.3 core-minutes. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 1 min 26 s on every core of the development machine, and 5 min 2 s under `taskset -c 0,1`.
 
 The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, and 4 minutes for `dynamic` and `stress`. The `dynamic` and `stress` benches are not written yet.
 
 | Bench | Netlist | One run | Pinned to one core | Budget |
 |---|---|---|---|---|
-| `pedestal` | extracted `sampler` halves and `clock_driver`, follower stand-ins | 7.4 s | 8.9 s | 25 s |
-| `track` | schematic of `track_hold` | 9.5 s | 9.4 s | 45 s |
-| `noise` | schematic of `track_hold` | 9.0 s | 8.5 s | 45 s |
-| `feedthrough` | schematic of `track_hold` | 11.0 s | 9.4 s | 45 s |
+| `pedestal` | extracted `track_hold` | 21.8 s | 24.2 s | 25 s |
+| `track` | extracted `track_hold` | 7.5 s | 7.1 s | 45 s |
+| `noise` | extracted `track_hold` | 7.9 s | 7.2 s | 45 s |
+| `feedthrough` | extracted `track_hold` | 8.1 s | 7.8 s | 45 s |
+| `pedestal` (earlier) | extracted `sampler` halves and `clock_driver`, follower stand-ins | 7.4 s | 8.9 s | 25 s |
+| `track` (earlier) | schematic of `track_hold`, first design | 9.5 s | 9.4 s | 45 s |
+| `noise` (earlier) | schematic of `track_hold`, first design | 9.0 s | 8.5 s | 45 s |
+| `feedthrough` (earlier) | schematic of `track_hold`, first design | 11.0 s | 9.4 s | 45 s |
 
-Each time is that of ngspice on the deck that signoff wrote at `typical` (`run.sp` in its run folder), model loading included, measured on 2026-12-21 with `/usr/bin/time`, once free and once under `taskset -c 0`. The `pedestal` deck is the one for the extracted cells and runs three transients. The `track`, `noise` and `feedthrough` decks come from the run folders of
+Each time is that of ngspice on the deck that signoff wrote at `typical` (`run.sp` in its run folder), model loading included, measured on 2026-12-21 with `/usr/bin/time`, once free and once under `taskset -c 0`. The first four rows come from the run folders of `signoff run signoff/track_hold_sky130.toml` on the extracted top cell of the current design (*Sizing*). `track` and `noise` run an opening transient of 3.45 clock periods and then the held `.op` with `.ac` or `.noise`, `feedthrough` runs one transient of 94 ns, and `pedestal` runs three transients of four periods. The `pedestal` run is within 1 s of its budget on one core. The earlier rows were taken before the top cell was drawn, the schematic ones from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0` on the first design.
 
-```
-signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0
-```
-
-`track` and `noise` run an opening transient of 3.45 clock periods and then the held `.op` with `.ac` or `.noise`, and `feedthrough` runs one transient of 94 ns. The top cell has no layout yet, so their times on the extracted netlist will be added once it is drawn.
-
-The block's signoff run holds four pedestal rows at three corners and `pedestal_mismatch` over 30 samples, 33 pedestal runs. It will hold `bandwidth` and `noise` at three corners, and `feedthrough` at three corners with `feedthrough_mismatch` over 10 samples, 19 runs of the three new benches.
+The block's signoff run now holds `bandwidth` and `noise` at three corners, `feedthrough` at three corners with `feedthrough_mismatch` over 10 samples, the four pedestal rows at three corners with `pedestal_mismatch` over 30 samples, and the two faults, each of which rebuilds the block in a copy and runs its row at three corners. On the development machine the whole run took 1 min 52 s of wall time and 12.4 core-minutes of user time (`time signoff run signoff/track_hold_sky130.toml`, 2026-12-21). It was not timed under `taskset -c 0,1`.
 
 ## Views benchmark
 

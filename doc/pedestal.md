@@ -36,7 +36,23 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 
 `dummy_timing` is the project's own row on `dummy_lag_ps`, at least 0 ps, so that the dummy never starts to take charge while the switch still conducts.
 
-## Results
+## Results on the top cell
+
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-21 ran the bench on the extracted `track_hold` of the current design (switch 15.0 µm, dummy 148.2 µm, boost capacitor 460.8 fF, hold capacitor 0.4 pF, divider 63.1 fF and 252.4 fF, *Sizing*).
+
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
+|---|---|---|---|---|
+| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0001 | ≤ 2 |
+| `pedestal.range_mv` | 1.239 | 1.506 | 1.229 | ≤ 2 |
+| predicted | 1.983 | 2.375 | 2.085 | |
+| `pedestal.dummy_lag_ps` | 176.8 | 358.6 | 105.5 | ≥ 0 |
+| `pedestal.dummy_level_mv` | 166.9 | 125.0 | 176.2 | |
+| predicted | 199.8 | 181.7 | 217.6 | |
+| `pedestal.switch_vgs_mv` | 1517 | 1376 | 1625 | |
+
+Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.015 and 0.399 mV and `range_mv` between 1.24 and 1.63 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 22.7 to 30.6 mV over the three corners against 25.6 to 33.1 mV predicted. The dummy gate level is 16 to 31 % below the prediction on the top cell, more than on the sampler halves below, because the `dummy_gate` net now runs across the block in the channel over the row and adds to the divider's lower side. The range is 0.5 to 0.9 mV below its prediction, outside the bound of ±(0.3 mV + 30 %), which `hois:compare:pedestal_range` lists.
+
+## Earlier results
 
 The runs below were made at commit 90dd435, on the earlier bench of two `sampler` halves with follower stand-ins, and on the design of `make sky130` (switch 11.91 µm, dummy 118.8 µm, boost capacitor 365.1 fF, input-side device 7.16 µm, hold capacitor 0.4 pF, divider 50.7 fF and 202.7 fF), with these commands:
 
@@ -96,4 +112,4 @@ At the start of track the lower plate dips below ground while the turn-on device
 
 ## Time
 
-One pedestal run of the extracted cells at `typical`, three transients and the SKY130 model loading included, took 7.4 s of wall time, and 8.9 s pinned to one core (`taskset -c 0`), against the budget of 25 s. The measurement adds under 0.01 s. The 30 mismatch samples took 34 s of wall time on the eight cores of the development machine.
+One pedestal run of the extracted `track_hold` at `typical`, three transients and the SKY130 model loading included, took 21.8 s of wall time, and 24.2 s pinned to one core (`taskset -c 0`), against the budget of 25 s (*CI budget*). On the earlier bench of two extracted `sampler` halves with follower stand-ins it took 7.4 s and 8.9 s. The measurement adds under 0.01 s.

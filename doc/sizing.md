@@ -14,7 +14,7 @@ The command prints each step with its numbers and writes `design.toml` and `pred
 | 3 | design written, one or more predicted misses, each printed as a `predicted miss:` line and listed in `predicted.toml` |
 | 1 | input error: a specification or constants file that is missing, garbled or short of a field, an unknown kit, or constants of another kit. Nothing is written. |
 
-A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The two statuses of a design are held in `tests/sizing.rs` on the shipped specification with the `pedestal_range` limit at 1.65 mV and at 1.64 mV, one step either side of the 1.643 mV that the sizing reaches at `slow_hot_low`.
+A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The shipped specification gives 3, for the predicted `pedestal_range` below. The two statuses of a design are held in `tests/sizing.rs` on the shipped specification with the `pedestal_range` limit at 2.38 mV and at 2.37 mV, one step either side of the 2.375 mV that the sizing reaches at `slow_hot_low`.
 
 ## Steps
 
@@ -38,7 +38,7 @@ A failed write also ends with 1. `make sky130` runs the command and builds the v
 | input below the supply | highest input ≤ vdd |
 | switch in triode with its overdrive | 8/9 · vdd − Vth(highest input) ≥ 0.3 V |
 | dummy below threshold | V_DH − lowest input ≤ Vth(lowest input), V_DH the lowest characterised level |
-| sink in saturation | 0.2 V across the sink at the highest output (P) or lowest output (N) |
+| sink in saturation | 0.3 V across the sink at the highest output (P) or lowest output (N) |
 | follower in saturation | its overdrive across the follower at the extreme output |
 
 The follower is assumed at 0.15 V of overdrive here. Once it is sized, the headroom is worked again with its own overdrive and written to the predictions.
@@ -61,15 +61,15 @@ The met trial of least supply current is taken. Where none is met, the trial who
 |---|---|
 | switch gate-source voltage | vdd · C_B / (C_B + 2.6 C_gate), C_gate = W (L Cox + 2 C_ov), C_B = 8 · 2.6 C_gate, 2.6 being 1 + `BOOT_PARASITIC` |
 | switch on-resistance | `ron_width` at the hold voltage over W, times (vdd − Vth) / (Vgs − Vth) |
-| hold node | C_H + switch diffusion and overlap + 2 × dummy diffusion and overlap + follower gate load |
-| output node | load + own capacitor + follower drain diffusion + follower n-well for a P follower (its drawn area per width, from twenty fingers in their tap ring, times 0.12 fF/µm², the extraction rules' value) + sink diffusion and overlap |
+| hold node | C_H + switch diffusion and overlap + 2 × dummy diffusion and overlap + follower gate load + 0.063 fF per µm of follower width of wiring |
+| output node | load + own capacitor + follower drain diffusion + follower n-well for a P follower (its drawn area per width, from twenty fingers in their tap ring, times 0.12 fF/µm², the extraction rules' value) + sink diffusion and overlap + 0.34 fF per µm of follower width of wiring to the rails |
 | switch charge on the hold node | k W L Cox · max(0, Vgs − Vth(V_hold)) + W C_ov,r (V_hold + Vgs), k and C_ov,r from the characterised release |
 | dummy gate level | vdd · C_couple / (C_couple + C_ground + 2 W_dummy q_gate(V_DH) / V_DH) at each corner, q_gate the characterised gate charge per width |
 | dummy charge | W_dummy × `dummy` charge per width at the corner's V_DH and the hold voltage, linear between characterised levels |
 | step of one half | (dummy charge − switch charge) / hold node |
 | pedestal range | worst \|step(V_cm + v/2) − step(V_cm − v/2)\| over v = −0.4, 0 and +0.4 V |
 | `dummy_removed` step | \|step without the dummy − step with it\| at the common mode |
-| follower transconductance | √(2 µCox W/L I), at most I / (1.3 kT/q) |
+| follower transconductance | 1 / (1/√(2 µCox W/L I) + 1.3 kT/(q I)), the strong- and weak-inversion limits in series |
 | noise of one side | kT/C_hold · R_on/(R_on + 25 Ω) + γ(1 + g_m,sink/g_m) kT/C_out + 1/f of follower and sink from 10 kHz to the follower pole |
 | feedthrough | \|W C_ds\| / (hold node + \|W C_ds\|) |
 | supply current | 2 I + I/4 per mirror branch (two for a P follower) + f_s · vdd · (8 · 2.6 C_gate + C_couple), the clock driver and bootstrap gates taken as much again as the switch gate and its parasitics |
@@ -98,7 +98,8 @@ These are in `src/sizing/mod.rs`.
 | `BOOST_RATIO` | 8 | boost capacitor over all it drives |
 | `SWITCH_OVERDRIVE` | 0.3 V | least switch overdrive at the top of the swing |
 | `HEADROOM_MARGIN` | 50 mV | region margin of every device |
-| `SINK_OVERDRIVE` | 0.2 V | sink overdrive at `slow_hot_low` |
+| `SINK_LENGTH` | 0.15 µm | sink length |
+| `SINK_OVERDRIVE` | 0.3 V | sink overdrive at `slow_hot_low` |
 | `SLEW_FACTOR` | 4 | follower current over the peak current of the full-scale tone into the output |
 | `MIRROR_RATIO` | 4 | follower current over reference current |
 | `DUMMY_SPREAD` | 0.1 | dummy charge spread over the swing, as a part of the pedestal limit |
@@ -106,6 +107,8 @@ These are in `src/sizing/mod.rs`.
 | `FEEDTHROUGH_GUARD` | 6 dB | a feedthrough closer than this to its limit adds cancellation devices |
 | `DIVIDER_GROUND` | 1 | the divider's capacitor to ground over both dummies' gate capacitance |
 | `TURN_ON_RATIO`, `CHARGE_TOP_RATIO`, `INPUT_SIDE_RATIO`, `CHARGE_BOTTOM_RATIO`, `PULL_DOWN_RATIO`, `TURN_ON_GATE_RATIO` | 0.6, 0.4, 0.6, 0.4, 0.3, 0.1 | bootstrap device widths over the switch width (`turn_on`, `charge_top`, `input_side`, `charge_bottom`, `cascode` and `pull_down`, `release` and `start`) |
+
+`HOLD_WIRING` (0.063 fF/µm) and `OUTPUT_WIRING` (0.34 fF/µm), in `src/sizing/model.rs`, are the wiring of the drawn follower per µm of its width. They were taken from the extracted `track_hold` of the design sized before the top cell was drawn (follower 747 µm, sink 418.32 µm by 0.5 µm, 718.7 µA): 83 fF on each hold node, of which 36 fF couples to the output and follows the gate, and 290 fF on each output node, 187 fF of it to `vss` and 48 fF to `vdd`. That design measured 0.828 GHz at `slow_hot_low` after extraction against 1.115 GHz predicted. A second simulation of its follower at `slow_hot_low` on the schematic gave 7.94 mS from `.op` at 691 µA, where the model then gave 14.4 mS at 719 µA from the strong-inversion limit alone, so the two limits are now joined in series, which gives 7.6 mS. With both changes the sizing takes a narrower follower at more current and a minimum-length sink at 0.3 V of overdrive, whose drain diffusion no longer dominates the output node.
 
 `BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gave (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model. Doubling the input-side and `charge_bottom` devices for their voltages (*Pedestal*) added gate load, and the extracted sampler now gives 1.564, 1.412 and 1.696 V, 2 to 3 % below the model, which is left so.
 
@@ -119,29 +122,29 @@ One run of `make sky130` from this commit gave the design and figures below.
 
 | Part | Size |
 |---|---|
-| follower | P, 747 µm by 0.15 µm in 150 fingers, body on its source, 718.7 µA |
-| sink | P, 418.32 µm by 0.5 µm in 84 fingers |
-| input common mode | 0.33 V (window 0.255 to 0.405 V) |
-| switch | 11.91 µm by 0.15 µm in 6 fingers |
-| dummy | 118.8 µm by 0.15 µm in 48 fingers, gate from 0 to 0.2 V at `typical` |
-| dummy gate divider | 50.7 fF from `late`, 202.7 fF to ground, shared by both halves |
+| follower | P, 432.96 µm by 0.15 µm in 88 fingers, body on its source, 936.5 µA |
+| sink | P, 108.24 µm by 0.15 µm in 22 fingers |
+| input common mode | 0.28 V (window 0.255 to 0.305 V) |
+| switch | 15.0 µm by 0.15 µm in 6 fingers |
+| dummy | 148.2 µm by 0.15 µm in 60 fingers, gate from 0 to 0.2 V at `typical` |
+| dummy gate divider | 63.1 fF from `late`, 252.4 fF to ground, shared by both halves |
 | hold capacitor | 0.4 pF |
-| boost capacitor | 365.1 fF |
+| boost capacitor | 460.8 fF |
 | own output capacitor | none |
-| reference current | 179.7 µA |
+| reference current | 234.1 µA |
 | feedthrough cancellation | none |
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `track.bw_ghz` | 1.597 | 1.115 | 2.052 | ≥ 1.0 |
-| `noise.out_uv` | 166.1 | 187.6 | 165.8 | ≤ 250 |
-| `pedestal.range_mv` | 1.504 | 1.710 | 1.640 | ≤ 2 |
-| `pedestal.dummy_removed_mv` | 22.48 | 19.91 | 25.51 | ≥ 3 |
-| `pedestal.dummy_level_mv` | 200.1 | 182.0 | 217.9 | |
-| `feedthrough.ft_db` | −106.7 | −83.4 | −126.7 | ≤ −50 |
-| `dynamic.idd_ma` | 1.989 | 1.966 | 2.011 | ≤ 3 |
-| `headroom.margin_mv` | 80 | 80 | 80 | ≥ 0 |
+| `track.bw_ghz` | 1.523 | 1.096 | 1.921 | ≥ 1.0 |
+| `noise.out_uv` | 183.8 | 208.3 | 181.4 | ≤ 250 |
+| `pedestal.range_mv` | 1.983 | 2.375 | 2.085 | ≤ 2 |
+| `pedestal.dummy_removed_mv` | 29.05 | 25.61 | 33.06 | ≥ 3 |
+| `pedestal.dummy_level_mv` | 199.8 | 181.7 | 217.6 | |
+| `feedthrough.ft_db` | −105.0 | −81.8 | −125.0 | ≤ −50 |
+| `dynamic.idd_ma` | 2.582 | 2.554 | 2.611 | ≤ 3 |
+| `headroom.margin_mv` | 30 | 25 | 30 | ≥ 0 |
 
-No figure is predicted outside its limit. Of 45,360 trials of the search, two meet every aim, and the one of least supply current is taken. Its closest aim is the bandwidth, 1.3 % inside. Beside the 0.4 pF capacitor, the 0.70 pF hold node at `typical` carries about 0.18 pF of dummy junction and overlap and 0.11 pF of follower gate.
+The range is predicted over its limit at `slow_hot_low` and `fast_cold_high`, so `hois size` ends with status 3. None of the 45,360 trials of the search meets every aim, and the one taken falls 36.6 % short of its range aim, 1.74 mV. The extracted block measures a range of 1.239, 1.506 and 1.229 mV at the three corners (*Track/hold top*), so the range model reads about 0.5 to 0.9 mV high on this design, which `hois:compare:pedestal_range` lists. Beside the 0.4 pF capacitor, the 0.73 pF hold node at `typical` carries the dummy's junction and overlap, the follower gate and its wiring.
 
-The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −84 to −127 dB. Coupling between the input and hold wiring is not in it, and the prediction is listed as a miss until extraction gives it.
+The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −82 to −125 dB. The extracted switch adds 2.8 fF from input to hold node in its own finger wiring, which sets −50.1 dB at worst, and the prediction stays a listed miss.

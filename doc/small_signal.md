@@ -27,12 +27,6 @@ SPARSE, ngspice's default solver, finds no pivot at the first time step with the
 
 ## Results
 
-On the schematic of `make sky130` at the `typical` corner, from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`:
+On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-21, the switch gate-source voltage to the input side was 1517.4, 1376.2 and 1625.5 mV at `typical`, `slow_hot_low` and `fast_cold_high` on both halves, in the transient and at the held operating point alike to 0.01 mV. The rows' figures are in *Track/hold top*.
 
-| Figure | Simulated | Predicted | Limit |
-|---|---|---|---|
-| `track.bw_ghz` | 1.786 | 1.597 | ≥ 1.0 |
-| `noise.out_uv` | 167.14 | 166.1 | ≤ 250 |
-| `feedthrough.ft_db` | −103.63 | −106.7 | ≤ −50 |
-
-The switch gate-source voltage was 1617.5 mV on both halves, in the transient and at the held operating point. The bandwidth is 12 % above its prediction, outside the ±10 % bound of `hois compare`. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
+The first runs, on the schematic of the first design (follower 747 µm) at `typical` from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`, gave 1.786 GHz, 167.14 µV and −103.63 dB, against 1.597 GHz, 166.1 µV and −106.7 dB predicted for that design. The schematic has no wiring, which is why its feedthrough lies 50 dB below the extracted one. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
