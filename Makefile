@@ -4,7 +4,7 @@ CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal clean
+.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck clean
 
 all: sky130
 
@@ -50,6 +50,11 @@ study-pedestal: sky130
 	cd $(IDLE) && CARGO_TARGET_DIR=$(CURDIR)/target/study cargo build --release --locked --quiet
 	cd $(IDLE) && $(CURDIR)/target/study/release/hois views --design build/sky130/design.toml --out build/sky130
 	cd $(IDLE) && signoff sim signoff/track_hold_sky130.toml pedestal --samples 0 --schematic
+
+# second simulations of the track and feedthrough benches on the extracted top, run once
+study-crosscheck: sky130
+	signoff sim signoff/crosscheck_sky130.toml track_transient --samples 0
+	signoff sim signoff/crosscheck_sky130.toml feedthrough_ac --samples 0
 
 clean:
 	rm -rf build

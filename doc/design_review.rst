@@ -23,13 +23,13 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - Every bench opens with a transient of at least three clock cycles. The small-signal benches then hold ``gatep``, ``gaten``, ``holdp`` and ``holdn`` at their transient values through DC sources in series with 1 GH inductors, and fail when the switch gate-source voltage from ``.op`` differs from the transient's by more than 20 mV.
      - ``track`` and ``noise`` benches printing both gate-source voltages, and one transient bandwidth run within 10 % of ``.ac``
-     - ``track`` and ``noise`` print the switch gate-source voltage from ``.op`` beside the transient's and fail beyond 20 mV, built and run at three corners on the extracted top (*Track, noise and feedthrough benches*); the one-time transient bandwidth run not yet
+     - built: ``track`` and ``noise`` print the switch gate-source voltage from ``.op`` beside the transient's and fail beyond 20 mV, run at three corners on the extracted top, and the transient bandwidth (``make study-crosscheck``) lies within 0.3 % of ``.ac`` at each corner (*Track, noise and feedthrough benches*)
    * - R2
      - In hold, ``.ac`` leaves the hold node floating near 0.2 V, which cuts off an NMOS follower, so a block with −45 dB of feedthrough reads about −89 dB.
      - serious
      - ``feedthrough`` is a transient with one track phase, then the clock held low and a full-scale 100 MHz sine for eight periods. ``ft_db`` is the 100 MHz output component over whole periods. ``.ac`` with the held operating point is kept as a one-time cross-check within 3 dB.
      - ``feedthrough`` bench by transient, and the one-time ``.ac`` cross-check
-     - ``feedthrough`` by transient built and run at three corners and over 10 samples on the extracted top (*Track/hold top*); the one-time ``.ac`` cross-check not yet
+     - built: ``feedthrough`` by transient at three corners and over 10 samples on the extracted top, and ``.ac`` at the held operating point (``make study-crosscheck``) within 0.03 dB of it at each corner (*Track, noise and feedthrough benches*)
    * - R3
      - Both planted faults sat in the sizing, which refused a design that missed its own prediction, so ``make`` failed and signoff counted the failed build as no catch.
      - serious

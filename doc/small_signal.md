@@ -30,3 +30,18 @@ SPARSE, ngspice's default solver, finds no pivot at the first time step with the
 On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-21, the switch gate-source voltage to the input side was 1517.4, 1376.2 and 1625.5 mV at `typical`, `slow_hot_low` and `fast_cold_high` on both halves, in the transient and at the held operating point alike to 0.01 mV. The rows' figures are in *Track/hold top*.
 
 The first runs, on the schematic of the first design (follower 747 µm) at `typical` from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`, gave 1.786 GHz, 167.14 µV and −103.63 dB, against 1.597 GHz, 166.1 µV and −106.7 dB predicted for that design. The schematic has no wiring, which is why its feedthrough lies 50 dB below the extracted one. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
+
+## Cross-checks
+
+Each bench is held once against a second simulation, on the extracted top cell, by `make study-crosscheck`. It runs `signoff sim` on `signoff/crosscheck_sky130.toml`, which adds two study benches and a stretch row for each to the block's configuration, so CI does not run them.
+
+`benches/studies/track_transient.sp` gives the clock three cycles and then holds it high, and drives a 10 mV differential sine from the start of the held track phase. For each of 100 MHz and 0.6 to 3.2 GHz in 0.2 GHz steps it runs a transient, settles for 2 ns and two periods, and takes the peak-to-peak differential output over four periods. The −3 dB point is the first fall below the 100 MHz gain by 3.0103 dB, interpolated in dB on log frequency. `benches/studies/feedthrough_ac.sp` runs the opening of the `feedthrough` bench and 1 ns of hold, holds the four labelled nets at their values as the `track` bench does, with the clock low, and reads the differential gain at 100 MHz from `.ac`.
+
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Required agreement |
+|---|---|---|---|---|
+| `track.bw_ghz`, `.ac` | 1.765 | 1.176 | 2.586 | |
+| by transient | 1.767 | 1.180 | 2.589 | within 10 % |
+| `feedthrough.ft_db`, transient | −50.17 | −50.56 | −50.09 | |
+| by `.ac` | −50.16 | −50.58 | −50.09 | within 3 dB |
+
+These come from one run of `make study-crosscheck` on 2026-12-21, on the design of *Sizing*. The transient bandwidth study took 2 min 19 s of wall time for the three corners.
