@@ -67,7 +67,7 @@ signoff sim signoff/track_hold_sky130.toml pedestal --corner typical
 
 At that commit `make study-pedestal` copied the benches, the configuration and the built views into `build/studies/one_dummy_idle/`, applied a patch to the bench that held the negative half's dummy gate at ground, and ran the same bench there. An idle dummy takes back no charge, as a removed one would, but keeps its capacitance on the hold node, and the divider then lifts only one dummy, so the other one rises to a higher level. Its rows fail by design, so the command ends with signoff's failure status.
 
-The study now runs on the top cell. `make study-pedestal` copies the crate, the benches, the configuration and the built views into the same folder, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that ties the negative half's dummy gate to `vss` in the `track_hold` netlist), rebuilds `hois` there and writes the views again, then runs the bench on the schematic. The patch leaves the layout alone, so the study has no extracted run. One run at `typical` gave a `diff_mv` of 22.40 mV and a `range_mv` of 23.88 mV, against 22.26 mV of `diff_mv` on the earlier bench. It was made by the target's steps run by hand, because `hois views` does not finish while the `source_follower`, `bias` and `track_hold` layouts are not drawn, and the netlists it writes first were used.
+The study now runs on the top cell. `make study-pedestal` copies the crate, the benches, the configuration and the built views into the same folder, applies `benches/studies/one_dummy_idle.patch` (a deliberate test bug that ties the negative half's dummy gate to `vss` in the `track_hold` netlist), rebuilds `hois` there and writes the views again, then runs the bench on the schematic. The patch leaves the layout alone, so the study has no extracted run. On the current design one run of `make study-pedestal` on 2026-12-21 gave a `diff_mv` of 25.89, 23.31 and 27.48 mV at `typical`, `slow_hot_low` and `fast_cold_high`, against 25.6 to 33.1 mV predicted for the `dummy_removed` step. Its rows fail by design, so the command ends with signoff's failure status. On the first design, before the follower was drawn, one run of the target's steps at `typical` gave 22.40 mV, against 22.26 mV on the earlier bench.
 
 | Figure | Netlist | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|---|
