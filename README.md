@@ -39,7 +39,7 @@ make          # builds hois, sizes the SKY130 design and writes every view into 
 make test     # Rust tests, then signoff on both configurations, then prints signoff/pending
 ```
 
-`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench with one dummy idle in a patched copy (add `SIM=--schematic` for the schematic).
+`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`).
 
 `.ci/run` installs the Debian packages and crates that these use and then calls `make test`. `make bench` reports how long Hois takes to write every view of one kit.
 
