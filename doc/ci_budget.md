@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-21 with the sampler, the clock driver and the pedestal bench in place, on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder.
+CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-21 with the whole SKY130 block in place (the `track_hold` top, its four benches and its two faults), on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder.
 
 ```
 perf/ci_budget.sh          # every core
@@ -11,14 +11,16 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 
 | Step | Command | 8 cores | 2 cores |
 |---|---|---|---|
-| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 3 s | 4 s |
-| Rust build | `cargo build --release --locked` | 16 s | 61 s |
-| Rust tests | `cargo test --release --locked` | 11 s | 77 s |
-| sizing and views | `make` (after the build) | 0 s | 1 s |
-| generator signoff | `signoff run signoff/generators_sky130.toml` | 14 s | 23 s |
-| block signoff | `signoff run signoff/track_hold_sky130.toml` | 35 s | 100 s |
+| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 5 s | 3 s |
+| Rust build | `cargo build --release --locked` | 22 s | 47 s |
+| Rust tests | `cargo test --release --locked` | 53 s | 155 s |
+| sizing and views | `make` (after the build) | 1 s | 0 s |
+| generator signoff | `signoff run signoff/generators_sky130.toml` | 20 s | 18 s |
+| block signoff | `signoff run signoff/track_hold_sky130.toml` | 155 s | 405 s |
 
-The serial steps take about 2.4 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, and six single-device decks check its constants, each loading the SKY130 models. At that time the block signoff ran DRC, LVS, extraction and LEF on five cells and the pedestal bench on the extracted `sampler` and `clock_driver`, at three corners and over 30 mismatch samples, 100 s of wall time on 2 cores or about 3.3 core-minutes. The generator run includes its three-corner probe bench and the `probe_finger_missing` fault, whose build reuses the copied `target/` folder. A whole `.ci/run` in a fresh clone with an empty HOME took 1 min 26 s on every core of the development machine, and 5 min 2 s under `taskset -c 0,1`.
+The serial steps take about 3.4 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, six single-device decks check its constants, and `tests/faults.rs` builds two patched copies of the crate. The block signoff runs DRC, LVS, extraction and LEF on eight cells, the four benches on the extracted `track_hold` at three corners with 30 and 10 mismatch samples, and both faults, each of which rebuilds the block in a copy and runs its row at three corners: 405 s of wall time on 2 cores, about 13.5 core-minutes. A whole `.ci/run` in a fresh clone with an empty HOME took 3 min 0 s on every core of the development machine, and 10 min 37 s under `taskset -c 0,1`.
+
+Before the top cell was drawn, with the sampler, the clock driver and only the pedestal bench, the same script gave 61 s, 77 s and 100 s for the build, the tests and the block signoff on 2 cores, and a whole `.ci/run` took 5 min 2 s under `taskset -c 0,1`.
 
 The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, and 4 minutes for `dynamic` and `stress`. The `dynamic` and `stress` benches are not written yet.
 
