@@ -77,3 +77,41 @@ impl Waveform {
         Ok(Waveform { source: source.to_string(), names, columns })
     }
 }
+
+/// Linear interpolation of `values` over a rising `time` at `at`, none outside the record.
+pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> Option<f64> {
+    let last = time.len().checked_sub(1)?;
+    if !(at >= time[0] && at <= time[last]) {
+        return None;
+    }
+    let after = time.partition_point(|&t| t <= at);
+    if after > last {
+        return Some(values[last]);
+    }
+    let before = after - 1;
+    let fraction = (at - time[before]) / (time[after] - time[before]);
+    Some(values[before] + fraction * (values[after] - values[before]))
+}
+
+/// Times at which a clock crosses half its highest level, falling and then rising,
+/// each interpolated between its two samples.
+pub fn clock_crossings(source: &str, time: &[f64], clock: &[f64]) -> Result<(Vec<f64>, Vec<f64>), MeasureError> {
+    let high = clock.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    if high <= 0.0 {
+        return Err(MeasureError(format!("{source}: the clock never rises above 0 V")));
+    }
+    let threshold = high / 2.0;
+    let mut falling = Vec::new();
+    let mut rising = Vec::new();
+    for index in 1..time.len() {
+        let (early, late) = (clock[index - 1], clock[index]);
+        let (start, end) = (time[index - 1], time[index]);
+        let crossing = || start + (threshold - early) / (late - early) * (end - start);
+        if early >= threshold && late < threshold {
+            falling.push(crossing());
+        } else if early < threshold && late >= threshold {
+            rising.push(crossing());
+        }
+    }
+    Ok((falling, rising))
+}

@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use super::{MeasureError, Waveform};
+use super::{clock_crossings, interpolate, MeasureError, Waveform};
 
 /// how far before each clock crossing the differential voltage is read
 pub const SETTLE: f64 = 10e-12;
@@ -68,18 +68,10 @@ impl Record {
     }
 
     fn differential(&self, time: f64) -> Result<f64, MeasureError> {
-        let last = self.time.len() - 1;
-        let after = self.time.partition_point(|&t| t <= time);
-        let value = |index: usize| self.positive[index] - self.negative[index];
-        if after == 0 || (after > last && time > self.time[last]) {
-            return Err(MeasureError(format!("{}: {time:e} s lies outside the record", self.source)));
-        }
-        if after > last {
-            return Ok(value(last));
-        }
-        let before = after - 1;
-        let fraction = (time - self.time[before]) / (self.time[after] - self.time[before]);
-        Ok(value(before) + fraction * (value(after) - value(before)))
+        let outside = || MeasureError(format!("{}: {time:e} s lies outside the record", self.source));
+        let positive = interpolate(&self.time, &self.positive, time).ok_or_else(outside)?;
+        let negative = interpolate(&self.time, &self.negative, time).ok_or_else(outside)?;
+        Ok(positive - negative)
     }
 }
 
@@ -87,25 +79,7 @@ impl Record {
 /// followed by a return to track, in volts.
 pub fn step(record: &Record) -> Result<f64, MeasureError> {
     let source = &record.source;
-    let high = record.clock.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    if high <= 0.0 {
-        return Err(MeasureError(format!("{source}: the clock never rises above 0 V")));
-    }
-    let threshold = high / 2.0;
-
-    // clock crossings
-    let mut falling = Vec::new();
-    let mut rising = Vec::new();
-    for index in 1..record.time.len() {
-        let (early, late) = (record.clock[index - 1], record.clock[index]);
-        let (start, end) = (record.time[index - 1], record.time[index]);
-        let crossing = || start + (threshold - early) / (late - early) * (end - start);
-        if early >= threshold && late < threshold {
-            falling.push(crossing());
-        } else if early < threshold && late >= threshold {
-            rising.push(crossing());
-        }
-    }
+    let (falling, rising) = clock_crossings(source, &record.time, &record.clock)?;
 
     // measured edge
     let measured = falling

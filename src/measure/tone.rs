@@ -1,7 +1,7 @@
 use std::path::Path;
 
 use super::pedestal::OPENING_EDGES;
-use super::{MeasureError, Waveform};
+use super::{clock_crossings, interpolate, MeasureError, Waveform};
 
 /// the file that the feedthrough bench writes into its run folder
 pub const FILE: &str = "feedthrough.txt";
@@ -53,37 +53,29 @@ impl Record {
     }
 }
 
-/// Linear interpolation of a record at `at`, which must lie inside it.
-fn sample(time: &[f64], values: &[f64], at: f64) -> f64 {
-    let after = time.partition_point(|&t| t <= at);
-    if after == time.len() {
-        return values[after - 1];
-    }
-    let before = after - 1;
-    let fraction = (at - time[before]) / (time[after] - time[before]);
-    values[before] + fraction * (values[after] - values[before])
-}
-
 /// Amplitude of the component at `frequency` over `periods` whole periods from `start`,
 /// by one bin of a DFT on a uniform grid. The line through the window's two ends is
 /// taken off first, so that droop does not leak into the bin; for a signal that
-/// repeats over the window that line is flat and changes nothing.
-pub fn amplitude(time: &[f64], values: &[f64], frequency: f64, start: f64, periods: usize) -> f64 {
+/// repeats over the window that line is flat and changes nothing. None where the window
+/// starts before the record.
+pub fn amplitude(time: &[f64], values: &[f64], frequency: f64, start: f64, periods: usize) -> Option<f64> {
     let points = periods * GRID_POINTS;
     let span = periods as f64 / frequency;
-    let at = |index: usize| start + span * index as f64 / points as f64;
-    let first = sample(time, values, at(0));
-    let last = sample(time, values, at(points));
+    // a window that ends within rounding of the record's end takes its last value there
+    let end = time[time.len() - 1];
+    let sample = |index: usize| interpolate(time, values, (start + span * index as f64 / points as f64).min(end));
+    let first = sample(0)?;
+    let last = sample(points)?;
 
     let (mut real, mut imaginary) = (0.0, 0.0);
     for index in 0..points {
         let fraction = index as f64 / points as f64;
-        let value = sample(time, values, at(index)) - (first + fraction * (last - first));
+        let value = sample(index)? - (first + fraction * (last - first));
         let phase = 2.0 * std::f64::consts::PI * periods as f64 * fraction;
         real += value * phase.cos();
         imaginary -= value * phase.sin();
     }
-    2.0 * real.hypot(imaginary) / points as f64
+    Some(2.0 * real.hypot(imaginary) / points as f64)
 }
 
 /// Output over input at `frequency`, in dB, over the whole periods that follow the
@@ -93,21 +85,8 @@ pub fn feedthrough(record: &Record, frequency: f64) -> Result<Feedthrough, Measu
     if !(frequency.is_finite() && frequency > 0.0) {
         return Err(MeasureError(format!("{source}: the tone frequency {frequency} is not above zero")));
     }
-    let high = clock.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    if high <= 0.0 {
-        return Err(MeasureError(format!("{source}: the clock never rises above 0 V")));
-    }
-    let threshold = high / 2.0;
-
-    // clock falls
-    let mut falls = Vec::new();
-    for index in 1..time.len() {
-        let (early, late) = (clock[index - 1], clock[index]);
-        if early >= threshold && late < threshold {
-            let (start, end) = (time[index - 1], time[index]);
-            falls.push(start + (threshold - early) / (late - early) * (end - start));
-        }
-    }
+    let (falls, _) = clock_crossings(source, time, clock)?;
+    let threshold = clock.iter().copied().fold(f64::NEG_INFINITY, f64::max) / 2.0;
     let Some(&fall) = falls.last() else {
         return Err(MeasureError(format!("{source}: the clock never falls")));
     };
@@ -138,8 +117,9 @@ pub fn feedthrough(record: &Record, frequency: f64) -> Result<Feedthrough, Measu
         )));
     }
 
-    let tone = amplitude(time, input, frequency, start, periods);
-    let leak = amplitude(time, output, frequency, start, periods);
+    let outside = || MeasureError(format!("{source}: the window from {start:e} s lies outside the record"));
+    let tone = amplitude(time, input, frequency, start, periods).ok_or_else(outside)?;
+    let leak = amplitude(time, output, frequency, start, periods).ok_or_else(outside)?;
     if tone <= 0.0 || leak <= 0.0 {
         let side = if tone <= 0.0 { "input" } else { "output" };
         return Err(MeasureError(format!("{source}: the {side} has no component at {frequency:e} Hz")));
