@@ -2,7 +2,7 @@ use super::source_follower::{edge_pin, gate_pads, pin_pitch, reach_drains, row_c
 use super::{mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
 use crate::kit::{Kit, Layer, MosKind};
 use crate::layout::{snap_down, snap_up, tap_ring, DrawError, Layout, MosNets, Rect};
-use crate::sizing::{FOLLOWER_FINGER, MIRROR_RATIO};
+use crate::sizing::{Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
 
 /// n input and fold devices over the p diode's width
 pub const FOLD_RATIO: f64 = 0.25;
@@ -19,15 +19,12 @@ pub struct Bias {
 
 impl Bias {
     pub fn from_design(kit: &Kit, design: &Design) -> Bias {
-        let sink = MosSize::from(&design.sink);
+        let sink = &design.sink;
         let sized = |kind: MosKind, width: f64| {
-            let fingers = MosSize::split(kind, width.round() as i64, sink.length, FOLLOWER_FINGER).fingers;
-            let grid = kit.rules.grid;
-            let finger = (width / fingers as f64 / grid as f64).round() as i64 * grid;
-            MosSize { kind, width: finger * fingers as i64, length: sink.length, fingers }
+            MosSize::from(&Transistor::drawn(kind, width, sink.length as f64 / 1000.0, FOLLOWER_FINGER, kit.rules.grid))
         };
-        let diode = sized(sink.kind, sink.width as f64 / MIRROR_RATIO);
-        let fold = sized(MosKind::N, diode.width as f64 * FOLD_RATIO);
+        let diode = sized(sink.kind, sink.width_um() / MIRROR_RATIO);
+        let fold = sized(MosKind::N, diode.width as f64 / 1000.0 * FOLD_RATIO);
         Bias { input: fold, fold, diode }
     }
 }
