@@ -1,7 +1,9 @@
-use super::source_follower::{edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, spine, tie_sources, Edge};
 use super::{mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
 use crate::kit::{Kit, Layer, MosKind};
-use crate::layout::{snap_down, snap_up, tap_ring, DrawError, Layout, MosNets, Rect};
+use crate::layout::{
+    edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, snap_down, snap_up, spine, tap_ring, tie_sources, DrawError, Edge, Layout, MosNets,
+    Rect,
+};
 use crate::sizing::{Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
 
 /// n input and fold devices over the p diode's width
@@ -71,8 +73,8 @@ fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
     // n pair
     let input_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "ibias".into() };
     let fold_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "bias".into() };
-    let input = rows(kit, &cell.input, 1, &input_nets)?;
-    let mut fold = rows(kit, &cell.fold, 1, &fold_nets)?;
+    let input = rows(kit, &cell.input.spec(kit)?, 1, &input_nets)?;
+    let mut fold = rows(kit, &cell.fold.spec(kit)?, 1, &fold_nets)?;
     let input_diff = input.layout.bbox_of(&[Layer::Diff]).unwrap();
     fold.translate(input_diff.x1 + 2 * r.diff_space, 0);
     let n_length = fold.layout.bbox_of(&[Layer::Diff]).unwrap().x1 - input_diff.x0;
@@ -83,8 +85,9 @@ fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
 
     // p diode rows
     let diode_nets = MosNets { gate: "bias".into(), source: "vdd".into(), drain: "bias".into() };
-    let count = row_count(kit, &cell.diode, &diode_nets, n_length)?;
-    let diode = rows(kit, &cell.diode, count, &diode_nets)?;
+    let diode_spec = cell.diode.spec(kit)?;
+    let count = row_count(kit, &diode_spec, &diode_nets, n_length)?;
+    let diode = rows(kit, &diode_spec, count, &diode_nets)?;
     let ibias_x = input.first_drain;
     let bias_x = fold.last_drain.max(diode.last_drain).max(snap_up(ibias_x + 2 * pin_pitch(kit), grid));
 

@@ -1,7 +1,8 @@
 use super::{mim_instance, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
 use crate::kit::{Kit, Layer, MosKind, Nm};
 use crate::layout::{
-    draw_mim, draw_mos, snap_down, snap_up, tap_ring, via, via_between, Along, DrawError, Layout, MosNets, MosSpec, Rect,
+    draw_mim, edge_pin, gate_pads, pin_pitch, pin_size, reach_drains, row_count, rows, snap_down, snap_up, spine, spine_end, spine_width,
+    tap_ring, tie_sources, via, via_between, Along, DrawError, Edge, Layout, MosNets, Rect,
 };
 
 /// The buffer of one half: the follower from `hold` to `out` and its current sink on
@@ -71,193 +72,6 @@ impl Cell for SourceFollower {
 /// longest diffusion of one row of fingers
 const ROW_LENGTH: Nm = 36_000;
 
-/// A transistor as rows of fingers starting at x = 0, every second row turned over, so
-/// that each pair of rows shares its source bus and the next pair meets it at a gate bar.
-pub(super) struct Rows {
-    pub layout: Layout,
-    /// first-metal gate bar of each row
-    pub gates: Vec<Rect>,
-    /// second-metal drain bus of each row
-    pub drains: Vec<Rect>,
-    /// first-metal source bus of each pair of rows
-    pub sources: Vec<Rect>,
-    /// centres of the first and the last drain via
-    pub first_drain: Nm,
-    pub last_drain: Nm,
-}
-
-impl Rows {
-    pub fn translate(&mut self, dx: Nm, dy: Nm) {
-        self.layout.translate(dx, dy);
-        for rect in self.gates.iter_mut().chain(self.drains.iter_mut()).chain(self.sources.iter_mut()) {
-            *rect = rect.translate(dx, dy);
-        }
-        self.first_drain += dx;
-        self.last_drain += dx;
-    }
-}
-
-/// Fewest rows of `size` whose diffusion is no longer than `longest`.
-pub(super) fn row_count(kit: &Kit, size: &MosSize, nets: &MosNets, longest: Nm) -> Result<usize, DrawError> {
-    let one = draw_mos(kit, &size.spec(kit)?, nets)?;
-    let length = one.layout.bbox_of(&[Layer::Diff]).unwrap().width();
-    Ok(((length + longest - 1) / longest).max(1) as usize)
-}
-
-pub(super) fn rows(kit: &Kit, size: &MosSize, count: usize, nets: &MosNets) -> Result<Rows, DrawError> {
-    let spec = size.spec(kit)?;
-    let count = count.clamp(1, spec.fingers);
-    let r = &kit.rules;
-    let grid = r.grid;
-    let mut out = Rows {
-        layout: Layout::new(),
-        gates: Vec::new(),
-        drains: Vec::new(),
-        sources: Vec::new(),
-        first_drain: Nm::MAX,
-        last_drain: Nm::MIN,
-    };
-    for row in 0..count {
-        let fingers = spec.fingers / count + usize::from(row < spec.fingers % count);
-        let mos = draw_mos(kit, &MosSpec { fingers, ..spec }, nets)?;
-        let mut layout = mos.layout;
-        let mut gate = mos.gate;
-        let mut drain = mos.drain;
-        let mut source = mos.source.ok_or_else(|| DrawError(format!("{}: source and drain are one net", nets.source)))?;
-
-        // turned rows mirror about a line at or above the source bus, clear of the poly and li ends
-        let poly_top = layout.bbox_of(&[Layer::Poly]).unwrap().y1;
-        let local_top = layout.bbox_of(&[Layer::Local]).unwrap().y1;
-        let axis = snap_up(
-            source.center().1.max(poly_top + (r.poly_space + 1) / 2).max(local_top + (r.local.space + 1) / 2),
-            grid,
-        );
-        let period = 2 * (axis - gate.center().1);
-        let dy = (row / 2) as Nm * period;
-        if row % 2 == 1 {
-            layout.mirror_y(axis);
-            gate = gate.mirror_y(axis);
-            drain = drain.mirror_y(axis);
-            let turned = source.mirror_y(axis);
-            let below = out.sources.pop().unwrap_or(source).translate(0, -dy);
-            source = Rect::new(below.x0.min(turned.x0), below.y0, below.x1.max(turned.x1), turned.y1);
-        }
-        layout.translate(0, dy);
-        for via in layout.on(Layer::Via1) {
-            out.first_drain = out.first_drain.min(via.rect.center().0);
-            out.last_drain = out.last_drain.max(via.rect.center().0);
-        }
-        out.layout.merge(&layout, 0, 0);
-        out.gates.push(gate.translate(0, dy));
-        out.drains.push(drain.translate(0, dy));
-        out.sources.push(source.translate(0, dy));
-    }
-    for source in out.sources.clone() {
-        out.layout.add_net(Layer::Met1, source, &nets.source);
-    }
-    if out.first_drain > out.last_drain {
-        return Err(DrawError(format!("{}: the drain has no via", nets.drain)));
-    }
-    Ok(out)
-}
-
-/// Pads on every gate bar at x, each with a via up to second metal. Returns the pad centres' y.
-pub(super) fn gate_pads(layout: &mut Layout, kit: &Kit, gates: &[Rect], x: Nm, net: &str) -> Result<Vec<Nm>, DrawError> {
-    let mut ys = Vec::new();
-    for bar in gates {
-        let y = bar.center().1;
-        let [pad, _] = via(layout, kit, Layer::Met1, x, y, [Along::X, Along::Y], net)?;
-        layout.add_net(Layer::Met1, Rect::new(bar.x0.min(pad.x0), bar.y0, bar.x1.max(pad.x1), bar.y1), net);
-        ys.push(y);
-    }
-    Ok(ys)
-}
-
-/// Drain buses carried on second metal to a spine at x.
-pub(super) fn reach_drains(layout: &mut Layout, kit: &Kit, drains: &[Rect], x: Nm, net: &str) {
-    let half = spine_width(kit) / 2;
-    for bus in drains {
-        layout.add_net(Layer::Met2, Rect::new(bus.x0.min(x - half), bus.y0, bus.x1.max(x + half), bus.y1), net);
-    }
-}
-
-/// Source buses run across to both sides of the ring on their own net.
-pub(super) fn tie_sources(layout: &mut Layout, sources: &[Rect], ring: &[Rect; 4], net: &str) {
-    for bus in sources {
-        layout.add_net(Layer::Met1, Rect::new(ring[2].x0, bus.y0, ring[3].x1, bus.y1), net);
-    }
-}
-
-pub(super) fn spine_width(kit: &Kit) -> Nm {
-    let via1 = kit.via_above(Layer::Met1);
-    (via1.size + 2 * via1.above.0).max(kit.metal(Layer::Met2).width)
-}
-
-/// How far a spine runs past the centre of a via at its end.
-pub(super) fn spine_end(kit: &Kit) -> Nm {
-    let via1 = kit.via_above(Layer::Met1);
-    let via2 = kit.via_above(Layer::Met2);
-    (via1.size / 2 + via1.above.1).max(via2.size / 2 + via2.below.1)
-}
-
-/// A vertical second-metal wire at x between two heights.
-pub(super) fn spine(layout: &mut Layout, kit: &Kit, x: Nm, from: Nm, to: Nm, net: &str) -> Rect {
-    let half = spine_width(kit) / 2;
-    let end = spine_end(kit);
-    let rect = Rect::new(x - half, from.min(to) - end, x + half, from.max(to) + end);
-    layout.add_net(Layer::Met2, rect, net);
-    rect
-}
-
-#[derive(Clone, Copy, PartialEq)]
-pub(super) enum Edge {
-    Left,
-    Bottom,
-    Top,
-}
-
-/// Width of a third-metal pin, and the least length that gives it the metal's area.
-pub(super) fn pin_size(kit: &Kit) -> (Nm, Nm) {
-    let via2 = kit.via_above(Layer::Met2);
-    let width = via2.size + 2 * via2.above.0;
-    let area = kit.metal(Layer::Met3).min_area;
-    (width, snap_up((area + width - 1) / width, 2 * kit.rules.grid))
-}
-
-/// Centre distance of two pins side by side on one edge.
-pub(super) fn pin_pitch(kit: &Kit) -> Nm {
-    pin_size(kit).0 + kit.metal(Layer::Met3).space
-}
-
-/// Vias from `from` (first or second metal) up to third metal at (x, y), and a third-metal
-/// pin from there out to the cell edge at `edge`, long enough for the metal's area.
-#[allow(clippy::too_many_arguments)]
-pub(super) fn edge_pin(
-    layout: &mut Layout,
-    kit: &Kit,
-    from: Layer,
-    x: Nm,
-    y: Nm,
-    side: Edge,
-    edge: Nm,
-    net: &str,
-) -> Result<Rect, DrawError> {
-    let along = if from == Layer::Met1 { Along::X } else { Along::Y };
-    if from == Layer::Met1 {
-        via(layout, kit, Layer::Met1, x, y, [Along::X, Along::X], net)?;
-    }
-    let [_, landing] = via(layout, kit, Layer::Met2, x, y, [along, Along::X], net)?;
-    let (width, length) = pin_size(kit);
-    let pin = match side {
-        Edge::Bottom => Rect::new(x - width / 2, edge, x + width / 2, landing.y1.max(edge + length)),
-        Edge::Top => Rect::new(x - width / 2, landing.y0.min(edge - length), x + width / 2, edge),
-        Edge::Left => Rect::new(edge, y - width / 2, landing.x1.max(edge + length), y + width / 2),
-    };
-    layout.add_net(Layer::Met3, pin, net);
-    layout.pin(net, Layer::Met3, pin);
-    Ok(pin)
-}
-
 /// The follower rows in their ring on `out` at the bottom, the sink rows in their ring on
 /// `vdd` above them, and the output capacitor to the right of both. Gates and drains leave
 /// each block on second-metal spines at its ends: the hold spine on the left of the
@@ -273,8 +87,10 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
 
     let follower_nets = MosNets { gate: "hold".into(), source: "out".into(), drain: "vss".into() };
     let sink_nets = MosNets { gate: "bias".into(), source: "vdd".into(), drain: "out".into() };
-    let follower = rows(kit, &cell.follower, row_count(kit, &cell.follower, &follower_nets, ROW_LENGTH)?, &follower_nets)?;
-    let mut sink = rows(kit, &cell.sink, row_count(kit, &cell.sink, &sink_nets, ROW_LENGTH)?, &sink_nets)?;
+    let follower_spec = cell.follower.spec(kit)?;
+    let sink_spec = cell.sink.spec(kit)?;
+    let follower = rows(kit, &follower_spec, row_count(kit, &follower_spec, &follower_nets, ROW_LENGTH)?, &follower_nets)?;
+    let mut sink = rows(kit, &sink_spec, row_count(kit, &sink_spec, &sink_nets, ROW_LENGTH)?, &sink_nets)?;
 
     // follower block
     let mut lower = Layout::new();

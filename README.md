@@ -64,7 +64,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `src/spec.rs` | the specification file |
 | `src/sizing/` | from specification and constants to a `Design`, with its predictions |
 | `src/port.rs` | cell ports, read by the cells and by the LEF writer |
-| `src/layout/` | geometry, the MOS and MIM generators, the tap ring, GDS and LEF writers |
+| `src/layout/` | geometry, the MOS and MIM generators, devices in rows of fingers, the tap ring, channels and edge pins, GDS and LEF writers |
 | `src/circuit/` | typed cells, each writing its netlist and layout at the design's sizes |
 | `src/views/` | the SPICE writer, the benches' operating point and the build of every view |
 | `src/measure/` | figures from ngspice waveforms (`hois measure`) |
