@@ -4,6 +4,9 @@ use std::process::{Command, Output};
 
 use hois::measure::bandwidth::{bandwidth, read_folder, Response, FILE};
 
+mod common;
+use common::{contains_all, error_of};
+
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/track").join(name)
 }
@@ -31,18 +34,7 @@ fn measured(text: &str) -> f64 {
     bandwidth(&Response::parse(text, "bench").unwrap()).unwrap()
 }
 
-fn error_of<T: std::fmt::Debug>(result: Result<T, impl std::fmt::Display>) -> String {
-    match result {
-        Ok(value) => panic!("accepted, giving {value:?}"),
-        Err(error) => error.to_string(),
-    }
-}
 
-fn contains_all(message: &str, words: &[&str]) {
-    for word in words {
-        assert!(message.contains(word), "'{message}' lacks '{word}'");
-    }
-}
 
 fn folder(name: &str, text: Option<&str>) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);

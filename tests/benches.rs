@@ -1,5 +1,5 @@
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use hois::circuit::{Bias, Cell, Sampler, SourceFollower};
@@ -7,16 +7,13 @@ use hois::kit::Kit;
 use hois::sizing::{Design, MIRROR_RATIO};
 use hois::views::spice;
 
+mod common;
+use common::scratch;
+
 fn design() -> Design {
     Design::read(Path::new("tests/cases/design_sky130.toml")).unwrap()
 }
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 #[test]
 fn operating_point_carries_the_common_mode() {

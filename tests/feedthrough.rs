@@ -5,6 +5,9 @@ use std::process::{Command, Output};
 
 use hois::measure::tone::{feedthrough, read_folder, Record, FILE};
 
+mod common;
+use common::{contains_all, error_of};
+
 const FS: f64 = 250e6;
 const FIN: f64 = 100e6;
 const HIGH: f64 = 1.8;
@@ -101,18 +104,7 @@ fn within(value: f64, expected: f64, tolerance: f64) {
     assert!((value - expected).abs() < tolerance, "{value} against {expected}");
 }
 
-fn error_of<T: std::fmt::Debug>(result: Result<T, impl std::fmt::Display>) -> String {
-    match result {
-        Ok(value) => panic!("accepted, giving {value:?}"),
-        Err(error) => error.to_string(),
-    }
-}
 
-fn contains_all(message: &str, words: &[&str]) {
-    for word in words {
-        assert!(message.contains(word), "'{message}' lacks '{word}'");
-    }
-}
 
 fn folder(name: &str, text: Option<&str>) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);

@@ -6,6 +6,9 @@ use std::process::{Command, Output};
 use hois::measure::pedestal::{measure, read_folder, step, Input, Pedestal, Record};
 use hois::measure::Waveform;
 
+mod common;
+use common::{contains_all, error_of};
+
 const PERIOD: i64 = 4000;
 const EDGE: i64 = 50;
 const HIGH: f64 = 1.8;
@@ -90,18 +93,7 @@ fn within_microvolt(value: f64, expected: f64) {
     assert!((value - expected).abs() < 1e-6, "{value} against {expected}");
 }
 
-fn error_of<T>(result: Result<T, impl std::fmt::Display>) -> String {
-    match result {
-        Ok(_) => panic!("accepted"),
-        Err(error) => error.to_string(),
-    }
-}
 
-fn contains_all(message: &str, words: &[&str]) {
-    for word in words {
-        assert!(message.contains(word), "'{message}' lacks '{word}'");
-    }
-}
 
 const LEVELS: [f64; 3] = [-0.4, 0.0, 0.4];
 

@@ -9,6 +9,9 @@ use hois::sizing::{
 };
 use hois::spec::Spec;
 
+mod common;
+use common::scratch;
+
 fn root(path: &str) -> std::path::PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
 }
@@ -323,12 +326,6 @@ fn hois_in(folder: &Path, args: &[&str]) -> std::process::Output {
     std::process::Command::new(env!("CARGO_BIN_EXE_hois")).args(args).current_dir(folder).output().unwrap()
 }
 
-fn scratch(name: &str) -> std::path::PathBuf {
-    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 #[test]
 fn size_command_prints_every_step_and_writes_its_files() {

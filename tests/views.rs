@@ -1,5 +1,4 @@
 use std::fs;
-use std::path::PathBuf;
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
@@ -8,6 +7,9 @@ use hois::kit::Kit;
 use hois::layout::{encloses, gds, lef, route_channel, trunk, via, via_between, Along, Channel, Layer, Layout, Rect, Wiring};
 use hois::sizing::Design;
 use hois::views::{netlists, spice, write_all};
+
+mod common;
+use common::scratch;
 
 const DESIGN: &str = "tests/cases/design_sky130.toml";
 
@@ -23,12 +25,6 @@ fn cells(kit: &Kit) -> Vec<Box<dyn Cell>> {
     hois::views::cells(kit, &design())
 }
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    dir
-}
 
 #[test]
 fn spice_ports_follow_the_cell() {
