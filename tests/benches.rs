@@ -79,3 +79,37 @@ fn idle_dummy_study_applies_to_a_copy_of_the_top_cell() {
     let positive = patched.lines().find(|l| l.contains("\"xsamplerp\"")).unwrap();
     assert!(positive.contains(r#"&half("inp", "holdp", "gatep")"#), "{positive}");
 }
+
+/// The dynamic bench sets its input noise from a one-sided density of 2 na² nt
+/// sinc⁴(f nt) for each `trnoise` source. A source into a 1 ns low-pass is held to that.
+#[test]
+fn trnoise_density_is_the_one_the_dynamic_bench_assumes() {
+    let folder = scratch("trnoise_density");
+    fs::copy("tests/cases/noise_source/rc.sp", folder.join("rc.sp")).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "rc.sp"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let log = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{log}");
+    let measured: f64 = log
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("out_rms"))
+        .and_then(|rest| rest.trim_start().strip_prefix('=')?.split_whitespace().next()?.parse().ok())
+        .unwrap_or_else(|| panic!("no out_rms in\n{log}"));
+
+    // hand value: the density through the low-pass, integrated to twenty nulls of the sinc
+    let (amplitude, step, corner) = (1e-3, 100e-12, 1.0 / (2.0 * std::f64::consts::PI * 1e-9));
+    let density = |f: f64| {
+        let x = std::f64::consts::PI * f * step;
+        let sinc = if x == 0.0 { 1.0 } else { x.sin() / x };
+        2.0 * amplitude * amplitude * step * sinc.powi(4) / (1.0 + (f / corner).powi(2))
+    };
+    let (points, top) = (400_000, 20.0 / step);
+    let df = top / points as f64;
+    let variance: f64 = (0..points).map(|k| 0.5 * (density(k as f64 * df) + density((k + 1) as f64 * df)) * df).sum();
+    let expected = variance.sqrt();
+    assert!((measured / expected - 1.0).abs() < 0.03, "{measured:e} V rms against {expected:e} V by hand");
+}

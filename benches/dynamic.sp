@@ -1,0 +1,112 @@
+* held samples of a full-scale sine through the track_hold block, with input noise
+.param na=0
+.param swing=0
+.param nt=20p
+.csparam fs={fs}
+.csparam supply={vdd}
+.csparam step={nt}
+.csparam common={vcm}
+* sparse finds no pivot at the first time step with the 1 GH inductors below; klu does
+.option klu
+
+vsup vdd 0 {vdd}
+* clocked, held high by vtrack for the small-signal runs only
+vclk clock 0 pulse(0 {vdd} 0 50p 50p {0.5/fs-50p} {1/fs})
+vtrack clk clock dc 0
+iref vdd ibias dc {iref}
+
+* differential sine, 51 cycles in 128 samples, off for the noise run
+vinp sinp 0 dc {vcm} ac 0.5 sin({vcm} {swing*vid/4} {fin})
+vinn sinn 0 dc {vcm} ac -0.5 sin({vcm} {-swing*vid/4} {fin})
+
+* input noise, its amplitude set from the noise run below
+vnoisep sinp srcp dc 0 trnoise({na} {nt} 0 0)
+vnoisen sinn srcn dc 0 trnoise({na} {nt} 0 0)
+rsp srcp inp {rsrc} noisy=0
+rsn srcn inn {rsrc} noisy=0
+
+xdut inp inn outp outn clk ibias vdd 0 track_hold
+clp outp 0 {cload}
+cln outn 0 {cload}
+
+* switch gates and hold nodes, held for the small-signal runs
+* the sources start at their hold-phase values and the inductors pass under a
+* femtoampere over the sampled transient, so they stay in it
+vgatep gatep_dc 0 dc 0
+lgatep gatep_dc xdut.gatep 1G
+vgaten gaten_dc 0 dc 0
+lgaten gaten_dc xdut.gaten 1G
+vholdp holdp_dc 0 dc {vcm}
+lholdp holdp_dc xdut.holdp 1G
+vholdn holdn_dc 0 dc {vcm}
+lholdn holdn_dc xdut.holdn 1G
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+let gatep_end = 0
+let gaten_end = 0
+let holdp_end = 0
+let holdn_end = 0
+let out_v = 0
+let spread = 0
+
+* operating point of the noise bench, three cycles and most of the fourth track phase
+let stop = 3.45/fs
+tran 10p $&stop
+let last = length(time) - 1
+let gatep_end = v(xdut.gatep)[last]
+let gaten_end = v(xdut.gaten)[last]
+let holdp_end = v(xdut.holdp)[last]
+let holdn_end = v(xdut.holdn)[last]
+alter vgatep dc = gatep_end
+alter vgaten dc = gaten_end
+alter vholdp dc = holdp_end
+alter vholdn dc = holdn_end
+alter vtrack dc = supply
+
+* output noise and the differential gain, as in the noise and track benches
+option sparse
+noise v(outp,outn) vinp dec 40 10k 100g
+setplot noise2
+let out_v = onoise_total
+option klu
+ac dec 240 1meg 100g
+
+* gain squared over frequency, weighted by the spectrum of the sources
+let f = real(frequency)
+let x = pi*f*step
+let weight = (sin(x)/x)^4
+let g2 = mag(v(outp) - v(outn))^2*weight
+let n = length(f)
+let spread = g2[0]*f[0]
+let k = 1
+while k < n
+  let spread = spread + 0.5*(g2[k] + g2[k-1])*(f[k] - f[k-1])
+  let k = k + 1
+end
+
+* each side's source is linearly interpolated white noise of density 2*na^2*nt,
+* and the two are independent
+let amplitude = sqrt(out_v^2/(4*step*spread))
+let noise_uv = out_v*1e6
+let amplitude_uv = amplitude*1e6
+echo noise_uv = $&noise_uv
+echo amplitude_uv = $&amplitude_uv
+
+* the sampled run, clock running, from time zero
+alterparam na = $&amplitude
+alterparam swing = 1
+reset
+alter vtrack dc = 0
+alter vgatep dc = 0
+alter vgaten dc = 0
+alter vholdp dc = common
+alter vholdn dc = common
+let stop = 131.05/fs
+tran 10p $&stop
+wrdata dynamic.txt v(clk) v(outp) v(outn) i(vsup)
+.endc
+.end
