@@ -3,6 +3,7 @@ use std::fs;
 use std::path::Path;
 
 pub mod bandwidth;
+pub mod dynamic;
 pub mod pedestal;
 pub mod tone;
 
