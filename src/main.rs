@@ -12,7 +12,8 @@ const USAGE: &str = "usage:
     hois characterise KIT
     hois measure pedestal [DIR]
     hois measure track [DIR]
-    hois measure feedthrough [DIR] [--fin HZ]";
+    hois measure feedthrough [DIR] [--fin HZ]
+    hois measure dynamic [DIR] [--fin HZ] [--fs HZ]";
 
 /// `hois size` wrote its design, with one or more figures predicted outside their limits
 const PREDICTED_MISS: u8 = 3;
@@ -65,18 +66,30 @@ fn characterise(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// A frequency from its flag or else from the variable in which signoff passes the
+/// bench's condition to its post script.
+fn frequency(name: &str, given: Option<String>, flag: &str, variable: &str) -> Result<f64, String> {
+    let text = given
+        .or_else(|| std::env::var(variable).ok())
+        .ok_or(format!("{name} needs {flag} or {variable}\n{USAGE}"))?;
+    text.trim().parse().map_err(|_| format!("{flag} '{text}' is not a number"))
+}
+
 fn measure(args: &[String]) -> Result<(), String> {
     let (name, rest) = args.split_first().ok_or(format!("measure needs a measurement name\n{USAGE}"))?;
-    if !["pedestal", "track", "feedthrough"].contains(&name.as_str()) {
+    if !["pedestal", "track", "feedthrough", "dynamic"].contains(&name.as_str()) {
         return Err(format!("unknown measurement '{name}'\n{USAGE}"));
     }
+    let tone = ["feedthrough", "dynamic"].contains(&name.as_str());
 
     let mut folder = None;
-    let mut frequency = None;
+    let mut fin = None;
+    let mut fs = None;
     let mut rest = rest.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
-            "--fin" if name == "feedthrough" => frequency = Some(rest.next().ok_or("--fin needs a frequency in Hz")?.clone()),
+            "--fin" if tone => fin = Some(rest.next().ok_or("--fin needs a frequency in Hz")?.clone()),
+            "--fs" if name == "dynamic" => fs = Some(rest.next().ok_or("--fs needs a sample rate in Hz")?.clone()),
             other if folder.is_none() && !other.starts_with('-') => folder = Some(PathBuf::from(other)),
             other => return Err(format!("unknown argument '{other}'\n{USAGE}")),
         }
@@ -95,14 +108,18 @@ fn measure(args: &[String]) -> Result<(), String> {
             let bandwidth = hois::measure::bandwidth::read_folder(&folder).map_err(|e| e.to_string())?;
             println!("bw_ghz = {bandwidth:.4}");
         }
-        _ => {
-            // signoff passes the bench's conditions to its post script
-            let text = frequency
-                .or_else(|| std::env::var("SIGNOFF_FIN").ok())
-                .ok_or(format!("feedthrough needs --fin or SIGNOFF_FIN\n{USAGE}"))?;
-            let frequency: f64 = text.trim().parse().map_err(|_| format!("--fin '{text}' is not a number"))?;
-            let feedthrough = hois::measure::tone::read_folder(&folder, frequency).map_err(|e| e.to_string())?;
+        "feedthrough" => {
+            let fin = frequency(name, fin, "--fin", "SIGNOFF_FIN")?;
+            let feedthrough = hois::measure::tone::read_folder(&folder, fin).map_err(|e| e.to_string())?;
             println!("ft_db = {:.3}", feedthrough.ft_db);
+        }
+        _ => {
+            let fin = frequency(name, fin, "--fin", "SIGNOFF_FIN")?;
+            let fs = frequency(name, fs, "--fs", "SIGNOFF_FS")?;
+            let dynamic = hois::measure::dynamic::read_folder(&folder, fin, fs).map_err(|e| e.to_string())?;
+            println!("sfdr_dbc = {:.3}", dynamic.sfdr_dbc);
+            println!("sndr_db = {:.3}", dynamic.sndr_db);
+            println!("idd_ma = {:.3}", dynamic.idd_ma);
         }
     }
     Ok(())
