@@ -120,10 +120,10 @@ pub fn tone_bin(fin: f64, fs: f64, points: usize) -> Result<usize, MeasureError>
     }
     let bin = fin / fs * points as f64;
     let whole = bin.round();
-    if (bin - whole).abs() > COHERENCE || whole < 1.0 || whole > (points / 2 - 1) as f64 {
+    let top = (points / 2).saturating_sub(1);
+    if (bin - whole).abs() > COHERENCE || whole < 1.0 || whole > top as f64 {
         return Err(MeasureError(format!(
-            "the tone at {fin} Hz is not coherent with {points} samples at {fs} Hz: it falls in bin {bin}, a whole bin from 1 to {} is required",
-            points / 2 - 1
+            "the tone at {fin} Hz is not coherent with {points} samples at {fs} Hz: it falls in bin {bin}, a whole bin from 1 to {top} is required"
         )));
     }
     Ok(whole as usize)
@@ -131,8 +131,8 @@ pub fn tone_bin(fin: f64, fs: f64, points: usize) -> Result<usize, MeasureError>
 
 /// SFDR and SNDR of `samples`, whose tone lies in `bin`, by an FFT without a window.
 ///
-/// Powers are one-sided, so the bins from 1 to N/2 - 1 are counted twice and the
-/// Nyquist bin N/2 once. DC (bin 0) is left out. The signal is the power in the tone's
+/// Powers are one-sided: bins 1 to N/2 - 1 carry twice their two-sided power and the
+/// Nyquist bin N/2 is counted once. DC (bin 0) is left out. The signal is the power in the tone's
 /// bin and its two neighbours, which hold its leakage, nearly nil when sampling is
 /// coherent. SFDR is the signal over the largest single other bin from 1 to N/2, and
 /// SNDR the signal over the sum of every other bin from 1 to N/2, both in dB. The tone's
@@ -201,7 +201,7 @@ pub fn measure(record: &Record, fin: f64, fs: f64) -> Result<Dynamic, MeasureErr
     let idd_ma = -current * 1e3;
     if idd_ma <= 0.0 {
         return Err(MeasureError(format!(
-            "{source}: the mean supply current is {idd_ma} mA, the supply source must deliver current (a negative i(vsup))"
+            "{source}: the mean supply current is {idd_ma:.4} mA, the supply source must deliver current (a negative i(vsup))"
         )));
     }
     Ok(Dynamic { sfdr_dbc, sndr_db, idd_ma })
