@@ -1,7 +1,7 @@
 * held samples of a full-scale sine through the track_hold block, with input noise
 .param na=0
 .param swing=0
-.param nt=20p
+.param nt=100p
 .csparam fs={fs}
 .csparam supply={vdd}
 .csparam step={nt}
@@ -11,7 +11,9 @@
 
 vsup vdd 0 {vdd}
 * clocked, held high by vtrack for the small-signal runs only
-vclk clock 0 pulse(0 {vdd} 0 50p 50p {0.5/fs-50p} {1/fs})
+* the clock and the stop times sit 5 ps off the noise breakpoints, on which ngspice
+* stops with timestep too small
+vclk clock 0 pulse(0 {vdd} 5p 50p 50p {0.5/fs-50p} {1/fs})
 vtrack clk clock dc 0
 iref vdd ibias dc {iref}
 
@@ -30,8 +32,9 @@ clp outp 0 {cload}
 cln outn 0 {cload}
 
 * switch gates and hold nodes, held for the small-signal runs
-* the sources start at their hold-phase values and the inductors pass under a
-* femtoampere over the sampled transient, so they stay in it
+* the sources start at their hold-phase values, and over the sampled transient the
+* inductors keep the current of its first operating point (about 1.6 nA on the gates)
+* to within a femtoampere, so they stay in it
 vgatep gatep_dc 0 dc 0
 lgatep gatep_dc xdut.gatep 1G
 vgaten gaten_dc 0 dc 0
@@ -50,22 +53,35 @@ let gatep_end = 0
 let gaten_end = 0
 let holdp_end = 0
 let holdn_end = 0
+let inp_end = 0
+let inn_end = 0
 let out_v = 0
 let spread = 0
 
 * operating point of the noise bench, three cycles and most of the fourth track phase
-let stop = 3.45/fs
+let stop = 3.45/fs + 5p
 tran 10p $&stop
 let last = length(time) - 1
 let gatep_end = v(xdut.gatep)[last]
 let gaten_end = v(xdut.gaten)[last]
 let holdp_end = v(xdut.holdp)[last]
 let holdn_end = v(xdut.holdn)[last]
+let inp_end = v(inp)[last]
+let inn_end = v(inn)[last]
 alter vgatep dc = gatep_end
 alter vgaten dc = gaten_end
 alter vholdp dc = holdp_end
 alter vholdn dc = holdn_end
 alter vtrack dc = supply
+op
+let vgsp_drift_mv = abs(v(xdut.gatep) - v(inp) - (gatep_end - inp_end))*1e3
+let vgsn_drift_mv = abs(v(xdut.gaten) - v(inn) - (gaten_end - inn_end))*1e3
+if vgsp_drift_mv > 20
+  echo Error: the p switch vgs at the held operating point is $&vgsp_drift_mv mV from the transient value and the limit is 20 mV
+end
+if vgsn_drift_mv > 20
+  echo Error: the n switch vgs at the held operating point is $&vgsn_drift_mv mV from the transient value and the limit is 20 mV
+end
 
 * output noise and the differential gain, as in the noise and track benches
 option sparse
@@ -105,8 +121,9 @@ alter vgatep dc = 0
 alter vgaten dc = 0
 alter vholdp dc = common
 alter vholdn dc = common
-let stop = 131.05/fs
-tran 10p $&stop
+* 20 ps steps move sfdr by 0.14 dB from 10 ps steps
+let stop = 131.05/fs + 5p
+tran 20p $&stop
 wrdata dynamic.txt v(clk) v(outp) v(outn) i(vsup)
 .endc
 .end
