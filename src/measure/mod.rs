@@ -4,6 +4,7 @@ use std::path::Path;
 
 pub mod bandwidth;
 pub mod pedestal;
+pub mod stress;
 pub mod tone;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
