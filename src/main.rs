@@ -12,7 +12,8 @@ const USAGE: &str = "usage:
     hois characterise KIT
     hois measure pedestal [DIR]
     hois measure track [DIR]
-    hois measure feedthrough [DIR] [--fin HZ]";
+    hois measure feedthrough [DIR] [--fin HZ]
+    hois measure stress [DIR] [--kit KIT] [--corner NAME] [--vdd V]";
 
 /// `hois size` wrote its design, with one or more figures predicted outside their limits
 const PREDICTED_MISS: u8 = 3;
@@ -67,16 +68,20 @@ fn characterise(args: &[String]) -> Result<(), String> {
 
 fn measure(args: &[String]) -> Result<(), String> {
     let (name, rest) = args.split_first().ok_or(format!("measure needs a measurement name\n{USAGE}"))?;
-    if !["pedestal", "track", "feedthrough"].contains(&name.as_str()) {
+    if !["pedestal", "track", "feedthrough", "stress"].contains(&name.as_str()) {
         return Err(format!("unknown measurement '{name}'\n{USAGE}"));
     }
 
     let mut folder = None;
     let mut frequency = None;
+    let (mut kit, mut corner, mut vdd) = (None, None, None);
     let mut rest = rest.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--fin" if name == "feedthrough" => frequency = Some(rest.next().ok_or("--fin needs a frequency in Hz")?.clone()),
+            "--kit" if name == "stress" => kit = Some(rest.next().ok_or("--kit needs a kit name")?.clone()),
+            "--corner" if name == "stress" => corner = Some(rest.next().ok_or("--corner needs a corner name")?.clone()),
+            "--vdd" if name == "stress" => vdd = Some(rest.next().ok_or("--vdd needs a voltage")?.clone()),
             other if folder.is_none() && !other.starts_with('-') => folder = Some(PathBuf::from(other)),
             other => return Err(format!("unknown argument '{other}'\n{USAGE}")),
         }
@@ -94,6 +99,25 @@ fn measure(args: &[String]) -> Result<(), String> {
         "track" => {
             let bandwidth = hois::measure::bandwidth::read_folder(&folder).map_err(|e| e.to_string())?;
             println!("bw_ghz = {bandwidth:.4}");
+        }
+        "stress" => {
+            use hois::measure::stress;
+
+            // signoff passes the run's corner and supply to its post script
+            let corner = corner
+                .or_else(|| std::env::var("SIGNOFF_CORNER").ok())
+                .ok_or(format!("stress needs --corner or SIGNOFF_CORNER\n{USAGE}"))?;
+            let text = vdd
+                .or_else(|| std::env::var("SIGNOFF_VDD").ok())
+                .ok_or(format!("stress needs --vdd or SIGNOFF_VDD\n{USAGE}"))?;
+            let vdd: f64 = text.trim().parse().map_err(|_| format!("vdd '{text}' is not a number"))?;
+            let kit = match kit {
+                Some(name) => Kit::by_name(&name).map_err(|e| e.to_string())?,
+                None => stress::folder_kit(&folder).map_err(|e| e.to_string())?,
+            };
+            let stress = stress::read_folder(&folder, &kit, &corner, vdd).map_err(|e| e.to_string())?;
+            println!("vmax_ratio = {:.4}", stress.vmax_ratio);
+            println!("largest: {}", stress.worst);
         }
         _ => {
             // signoff passes the bench's conditions to its post script

@@ -27,6 +27,7 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 | `hois measure track [DIR]` | the track bench's response, `track_ac.txt` | `bw_ghz`, run by signoff after each track run |
 | `hois measure feedthrough [DIR] [--fin HZ]` | the feedthrough bench's transient, `feedthrough.txt`, at the tone of `--fin` or `$SIGNOFF_FIN` | `ft_db`, run by signoff after each feedthrough run |
+| `hois measure stress [DIR] [--kit KIT] [--corner NAME] [--vdd V]` | the stress bench's transient, `stress.raw`, on the MOS of `run.sp` and the files it includes from the run folder, at the corner and supply of the options or of `$SIGNOFF_CORNER` and `$SIGNOFF_VDD` | `vmax_ratio`, and a line naming the device, voltage pair and time that set it; the kit follows from the MOS models unless `--kit` is given |
 
 `kits/sky130.toml` is generated and committed, and a test holds it and the copy built into `hois` equal to a new run, so `hois size` needs no file of the repository beside it. The exit statuses of `hois size` are listed in `doc/sizing.md`. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
 
@@ -72,7 +73,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `kits/` | generated device constants |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
 | `benches/` | ngspice decks, one for each bench of the specification (`track`, `noise`, `pedestal` and `feedthrough` so far); `characterise/` holds the characterisation decks and `studies/` the decks and patches run outside signoff |
-| `tests/` | Rust tests; `cases/` holds own inputs |
+| `tests/` | Rust tests; `cases/` holds own inputs and `fixtures/` excerpts of files that other tools wrote |
 | `perf/` | the views benchmark and the CI timing script |
 | `doc/` | the design review table, the characterisation and sizing manuals, the CI budget |
 
