@@ -14,7 +14,9 @@ pub struct Inverter {
 /// first stage, the two phase drivers, the delay stages and the nor
 pub const INPUT_STAGE: Inverter = Inverter { n: 1_000, p: 2_000 };
 pub const PHASE_STAGE: Inverter = Inverter { n: 2_000, p: 4_000 };
+pub const TRACKB_STAGE: Inverter = Inverter { n: 4_000, p: 8_000 };
 pub const DELAY_STAGE: Inverter = Inverter { n: 420, p: 840 };
+pub const DELAY_LAST: Inverter = Inverter { n: 1_000, p: 2_000 };
 pub const DELAY_STAGES: usize = 4;
 pub const NOR_STAGE: Inverter = Inverter { n: 2_000, p: 4_000 };
 pub const RESET_WIDTH: Nm = 420;
@@ -79,13 +81,14 @@ impl Cell for ClockDriver {
         // track and hold phases
         instances.extend(inverter(kit, "input", INPUT_STAGE, "clk", "clock_n")?);
         instances.extend(inverter(kit, "track", PHASE_STAGE, "clock_n", "track")?);
-        instances.extend(inverter(kit, "trackb", PHASE_STAGE, "track", "trackb")?);
+        instances.extend(inverter(kit, "trackb", TRACKB_STAGE, "track", "trackb")?);
 
         // delayed track
         let mut from = "track".to_string();
         for stage in 1..=DELAY_STAGES {
             let to = format!("delay{stage}");
-            instances.extend(inverter(kit, &format!("delay{stage}"), DELAY_STAGE, &from, &to)?);
+            let size = if stage == DELAY_STAGES { DELAY_LAST } else { DELAY_STAGE };
+            instances.extend(inverter(kit, &format!("delay{stage}"), size, &from, &to)?);
             from = to;
         }
 
@@ -157,12 +160,12 @@ fn columns() -> Vec<[Option<Device>; 2]> {
     let mut columns = vec![
         inverter(INPUT_STAGE, "clk", "clock_n"),
         inverter(PHASE_STAGE, "clock_n", "track"),
-        inverter(PHASE_STAGE, "track", "trackb"),
+        inverter(TRACKB_STAGE, "track", "trackb"),
     ];
     let mut from = "track".to_string();
     for stage in 1..=DELAY_STAGES {
         let to = format!("delay{stage}");
-        columns.push(inverter(DELAY_STAGE, &from, &to));
+        columns.push(inverter(if stage == DELAY_STAGES { DELAY_LAST } else { DELAY_STAGE }, &from, &to));
         from = to;
     }
     columns.push([
