@@ -283,3 +283,43 @@ fn dummy_removed_takes_the_dummy_from_the_negative_half_only() {
 
     views_ran("dummy_removed", &fault);
 }
+
+#[test]
+fn cascode_removed_puts_the_pull_down_on_the_gate_of_both_halves() {
+    let fault = planted("cascode_removed");
+    let clean = clean();
+    let (patched, original) = (fault.netlist(), clean.netlist());
+    for name in ["design.toml", "predicted.toml"] {
+        assert_eq!(fault.file(name), clean.file(name), "{name} differs from the clean build");
+    }
+
+    // the pull-down drain leaves the cascode's source for the gate, the cascode stays
+    let pull_downs = original.devices("bootstrap", "xpull_down");
+    assert!(!pull_downs.is_empty());
+    let moved: Vec<Vec<String>> = original
+        .lines("bootstrap")
+        .iter()
+        .map(|words| {
+            let mut words = words.clone();
+            if words[0].starts_with("xpull_down_") {
+                assert_eq!(words[1], "pull", "{words:?}");
+                words[1] = "gate".into();
+            }
+            words
+        })
+        .collect();
+    assert_eq!(patched.lines("bootstrap"), &moved[..]);
+    assert_eq!(patched.devices("bootstrap", "xcascode"), original.devices("bootstrap", "xcascode"));
+    for half in ["xsamplerp", "xsamplern"] {
+        let sampler = patched.model("track_hold", half);
+        assert_eq!(patched.model(&sampler, "xbootstrap"), "bootstrap", "{half}");
+    }
+    for (name, lines) in &original.subcircuits {
+        if name != "bootstrap" {
+            assert_eq!(patched.lines(name), &lines[..], "{name} differs from the clean build");
+        }
+    }
+    assert_eq!(patched.subcircuits.len(), original.subcircuits.len());
+
+    views_ran("cascode_removed", &fault);
+}
