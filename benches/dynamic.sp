@@ -21,9 +21,10 @@ iref vdd ibias dc {iref}
 vinp sinp 0 dc {vcm} ac 0.5 sin({vcm} {swing*vid/4} {fin})
 vinn sinn 0 dc {vcm} ac -0.5 sin({vcm} {-swing*vid/4} {fin})
 
-* input noise, its amplitude set from the noise run below
-vnoisep sinp srcp dc 0 trnoise({na} {nt} 0 0)
-vnoisen sinn srcn dc 0 trnoise({na} {nt} 0 0)
+* input noise, its amplitude set from the noise run below; trrandom repeats under the
+* run's seed, which trnoise does not
+vnoisep sinp srcp dc 0 trrandom(2 {nt} 0 {na} 0)
+vnoisen sinn srcn dc 0 trrandom(2 {nt} 0 {na} 0)
 rsp srcp inp {rsrc} noisy=0
 rsn srcn inn {rsrc} noisy=0
 
@@ -49,6 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
+* kept in the constant plot, so they outlive each analysis
 let gatep_end = 0
 let gaten_end = 0
 let holdp_end = 0
@@ -57,6 +59,7 @@ let inp_end = 0
 let inn_end = 0
 let out_v = 0
 let spread = 0
+let amplitude = 0
 
 * operating point of the noise bench, three cycles and most of the fourth track phase
 let stop = 3.45/fs + 5p
@@ -94,7 +97,7 @@ ac dec 240 1meg 100g
 * gain squared over frequency, weighted by the spectrum of the sources
 let f = real(frequency)
 let x = pi*f*step
-let weight = (sin(x)/x)^4
+let weight = (sin(x)/x)^2
 let g2 = mag(v(outp) - v(outn))^2*weight
 let n = length(f)
 let spread = g2[0]*f[0]
@@ -104,8 +107,8 @@ while k < n
   let k = k + 1
 end
 
-* each side's source is linearly interpolated white noise of density 2*na^2*nt,
-* and the two are independent
+* each side's source holds a gaussian value of rms na for nt, of density 2*na^2*nt
+* at low frequency, and the two are independent
 let amplitude = sqrt(out_v^2/(4*step*spread))
 let noise_uv = out_v*1e6
 let amplitude_uv = amplitude*1e6
@@ -113,15 +116,15 @@ echo noise_uv = $&noise_uv
 echo amplitude_uv = $&amplitude_uv
 
 * the sampled run, clock running, from time zero
-alterparam na = $&amplitude
 alterparam swing = 1
+alterparam na = $&amplitude
 reset
 alter vtrack dc = 0
 alter vgatep dc = 0
 alter vgaten dc = 0
 alter vholdp dc = common
 alter vholdn dc = common
-* 20 ps steps move sfdr by 0.14 dB from 10 ps steps
+* 20 ps steps move sfdr by 0.13 dB from 10 ps steps, and 40 ps steps by 1.1 dB
 let stop = 131.05/fs + 5p
 tran 20p $&stop
 wrdata dynamic.txt v(clk) v(outp) v(outn) i(vsup)

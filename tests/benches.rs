@@ -81,10 +81,11 @@ fn idle_dummy_study_applies_to_a_copy_of_the_top_cell() {
 }
 
 /// The dynamic bench sets its input noise from a one-sided density of 2 na² nt
-/// sinc⁴(f nt) for each `trnoise` source. A source into a 1 ns low-pass is held to that.
+/// sinc²(f nt) for each `trrandom` source, which holds a gaussian value for nt. A
+/// source into a 1 ns low-pass is held to that.
 #[test]
-fn trnoise_density_is_the_one_the_dynamic_bench_assumes() {
-    let folder = scratch("trnoise_density");
+fn trrandom_density_is_the_one_the_dynamic_bench_assumes() {
+    let folder = scratch("trrandom_density");
     fs::copy("tests/cases/noise_source/rc.sp", folder.join("rc.sp")).unwrap();
     let output = Command::new("ngspice")
         .args(["-b", "rc.sp"])
@@ -105,11 +106,11 @@ fn trnoise_density_is_the_one_the_dynamic_bench_assumes() {
     let density = |f: f64| {
         let x = std::f64::consts::PI * f * step;
         let sinc = if x == 0.0 { 1.0 } else { x.sin() / x };
-        2.0 * amplitude * amplitude * step * sinc.powi(4) / (1.0 + (f / corner).powi(2))
+        2.0 * amplitude * amplitude * step * sinc.powi(2) / (1.0 + (f / corner).powi(2))
     };
     let (points, top) = (400_000, 20.0 / step);
     let df = top / points as f64;
     let variance: f64 = (0..points).map(|k| 0.5 * (density(k as f64 * df) + density((k + 1) as f64 * df)) * df).sum();
     let expected = variance.sqrt();
-    assert!((measured / expected - 1.0).abs() < 0.03, "{measured:e} V rms against {expected:e} V by hand");
+    assert!((measured / expected - 1.0).abs() < 0.02, "{measured:e} V rms against {expected:e} V by hand");
 }
