@@ -53,13 +53,13 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all three corners on the extracted top (22.7 to 30.6 mV, *Pedestal*)
+     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all three corners on the extracted top (22.8 to 30.8 mV, *Pedestal*)
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious
      - The figure is the largest \|Vgs\|, \|Vgd\| or \|Vds\| of any MOS over the ``dynamic`` stimulus, divided by the corner's own supply and held to 1.1. Gate to bulk counts only while the channel is not inverted.
      - ``stress`` bench at all corners on the clean block, and a patch removing the pull-down cascode that must fail it
-     - not yet built
+     - built: ``stress`` on the extracted top at three corners (at most 1.078), and the ``cascode_removed`` fault caught at all three (1.119 to 1.216, *Dynamic and stress benches*)
    * - R8
      - The noise budget left out follower flicker noise from 10 kHz and the noiseless source resistors, so a design filled to 250 µV measures about 270 µV.
      - serious
@@ -71,7 +71,7 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - ``rss_bandwidth`` is kept with its reproduction test, but the sizing uses the exact two-pole condition in ``two_pole_bandwidth``. The bandwidth compare bound is ±10 %.
      - Unit test giving 0.910 GHz for two poles at 1.414 GHz, and ``track`` at ``slow_hot_low`` against the exact prediction
-     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.176 GHz against 1.096 GHz predicted); ``hois compare``, which holds them, not yet
+     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.205 GHz against 1.096 GHz predicted); ``hois compare``, which holds them, not yet
    * - R10
      - CI was budgeted for 8 cores, and on the 2-core machine the two signoff runs need up to 80 minutes against the 60-minute limit.
      - serious

@@ -15,7 +15,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `bias` | `ibias`, `bias`, `vdd`, `vss` | an n diode that sinks the reference current, an n device that draws it again from the p diode on `bias`, whose gate the followers' sinks mirror |
 | `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.0 µm by 0.15 µm in six fingers, a dummy of 148.2 µm in 60 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, and `doc/small_signal.md` the track, noise and feedthrough benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.0 µm by 0.15 µm in six fingers, a dummy of 148.2 µm in 60 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, `doc/small_signal.md` the track, noise and feedthrough benches, and `doc/dynamic.md` the dynamic and stress benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 
@@ -27,6 +27,7 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 | `hois measure track [DIR]` | the track bench's response, `track_ac.txt` | `bw_ghz`, run by signoff after each track run |
 | `hois measure feedthrough [DIR] [--fin HZ]` | the feedthrough bench's transient, `feedthrough.txt`, at the tone of `--fin` or `$SIGNOFF_FIN` | `ft_db`, run by signoff after each feedthrough run |
+| `hois measure dynamic [DIR] [--fin HZ] [--fs HZ]` | the dynamic bench's transient, `dynamic.txt`, at the tone and sample rate of the options or of `$SIGNOFF_FIN` and `$SIGNOFF_FS` | `sfdr_dbc`, `sndr_db` and `idd_ma`, run by signoff after each dynamic run |
 | `hois measure stress [DIR] [--kit KIT] [--corner NAME] [--vdd V]` | the stress bench's transient, `stress.raw`, on the MOS of `run.sp` and the files it includes from the run folder, at the corner and supply of the options or of `$SIGNOFF_CORNER` and `$SIGNOFF_VDD` | `vmax_ratio`, and a line naming the device, voltage pair and time that set it; the kit follows from the MOS models unless `--kit` is given |
 
 `kits/sky130.toml` is generated and committed, and a test holds it and the copy built into `hois` equal to a new run, so `hois size` needs no file of the repository beside it. The exit statuses of `hois size` are listed in `doc/sizing.md`. `doc/characterisation.md` gives how each constant is measured and `doc/sizing.md` the steps, models and predicted figures of the sizing.
@@ -48,7 +49,7 @@ make test     # Rust tests, then signoff on both configurations, then prints sig
 
 | Tool | Used for |
 |---|---|
-| Rust (cargo, 1.95) | Hois itself; the crates come from the Rust package registry (`gds21` and `lef21` 3.0.0-pre.2, `serde`, `toml` 0.5) |
+| Rust (cargo, 1.95) | Hois itself; the crates come from the Rust package registry (`gds21` and `lef21` 3.0.0-pre.2, `rustfft` 6, `serde`, `toml` 0.5) |
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF, benches and faults |
 | ngspice, Magic, netgen, KLayout | called by `signoff`; ngspice also runs the characterisation, the study decks and some Rust tests |
 | SKY130 under `$PDK_ROOT` | the process kit |
@@ -72,7 +73,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `specs/` | shipped specifications |
 | `kits/` | generated device constants |
 | `signoff/` | configurations, copies of the locked limits, the pending list |
-| `benches/` | ngspice decks, one for each bench of the specification (`track`, `noise`, `pedestal` and `feedthrough` so far); `characterise/` holds the characterisation decks and `studies/` the decks and patches run outside signoff |
+| `benches/` | ngspice decks, one for each bench of the specification (`track`, `noise`, `dynamic`, `pedestal`, `feedthrough` and `stress`); `characterise/` holds the characterisation decks and `studies/` the decks and patches run outside signoff |
 | `tests/` | Rust tests; `cases/` holds own inputs and `fixtures/` excerpts of files that other tools wrote |
 | `perf/` | the views benchmark and the CI timing script |
 | `doc/` | the design review table, the characterisation and sizing manuals, the CI budget |

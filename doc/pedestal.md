@@ -12,7 +12,7 @@ Each half of the track/hold samples through a bootstrapped NMOS switch onto its 
 
 In track the boost capacitor sits between the input and the switch gate, so the gate-source voltage is the capacitor's charge, a fixed part of the supply whatever the input. In hold the `trackb` phase pulls the gate down through the cascode, whose gate is on `vdd`, so no device sees the boosted gate across it. The lower plate is taken to ground by `charge_bottom` only on the `late` phase. Were it taken down on `trackb`, the plate would be pulled down while `input_side` still joins it to the input, and the input would dip as the switch opens. An unkept check deck (the earlier design of a 10.2 µm switch, ideal clock phases, steps read on the hold nodes at the typical corner) gave a gate-source voltage of 0.87 of the supply, and a step difference over the range of 2.65 mV with `charge_bottom` on `trackb` against 1.17 mV with it on `late`.
 
-The clock driver makes three phases from `clk` (high in track). `track` follows `clk` through two inverters and `trackb` is its inverse. `late` is the nor of `track` and `track` delayed by four inverters, so it rises once the delay stages have followed `track` down and falls as soon as `track` rises. It drives `charge_bottom` in both halves and the divider that lifts the dummy gates, shared by both halves so that their levels are equal.
+The clock driver makes three phases from `clk` (high in track). `track` follows `clk` through two inverters and `trackb` is its inverse, from an inverter twice the size of the `track` driver. `late` is the nor of `track` and `track` delayed by four inverters, so it rises once the delay stages have followed `track` down and falls as soon as `track` rises. The last delay stage is the size of the input stage, so that the nor's gate-drain capacitance cannot pull its node past the rails (*Dynamic and stress benches*). It drives `charge_bottom` in both halves and the divider that lifts the dummy gates, shared by both halves so that their levels are equal.
 
 V_DH is made without a resistor. The divider's coupling capacitor and its capacitor to ground, with the dummy gates' own capacitance, set V_DH as a fixed part of the supply, and the reset device holds the dummy gates at ground in track. The sizing takes the capacitor to ground as large as both dummies' gate capacitance and chooses the coupling capacitor for the typical level. The dummy's gate charge per width comes from the characterisation at each level, so V_DH at the other corners follows from the same divider.
 
@@ -38,19 +38,21 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 
 ## Results on the top cell
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-21 ran the bench on the extracted `track_hold` of the current design (switch 15.0 µm, dummy 148.2 µm, boost capacitor 460.8 fF, hold capacitor 0.4 pF, divider 63.1 fF and 252.4 fF, *Sizing*).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22 ran the bench on the extracted `track_hold` of the current design (switch 15.0 µm, dummy 148.2 µm, boost capacitor 460.8 fF, hold capacitor 0.4 pF, divider 63.1 fF and 252.4 fF, *Sizing*), with the clock driver's larger `trackb` and last delay stages (*Dynamic and stress benches*).
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0001 | ≤ 2 |
-| `pedestal.range_mv` | 1.239 | 1.506 | 1.229 | ≤ 2 |
+| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0002 | ≤ 2 |
+| `pedestal.range_mv` | 1.345 | 1.693 | 1.228 | ≤ 2 |
 | predicted | 1.983 | 2.375 | 2.085 | |
-| `pedestal.dummy_lag_ps` | 176.8 | 358.6 | 105.5 | ≥ 0 |
-| `pedestal.dummy_level_mv` | 166.9 | 125.0 | 176.2 | |
+| `pedestal.dummy_lag_ps` | 257.8 | 437.8 | 179.4 | ≥ 0 |
+| `pedestal.dummy_level_mv` | 167.1 | 127.0 | 176.1 | |
 | predicted | 199.8 | 181.7 | 217.6 | |
-| `pedestal.switch_vgs_mv` | 1517 | 1376 | 1625 | |
+| `pedestal.switch_vgs_mv` | 1571 | 1416 | 1700 | |
 
-Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.015 and 0.399 mV and `range_mv` between 1.24 and 1.63 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 22.7 to 30.6 mV over the three corners against 25.6 to 33.1 mV predicted. The dummy gate level is 16 to 31 % below the prediction on the top cell, more than on the sampler halves below, because the `dummy_gate` net now runs across the block in the channel over the row and adds to the divider's lower side. The range is 0.5 to 0.9 mV below its prediction, outside the bound of ±(0.3 mV + 30 %), which `hois:compare:pedestal_range` lists.
+Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.0025 and 0.177 mV and `range_mv` between 1.34 and 1.51 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 22.8 to 30.8 mV over the three corners against 25.6 to 33.1 mV predicted. The dummy gate level is 16 to 30 % below the prediction on the top cell, more than on the sampler halves below, because the `dummy_gate` net now runs across the block in the channel over the row and adds to the divider's lower side. The range is 0.6 to 0.9 mV below its prediction, outside the bound of ±(0.3 mV + 30 %) at `fast_cold_high`, which `hois:compare:pedestal_range` lists.
+
+Before the clock driver's `trackb` and last delay stages were enlarged, the same run gave `range_mv` of 1.239, 1.506 and 1.229 mV, `dummy_lag_ps` of 176.8, 358.6 and 105.5 ps and `switch_vgs_mv` of 1517, 1376 and 1625 mV. The switch gate-source voltage rose by 3 to 5 %. The faster `trackb` releases the pull-down sooner at the start of track, while the turn-on device is already charging the gate, which is the likely cause; the two stage changes were not run apart. The larger last delay stage delays `late`, which lengthens the dummy lag.
 
 ## Earlier results
 
@@ -108,7 +110,7 @@ The bootstrap keeps every settled voltage across a device within the supply: the
 | `charge_bottom` | 1.011 | 1.012 | 1.011 |
 | switch | 0.911 | 0.926 | 0.894 |
 
-At the start of track the lower plate dips below ground while the turn-on device shares the boost charge with the gate, and `turn`, which follows the plate, takes `release` past the supply. With the input-side and `charge_bottom` devices at 0.3 and 0.2 of the switch width the dip gave 1.12 on `release`. At twice those widths it gives 1.07. The other excursions are edges of `track` and `trackb` coupled past the rails, about 90 mV at `typical`. The project's `device_stress` row allows 1.1, and its bench is not written yet, so these figures stand as the listed miss `hois:miss:bootstrap_edge_voltages` against the supply itself.
+At the start of track the lower plate dips below ground while the turn-on device shares the boost charge with the gate, and `turn`, which follows the plate, takes `release` past the supply. With the input-side and `charge_bottom` devices at 0.3 and 0.2 of the switch width the dip gave 1.12 on `release`. At twice those widths it gives 1.07. The other excursions are edges of `track` and `trackb` coupled past the rails, about 90 mV at `typical`. These figures were taken before the `stress` bench existed and stood as a listed miss against the supply itself. The project's `device_stress` row allows 1.1, and the `stress` bench now holds every device of the extracted block to it at each corner (*Dynamic and stress benches*).
 
 ## Time
 

@@ -27,7 +27,7 @@ SPARSE, ngspice's default solver, finds no pivot at the first time step with the
 
 ## Results
 
-On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-21, the switch gate-source voltage to the input side was 1517.4, 1376.2 and 1625.5 mV at `typical`, `slow_hot_low` and `fast_cold_high` on both halves, in the transient and at the held operating point alike to 0.01 mV. The rows' figures are in *Track/hold top*.
+On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-22, the switch gate-source voltage to the input side was 1571.4, 1416.4 and 1700.3 mV at `typical`, `slow_hot_low` and `fast_cold_high` on both halves, in the transient and at the held operating point alike to 0.01 mV. The rows' figures are in *Track/hold top*.
 
 The first runs, on the schematic of the first design (follower 747 µm) at `typical` from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`, gave 1.786 GHz, 167.14 µV and −103.63 dB, against 1.597 GHz, 166.1 µV and −106.7 dB predicted for that design. The schematic has no wiring, which is why its feedthrough lies 50 dB below the extracted one. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
 
@@ -44,4 +44,4 @@ Each bench is held once against a second simulation, on the extracted top cell, 
 | `feedthrough.ft_db`, transient | −50.17 | −50.56 | −50.09 | |
 | by `.ac` | −50.16 | −50.58 | −50.09 | within 3 dB |
 
-These come from one run of `make study-crosscheck` on 2026-12-21, on the design of *Sizing*. The transient bandwidth study took 2 min 19 s of wall time for the three corners.
+These come from one run of `make study-crosscheck` on 2026-12-21, on the design of *Sizing* before the clock driver's `trackb` and last delay stages were enlarged (*Dynamic and stress benches*), which moved the bandwidth to 1.801, 1.205 and 2.637 GHz. The study was not run again after that change. The transient bandwidth study took 2 min 19 s of wall time for the three corners.

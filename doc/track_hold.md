@@ -34,23 +34,28 @@ On the shipped design the block is 182.5 µm by 58.1 µm, the follower cell 20.9
 
 ## Results
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-21, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (435 devices and 8 ports match).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (435 devices and 8 ports match).
 
 | Row | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
-| `track.bw_ghz` | 1.765 | 1.176 | 2.586 | ≥ 1.0 GHz |
-| `noise.out_uv` | 156.7 | 186.0 | 138.6 | ≤ 250 µV |
-| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0001 | ≤ 2 mV |
-| `pedestal.range_mv` | 1.239 | 1.506 | 1.229 | ≤ 2 mV |
+| `track.bw_ghz` | 1.801 | 1.205 | 2.637 | ≥ 1.0 GHz |
+| `noise.out_uv` | 156.1 | 185.4 | 137.9 | ≤ 250 µV |
+| `dynamic.sfdr_dbc` | 74.16 | 72.85 | 76.30 | ≥ 55 dBc |
+| `dynamic.sndr_db` (stretch) | 62.77 | 60.90 | 64.41 | ≥ 56 dB |
+| `dynamic.idd_ma` | 2.424 | 2.429 | 2.821 | ≤ 3 mA |
+| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0002 | ≤ 2 mV |
+| `pedestal.range_mv` | 1.345 | 1.693 | 1.228 | ≤ 2 mV |
 | `feedthrough.ft_db` | −50.17 | −50.56 | −50.09 | ≤ −50 dB |
-| `pedestal.dummy_lag_ps` | 176.8 | 358.6 | 105.5 | ≥ 0 ps |
+| `stress.vmax_ratio` | 1.070 | 1.078 | 1.061 | ≤ 1.1 |
+| `pedestal.dummy_lag_ps` | 257.8 | 437.8 | 179.4 | ≥ 0 ps |
 
-Over 30 mismatch samples at `typical`, `pedestal.diff_mv` lies between 0.015 and 0.399 mV. Over 10 samples, `feedthrough.ft_db` lies between −50.17 and −50.16 dB.
+Over 30 mismatch samples at `typical`, `pedestal.diff_mv` lies between 0.0025 and 0.177 mV. Over 10 samples, `feedthrough.ft_db` lies between −50.19 and −50.16 dB.
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| `switch_width_quarter` | `spec:bandwidth` | 0.431 GHz at `slow_hot_low`, two corners of three outside |
-| `dummy_removed` | `spec:pedestal` | 22.7 to 30.6 mV, every corner outside |
+| `switch_width_quarter` | `spec:bandwidth` | 0.450 GHz at `slow_hot_low`, two corners of three outside |
+| `dummy_removed` | `spec:pedestal` | 22.8 to 30.8 mV, every corner outside |
+| `cascode_removed` | `spec:device_stress` | 1.119 to 1.216, every corner outside |
 
 Feedthrough meets its limit by 0.09 dB at `fast_cold_high`. It is set by 2.8 fF of coupling from input to hold node inside the extracted sampling switch, between its interleaved source and drain fingers. That coupling grows with the switch width and the hold node with the capacitance, and both are set by the switch pole, so a larger hold capacitor does not move it. The plan's `feedthrough_cancel` devices are the remedy, and the sizing leaves them out because its prediction does not count this wiring (`hois:miss:feedthrough_prediction`).
 

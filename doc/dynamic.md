@@ -1,0 +1,55 @@
+# Dynamic and stress benches
+
+The `dynamic` bench samples a full-scale sine with the block clocked at 250 MS/s and gives the spectral figures and the supply current. The `stress` bench runs the same sine and gives the largest voltage across any device. Both drive the top cell from the 25 Ω source resistors (noiseless) into the 200 fF loads, like the small-signal benches (*Track, noise and feedthrough benches*).
+
+## Dynamic bench
+
+`benches/dynamic.sp` applies the 0.8 Vpp differential sine (±vid/4 on each side about the common mode) at 51/128 of the sample rate, 99.609375 MHz, so 128 consecutive held samples hold exactly 51 cycles. A `trrandom` source in series with each side adds gaussian input noise, a new value every 100 ps. `trnoise` would serve too, but ngspice draws it anew on every run whatever the seed, and `trrandom` repeats under the seed that signoff sets, so every figure of the bench repeats.
+
+The deck first runs the `noise` bench in place: an opening transient of 3.45 clock periods, the four labelled nets held at their values through 1 GH inductors with the clock held high, the switch gate-source check against 20 mV, `.noise` from 10 kHz to 100 GHz and the differential gain by `.ac` from 1 MHz to 100 GHz. It prints the integrated output noise (`noise_uv`, the `noise` bench's `out_uv`) and sets the rms value of each noise source to
+
+  na = out / sqrt(4 · nt · ∫ |H(f)|² sinc²(f · nt) df)
+
+where H is the differential gain and nt the 100 ps step. Each source's one-sided density is 2 · na² · nt · sinc²(f · nt), and the two are independent, so the track-mode output noise from the sources equals the `.noise` result at the corner. The deck prints `amplitude_uv` (na). `tests/benches.rs` holds that density against a hand integral through a 1 ns low-pass within 2 %.
+
+The sampled transient then starts again from time zero with the sine and the noise on, for 131.05 periods: three opening periods and 128 sampled ones. The clock and the stop times are 5 ps off the 100 ps noise steps, because ngspice stops with "timestep too small" where a noise step meets a clock edge. It writes `dynamic.txt` (time, `clk`, `outp`, `outn`, `i(vsup)`). The reference current is drawn from the `vdd` node, so `i(vsup)` is the whole current from the supply and the reference source. The held-net inductors stay in the circuit and keep the current of the first operating point (about 1.6 nA on the gates) to within a femtoampere over the run.
+
+`hois measure dynamic` skips the first three falling clock crossings as the opening. Every later fall that is followed by a rise is a sampled hold phase, and there must be exactly 128. The held sample is the differential output 10 ps before the rising crossing that ends the hold phase. The samples go through an FFT (`rustfft`) without a window, since the tone is coherent. The tone's bin k0 = fin/fs · 128 must lie within 1e-6 of a whole bin from 1 to 63. Powers are one-sided, with the Nyquist bin counted once, and DC is left out.
+
+| Figure | Rule |
+|---|---|
+| `sfdr_dbc` | signal, the power in bin k0 and its neighbours k0 ± 1, over the largest single other bin from 1 to 64 |
+| `sndr_db` | the same signal over the sum of every other bin from 1 to 64 |
+| `idd_ma` | minus the mean of `i(vsup)`, by trapezoids over exactly the 128 sampled periods, from the rising crossing before the first sampled fall to the one that ends the last sampled hold |
+
+The measurement fails on any other count of hold phases, a tone that is not coherent or not in the largest bin, a mean current that is not positive, a record without five columns, or a line that does not parse. `tests/dynamic.rs` holds it against synthetic records with known spurs above and below the tone, SNDR by hand within 0.1 dB, and the mean current by hand.
+
+Because the noise is in the same samples, the largest bin other than the signal is either the third harmonic (bin 25) or a noise bin, each near −75 dBc at `typical`. The same transient without the noise sources (the deck with `na` held at 0) gave 75.27 dBc at `typical`, set by the third harmonic, with 10 ps steps. With 20 ps steps it gave 75.14 dBc and held samples within 37 µV rms of the 10 ps run, and with 40 ps steps 74.15 dBc and 375 µV rms, more than the noise, so the bench steps at 20 ps.
+
+## Stress bench
+
+`benches/stress.sp` applies the sine of the dynamic bench without its noise for 20 clock periods, three opening and seventeen sampled, with 10 ps steps, and writes every node voltage to `stress.raw`.
+
+`hois measure stress` reads the netlist that the run used: `run.sp` in the run folder and the files it includes from that folder, which hold the block under test (the extracted flat `track_hold`, or the schematic's subcircuits under `--schematic`). Kit model files are not read. It flattens the instances from the top level and takes every instance of a kit MOS as a device with its four terminals. An instance of a subcircuit that is neither defined there nor a device of the kit fails, as does a netlist without MOS or a terminal whose node is not in the raw file.
+
+`vmax_ratio` is the largest |Vgs|, |Vgd| or |Vds| of any MOS at any time of the whole transient, over the corner's supply. Gate to bulk is counted only where the channel is not inverted: an n device is taken as inverted where its gate is more than vth0 above its source or its drain, a p device where its gate is more than |vth0| below either. vth0 is the characterised threshold of the kind at the corner (`kits/sky130.toml`, shortest length). The command also prints the device, the voltage pair and the time that set the figure. `tests/stress.rs` runs an inverter through ngspice (1.000 of the supply), a gate driven to 2.2 times the supply (2.200), and gate to bulk over an inverted and an off channel.
+
+## Results
+
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the extracted `track_hold` of the current design (*Sizing*), gave:
+
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
+|---|---|---|---|---|
+| `dynamic.sfdr_dbc` | 74.16 | 72.85 | 76.30 | ≥ 55 dBc |
+| `dynamic.sndr_db` (stretch) | 62.77 | 60.90 | 64.41 | ≥ 56 dB |
+| `dynamic.idd_ma` | 2.424 | 2.429 | 2.821 | ≤ 3 mA |
+| `dynamic.idd_ma` predicted | 2.582 | 2.554 | 2.611 | |
+| `stress.vmax_ratio` | 1.070 | 1.078 | 1.061 | ≤ 1.1 |
+
+At `typical` and `fast_cold_high` the figure is set by `trackb` on the gate of a pull-down, 1.926 V and 2.101 V, which the rising `track` still lifts past the supply at the start of track. At `slow_hot_low` it is set at 33 ps, as the first clock edge leaves the operating point at time zero. The supply current is 6 % and 5 % below the prediction at `typical` and `slow_hot_low`, and 8 % above it at `fast_cold_high`. A second run at `typical` (`signoff sim signoff/track_hold_sky130.toml dynamic --corner typical --samples 0`) gave the same three figures to the last digit, since the noise repeats under the seed.
+
+The `cascode_removed` fault (`tests/faults/cascode_removed.patch`) puts the drain of each bootstrap's gate pull-down on the switch gate instead of on its cascode, which stays drawn with its source on a net of its own. The patched block passes DRC and LVS. Its stress runs gave 1.170, 1.216 and 1.119 at the three corners, across the pull-down, so `spec:device_stress` catches it at every corner.
+
+## Clock edges
+
+The first stress run on the extracted top gave 1.106, 1.117 and 1.093 at `typical`, `slow_hot_low` and `fast_cold_high`, over the limit at two corners, and 1.122 to 1.154 on the schematic. Two clock nets were lifted past the rails at the start of track. `trackb` rose 0.19 V above the supply at `typical` while `track`, which drives its inverter, rose. The channel under the row runs the two on neighbouring tracks, 28 fF of coupling against 61 fF of wiring on `trackb`, and the inverter's own gate-drain capacitance adds to it. The last delay node fell 0.22 V below ground on the schematic as `late` fell, through the gate-drain capacitance of the nor's devices, which the small last delay stage could not hold. The `trackb` driver is now twice the `track` driver (4 µm n, 8 µm p) and the last delay stage is the size of the input stage (1 µm n, 2 µm p). The clock driver cell kept its outline, and the stress figures fell to those of *Results*.
