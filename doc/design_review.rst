@@ -77,7 +77,7 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - The budget is set in core-minutes for 2 cores, with 15 minutes of serial steps, 80 core-minutes for both signoff runs and a ceiling per bench. Supply current is read from the ``dynamic`` run, ``feedthrough_mismatch`` takes 10 samples and the pedestal inputs share one run.
      - ``.ci/run`` under ``taskset -c 0,1`` with per-bench times from ``report.json``, recorded with the command that made them
-     - per-bench times of ``pedestal``, ``track``, ``noise`` and ``feedthrough`` on the extracted top recorded (*CI budget*); the ``dynamic`` and ``stress`` benches not yet
+     - SKY130: per-bench times of all six benches on the extracted top, and every CI step under ``taskset -c 0,1``, recorded (*CI budget*); the SG13G2 run and its stand-in figures not yet
 
 Second review
 -------------

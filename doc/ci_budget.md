@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-21 with the whole SKY130 block in place (the `track_hold` top, its four benches and its two faults), on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder.
+CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-22 with the whole SKY130 block in place (the `track_hold` top, its six benches and its three faults), on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder. During the pinned run's block signoff, `make study-crosscheck` ran on the other six cores.
 
 ```
 perf/ci_budget.sh          # every core
@@ -11,21 +11,25 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 
 | Step | Command | 8 cores | 2 cores |
 |---|---|---|---|
-| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 5 s | 3 s |
-| Rust build | `cargo build --release --locked` | 22 s | 47 s |
-| Rust tests | `cargo test --release --locked` | 53 s | 155 s |
-| sizing and views | `make` (after the build) | 1 s | 0 s |
-| generator signoff | `signoff run signoff/generators_sky130.toml` | 20 s | 18 s |
-| block signoff | `signoff run signoff/track_hold_sky130.toml` | 155 s | 405 s |
+| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 5 s | 4 s |
+| Rust build | `cargo build --release --locked` | 26 s | 71 s |
+| Rust tests | `cargo test --release --locked` | 80 s | 258 s |
+| sizing and views | `make` (after the build) | 1 s | 1 s |
+| generator signoff | `signoff run signoff/generators_sky130.toml` | 23 s | 36 s |
+| block signoff | `signoff run signoff/track_hold_sky130.toml` | 317 s | 1097 s |
 
-The serial steps take about 3.4 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, six single-device decks check its constants, and `tests/faults.rs` builds two patched copies of the crate. The block signoff runs DRC, LVS, extraction and LEF on eight cells, the four benches on the extracted `track_hold` at three corners with 30 and 10 mismatch samples, and both faults, each of which rebuilds the block in a copy and runs its row at three corners: 405 s of wall time on 2 cores, about 13.5 core-minutes. A whole `.ci/run` in a fresh clone with an empty HOME took 3 min 0 s on every core of the development machine, and 10 min 37 s under `taskset -c 0,1`.
+The serial steps take about 5.6 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, six single-device decks, the stress hand deck and the noise source deck check their figures, and `tests/faults.rs` builds three patched copies of the crate. The block signoff runs DRC, LVS, extraction and LEF on eight cells, the six benches on the extracted `track_hold` at three corners with 30 and 10 mismatch samples, and the three faults, each of which rebuilds the block in a copy and runs its row at three corners: 1097 s of wall time on 2 cores, about 36.6 core-minutes. On every core the same run took 36.7 minutes of user time (`time signoff run signoff/track_hold_sky130.toml`, 2026-12-22, 6 min 42 s of wall time), so the SKY130 run alone takes 46 % of the 80 core-minutes that both kits' runs share. The three `dynamic` runs take about 7.7 core-minutes of it. CI_RUN
+
+On 2026-12-21, with four benches and two faults, the same script gave 47 s, 155 s and 405 s for the build, the tests and the block signoff on 2 cores, and a whole `.ci/run` took 10 min 37 s under `taskset -c 0,1`.
 
 Before the top cell was drawn, with the sampler, the clock driver and only the pedestal bench, the same script gave 61 s, 77 s and 100 s for the build, the tests and the block signoff on 2 cores, and a whole `.ci/run` took 5 min 2 s under `taskset -c 0,1`.
 
-The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, and 4 minutes for `dynamic` and `stress`. The `dynamic` and `stress` benches are not written yet.
+The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `feedthrough`, and 4 minutes for `dynamic` and `stress`.
 
 | Bench | Netlist | One run | Pinned to one core | Budget |
 |---|---|---|---|---|
+| `dynamic` | extracted `track_hold` | 124.2 s | 153.0 s | 4 min |
+| `stress` | extracted `track_hold` | 26.9 s | 31.1 s | 4 min |
 | `pedestal` | extracted `track_hold` | 21.8 s | 24.2 s | 25 s |
 | `track` | extracted `track_hold` | 7.5 s | 7.1 s | 45 s |
 | `noise` | extracted `track_hold` | 7.9 s | 7.2 s | 45 s |
@@ -35,9 +39,9 @@ The per-bench budgets are 25 s for `pedestal`, 45 s for `track`, `noise` and `fe
 | `noise` (earlier) | schematic of `track_hold`, first design | 9.0 s | 8.5 s | 45 s |
 | `feedthrough` (earlier) | schematic of `track_hold`, first design | 11.0 s | 9.4 s | 45 s |
 
-Each time is that of ngspice on the deck that signoff wrote at `typical` (`run.sp` in its run folder), model loading included, measured on 2026-12-21 with `/usr/bin/time`, once free and once under `taskset -c 0`. The first four rows come from the run folders of `signoff run signoff/track_hold_sky130.toml` on the extracted top cell of the current design (*Sizing*). `track` and `noise` run an opening transient of 3.45 clock periods and then the held `.op` with `.ac` or `.noise`, `feedthrough` runs one transient of 94 ns, and `pedestal` runs three transients of four periods. The `pedestal` run is within 1 s of its budget on one core. The earlier rows were taken before the top cell was drawn, the schematic ones from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0` on the first design.
+Each time is that of ngspice on the deck that signoff wrote at `typical` (`run.sp` in its run folder), model loading included, measured with `/usr/bin/time`, once free and once under `taskset -c 0` (or `-c 1`). Free, ngspice took two threads on the `dynamic` deck (236 s of user time in 124 s). The `dynamic` and `stress` rows come from the run folders of `signoff run signoff/track_hold_sky130.toml` on 2026-12-22. The `dynamic` deck runs the noise bench's opening transient, `.noise` and `.ac`, then a transient of 131 periods at 20 ps steps, and `stress` a transient of 20 periods at 10 ps steps. A copy of the deck without the noise sources took 78 s pinned with 40 ps steps, but its SFDR moved by 1.1 dB and its held samples by 375 µV rms from those of 10 ps steps, more than the noise (*Dynamic and stress benches*), so the bench keeps 20 ps and its 153 s.
 
-The block's signoff run now holds `bandwidth` and `noise` at three corners, `feedthrough` at three corners with `feedthrough_mismatch` over 10 samples, the four pedestal rows at three corners with `pedestal_mismatch` over 30 samples, and the two faults, each of which rebuilds the block in a copy and runs its row at three corners. On the development machine the whole run took 1 min 52 s of wall time and 12.4 core-minutes of user time (`time signoff run signoff/track_hold_sky130.toml`, 2026-12-21). It was not timed under `taskset -c 0,1`.
+The `pedestal`, `track`, `noise` and `feedthrough` rows come from the run folders of the block's signoff run on 2026-12-21, before the clock driver's `trackb` and last delay stages were enlarged, and were not measured again. `track` and `noise` run an opening transient of 3.45 clock periods and then the held `.op` with `.ac` or `.noise`, `feedthrough` runs one transient of 94 ns, and `pedestal` runs three transients of four periods. The `pedestal` run is within 1 s of its budget on one core. The earlier rows were taken before the top cell was drawn, the schematic ones from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0` on the first design.
 
 ## Views benchmark
 

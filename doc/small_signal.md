@@ -39,9 +39,9 @@ Each bench is held once against a second simulation, on the extracted top cell, 
 
 | Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Required agreement |
 |---|---|---|---|---|
-| `track.bw_ghz`, `.ac` | 1.765 | 1.176 | 2.586 | |
-| by transient | 1.767 | 1.180 | 2.589 | within 10 % |
+| `track.bw_ghz`, `.ac` | 1.801 | 1.205 | 2.637 | |
+| by transient | 1.805 | 1.210 | 2.640 | within 10 % |
 | `feedthrough.ft_db`, transient | −50.17 | −50.56 | −50.09 | |
 | by `.ac` | −50.16 | −50.58 | −50.09 | within 3 dB |
 
-These come from one run of `make study-crosscheck` on 2026-12-21, on the design of *Sizing* before the clock driver's `trackb` and last delay stages were enlarged (*Dynamic and stress benches*), which moved the bandwidth to 1.801, 1.205 and 2.637 GHz. The study was not run again after that change. The transient bandwidth study took 2 min 19 s of wall time for the three corners.
+The second simulations come from one run of `make study-crosscheck` on 2026-12-22 (pinned to six cores), and the bench figures from the block's `signoff run` of the same day, both on the design of *Sizing* with the clock driver's larger `trackb` and last delay stages (*Dynamic and stress benches*). The study took 4 min 6 s of wall time. On 2026-12-21, before that clock driver change, it gave 1.767, 1.180 and 2.589 GHz against 1.765, 1.176 and 2.586 GHz from `.ac`, and the transient bandwidth study alone took 2 min 19 s for the three corners.
