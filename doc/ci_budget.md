@@ -18,7 +18,7 @@ The script clones the repository into /tmp, runs each step of `.ci/run` and `mak
 | generator signoff | `signoff run signoff/generators_sky130.toml` | 23 s | 36 s |
 | block signoff | `signoff run signoff/track_hold_sky130.toml` | 317 s | 1097 s |
 
-The serial steps take about 5.6 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, six single-device decks, the stress hand deck and the noise source deck check their figures, and `tests/faults.rs` builds three patched copies of the crate. The block signoff runs DRC, LVS, extraction and LEF on eight cells, the six benches on the extracted `track_hold` at three corners with 30 and 10 mismatch samples, and the three faults, each of which rebuilds the block in a copy and runs its row at three corners: 1097 s of wall time on 2 cores, about 36.6 core-minutes. On every core the same run took 36.7 minutes of user time (`time signoff run signoff/track_hold_sky130.toml`, 2026-12-22, 6 min 42 s of wall time), so the SKY130 run alone takes 46 % of the 80 core-minutes that both kits' runs share. The three `dynamic` runs take about 7.7 core-minutes of it. CI_RUN
+The serial steps take about 5.6 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, six single-device decks, the stress hand deck and the noise source deck check their figures, and `tests/faults.rs` builds three patched copies of the crate. The block signoff runs DRC, LVS, extraction and LEF on eight cells, the six benches on the extracted `track_hold` at three corners with 30 and 10 mismatch samples, and the three faults, each of which rebuilds the block in a copy and runs its row at three corners: 1097 s of wall time on 2 cores, about 36.6 core-minutes. On every core the same run took 36.7 minutes of user time (`time signoff run signoff/track_hold_sky130.toml`, 2026-12-22, 6 min 42 s of wall time), so the SKY130 run alone takes 46 % of the 80 core-minutes that both kits' runs share. The three `dynamic` runs take about 7.7 core-minutes of it. A whole `.ci/run` in a fresh clone with an empty HOME took 19 min 30 s under `taskset -c 0,1` on 2026-12-22 (35.2 minutes of user time), against the 60-minute limit.
 
 On 2026-12-21, with four benches and two faults, the same script gave 47 s, 155 s and 405 s for the build, the tests and the block signoff on 2 cores, and a whole `.ci/run` took 10 min 37 s under `taskset -c 0,1`.
 

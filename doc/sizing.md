@@ -110,7 +110,7 @@ These are in `src/sizing/mod.rs`.
 
 `HOLD_WIRING` (0.063 fF/µm) and `OUTPUT_WIRING` (0.34 fF/µm), in `src/sizing/model.rs`, are the wiring of the drawn follower per µm of its width. They were taken from the extracted `track_hold` of the design sized before the top cell was drawn (follower 747 µm, sink 418.32 µm by 0.5 µm, 718.7 µA): 83 fF on each hold node, of which 36 fF couples to the output and follows the gate, and 290 fF on each output node, 187 fF of it to `vss` and 48 fF to `vdd`. That design measured 0.828 GHz at `slow_hot_low` after extraction against 1.115 GHz predicted. A second simulation of its follower at `slow_hot_low` on the schematic gave 7.94 mS from `.op` at 691 µA, where the model then gave 14.4 mS at 719 µA from the strong-inversion limit alone, so the two limits are now joined in series, which gives 7.6 mS. With both changes the sizing takes a narrower follower at more current and a minimum-length sink at 0.3 V of overdrive, whose drain diffusion no longer dominates the output node.
 
-`BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gave (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model. Doubling the input-side and `charge_bottom` devices for their voltages (*Pedestal*) added gate load, and the extracted sampler now gives 1.564, 1.412 and 1.696 V, 2 to 3 % below the model, which is left so.
+`BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gave (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model. Doubling the input-side and `charge_bottom` devices for their voltages (*Pedestal*) added gate load, and the extracted sampler then gave 1.564, 1.412 and 1.696 V, 2 to 3 % below the model, which is left so. The top cell, with the enlarged `trackb` driver, gives 1.571, 1.416 and 1.700 V (*Pedestal*).
 
 ## Predictions
 

@@ -34,7 +34,7 @@ On the shipped design the block is 182.5 µm by 58.1 µm, the follower cell 20.9
 
 ## Results
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (435 devices and 8 ports match).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (438 devices and 8 ports match).
 
 | Row | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
 |---|---|---|---|---|
