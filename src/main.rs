@@ -67,9 +67,9 @@ fn characterise(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-/// A frequency from its flag or else from the variable in which signoff passes the
-/// bench's condition to its post script.
-fn frequency(name: &str, given: Option<String>, flag: &str, variable: &str) -> Result<f64, String> {
+/// A number from its flag or else from the variable in which signoff passes the run's
+/// condition to its post script.
+fn condition(name: &str, given: Option<String>, flag: &str, variable: &str) -> Result<f64, String> {
     let text = given
         .or_else(|| std::env::var(variable).ok())
         .ok_or(format!("{name} needs {flag} or {variable}\n{USAGE}"))?;
@@ -120,10 +120,7 @@ fn measure(args: &[String]) -> Result<(), String> {
             let corner = corner
                 .or_else(|| std::env::var("SIGNOFF_CORNER").ok())
                 .ok_or(format!("stress needs --corner or SIGNOFF_CORNER\n{USAGE}"))?;
-            let text = vdd
-                .or_else(|| std::env::var("SIGNOFF_VDD").ok())
-                .ok_or(format!("stress needs --vdd or SIGNOFF_VDD\n{USAGE}"))?;
-            let vdd: f64 = text.trim().parse().map_err(|_| format!("vdd '{text}' is not a number"))?;
+            let vdd = condition(name, vdd, "--vdd", "SIGNOFF_VDD")?;
             let kit = match kit {
                 Some(name) => Kit::by_name(&name).map_err(|e| e.to_string())?,
                 None => stress::folder_kit(&folder).map_err(|e| e.to_string())?,
@@ -133,13 +130,13 @@ fn measure(args: &[String]) -> Result<(), String> {
             println!("largest: {}", stress.worst);
         }
         "feedthrough" => {
-            let fin = frequency(name, fin, "--fin", "SIGNOFF_FIN")?;
+            let fin = condition(name, fin, "--fin", "SIGNOFF_FIN")?;
             let feedthrough = hois::measure::tone::read_folder(&folder, fin).map_err(|e| e.to_string())?;
             println!("ft_db = {:.3}", feedthrough.ft_db);
         }
         _ => {
-            let fin = frequency(name, fin, "--fin", "SIGNOFF_FIN")?;
-            let fs = frequency(name, fs, "--fs", "SIGNOFF_FS")?;
+            let fin = condition(name, fin, "--fin", "SIGNOFF_FIN")?;
+            let fs = condition(name, fs, "--fs", "SIGNOFF_FS")?;
             let dynamic = hois::measure::dynamic::read_folder(&folder, fin, fs).map_err(|e| e.to_string())?;
             println!("sfdr_dbc = {:.3}", dynamic.sfdr_dbc);
             println!("sndr_db = {:.3}", dynamic.sndr_db);

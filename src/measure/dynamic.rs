@@ -72,10 +72,7 @@ impl Record {
     }
 
     fn differential(&self, time: f64) -> Result<f64, MeasureError> {
-        let outside = || MeasureError(format!("{}: {time:e} s lies outside the record", self.source));
-        let positive = interpolate(&self.time, &self.positive, time).ok_or_else(outside)?;
-        let negative = interpolate(&self.time, &self.negative, time).ok_or_else(outside)?;
-        Ok(positive - negative)
+        super::differential(&self.source, &self.time, &self.positive, &self.negative, time)
     }
 }
 

@@ -95,6 +95,14 @@ pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> Option<f64> {
     Some(values[before] + fraction * (values[after] - values[before]))
 }
 
+/// Positive less negative side at `at`, each interpolated linearly, an error outside the record.
+pub fn differential(source: &str, time: &[f64], positive: &[f64], negative: &[f64], at: f64) -> Result<f64, MeasureError> {
+    let outside = || MeasureError(format!("{source}: {at:e} s lies outside the record"));
+    let positive = interpolate(time, positive, at).ok_or_else(outside)?;
+    let negative = interpolate(time, negative, at).ok_or_else(outside)?;
+    Ok(positive - negative)
+}
+
 /// Times at which a clock crosses half its highest level, falling and then rising,
 /// each interpolated between its two samples.
 pub fn clock_crossings(source: &str, time: &[f64], clock: &[f64]) -> Result<(Vec<f64>, Vec<f64>), MeasureError> {

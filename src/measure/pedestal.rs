@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use super::{clock_crossings, interpolate, MeasureError, Waveform};
+use super::{clock_crossings, MeasureError, Waveform};
 
 /// how far before each clock crossing the differential voltage is read
 pub const SETTLE: f64 = 10e-12;
@@ -68,10 +68,7 @@ impl Record {
     }
 
     fn differential(&self, time: f64) -> Result<f64, MeasureError> {
-        let outside = || MeasureError(format!("{}: {time:e} s lies outside the record", self.source));
-        let positive = interpolate(&self.time, &self.positive, time).ok_or_else(outside)?;
-        let negative = interpolate(&self.time, &self.negative, time).ok_or_else(outside)?;
-        Ok(positive - negative)
+        super::differential(&self.source, &self.time, &self.positive, &self.negative, time)
     }
 }
 
