@@ -479,6 +479,26 @@ fn channel_refuses_crowded_stubs_and_a_missing_outer_net() {
 }
 
 #[test]
+fn channel_order_sets_the_tracks_from_the_row() {
+    let kit = sky130();
+    let level = |order: &[&str]| {
+        let mut channel = stub_channel(&[("a", 0), ("b", 10_000), ("c", 20_000)]);
+        channel.order(order);
+        let tracks = route_channel(&mut Layout::new(), &kit, &channel).unwrap();
+        let y = |net: &str| tracks.iter().find(|t| t.net == net).unwrap().rect.y0;
+        (y("a"), y("b"), y("c"))
+    };
+    let (a, b, c) = level(&["c", "a", "b"]);
+    assert!(c < a && a < b, "{c} {a} {b}");
+    let (a, b, c) = level(&["b", "a"]);
+    assert!(b < a && a < c, "{b} {a} {c}");
+    let mut missing = stub_channel(&[("a", 0)]);
+    missing.order(&["a", "nowhere"]);
+    let error = route_channel(&mut Layout::new(), &kit, &missing).unwrap_err();
+    assert!(error.0.contains("nowhere"), "{error}");
+}
+
+#[test]
 fn channel_refuses_a_terminal_beyond_its_track() {
     let kit = sky130();
     let w = Wiring::of(&kit, Layer::Met2).unwrap();

@@ -80,8 +80,9 @@ impl Cell for TrackHold {
     }
 }
 
-/// side risers beside the centre column, from the outer one inward
-const RISERS: [&str; 6] = ["dummy_gate", "vdd", "vss", "trackb", "track", "late"];
+/// side risers beside the centre column, from the outer one inward, `trackb` between the
+/// supplies: a phase beside it lifts it past the rails at the clock edges
+const RISERS: [&str; 6] = ["dummy_gate", "vdd", "trackb", "vss", "track", "late"];
 const RISER_PITCH: Nm = 800;
 /// how far a pin on a cell's bottom edge drops before its via to second metal
 const DROP: Nm = 600;
@@ -313,7 +314,8 @@ fn draw(cell: &TrackHold, kit: &Kit) -> Result<Layout, DrawError> {
     let [_, landing] = via(&mut layout, kit, Layer::Met2, x, y, [Along::Y, Along::X], "vdd")?;
     layout.add_net(Layer::Met3, Rect::new(landing.x0, supply.y0, supply.x0 + supply.width().min(OVERLAP), supply.y1), "vdd");
 
-    // channels
+    // channels, with trackb between the supplies and the bias beside ground
+    bottom.order(&["track", "late", "vdd", "trackb", "vss", "bias"]);
     let low = route_channel(&mut layout, kit, &bottom)?;
     let roof = [sampler_box.y1 + r.mim_to_unrelated_metal, follower_box.y1, clock_at.1 + clock_box.y1]
         .into_iter()

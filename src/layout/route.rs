@@ -59,6 +59,8 @@ pub struct Channel {
     pub reach: Vec<(String, Nm, Nm)>,
     /// a net that takes the track farthest from the row, alone
     pub outer: Option<String>,
+    /// nets that take the tracks nearest the row, one each and in this order
+    pub order: Vec<String>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -76,7 +78,14 @@ impl Channel {
             stubs: Vec::new(),
             reach: Vec::new(),
             outer: None,
+            order: Vec::new(),
         }
+    }
+
+    /// Gives these nets the tracks nearest the row in this order, so that a quiet net can
+    /// be placed between two that switch.
+    pub fn order(&mut self, nets: &[&str]) {
+        self.order = nets.iter().map(|n| n.to_string()).collect();
     }
 
     pub fn stub(&mut self, net: &str, x: Nm, from: Nm) {
@@ -161,11 +170,21 @@ pub fn route_channel(layout: &mut Layout, kit: &Kit, channel: &Channel) -> Resul
         }
     }
 
-    // pack by the left edge, the outer net last and alone
-    let mut order: Vec<usize> = (0..spans.len()).filter(|&i| Some(&spans[i].0) != channel.outer.as_ref()).collect();
-    order.sort_by_key(|&i| spans[i].1);
-    let mut ends: Vec<Nm> = Vec::new();
+    // ordered nets first, then pack by the left edge, the outer net last and alone
     let mut slot = vec![0usize; spans.len()];
+    let mut ends: Vec<Nm> = Vec::new();
+    for (k, net) in channel.order.iter().enumerate() {
+        let i = spans
+            .iter()
+            .position(|s| &s.0 == net)
+            .ok_or_else(|| DrawError(format!("the ordered net {net} has no terminal in the channel")))?;
+        slot[i] = k;
+    }
+    let reserved = channel.order.len();
+    let mut order: Vec<usize> = (0..spans.len())
+        .filter(|&i| Some(&spans[i].0) != channel.outer.as_ref() && !channel.order.contains(&spans[i].0))
+        .collect();
+    order.sort_by_key(|&i| spans[i].1);
     for &i in &order {
         let free = ends.iter().position(|&end| end + w.track_space <= spans[i].1);
         let k = match free {
@@ -176,11 +195,11 @@ pub fn route_channel(layout: &mut Layout, kit: &Kit, channel: &Channel) -> Resul
             }
         };
         ends[k] = spans[i].2;
-        slot[i] = k;
+        slot[i] = reserved + k;
     }
     if let Some(outer) = &channel.outer {
         match spans.iter().position(|s| &s.0 == outer) {
-            Some(i) => slot[i] = ends.len(),
+            Some(i) => slot[i] = reserved + ends.len(),
             None => return Err(DrawError(format!("the outer net {outer} has no terminal in the channel"))),
         }
     }
