@@ -127,7 +127,7 @@ pub fn drawn_diffusion(kit: &Kit, width: f64) -> (f64, f64) {
 }
 
 fn passives(kit: &Kit, corner: &Corner, root: &Path) -> Result<Vec<PathBuf>, CharacteriseError> {
-    match (kit.name, corner.passives) {
+    match (kit.name, corner.passives.as_str()) {
         (_, "nom") => Ok(Vec::new()),
         ("sky130", level @ ("high" | "low")) => Ok(["cap", "res"]
             .iter()
@@ -609,7 +609,7 @@ pub fn characterise(kit: &Kit, root: &Path, work: &Path) -> Result<Constants, Ch
             .corners
             .iter()
             .map(|corner| {
-                let folder = work.join(corner.name);
+                let folder = work.join(&corner.name);
                 scope.spawn(move || {
                     let figures = run_corner(kit, corner, root, &folder)?;
                     corner_constants(corner, &figures)

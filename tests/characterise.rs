@@ -7,7 +7,7 @@ use hois::characterise::{
     generated_line, off_current, pdk_root, square_law, thermal_density, Figures, DRAIN_SOURCE_FLOOR,
     FIT_RESIDUAL, FLICKER_EXPONENT_RANGE, OFF_RESOLUTION, PHI_RANGE, RELEASE_RESIDUAL, THERMAL_AGREEMENT,
 };
-use hois::kit::{Constants, Kit, MosKind};
+use hois::kit::{Constants, Corner, Kit, MosKind};
 
 const BOLTZMANN: f64 = 1.380649e-23;
 
@@ -307,6 +307,80 @@ fn command_reproduces_the_committed_file() {
     for corner in ["typical", "slow_hot_low", "fast_cold_high"] {
         assert!(folder.join("build/characterise/sky130").join(corner).join("characterise.log").is_file());
     }
+}
+
+// corners of the locked limits
+
+const LIMITS: &str = r#"kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "slow_cold_low"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+
+[[spec]]
+name = "bandwidth"
+figure = "track.bw_ghz"
+min = 1.0
+unit = "GHz"
+"#;
+
+fn corners_error(text: &str) -> String {
+    Corner::from_limits("sky130", text).unwrap_err().to_string()
+}
+
+#[test]
+fn limits_give_their_corners_and_nominal_passives() {
+    let corners = Corner::from_limits("sky130", LIMITS).unwrap();
+    let nominal = Corner { name: "typical".into(), process: "tt".into(), vdd: 1.8, temp: 27.0, passives: "nom".into() };
+    let cold = Corner { name: "slow_cold_low".into(), process: "ss".into(), vdd: 1.62, temp: -40.0, passives: "high".into() };
+    assert_eq!(corners, [nominal, cold]);
+}
+
+#[test]
+fn limits_without_a_corner_fail() {
+    let (head, _) = LIMITS.split_once("[[corner]]").unwrap();
+    let (_, spec) = LIMITS.split_once("[[spec]]").unwrap();
+    let error = corners_error(&format!("{head}[[spec]]{spec}"));
+    assert!(error.contains("sky130") && error.contains("no corner"), "{error}");
+    assert!(corners_error("kind = \"analog\"\n").contains("no corner"));
+}
+
+#[test]
+fn corner_lacking_a_field_fails_naming_it() {
+    for field in ["name", "process", "vdd", "temp"] {
+        let text: String = LIMITS.lines().filter(|l| !l.starts_with(&format!("{field} = "))).map(|l| format!("{l}\n")).collect();
+        let error = corners_error(&text);
+        assert!(error.contains(&format!("`{field}`")), "{field}: {error}");
+        let corner = if field == "name" { "corner 1" } else { "corner typical" };
+        assert!(error.contains(corner), "{field}: {error}");
+    }
+}
+
+#[test]
+fn unequal_passives_fail_on_sky130() {
+    let error = corners_error(&LIMITS.replace("cap = \"high\"", "cap = \"low\""));
+    for part in ["slow_cold_low", "'high'", "'low'", "sky130"] {
+        assert!(error.contains(part), "{part}: {error}");
+    }
+    let error = corners_error(&LIMITS.replace("cap = \"high\"\n", ""));
+    assert!(error.contains("slow_cold_low") && error.contains("none"), "{error}");
+}
+
+#[test]
+fn corner_listed_twice_fails() {
+    let error = corners_error(&LIMITS.replace("slow_cold_low", "typical"));
+    assert!(error.contains("typical") && error.contains("twice"), "{error}");
 }
 
 // constants against single-device runs

@@ -7,7 +7,7 @@ use std::sync::{Mutex, OnceLock};
 use hois::kit::Kit;
 
 /// what a patched copy needs to build and size, without build/ or target/
-const SOURCES: [&str; 7] = ["Cargo.toml", "Cargo.lock", "src", "kits", "benches", "perf", "specs"];
+const SOURCES: [&str; 8] = ["Cargo.toml", "Cargo.lock", "src", "kits", "signoff", "benches", "perf", "specs"];
 const SPEC: &str = "specs/track_hold_250m.toml";
 
 /// hois's exit status for a design written with a predicted miss

@@ -1,10 +1,12 @@
 pub mod constants;
+mod corner;
 mod layer;
 mod sky130;
 
 use std::fmt;
 
 pub use constants::{interpolate, Constants, ConstantsError, CornerConstants, DummyCharge, MimConstants, MosConstants, Release};
+pub use corner::{Corner, CornerError};
 pub use layer::Layer;
 
 use serde::{Deserialize, Serialize};
@@ -129,18 +131,6 @@ impl LayerMap {
     }
 }
 
-/// A signed-off corner, as the kit's signoff configuration lists it.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Corner {
-    pub name: &'static str,
-    pub process: &'static str,
-    pub vdd: f64,
-    /// degrees Celsius
-    pub temp: f64,
-    /// resistor and capacitor models: "nom", "high" or "low"
-    pub passives: &'static str,
-}
-
 #[derive(Clone, Debug)]
 pub struct Kit {
     pub name: &'static str,
@@ -148,6 +138,7 @@ pub struct Kit {
     /// model library under $PDK_ROOT, and the folder ngspice must run from to load it
     pub models: &'static str,
     pub model_root: &'static str,
+    /// the `[[corner]]` tables of the kit's locked limits, which the characterisation runs
     pub corners: Vec<Corner>,
     pub nmos: MosDevice,
     pub pmos: MosDevice,

@@ -1,16 +1,15 @@
 use super::{Corner, CutRule, Kit, Layer, LayerMap, MimDevice, MosDevice, MosKind, Rules, WireRule};
 
+const LIMITS: &str = include_str!("../../signoff/track_hold_sky130.limits.toml");
+
 pub fn kit() -> Kit {
     Kit {
         name: "sky130",
         signoff_name: "sky130",
         models: "sky130A/libs.tech/combined/sky130.lib.spice",
         model_root: "sky130A/libs.tech/combined",
-        corners: vec![
-            Corner { name: "typical", process: "tt", vdd: 1.8, temp: 27.0, passives: "nom" },
-            Corner { name: "slow_hot_low", process: "ss", vdd: 1.62, temp: 125.0, passives: "high" },
-            Corner { name: "fast_cold_high", process: "ff", vdd: 1.98, temp: -40.0, passives: "low" },
-        ],
+        // read on every lookup, so a lock that does not read fails every test
+        corners: Corner::from_limits("sky130", LIMITS).unwrap_or_else(|e| panic!("built-in {e}")),
         nmos: MosDevice {
             model: "sky130_fd_pr__nfet_01v8",
             kind: MosKind::N,

@@ -516,7 +516,7 @@ pub fn window(
 fn corners_of<'a>(kit: &Kit, constants: &'a Constants) -> Result<Vec<&'a CornerConstants>, SizingError> {
     kit.corners
         .iter()
-        .map(|c| Ok(constants.corner(c.name)?))
+        .map(|c| Ok(constants.corner(&c.name)?))
         .collect()
 }
 
