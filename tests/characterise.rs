@@ -288,6 +288,36 @@ fn committed_file_names_its_command_and_the_kit_corners() {
 }
 
 #[test]
+fn kit_and_constants_follow_the_locked_corners() {
+    let text = fs::read_to_string(root().join("signoff/track_hold_sky130.limits.toml")).unwrap();
+    let limits: toml::Value = text.parse().unwrap();
+    let locked: Vec<(String, String, f64, f64, String)> = limits["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|corner| {
+            let text = |key: &str| corner[key].as_str().unwrap().to_string();
+            let number = |key: &str| corner[key].as_float().or(corner[key].as_integer().map(|v| v as f64)).unwrap();
+            let level = |key: &str| corner.get(key).map_or("nom".to_string(), |v| v.as_str().unwrap().to_string());
+            assert_eq!(level("res"), level("cap"), "{}", text("name"));
+            (text("name"), text("process"), number("vdd"), number("temp"), level("res"))
+        })
+        .collect();
+
+    let kit = Kit::by_name("sky130").unwrap();
+    let built: Vec<_> =
+        kit.corners.iter().map(|c| (c.name.clone(), c.process.clone(), c.vdd, c.temp, c.passives.clone())).collect();
+    assert_eq!(built, locked);
+
+    // the constants carry no passives, so a lock that changes only those passes here
+    let expected: Vec<_> = locked.iter().map(|l| (l.0.clone(), l.1.clone(), l.2, l.3)).collect();
+    for (source, constants) in [("kits/sky130.toml", committed()), ("built-in constants", Constants::built_in(&kit).unwrap())] {
+        let measured: Vec<_> = constants.corner.iter().map(|c| (c.name.clone(), c.process.clone(), c.vdd, c.temp)).collect();
+        assert_eq!(measured, expected, "{source} is not at the locked corners: run make characterise");
+    }
+}
+
+#[test]
 fn passives_move_the_mim_capacitance() {
     let constants = committed();
     let area = |name: &str| constants.corner(name).unwrap().mim.area;
@@ -304,8 +334,8 @@ fn command_reproduces_the_committed_file() {
     let kept = fs::read_to_string(root().join("kits/sky130.toml")).unwrap();
     assert!(made == kept, "the committed kits/sky130.toml differs from a new run");
     assert!(made == Kit::by_name("sky130").unwrap().constants, "the constants built into hois differ from a new run");
-    for corner in ["typical", "slow_hot_low", "fast_cold_high"] {
-        assert!(folder.join("build/characterise/sky130").join(corner).join("characterise.log").is_file());
+    for corner in &Kit::by_name("sky130").unwrap().corners {
+        assert!(folder.join("build/characterise/sky130").join(&corner.name).join("characterise.log").is_file(), "{}", corner.name);
     }
 }
 
