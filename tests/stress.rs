@@ -450,6 +450,25 @@ fn mismatched_or_missing_definitions_fail() {
 fn corner_outside_the_constants_fails() {
     let folder = run_folder("corner", &nfet("x1", "d g 0 0"), &[("d", 1.0), ("g", 0.0)]);
     contains_all(&error_of(read_folder(&folder, &kit(), "nocorner", VDD)), &["nocorner", "typical", "slow_hot_low"]);
+
+    // a corner the lock gained
+    let dir = folder.to_str().unwrap();
+    let output = hois(&["measure", "stress", dir, "--vdd", "1.62"], &[("SIGNOFF_CORNER", "slow_cold_low")]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(String::from_utf8_lossy(&output.stdout).lines().next().unwrap(), "vmax_ratio = 0.6173");
+
+    let output = hois(&["measure", "stress", dir, "--corner", "nocorner", "--vdd", "1.8"], &[]);
+    assert!(!output.status.success() && output.stdout.is_empty());
+    contains_all(&String::from_utf8_lossy(&output.stderr), &["nocorner"]);
+}
+
+#[test]
+fn every_corner_of_the_kit_has_thresholds() {
+    let folder = run_folder("every_corner", &nfet("x1", "d g 0 0"), &[("d", 1.0), ("g", 0.0)]);
+    for corner in &kit().corners {
+        let stress = read_folder(&folder, &kit(), &corner.name, corner.vdd).unwrap_or_else(|e| panic!("{}: {e}", corner.name));
+        within(stress.vmax_ratio, 1.0 / corner.vdd, 1e-12);
+    }
 }
 
 #[test]
