@@ -346,7 +346,7 @@ fn size_command_prints_every_step_and_writes_its_files() {
     assert!(design.dummy.width > design.switch.width, "{design:?}");
     let predicted: toml::Value = toml::from_str(&std::fs::read_to_string(dir.join("predicted.toml")).unwrap()).unwrap();
     let corners = predicted["corner"].as_array().unwrap();
-    assert_eq!(corners.len(), 3);
+    assert_eq!(corners.len(), hois::kit::Kit::by_name("sky130").unwrap().corners.len());
     for corner in corners {
         for figure in ["track.bw_ghz", "noise.out_uv", "pedestal.range_mv", "pedestal.dummy_removed_mv", "feedthrough.ft_db", "dynamic.idd_ma"] {
             assert!(corner[figure].as_float().is_some_and(f64::is_finite), "{figure}");
