@@ -21,7 +21,7 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 
 | Command | Reads | Writes |
 |---|---|---|
-| `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT` | `kits/sky130.toml`, the device constants at each corner |
+| `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT`, at the corners of `signoff/track_hold_sky130.limits.toml` | `kits/sky130.toml`, the device constants at each corner |
 | `hois size specs/track_hold_250m.toml --kit sky130` | the specification and the constants of `kits/sky130.toml`, built into `hois` (`--constants FILE` reads another file) | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
 | `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point (common mode and reference current) |
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
@@ -60,7 +60,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Path | Contents |
 |---|---|
-| `src/kit/` | kit values: device names, corners, the layers and their GDS map, the rules the generators draw by, and the reader of the device constants |
+| `src/kit/` | kit values: device names, the corners read from the locked limits, the layers and their GDS map, the rules the generators draw by, and the reader of the device constants |
 | `src/characterise.rs` | the characterisation command and its fits |
 | `src/equations.rs` | the design equations of the track/hold method |
 | `src/spec.rs` | the specification file |

@@ -2,6 +2,8 @@
 
 The sizing takes its device constants from `kits/KIT.toml`, which is compiled into `hois` and which `hois characterise KIT` writes from ngspice runs on single devices at each signed-off corner of the kit. Every corner is one ngspice process, single-threaded, and the corners run at the same time. The process loads the kit's model library at the corner's process section, reads the capacitor and resistor parameter files of the corner's passives over it (`high` or `low`, nothing for `nom`), and sets the temperature and `vdd`. The measurements are six deck bodies in `benches/characterise/`, which a short header written by Hois includes together with the device sizes. Each body prints its figures as `name = value ...` lines, and Hois fits the constants from them.
 
+The corners are the `[[corner]]` tables of the kit's locked limits (`signoff/track_hold_sky130.limits.toml` on SKY130), which are compiled into `hois` as well. Each table gives the process section, `vdd`, the temperature and the passives. On SKY130 `res` and `cap` must be equal, because one pair of parameter files moves both, and a corner without them takes the nominal passives. A limits file without a corner, a corner that lacks its name, process, `vdd` or temperature, or unequal `res` and `cap` stops `hois` with a message that names the corner. The sizing and `hois measure stress` take their corners from the same tables.
+
 ## Devices
 
 Each MOS constant is measured on four devices at every corner.
@@ -44,7 +46,7 @@ The thermal density S_th is the drain current noise density less the model's own
 
 The pfet models give an exponent of 1.0 and the nfet models 0.84. The sizing integrates the gate-referred density S(f) = flicker / (W L f^exponent) between its limits.
 
-The models give a drain-source capacitance of an off channel slightly below zero at most corners (down to −7.4 % of the overlap, pfet at L = 0.15 µm, `slow_hot_low`). The value is written with its sign, and the feedthrough prediction takes its magnitude. A value below −25 % of the overlap fails the run. An off current below 1e-18 A, the resolution of the lowered gmin across 0.4 V, reads as zero (pfet at L = 0.5 µm, `fast_cold_high`), and a negative one beyond it fails the run.
+The models give a drain-source capacitance of an off channel slightly below zero at most corners (down to −6.6 % of the overlap, nfet at L = 0.5 µm, `fast_hot_low`). The value is written with its sign, and the feedthrough prediction takes its magnitude. A value below −25 % of the overlap fails the run. An off current below 1e-18 A, the resolution of the lowered gmin across 0.4 V, reads as zero (pfet at L = 0.5 µm, `fast_cold_high` and `slow_cold_low`), and a negative one beyond it fails the run.
 
 ## Checks
 
@@ -58,4 +60,4 @@ Three tests hold the constants against single-device runs at other sizes, all at
 make characterise
 ```
 
-This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. `hois size` reads the new constants once `hois` is built again, which `make sky130` does first. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice output of each corner are written to `build/characterise/sky130/CORNER/`. One run of `make characterise` for SKY130 on an 8-core machine took 4.4 s of wall time and 12.9 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly.
+This runs `hois characterise sky130`, which writes `kits/sky130.toml` (the output file can be changed with `--out FILE`). The first line of the file names the command that generated it. `hois size` reads the new constants once `hois` is built again, which `make sky130` does first. Models are loaded from `$PDK_ROOT`, `/opt/pdk` where it is not set. The header, the deck bodies and the ngspice output of each corner are written to `build/characterise/sky130/CORNER/`. One run of `hois characterise sky130` for the five SKY130 corners on an 8-core machine shared with other work took 29.8 s of wall time and 133 s of processor time. ngspice is deterministic, so a repeated run gives the committed file exactly. The corners of the committed file must be those of the locked limits, which `tests/characterise.rs` checks, so a new copy of the limits that changes a corner is followed by `make characterise`.
