@@ -35,8 +35,12 @@ pub struct Size {
 
 pub const SIZES: [Size; 2] = [
     Size { name: "short", width: 2.5, length: 0.15 },
-    Size { name: "long", width: 5.0, length: 0.5 },
+    Size { name: "long", width: 5.0, length: 0.2 },
 ];
+
+/// One finger of the held-off dummy as it is drawn. On fingers narrower than about 7 um
+/// the models make its charge follow the hold voltage three times as much at fast_hot_low.
+pub const DUMMY_SIZE: Size = Size { name: "dummy", width: 10.0, length: 0.15 };
 
 /// Source voltages of the triode sweep, in tenths of a volt, and the ones the threshold fit takes.
 const SOURCE_STEPS: usize = 11;
@@ -147,7 +151,7 @@ pub fn header(kit: &Kit, corner: &Corner, root: &Path, folder: &Path) -> Result<
     }
     text += &format!(".temp {}\n", corner.temp);
     text += &format!(".param vdd={}\n", corner.vdd);
-    for size in SIZES {
+    for size in SIZES.iter().chain([&DUMMY_SIZE]) {
         let (area, perimeter) = drawn_diffusion(kit, size.width);
         text += &format!(
             ".param w{name}={} l{name}={} a{name}={} p{name}={}\n",
@@ -523,7 +527,7 @@ pub fn corner_constants(corner: &Corner, figures: &Figures) -> Result<CornerCons
 
     let mim = fit_mim(MIM_SIDES, (figures.positive("mim_small", 1)?[0], figures.positive("mim_large", 1)?[0]))?;
 
-    let width = SIZES[0].width;
+    let width = DUMMY_SIZE.width;
     let mut dummy = Vec::new();
     for level in GATE_STEPS {
         let charge = figures.values(&format!("dummy_g{level}"), HOLD_STEPS)?;
@@ -541,7 +545,7 @@ pub fn corner_constants(corner: &Corner, figures: &Figures) -> Result<CornerCons
 
     let step = figures.values("release_step", SOURCE_STEPS)?;
     let short = mos.iter().find(|m| m.kind == MosKind::N && m.length == SIZES[0].length).expect("short nfet");
-    let switch_width = RELEASE_FINGERS * width;
+    let switch_width = RELEASE_FINGERS * SIZES[0].width;
     let charge: Vec<f64> = step
         .iter()
         .map(|v| -v * (RELEASE_HOLD + switch_width * short.junction) / switch_width)

@@ -280,7 +280,7 @@ fn committed_file_names_its_command_and_the_kit_corners() {
         assert_eq!(measured.vdd, corner.vdd);
         assert_eq!(measured.temp, corner.temp);
         assert_eq!(measured.mos.len(), 4);
-        for (kind, length) in [(MosKind::N, 0.15), (MosKind::N, 0.5), (MosKind::P, 0.15), (MosKind::P, 0.5)] {
+        for (kind, length) in [(MosKind::N, 0.15), (MosKind::N, 0.2), (MosKind::P, 0.15), (MosKind::P, 0.2)] {
             measured.mos(kind, length).unwrap();
         }
         assert_eq!(measured.dummy.len(), 7);
@@ -463,13 +463,13 @@ fn flicker_against_noise(deck: &str, kind: MosKind, length: f64, width: f64) {
 
 #[test]
 fn flicker_term_holds_against_a_wider_follower() {
-    flicker_against_noise("pfet_noise.sp", MosKind::P, 0.5, 20.0);
+    flicker_against_noise("pfet_noise.sp", MosKind::P, 0.2, 20.0);
     flicker_against_noise("pfet_noise.sp", MosKind::P, 0.15, 40.0);
 }
 
 #[test]
 fn flicker_term_holds_with_its_exponent_on_a_wider_nfet() {
-    flicker_against_noise("nfet_noise.sp", MosKind::N, 0.5, 20.0);
+    flicker_against_noise("nfet_noise.sp", MosKind::N, 0.2, 20.0);
     flicker_against_noise("nfet_noise.sp", MosKind::N, 0.15, 10.0);
 }
 

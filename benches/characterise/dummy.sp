@@ -1,8 +1,8 @@
-* charge drawn from the hold source by a dummy whose gate rises from 0 in 50 ps
+* charge drawn from the hold source by one dummy finger whose gate rises from 0 in 50 ps
 * instance xhN holds N/10 V, and level gN rises to N/10 V
 .subckt dummy_hold gate params: hold=0
 vhold hold 0 {hold}
-xdummy hold gate hold 0 sky130_fd_pr__nfet_01v8 w={wshort} l={lshort} ad={ashort} as={ashort} pd={pshort} ps={pshort}
+xdummy hold gate hold 0 sky130_fd_pr__nfet_01v8 w={wdummy} l={ldummy} ad={adummy} as={adummy} pd={pdummy} ps={pdummy}
 .ends
 
 .subckt dummy_level gate
