@@ -4,7 +4,7 @@ use hois::kit::{Constants, CornerConstants, MosKind};
 use hois::sizing::model::{self, Devices};
 use hois::sizing::Design;
 use hois::sizing::{
-    headroom, misses, pedestal_range, window, CornerFigures, Transistor, BOOST_RATIO, SINK_LENGTH,
+    choose, headroom, misses, pedestal_range, window, window_over, CornerFigures, Transistor, Window, BOOST_RATIO, SINK_LENGTH,
     HEADROOM_MARGIN, SWITCH_LENGTH, SWITCH_OVERDRIVE,
 };
 use hois::spec::Spec;
@@ -232,12 +232,16 @@ fn dummy_channel_is_zero_above_its_gate_less_threshold() {
 fn sky130_window_has_the_switch_in_triode() {
     let constants = constants();
     let corners: Vec<&CornerConstants> = constants.corner.iter().collect();
-    let found = window(&corners, MosKind::P, 0.15, 0.2, 0.15).unwrap();
+    // at slow_cold_low the p follower's threshold leaves its sink no room at the top of the swing
+    let found = window_over(&corners, MosKind::P, 0.15, 0.2, 0.15).unwrap();
     assert!(found.shortfall.is_none(), "{found:?}");
+    assert_eq!(found.left_out, ["slow_cold_low"], "{found:?}");
     assert!(found.width() >= 0.05 - 1e-9, "{found:?}");
+    let kept: Vec<&CornerConstants> = corners.iter().copied().filter(|c| c.name != "slow_cold_low").collect();
+    assert_eq!(window(&kept, MosKind::P, 0.15, 0.2, 0.15).unwrap().low, found.low);
 
     let middle = found.middle();
-    for corner in &corners {
+    for corner in &kept {
         let switch = corner.mos(MosKind::N, SWITCH_LENGTH).unwrap();
         let boosted = BOOST_RATIO / (BOOST_RATIO + 1.0) * corner.vdd;
         let overdrive = boosted - switch.vth(middle + 0.2);
@@ -246,12 +250,42 @@ fn sky130_window_has_the_switch_in_triode() {
 
     // one step past either edge, some corner leaves its region
     for common_mode in [found.low - 0.005, found.high + 0.005] {
-        let least = corners
+        let least = kept
             .iter()
             .map(|c| headroom(c, MosKind::P, 0.15, common_mode, 0.2, 0.15, 0.2).unwrap().0)
             .fold(f64::INFINITY, f64::min);
         assert!(least < 0.0, "{common_mode} V still has {least} V");
     }
+}
+
+#[test]
+fn the_window_over_most_corners_is_chosen_then_the_widest() {
+    let window = |low: f64, high: f64, left_out: &[&str]| Window {
+        kind: MosKind::P,
+        length: 0.15,
+        low,
+        high,
+        shortfall: None,
+        left_out: left_out.iter().map(|c| c.to_string()).collect(),
+    };
+    let short = |at: f64, margin: f64| Window { shortfall: Some((margin, at, "typical".into(), "input above ground")), ..window(at, at, &[]) };
+    let cases = [
+        (window(0.2, 0.25, &[]), window(0.1, 0.4, &["slow_cold_low"])),
+        (window(0.2, 0.25, &[]), window(0.2, 0.22, &[])),
+        (window(0.2, 0.25, &["typical"]), window(0.1, 0.4, &["typical", "slow_cold_low"])),
+        (short(0.3, -0.01), short(0.2, -0.05)),
+    ];
+    for (better, worse) in cases {
+        assert_eq!(choose(&[better.clone(), worse.clone()]), &better);
+        assert_eq!(choose(&[worse.clone(), better.clone()]), &better);
+    }
+    let constants = constants();
+    let forward: Vec<&CornerConstants> = constants.corner.iter().collect();
+    let backward: Vec<&CornerConstants> = constants.corner.iter().rev().collect();
+    assert_eq!(
+        window_over(&forward, MosKind::P, 0.15, 0.2, 0.15).unwrap(),
+        window_over(&backward, MosKind::P, 0.15, 0.2, 0.15).unwrap()
+    );
 }
 
 #[test]
@@ -461,20 +495,24 @@ fn worst_range(predicted: &Path) -> f64 {
 
 #[test]
 fn size_status_on_a_range_one_step_either_side_of_reach() {
+    // the full swing has no window at slow_cold_low, so both carry that headroom miss
     let dir = scratch("size_status");
+    let misses = |case: &str, out: &Path| {
+        let output = hois(&["size", case, "--kit", "sky130", "--out", out.to_str().unwrap()]);
+        let text = String::from_utf8_lossy(&output.stdout).to_string();
+        assert_eq!(output.status.code(), Some(PREDICTED_MISS), "{text}");
+        let missed: Vec<String> = text.lines().filter(|line| line.starts_with("predicted miss: ")).map(String::from).collect();
+        assert!(missed.iter().any(|m| m.starts_with("predicted miss: headroom at slow_cold_low: ")), "{text}");
+        missed
+    };
     let inside = dir.join("inside");
-    let out = hois(&["size", "tests/cases/sizing/range_just_inside.toml", "--kit", "sky130", "--out", inside.to_str().unwrap()]);
-    assert_eq!(out.status.code(), Some(0), "{}", String::from_utf8_lossy(&out.stdout));
-    assert!(String::from_utf8_lossy(&out.stdout).contains("predicted: every figure within its limit\n"));
+    assert_eq!(misses("tests/cases/sizing/range_just_inside.toml", &inside).len(), 1);
 
     let past = dir.join("past");
-    let out = hois(&["size", "tests/cases/sizing/range_just_past.toml", "--kit", "sky130", "--out", past.to_str().unwrap()]);
-    let text = String::from_utf8_lossy(&out.stdout);
-    assert_eq!(out.status.code(), Some(PREDICTED_MISS), "{text}");
-    let missed: Vec<&str> = text.lines().filter(|line| line.starts_with("predicted miss: ")).collect();
-    assert_eq!(missed.len(), 1, "{text}");
-    assert!(missed[0].starts_with("predicted miss: pedestal_range at slow_hot_low: pedestal.range_mv = "), "{text}");
-    assert!(missed[0].ends_with(" against max 2.37 mV"), "{text}");
+    let missed = misses("tests/cases/sizing/range_just_past.toml", &past);
+    assert_eq!(missed.len(), 2, "{missed:?}");
+    assert!(missed[0].starts_with("predicted miss: pedestal_range at slow_hot_low: pedestal.range_mv = "), "{missed:?}");
+    assert!(missed[0].ends_with(" against max 2.255 mV"), "{missed:?}");
     let design = Design::read(&past.join("design.toml")).unwrap();
     let predicted = std::fs::read_to_string(past.join("predicted.toml")).unwrap();
     assert!(predicted.contains("[[miss]]\nrow = \"pedestal_range\"\ncorner = \"slow_hot_low\""), "{predicted}");
@@ -482,7 +520,17 @@ fn size_status_on_a_range_one_step_either_side_of_reach() {
     // both sit on one design, whose worst range lies between the two limits
     assert_eq!(design, Design::read(&inside.join("design.toml")).unwrap());
     let range = worst_range(&past.join("predicted.toml"));
-    assert!(range > 2.37 && range <= 2.38, "worst range {range} mV: the two cases must move with the sizing's reach");
+    assert!(range > 2.255 && range <= 2.265, "worst range {range} mV: the two cases must move with the sizing's reach");
+}
+
+#[test]
+fn size_status_zero_where_every_figure_holds() {
+    let out = scratch("size_status_zero");
+    let output = hois(&["size", "tests/cases/sizing/narrow_input.toml", "--kit", "sky130", "--out", out.to_str().unwrap()]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert_eq!(output.status.code(), Some(0), "{text}");
+    assert!(text.contains("predicted: every figure within its limit\n"), "{text}");
+    assert!(!std::fs::read_to_string(out.join("predicted.toml")).unwrap().contains("[[miss]]"));
 }
 
 #[test]
@@ -490,7 +538,7 @@ fn window_and_misses_do_not_follow_the_corner_order() {
     let constants = constants();
     let forward: Vec<&CornerConstants> = constants.corner.iter().collect();
     let backward: Vec<&CornerConstants> = constants.corner.iter().rev().collect();
-    for (kind, length) in [(MosKind::P, 0.15), (MosKind::P, 0.5), (MosKind::N, 0.5)] {
+    for (kind, length) in [(MosKind::P, 0.15), (MosKind::P, 0.2), (MosKind::N, 0.2)] {
         assert_eq!(window(&forward, kind, length, 0.2, 0.15).unwrap(), window(&backward, kind, length, 0.2, 0.15).unwrap());
     }
 

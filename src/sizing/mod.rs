@@ -15,10 +15,11 @@ pub use predicted::{misses, CornerFigures, Miss, Predicted};
 
 /// switch and dummy length, the follower lengths tried, and the sink length, um
 pub const SWITCH_LENGTH: f64 = 0.15;
-pub const FOLLOWER_LENGTHS: [f64; 2] = [0.15, 0.5];
-pub const SINK_LENGTH: f64 = 0.15;
-/// widest fingers drawn
+pub const FOLLOWER_LENGTHS: [f64; 2] = [0.15, 0.2];
+pub const SINK_LENGTH: f64 = 0.2;
+/// widest fingers drawn; the dummy's are those the characterisation measured
 pub const SWITCH_FINGER: Nm = 2_500;
+pub const DUMMY_FINGER: Nm = (crate::characterise::DUMMY_SIZE.width * 1000.0) as Nm;
 pub const FOLLOWER_FINGER: Nm = 5_000;
 
 /// bootstrap devices and wiring on the switch gate, as a fraction of the switch gate
@@ -443,6 +444,8 @@ pub struct Window {
     pub high: f64,
     /// where there is none: the least shortfall, its common mode, corner and device
     pub shortfall: Option<(f64, f64, String, &'static str)>,
+    /// corners left out so that the others have a window, each a headroom miss
+    pub left_out: Vec<String>,
 }
 
 impl Window {
@@ -505,12 +508,56 @@ pub fn window(
         }
     }
     Ok(match best {
-        Some((low, high)) => Window { kind, length, low, high, shortfall: None },
+        Some((low, high)) => Window { kind, length, low, high, shortfall: None, left_out: Vec::new() },
         None => {
             let at = least.as_ref().map_or(0.0, |l| l.1);
-            Window { kind, length, low: at, high: at, shortfall: least }
+            Window { kind, length, low: at, high: at, shortfall: least, left_out: Vec::new() }
         }
     })
+}
+
+/// The window at every corner or, where there is none, at as many corners as allow one:
+/// the corner that limits the common mode of least shortfall is left out, one at a time.
+pub fn window_over(
+    corners: &[&CornerConstants],
+    kind: MosKind,
+    length: f64,
+    swing: f64,
+    follower_overdrive: f64,
+) -> Result<Window, SizingError> {
+    let mut kept = corners.to_vec();
+    let mut left_out = Vec::new();
+    loop {
+        let mut found = window(&kept, kind, length, swing, follower_overdrive)?;
+        match found.shortfall.clone() {
+            Some((_, _, corner, _)) if kept.len() > 1 => {
+                kept.retain(|c| c.name != corner);
+                left_out.push(corner);
+            }
+            _ => {
+                found.left_out = left_out;
+                return Ok(found);
+            }
+        }
+    }
+}
+
+/// The window over the most corners, then the widest, then the one of least shortfall.
+pub fn choose(windows: &[Window]) -> &Window {
+    windows
+        .iter()
+        .max_by(|a, b| {
+            b.left_out
+                .len()
+                .cmp(&a.left_out.len())
+                .then_with(|| a.width().partial_cmp(&b.width()).unwrap())
+                .then_with(|| {
+                    let sa = a.shortfall.as_ref().map_or(0.0, |s| s.0);
+                    let sb = b.shortfall.as_ref().map_or(0.0, |s| s.0);
+                    sa.partial_cmp(&sb).unwrap()
+                })
+        })
+        .expect("a window of at least one follower")
 }
 
 fn corners_of<'a>(kit: &Kit, constants: &'a Constants) -> Result<Vec<&'a CornerConstants>, SizingError> {
@@ -546,27 +593,22 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     let mut windows = Vec::new();
     for kind in [MosKind::P, MosKind::N] {
         for length in FOLLOWER_LENGTHS {
-            windows.push(window(&corners, kind, length, conditions.swing, follower_overdrive)?);
+            windows.push(window_over(&corners, kind, length, conditions.swing, follower_overdrive)?);
         }
     }
-    let chosen = windows
-        .iter()
-        .max_by(|a, b| {
-            a.width()
-                .partial_cmp(&b.width())
-                .unwrap()
-                .then_with(|| {
-                    let sa = a.shortfall.as_ref().map_or(0.0, |s| s.0);
-                    let sb = b.shortfall.as_ref().map_or(0.0, |s| s.0);
-                    sa.partial_cmp(&sb).unwrap()
-                })
-        })
-        .unwrap()
-        .clone();
+    let chosen = choose(&windows).clone();
     let mut lines = Vec::new();
     for w in &windows {
         lines.push(match &w.shortfall {
-            None => format!("{:?} follower of {} um: common mode {:.3} to {:.3} V", w.kind, w.length, w.low, w.high),
+            None if w.left_out.is_empty() => format!("{:?} follower of {} um: common mode {:.3} to {:.3} V", w.kind, w.length, w.low, w.high),
+            None => format!(
+                "{:?} follower of {} um: common mode {:.3} to {:.3} V, none at {}",
+                w.kind,
+                w.length,
+                w.low,
+                w.high,
+                w.left_out.join(", ")
+            ),
             Some((m, at, corner, device)) => format!(
                 "{:?} follower of {} um: no window, {:.0} mV short at {at:.3} V ({corner}, {device})",
                 w.kind,
@@ -1015,7 +1057,7 @@ fn draw(context: &Context, kit: &Kit, spec: &Spec, t: &Trial) -> Design {
         reference_current_ua: round(t.current / MIRROR_RATIO * 1e6, 1),
         feedthrough_cancel: false,
         switch: Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid),
-        dummy: Transistor::drawn(MosKind::N, t.dummy, SWITCH_LENGTH, SWITCH_FINGER, grid),
+        dummy: Transistor::drawn(MosKind::N, t.dummy, SWITCH_LENGTH, DUMMY_FINGER, grid),
         follower: Transistor::drawn(kind, t.follower, context.length, FOLLOWER_FINGER, grid),
         sink: Transistor::drawn(kind, t.sink, SINK_LENGTH, FOLLOWER_FINGER, grid),
         bootstrap: Bootstrap::scaled(Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid).width_um(), grid),

@@ -63,8 +63,8 @@ samples = 30
 [[row]]
 name = "pedestal_range"
 figure = "pedestal.range_mv"
-# one 0.01 mV step inside the least range the sizing reaches
-max = 2.38
+# one half step inside the least range the sizing reaches, 2.260 mV
+max = 2.265
 unit = "mV"
 
 [[row]]

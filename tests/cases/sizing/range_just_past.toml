@@ -63,8 +63,8 @@ samples = 30
 [[row]]
 name = "pedestal_range"
 figure = "pedestal.range_mv"
-# one 0.01 mV step past the least range the sizing reaches
-max = 2.37
+# one half step past the least range the sizing reaches, 2.260 mV
+max = 2.255
 unit = "mV"
 
 [[row]]
