@@ -15,7 +15,7 @@ pub struct Inverter {
 pub const INPUT_STAGE: Inverter = Inverter { n: 1_000, p: 2_000 };
 pub const PHASE_STAGE: Inverter = Inverter { n: 2_000, p: 4_000 };
 pub const TRACKB_STAGE: Inverter = Inverter { n: 4_000, p: 8_000 };
-pub const DELAY_STAGE: Inverter = Inverter { n: 420, p: 840 };
+pub const DELAY_STAGE: Inverter = Inverter { n: 1_000, p: 2_000 };
 /// the last delay stage holds the nor's input against its gate-drain coupling
 pub const DELAY_LAST: Inverter = INPUT_STAGE;
 pub const DELAY_STAGES: usize = 4;
