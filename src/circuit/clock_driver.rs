@@ -15,9 +15,9 @@ pub struct Inverter {
 pub const INPUT_STAGE: Inverter = Inverter { n: 1_000, p: 2_000 };
 pub const PHASE_STAGE: Inverter = Inverter { n: 2_000, p: 4_000 };
 pub const TRACKB_STAGE: Inverter = Inverter { n: 4_000, p: 8_000 };
-pub const DELAY_STAGE: Inverter = Inverter { n: 1_000, p: 2_000 };
-/// the last delay stage holds the nor's input against its gate-drain coupling
-pub const DELAY_LAST: Inverter = INPUT_STAGE;
+/// a minimum stage let its neighbours' gate-drain coupling lift its output past the
+/// supply at slow_cold_low, and the last one the nor's
+pub const DELAY_STAGE: Inverter = INPUT_STAGE;
 pub const DELAY_STAGES: usize = 4;
 pub const NOR_STAGE: Inverter = Inverter { n: 2_000, p: 4_000 };
 pub const RESET_WIDTH: Nm = 420;
@@ -50,15 +50,6 @@ impl ClockDriver {
     pub fn sides(&self, kit: &Kit) -> (Nm, Nm) {
         let grid = kit.rules.grid;
         (kit.mim.square_side(self.couple, grid), kit.mim.square_side(self.ground, grid))
-    }
-}
-
-/// Size of delay stage `stage`, counted from 1.
-pub fn delay_stage(stage: usize) -> Inverter {
-    if stage == DELAY_STAGES {
-        DELAY_LAST
-    } else {
-        DELAY_STAGE
     }
 }
 
@@ -97,7 +88,7 @@ impl Cell for ClockDriver {
         let mut from = "track".to_string();
         for stage in 1..=DELAY_STAGES {
             let to = format!("delay{stage}");
-            instances.extend(inverter(kit, &format!("delay{stage}"), delay_stage(stage), &from, &to)?);
+            instances.extend(inverter(kit, &format!("delay{stage}"), DELAY_STAGE, &from, &to)?);
             from = to;
         }
 
@@ -174,7 +165,7 @@ fn columns() -> Vec<[Option<Device>; 2]> {
     let mut from = "track".to_string();
     for stage in 1..=DELAY_STAGES {
         let to = format!("delay{stage}");
-        columns.push(inverter(delay_stage(stage), &from, &to));
+        columns.push(inverter(DELAY_STAGE, &from, &to));
         from = to;
     }
     columns.push([
