@@ -1,6 +1,6 @@
 use hois::circuit::{Cell, MimProbe, MosProbe, MosSize};
 use hois::kit::{Kit, MosKind};
-use hois::layout::{draw_mim, draw_mos, Layer, MosNets, MosSpec};
+use hois::layout::{draw_mim, draw_mos, draw_mos_quiet_drain, Layer, MosNets, MosSpec};
 
 fn sky130() -> Kit {
     Kit::by_name("sky130").unwrap()
@@ -133,4 +133,26 @@ fn via_stack_refuses_a_region_too_small() {
     let fits = hois::layout::Rect::new(0, 0, 600, 600);
     let metals = hois::layout::via_stack(&mut layout, &kit, Layer::Met1, Layer::Met3, fits, "n").unwrap();
     assert_eq!(metals.len(), 3);
+}
+
+#[test]
+fn quiet_drain_keeps_its_first_metal_to_the_via_pad() {
+    let kit = sky130();
+    let spec = mos(MosKind::N, 2_500, 150, 6);
+    let plain = draw_mos(&kit, &spec, &nets()).unwrap();
+    let quiet = draw_mos_quiet_drain(&kit, &spec, &nets()).unwrap();
+    let drain_metal = |layout: &hois::layout::Layout| -> Vec<hois::layout::Rect> {
+        layout.on(Layer::Met1).filter(|s| s.net.as_deref() == Some("d")).map(|s| s.rect).collect()
+    };
+    let via = kit.via_above(Layer::Met1);
+    for pad in drain_metal(&quiet.layout) {
+        assert!(pad.height() <= via.size + 2 * via.below.1 + 2 * kit.rules.grid, "{pad:?}");
+        assert!(pad.overlaps(&quiet.drain), "{pad:?} misses the drain bus");
+    }
+    assert_eq!(drain_metal(&quiet.layout).len(), drain_metal(&plain.layout).len());
+    assert!(drain_metal(&plain.layout).iter().all(|s| s.height() > 2 * via.size), "a plain drain runs along its finger");
+    // the source bus stays where the plain device has it
+    assert_eq!(quiet.source, plain.source);
+    let same = MosNets { gate: "g".into(), source: "d".into(), drain: "d".into() };
+    assert!(draw_mos_quiet_drain(&kit, &spec, &same).is_err());
 }

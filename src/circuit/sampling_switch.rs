@@ -1,6 +1,6 @@
 use super::{mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
 use crate::kit::{Kit, MosKind};
-use crate::layout::{draw_mos, tap_ring, DrawError, Layer, Layout, MosNets, Rect};
+use crate::layout::{draw_mos, draw_mos_quiet_drain, tap_ring, DrawError, Layer, Layout, MosNets, Rect};
 
 /// The sampling transistor from `in` to `hold`, and the dummy with source and drain on
 /// `hold`, each gate on its own pin.
@@ -41,7 +41,8 @@ impl Cell for SamplingSwitch {
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
-        let switch = draw_mos(
+        // the hold side drawn quiet: its input-to-hold wiring sets the feedthrough
+        let switch = draw_mos_quiet_drain(
             kit,
             &self.switch.spec(kit)?,
             &MosNets { gate: "gate".into(), source: "in".into(), drain: "hold".into() },

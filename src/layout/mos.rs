@@ -60,6 +60,21 @@ pub fn check_mos(kit: &Kit, spec: &MosSpec) -> Result<(), DrawError> {
 /// columns. Gates are joined below the diffusion, sources above it on first metal, and
 /// drains through vias on a second-metal bus across the middle of the diffusion.
 pub fn draw_mos(kit: &Kit, spec: &MosSpec, nets: &MosNets) -> Result<MosLayout, DrawError> {
+    draw(kit, spec, nets, false)
+}
+
+/// As `draw_mos`, with each drain's first metal cut down to one contact under its via,
+/// so that no first metal of the drain runs beside the sources along the fingers. The
+/// drains then gather on the local layer, which suits a switch whose drain must see
+/// little of its source.
+pub fn draw_mos_quiet_drain(kit: &Kit, spec: &MosSpec, nets: &MosNets) -> Result<MosLayout, DrawError> {
+    if nets.source == nets.drain {
+        return Err(DrawError("a quiet drain needs a source of another net".into()));
+    }
+    draw(kit, spec, nets, true)
+}
+
+fn draw(kit: &Kit, spec: &MosSpec, nets: &MosNets, quiet_drain: bool) -> Result<MosLayout, DrawError> {
     check_mos(kit, spec)?;
     let r = &kit.rules;
     let grid = r.grid;
@@ -133,10 +148,19 @@ pub fn draw_mos(kit: &Kit, spec: &MosSpec, nets: &MosNets) -> Result<MosLayout, 
         }
         let local = Rect::new(x, cut_span.0 - r.local_contact_end, x + cut.size, cut_span.1 + r.local_contact_end);
         layout.add_net(Layer::Local, meet_area(local, r.local.min_area, grid), net);
+        let cx = x + cut.size / 2;
+        if quiet_drain && j % 2 == 1 {
+            // one contact stacked under the via, and a pad that holds both
+            let contact = Rect::new(x, middle - mcon.size / 2, x + mcon.size, middle - mcon.size / 2 + mcon.size);
+            layout.add_net(Layer::LocalContact, contact, net);
+            let half = (mcon.size / 2 + mcon.above.1).max(via.size / 2 + via.below.1);
+            let pad = Rect::new(cx - stripe_width / 2, snap_down(middle - half, grid), cx - stripe_width / 2 + stripe_width, snap_up(middle + half, grid));
+            stripes.push((j, cx, meet_area(pad, met1.min_area, grid), net.clone()));
+            continue;
+        }
         for &y in &mys {
             layout.add_net(Layer::LocalContact, Rect::new(x, y, x + mcon.size, y + mcon.size), net);
         }
-        let cx = x + cut.size / 2;
         let low = (mys[0] - mcon.above.1).min(middle - via.size / 2 - via.below.1);
         let high = (*mys.last().unwrap() + mcon.size + mcon.above.1).max(middle + via.size / 2 + via.below.1);
         let stripe = Rect::new(cx - stripe_width / 2, snap_down(low, grid), cx - stripe_width / 2 + stripe_width, snap_up(high, grid));
@@ -144,7 +168,9 @@ pub fn draw_mos(kit: &Kit, spec: &MosSpec, nets: &MosNets) -> Result<MosLayout, 
     }
 
     let on_met2 = |j: Nm| one_net || j % 2 == 1;
-    let drain_top = stripes.iter().filter(|s| on_met2(s.0)).map(|s| s.2.y1).max().unwrap();
+    // the source bus clears a full drain stripe, quiet or not, so it never crosses the fingers
+    let full_top = snap_up((*mys.last().unwrap() + mcon.size + mcon.above.1).max(middle + via.size / 2 + via.below.1), grid);
+    let drain_top = stripes.iter().filter(|s| on_met2(s.0)).map(|s| s.2.y1).max().unwrap().max(full_top);
     let source_bus = if one_net {
         None
     } else {
