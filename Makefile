@@ -4,7 +4,7 @@ CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck clean
+.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck study-crossings clean
 
 all: sky130
 
@@ -55,6 +55,10 @@ study-pedestal: sky130
 study-crosscheck: sky130
 	signoff sim signoff/crosscheck_sky130.toml track_transient --samples 0
 	signoff sim signoff/crosscheck_sky130.toml feedthrough_ac --samples 0
+
+# every bench once on the extracted block at crossings the corners leave out
+study-crossings: sky130
+	signoff run signoff/crossings_sky130.toml
 
 clean:
 	rm -rf build
