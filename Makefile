@@ -4,7 +4,7 @@ CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck study-crossings clean
+.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck study-crossings study-devices clean
 
 all: sky130
 
@@ -55,6 +55,11 @@ study-pedestal: sky130
 study-crosscheck: sky130
 	signoff sim signoff/crosscheck_sky130.toml track_transient --samples 0
 	signoff sim signoff/crosscheck_sky130.toml feedthrough_ac --samples 0
+
+# the single-device studies behind the sink length and the dummy's finger width
+study-devices: sky130
+	signoff sim signoff/studies_sky130.toml sink_mirror --samples 0 --schematic
+	signoff sim signoff/studies_sky130.toml dummy_finger --samples 0 --schematic
 
 # every bench once on the extracted block at crossings the corners leave out
 study-crossings: sky130

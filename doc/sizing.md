@@ -1,6 +1,6 @@
 # Sizing
 
-Hois sizes one half of the track/hold from the specification in `specs/track_hold_250m.toml` and the device constants of `kits/KIT.toml`, which are built into `hois`, so it runs from any folder. The other half is its mirror image. The sizing works at the kit's three signed-off corners, and every step judges the quantity it sizes at the corner where it is worst. It always returns its best design. It refuses only a specification or a constants file that cannot be read, a kit it does not know, or constants written for another kit.
+Hois sizes one half of the track/hold from the specification in `specs/track_hold_250m.toml` and the device constants of `kits/KIT.toml`, which are built into `hois`, so it runs from any folder. The other half is its mirror image. The sizing works at the kit's signed-off corners, which it reads from the locked limits file built into `hois` (`signoff/track_hold_sky130.limits.toml`, five corners), and every step judges the quantity it sizes at the corner where it is worst. It always returns its best design. It refuses only a specification or a constants file that cannot be read, a kit it does not know, or constants written for another kit.
 
 ```
 hois size specs/track_hold_250m.toml --kit sky130 [--constants FILE] [--out DIR]
@@ -14,7 +14,7 @@ The command prints each step with its numbers and writes `design.toml` and `pred
 | 3 | design written, one or more predicted misses, each printed as a `predicted miss:` line and listed in `predicted.toml` |
 | 1 | input error: a specification or constants file that is missing, garbled or short of a field, an unknown kit, or constants of another kit. Nothing is written. |
 
-A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The shipped specification gives 3, for the predicted `pedestal_range` below. The two statuses of a design are held in `tests/sizing.rs` on the shipped specification with the `pedestal_range` limit at 2.38 mV and at 2.37 mV, one step either side of the 2.375 mV that the sizing reaches at `slow_hot_low`.
+A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The shipped specification gives 3, for the predicted `pedestal_range` and the headroom at `slow_cold_low` below. `tests/sizing.rs` holds the statuses on three cases: the shipped specification with the `pedestal_range` limit at 2.265 mV and at 2.255 mV, half a step either side of the 2.260 mV that the sizing reaches at `slow_hot_low` (one design, the headroom miss in both, the range miss in the second), and a specification with a 0.3 Vpp input, which has a window at every corner and gives 0.
 
 ## Steps
 
@@ -23,14 +23,14 @@ A failed write also ends with 1. `make sky130` runs the command and builds the v
 | 1. Headroom | follower type and length, input common mode | every corner |
 | 2. Search | hold capacitor, own output capacitor, switch pole, follower overdrive | every corner |
 | 3. Noise budget | three terms of the output noise | every corner, worst taken |
-| 4. Bandwidth split | switch and follower poles by the exact two-pole condition | `slow_hot_low` |
+| 4. Bandwidth split | switch and follower poles by the exact two-pole condition | `slow_hot_low`, the corner of least predicted bandwidth |
 | 5. Switch | switch width, boost capacitor | `slow_hot_low` |
 | 6. Pedestal | dummy gate level V_DH, dummy width and the divider that makes V_DH | `typical` for the width and the divider, every corner for V_DH |
 | 7. Feedthrough | cancellation devices or none | `typical` |
 | 8. Follower | follower and sink widths, follower current, reference current | `slow_hot_low` |
 | 9. Current | mean supply current | every corner |
 
-**Headroom.** For each follower type (P with its body on its source, N with its body on ground) and each characterised length (0.15 and 0.5 µm), the common mode is stepped in 5 mV from 0 to the lowest supply. A common mode is in the window when every condition below holds with 50 mV of margin at every corner, over the whole swing of ±0.2 V on each side. The widest window is taken, at its middle. Where no type has a window, the common mode of least shortfall is taken and the shortfall is a predicted miss.
+**Headroom.** For each follower type (P with its body on its source, N with its body on ground) and each characterised length (0.15 and 0.2 µm), the common mode is stepped in 5 mV from 0 to the lowest supply. A common mode is in the window when every condition below holds with 50 mV of margin at every corner, over the whole swing of ±0.2 V on each side. Where a type has no window at every corner, the corner that limits its common mode of least shortfall is left out, one corner at a time, until the others have a window. The window over the most corners is taken, then the widest, at its middle, and each corner left out is a predicted headroom miss with its shortfall there. Where no type has a window at even one corner, the common mode of least shortfall is taken.
 
 | Condition | Test |
 |---|---|
@@ -42,6 +42,8 @@ A failed write also ends with 1. `make sky130` runs the command and builds the v
 | follower in saturation | its overdrive across the follower at the extreme output |
 
 The follower is assumed at 0.15 V of overdrive here. Once it is sized, the headroom is worked again with its own overdrive and written to the predictions.
+
+At `slow_cold_low` (ss, 1.62 V, −40 °C) the p follower's characterised threshold of 0.97 V leaves its sink no window, so the SKY130 design takes the window of the other four corners and names that corner. The extracted block's sink there keeps 0.23 V across it at the top of the swing against a saturation voltage of about 0.15 V (a DC run of the follower and mirror at 0.48 V on the hold node), and the block meets every row at that corner (*Track/hold top*).
 
 **Search.** Each trial fixes the hold capacitor (0.4 to 1.8 pF in 0.1 pF), the own output capacitor (0 to 2 pF in 0.1 pF), the switch pole (1.1 to 4 times the bandwidth aim, 16 steps), the follower overdrive (0.15, 0.1 and 0.07 V) and the bandwidth aim (1.00, 1.02 and 1.05 times 1.1 GHz). The follower pole follows from the exact two-pole condition. The switch width, boost capacitor, follower, sink and dummy are then found together in twelve passes, since each loads the nodes the others see. Every trial is drawn on the grid and judged as drawn. A trial is met when, at every corner, each figure is within its aim.
 
@@ -98,8 +100,9 @@ These are in `src/sizing/mod.rs`.
 | `BOOST_RATIO` | 8 | boost capacitor over all it drives |
 | `SWITCH_OVERDRIVE` | 0.3 V | least switch overdrive at the top of the swing |
 | `HEADROOM_MARGIN` | 50 mV | region margin of every device |
-| `SINK_LENGTH` | 0.15 µm | sink length |
+| `SINK_LENGTH` | 0.2 µm | sink length, and the bias mirror's |
 | `SINK_OVERDRIVE` | 0.3 V | sink overdrive at `slow_hot_low` |
+| `DUMMY_FINGER` | 10 µm | widest dummy finger, the width the characterisation measures |
 | `SLEW_FACTOR` | 4 | follower current over the peak current of the full-scale tone into the output |
 | `MIRROR_RATIO` | 4 | follower current over reference current |
 | `DUMMY_SPREAD` | 0.1 | dummy charge spread over the swing, as a part of the pedestal limit |
@@ -108,7 +111,7 @@ These are in `src/sizing/mod.rs`.
 | `DIVIDER_GROUND` | 1 | the divider's capacitor to ground over both dummies' gate capacitance |
 | `TURN_ON_RATIO`, `CHARGE_TOP_RATIO`, `INPUT_SIDE_RATIO`, `CHARGE_BOTTOM_RATIO`, `PULL_DOWN_RATIO`, `TURN_ON_GATE_RATIO` | 0.6, 0.4, 0.6, 0.4, 0.3, 0.1 | bootstrap device widths over the switch width (`turn_on`, `charge_top`, `input_side`, `charge_bottom`, `cascode` and `pull_down`, `release` and `start`) |
 
-`HOLD_WIRING` (0.063 fF/µm) and `OUTPUT_WIRING` (0.34 fF/µm), in `src/sizing/model.rs`, are the wiring of the drawn follower per µm of its width. They were taken from the extracted `track_hold` of the design sized before the top cell was drawn (follower 747 µm, sink 418.32 µm by 0.5 µm, 718.7 µA): 83 fF on each hold node, of which 36 fF couples to the output and follows the gate, and 290 fF on each output node, 187 fF of it to `vss` and 48 fF to `vdd`. That design measured 0.828 GHz at `slow_hot_low` after extraction against 1.115 GHz predicted. A second simulation of its follower at `slow_hot_low` on the schematic gave 7.94 mS from `.op` at 691 µA, where the model then gave 14.4 mS at 719 µA from the strong-inversion limit alone, so the two limits are now joined in series, which gives 7.6 mS. With both changes the sizing takes a narrower follower at more current and a minimum-length sink at 0.3 V of overdrive, whose drain diffusion no longer dominates the output node.
+`HOLD_WIRING` (0.063 fF/µm) and `OUTPUT_WIRING` (0.34 fF/µm), in `src/sizing/model.rs`, are the wiring of the drawn follower per µm of its width. They were taken from the extracted `track_hold` of the design sized before the top cell was drawn (follower 747 µm, sink 418.32 µm by 0.5 µm, 718.7 µA): 83 fF on each hold node, of which 36 fF couples to the output and follows the gate, and 290 fF on each output node, 187 fF of it to `vss` and 48 fF to `vdd`. That design measured 0.828 GHz at `slow_hot_low` after extraction against 1.115 GHz predicted. A second simulation of its follower at `slow_hot_low` on the schematic gave 7.94 mS from `.op` at 691 µA, where the model then gave 14.4 mS at 719 µA from the strong-inversion limit alone, so the two limits are now joined in series, which gives 7.6 mS. With both changes the sizing takes a narrower follower at more current and a short sink at 0.3 V of overdrive, whose drain diffusion no longer dominates the output node.
 
 `BOOT_PARASITIC` was 0.5 until the bootstrap was drawn. The extracted `sampler` of the design sized with 0.5 (boost capacitor 210.6 fF) gave a switch gate-source voltage of 1.469 V at the common mode at `typical`, at the end of the last track phase of the pedestal bench, against 1.595 V from the model. The devices on the gate and the boosted plate, and about 10 fF and 12 fF of wiring on them, come to 1.6 times the switch gate, which the model then reproduces. With 1.6 the sizing takes a boost capacitor of 365.1 fF, and the extracted sampler gave (`pedestal.switch_vgs_mv`) 1.580, 1.418 and 1.719 V at `typical`, `slow_hot_low` and `fast_cold_high`, against 1.595, 1.435 and 1.754 V from the model. Doubling the input-side and `charge_bottom` devices for their voltages (*Pedestal*) added gate load, and the extracted sampler then gave 1.564, 1.412 and 1.696 V, 2 to 3 % below the model, which is left so. The top cell, with the enlarged `trackb` driver, gives 1.571, 1.416 and 1.700 V (*Pedestal*).
 
