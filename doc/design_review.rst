@@ -1,7 +1,7 @@
 Design review
 =============
 
-The proof block of Hois is a differential track/hold in which each half has a bootstrapped NMOS sampling switch, a dummy switch on the hold node, a MIM hold capacitor and a source follower. Two reviews of its plan, *Hois architecture*, filed the cases below. This page lists every finding with the fix that the plan took and the test or run that will cover it. A finding stays in the pending list as a ``hois:review:`` row until that test or run exists.
+The proof block of Hois is a differential track/hold in which each half has a bootstrapped NMOS sampling switch, a dummy switch on the hold node, a MIM hold capacitor and a source follower. Three reviews of its plan, *Hois architecture*, filed the cases below. This page lists every finding with the fix that the plan took and the test or run that will cover it. A finding stays in the pending list as a ``hois:review:`` row until that test or run exists.
 
 First review
 ------------
@@ -47,37 +47,37 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - A first fix made the worst step over the range a stretch row, which eased the pedestal row, and was withdrawn. The dummy is now held below threshold and cancels with its overlap capacitance (S1 below), which removes the conflict. ``pedestal_range`` (``range_mv`` at most 2 mV over −0.4, 0 and +0.4 V differential) is binding on both kits beside ``pedestal`` and ``pedestal_mismatch``.
      - ``pedestal`` bench printing ``diff_mv`` and ``range_mv``, and the binding ``pedestal_range`` row at three corners
-     - built: the held-off dummy, and ``pedestal`` printing both figures with the binding ``pedestal_range`` at three corners on the extracted top (*Pedestal*)
+     - built: the held-off dummy, and ``pedestal`` printing both figures with the binding ``pedestal_range`` at the five corners on the extracted top (*Pedestal*)
    * - R6
      - A bootstrapped dummy gate fails both ways. Boosted from the hold node it cancels no channel charge and ``dummy_removed`` goes uncaught, and boosted from the input it couples the input into the held sample at −37 dB.
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all three corners on the extracted top (22.8 to 30.8 mV, *Pedestal*)
+     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all five corners on the extracted top (23.6 to 35.4 mV, *Pedestal*)
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious
      - The figure is the largest \|Vgs\|, \|Vgd\| or \|Vds\| of any MOS over the ``dynamic`` stimulus, divided by the corner's own supply and held to 1.1. Gate to bulk counts only while the channel is not inverted.
      - ``stress`` bench at all corners on the clean block, and a patch removing the pull-down cascode that must fail it
-     - built: ``stress`` on the extracted top at three corners (at most 1.078), and the ``cascode_removed`` fault caught at all three (1.119 to 1.216, *Dynamic and stress benches*)
+     - built: ``stress`` on the extracted top at the five corners (at most 1.096), and the ``cascode_removed`` fault caught at all five (1.110 to 1.205, *Dynamic and stress benches*)
    * - R8
      - The noise budget left out follower flicker noise from 10 kHz and the noiseless source resistors, so a design filled to 250 µV measures about 270 µV.
      - serious
      - The budget has three terms, follower and sink flicker noise to the follower pole, follower and sink thermal noise on the output capacitance, and switch noise kT/C_H · R_on/(R_on + r_src). The characterisation measures γ and the flicker coefficient per kit and corner, and the noise compare bound is ±15 %.
      - Characterisation ``.noise`` of single devices at each corner within 25 % of the fitted flicker term, and the ``noise`` bench at ``slow_hot_low`` and ``fast_cold_high``
-     - built: the characterisation ``.noise`` check on four devices, and the ``noise`` bench at all three corners on the extracted top (at most 186.0 µV)
+     - built: the characterisation ``.noise`` check on four devices, and the ``noise`` bench at all five corners on the extracted top (at most 190.3 µV)
    * - R9
      - The root-sum-square bandwidth split overstates two real poles by 7 to 9 %, so a block sized to 1 GHz fails the bandwidth row at the corner it was sized at.
      - serious
      - ``rss_bandwidth`` is kept with its reproduction test, but the sizing uses the exact two-pole condition in ``two_pole_bandwidth``. The bandwidth compare bound is ±10 %.
      - Unit test giving 0.910 GHz for two poles at 1.414 GHz, and ``track`` at ``slow_hot_low`` against the exact prediction
-     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.205 GHz against 1.096 GHz predicted); ``hois compare``, which holds them, not yet
+     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.185 GHz against 1.097 GHz predicted); ``hois compare``, which holds them, not yet
    * - R10
      - CI was budgeted for 8 cores, and on the 2-core machine the two signoff runs need up to 80 minutes against the 60-minute limit.
      - serious
      - The budget is set in core-minutes for 2 cores, with 15 minutes of serial steps, 80 core-minutes for both signoff runs and a ceiling per bench. Supply current is read from the ``dynamic`` run, ``feedthrough_mismatch`` takes 10 samples and the pedestal inputs share one run.
      - ``.ci/run`` under ``taskset -c 0,1`` with per-bench times from ``report.json``, recorded with the command that made them
-     - SKY130: per-bench times of all six benches on the extracted top, and every CI step under ``taskset -c 0,1``, recorded (*CI budget*); the SG13G2 run and its stand-in figures not yet
+     - SKY130: per-bench times of all six benches on the extracted top, and every CI step under ``taskset -c 0,1`` at five corners, recorded (*CI budget*); the SG13G2 run and its stand-in figures not yet
 
 Second review
 -------------
@@ -101,7 +101,7 @@ The second review filed one case against the dummy switch. It concerns the bindi
      - With a 10 µm switch on 1 pF, ``range_mv`` is 3.02 with the plain dummy and 0.74 without a dummy. The range is proportional to switch width per hold capacitance, so 2 mV allows 6.6 µm/pF with the plain dummy. R_on at the slow corner is 127 Ω for 10 µm (1.27 kΩ·µm), which keeps the switch pole below 0.83 GHz for any C_H at that ratio. A dummy held off at 0.4 V and sized to 59.6 µm gives a ``range_mv`` of 0.89.
      - The dummy is held below threshold over the whole swing and cancels with its overlap capacitance, as the dummy switch rule below gives. ``pedestal_range`` is binding (R5).
      - The dummy study deck, the ``pedestal`` bench's ``range_mv`` at three corners on the extracted block, and ``dummy_removed`` caught
-     - built: the study run, the dummy of the rule, ``range_mv`` at three corners on the extracted top (at most 1.506 mV) and ``dummy_removed`` caught (*Pedestal*)
+     - built: the study run, the dummy of the rule, ``range_mv`` at the five corners on the extracted top (at most 1.790 mV) and ``dummy_removed`` caught (*Pedestal*)
 
 The study deck is ``benches/studies/dummy_charge.sp``. It loads the models from the kit root in ``$PDK_ROOT``, which the Makefile sets to ``/opt/pdk`` where it is not given. Every figure in this section comes from one run of it, from the repository root, which took 15 s on one core and writes ``build/studies/dummy_charge.log``::
 
@@ -183,6 +183,52 @@ The same run loads the slow corner (ss, 1.62 V, 125 °C) for one switch of 10 µ
    * - 0.55
      - 127.3
      - 1.045
+
+Third review
+------------
+
+The third review, *Design review of the architecture* (Third review: corners, sizes and cancellation), read the plan's two new corners on both kits, the sizes set, the drawn-coupling feedthrough model and the cancellation cell's drawing. Every finding was rated serious, and no limit, corner, sample count or gate was eased to answer it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 22 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - C1
+     - Two more corners take the SKY130 run from about 37 to 47 core-minutes and SG13G2 the same, about 94 against the 80 core-minutes that both runs share.
+     - serious
+     - The budget stays. A shorter settling before the first held sample of ``dynamic`` and fault builds that reuse ``target/`` bring the runs within it, and the sizes set has its own line of 5 core-minutes a kit.
+     - The five-corner SKY130 run under ``taskset -c 0,1`` with the projection for both kits, in the CI budget
+     - built: the five-corner run and the projection (*CI budget*)
+   * - C2
+     - A row that misses at a new corner and goes on the pending list stops gating the corners where it is met, and ``cascode_removed`` needs ``device_stress`` to pass on the clean block.
+     - serious
+     - The lock is copied in the change that mends the design. A row still missing at a new corner stays pending beside an own row of the same figure and limit, restricted to the corners where it is met.
+     - The corners repair's run at five corners with every fault caught
+     - built: every row met at the five corners on the extracted block, so no row went pending, and all three faults caught at every corner (*Track/hold top*)
+   * - C3
+     - Two crossings beyond the new corners missed before (sf, 1.62 V, 125 °C and ss, 1.98 V, 125 °C), and the crossing study left out transistors against passives.
+     - serious
+     - Both are run once after the mend, and a miss stands as a ``hois:study:crossings`` row. The crossing study adds slow transistors with low passives and fast with high.
+     - The corners repair's two crossing runs, and the crossing study's table
+     - the two crossing runs built (``make study-crossings``, *Track/hold top*), the range at ss, 1.98 V, 125 °C listed; the crossing study not yet
+   * - C4
+     - With cancellation the feedthrough is the difference of two couplings of about 2.8 fF, so a model that sees equal paths predicts −125 dB or less against perhaps −76 dB.
+     - serious
+     - Both paths are taken from the drawn geometry, the cancelling path's cross-over route included. The cancelled figure keeps the ±6 dB bound, and the ``cancel_same_side`` figure is predicted too.
+     - ``hois compare`` on the cancelled block and on the fault run
+     - not yet
+   * - C5
+     - At SG13G2 ``slow_cold_low`` an NMOS follower needs a common mode near 1.01 V, which takes the input top to about 1.21 V and the hold-mode gate-drain voltage of the switch past the stress limit.
+     - serious
+     - The headroom window also keeps the top of the input within 1.1 times the corner's supply, and no window is a named miss with a written design (status 3). The SG13G2 headroom study covers all five corners.
+     - The SG13G2 headroom study at five corners
+     - not yet
 
 Dummy switch rule
 -----------------

@@ -6,7 +6,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` from `in` to `hold`, and the dummy with source and drain on `hold`, in one substrate tap ring on `vss` |
+| `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` from `in` to `hold`, its hold side drawn with first metal only under its vias, and the dummy with source and drain on `hold`, in one substrate tap ring on `vss` |
 | `hold_capacitor` | `hold`, `vss` | square `cap_mim_m3_1` of the hold capacitance, top plate on met4 to `hold`, bottom plate on met3 to `vss` |
 | `bootstrap` | `in`, `gate`, `track`, `trackb`, `late`, `vdd`, `vss` | boost `cap_mim_m3_1` and eight MOS that hold the switch gate at the input plus the boost capacitor's charge in track, and pull it down through a cascode in hold |
 | `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` and `hold_capacitor` |
@@ -15,7 +15,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `bias` | `ibias`, `bias`, `vdd`, `vss` | an n diode that sinks the reference current, an n device that draws it again from the p diode on `bias`, whose gate the followers' sinks mirror |
 | `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.0 µm by 0.15 µm in six fingers, a dummy of 148.2 µm in 60 fingers and a hold capacitor of 0.4 pF. The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, `doc/small_signal.md` the track, noise and feedthrough benches, and `doc/dynamic.md` the dynamic and stress benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.08 µm by 0.15 µm in eight fingers, a dummy of 149.04 µm in 16 fingers, a p sink of 114.84 µm by 0.2 µm under each follower and a hold capacitor of 0.4 pF. It meets every row of the specification after extraction at the five corners of the locked limits (`doc/track_hold.md`). The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, `doc/small_signal.md` the track, noise and feedthrough benches, and `doc/dynamic.md` the dynamic and stress benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 
@@ -41,7 +41,7 @@ make          # builds hois, sizes the SKY130 design and writes every view into 
 make test     # Rust tests, then signoff on both configurations, then prints signoff/pending
 ```
 
-`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`).
+`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`). `make study-devices` runs the single-device studies behind the sink length and the dummy's finger width at every corner (`doc/sizing.md`), and `make study-crossings` runs every bench once on the extracted block at crossings of the ranges that the corners leave out (`doc/track_hold.md`).
 
 `.ci/run` installs the Debian packages and crates that these use and then calls `make test`. `make bench` reports how long Hois takes to write every view of one kit.
 

@@ -36,20 +36,22 @@ Because the noise is in the same samples, the largest bin other than the signal 
 
 ## Results
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the extracted `track_hold` of the current design (*Sizing*), gave:
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, at the five corners of the locked limits on the extracted `track_hold` of the current design (*Sizing*), gave:
 
-| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
-|---|---|---|---|---|
-| `dynamic.sfdr_dbc` | 74.16 | 72.85 | 76.30 | ≥ 55 dBc |
-| `dynamic.sndr_db` (stretch) | 62.77 | 60.90 | 64.41 | ≥ 56 dB |
-| `dynamic.idd_ma` | 2.424 | 2.429 | 2.821 | ≤ 3 mA |
-| `dynamic.idd_ma` predicted | 2.582 | 2.554 | 2.611 | |
-| `stress.vmax_ratio` | 1.070 | 1.078 | 1.061 | ≤ 1.1 |
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
+|---|---|---|---|---|---|---|
+| `dynamic.sfdr_dbc` | 73.94 | 69.59 | 76.21 | 70.44 | 67.81 | ≥ 55 dBc |
+| `dynamic.sndr_db` (stretch) | 62.39 | 60.77 | 64.62 | 60.54 | 62.67 | ≥ 56 dB |
+| `dynamic.idd_ma` | 2.402 | 2.410 | 2.509 | 2.606 | 1.880 | ≤ 3 mA |
+| `dynamic.idd_ma` predicted | 2.611 | 2.583 | 2.640 | 2.588 | 2.585 | |
+| `stress.vmax_ratio` | 1.073 | 1.081 | 1.062 | 1.075 | 1.096 | ≤ 1.1 |
 
-At `typical` and `fast_cold_high` the figure is set by `trackb` on the gate of a pull-down, 1.926 V and 2.101 V, which the rising `track` still lifts past the supply at the start of track. At `slow_hot_low` it is set at 33 ps, as the first clock edge leaves the operating point at time zero. The supply current is 6 % and 5 % below the prediction at `typical` and `slow_hot_low`, and 8 % above it at `fast_cold_high`. A second run at `typical` (`signoff sim signoff/track_hold_sky130.toml dynamic --corner typical --samples 0`) gave the same three figures to the last digit, since the noise repeats under the seed.
+At every corner but `slow_cold_low` the stress figure is set by the gate-drain voltage of the nor's n device on the last delay node (1.932 V at `typical`, 0.39 ns into a hold phase). At `slow_cold_low` it is set by the last delay stage's n device, 1.776 V gate to drain, 0.52 ns into a track phase. The supply current at `slow_cold_low` is 27 % below the prediction: there the follower's threshold takes the output to 1.19 V at the common mode, the sink keeps 0.41 V and carries 0.6 mA (*Sizing*, Five corners). A second run at `typical` (`signoff sim signoff/track_hold_sky130.toml dynamic --corner typical --samples 0`) on the three-corner design gave the same three figures to the last digit, since the noise repeats under the seed.
 
-The `cascode_removed` fault (`tests/faults/cascode_removed.patch`) puts the drain of each bootstrap's gate pull-down on the switch gate instead of on its cascode, which stays drawn with its source on a net of its own. The patched block passes DRC and LVS. Its stress runs gave 1.170, 1.216 and 1.119 at the three corners, across the pull-down, so `spec:device_stress` catches it at every corner.
+The `cascode_removed` fault (`tests/faults/cascode_removed.patch`) puts the drain of each bootstrap's gate pull-down on the switch gate instead of on its cascode, which stays drawn with its source on a net of its own. The patched block passes DRC and LVS. Its stress runs gave 1.152, 1.195, 1.110, 1.161 and 1.205 at the five corners, across the pull-down, so `spec:device_stress` catches it at every corner.
 
 ## Clock edges
 
-The first stress run on the extracted top gave 1.106, 1.117 and 1.093 at `typical`, `slow_hot_low` and `fast_cold_high`, over the limit at two corners, and 1.122 to 1.154 on the schematic. Two clock nets were lifted past the rails at the start of track. `trackb` rose 0.19 V above the supply at `typical` while `track`, which drives its inverter, rose. The channel under the row runs the two on neighbouring tracks, 28 fF of coupling against 61 fF of wiring on `trackb`, and the inverter's own gate-drain capacitance adds to it. The last delay node fell 0.22 V below ground on the schematic as `late` fell, through the gate-drain capacitance of the nor's devices, which the small last delay stage could not hold. The `trackb` driver is now twice the `track` driver (4 µm n, 8 µm p) and the last delay stage is the size of the input stage (1 µm n, 2 µm p). The clock driver cell kept its outline, and the stress figures fell to those of *Results*.
+The first stress run on the extracted top gave 1.106, 1.117 and 1.093 at `typical`, `slow_hot_low` and `fast_cold_high`, over the limit at two corners, and 1.122 to 1.154 on the schematic. Two clock nets were lifted past the rails at the start of track. `trackb` rose 0.19 V above the supply at `typical` while `track`, which drives its inverter, rose, and the last delay node fell 0.22 V below ground on the schematic as `late` fell, through the gate-drain capacitance of the nor's devices. The `trackb` driver was made twice the `track` driver (4 µm n, 8 µm p) and the last delay stage the size of the input stage (1 µm n, 2 µm p).
+
+At `slow_cold_low`, added later, `trackb` fell to −0.19 V at each hold edge, 1.115 of the supply across its inverter's p device. The channel under the row and the risers beside the clock driver ran `trackb` between `track` and `late`, 28.1 fF and 17.9 fF of coupling, and as `track` fell below the n device's threshold nothing held `trackb` at ground until the p device turned on. The channel now takes its tracks in a set order, `track`, `late`, `vdd`, `trackb`, `vss` and `bias` from the row outward, and the risers put `trackb` between `vdd` and `vss`. Extraction then gives 5.5 fF from `track` and none from `late`, and a three-period run of the extracted block at `slow_cold_low` gave a least `trackb` of −0.054 V. The same run showed the minimum delay stages lifted past the supply by their neighbours' gate-drain coupling (1.794 V on the second delay node), so every delay stage is now the size of the input stage, which gave a largest delay node of 1.768 V there. An empty track between the delay chain's two tracks did not help (1.802 V), because the coupling lies between the gate and drain risers of each column.

@@ -38,21 +38,23 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 
 ## Results on the top cell
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22 ran the bench on the extracted `track_hold` of the current design (switch 15.0 µm, dummy 148.2 µm, boost capacitor 460.8 fF, hold capacitor 0.4 pF, divider 63.1 fF and 252.4 fF, *Sizing*), with the clock driver's larger `trackb` and last delay stages (*Dynamic and stress benches*).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22 ran the bench at the five corners of the locked limits on the extracted `track_hold` of the current design (switch 15.08 µm in 8 fingers with its hold side drawn quiet, dummy 149.04 µm in 16 fingers, boost capacitor 462.9 fF, hold capacitor 0.4 pF, divider 63.4 fF and 253.5 fF, *Sizing*).
 
-| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
-|---|---|---|---|---|
-| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0002 | ≤ 2 |
-| `pedestal.range_mv` | 1.345 | 1.693 | 1.228 | ≤ 2 |
-| predicted | 1.983 | 2.375 | 2.085 | |
-| `pedestal.dummy_lag_ps` | 257.8 | 437.8 | 179.4 | ≥ 0 |
-| `pedestal.dummy_level_mv` | 167.1 | 127.0 | 176.1 | |
-| predicted | 199.8 | 181.7 | 217.6 | |
-| `pedestal.switch_vgs_mv` | 1571 | 1416 | 1700 | |
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
+|---|---|---|---|---|---|---|
+| `pedestal.diff_mv` | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0001 | ≤ 2 |
+| `pedestal.range_mv` | 1.244 | 1.641 | 1.359 | 1.790 | 0.675 | ≤ 2 |
+| predicted | 1.726 | 2.260 | 1.882 | 2.246 | 1.282 | |
+| `pedestal.dummy_lag_ps` | 207.0 | 357.3 | 144.9 | 211.8 | 393.8 | ≥ 0 |
+| `pedestal.dummy_level_mv` | 173.2 | 138.1 | 181.9 | 142.0 | 129.9 | |
+| predicted | 200.1 | 182.2 | 217.6 | 178.8 | 180.7 | |
+| `pedestal.switch_vgs_mv` | 1572 | 1419 | 1703 | 1386 | 1423 | |
 
-Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.0025 and 0.177 mV and `range_mv` between 1.34 and 1.51 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 22.8 to 30.8 mV over the three corners against 25.6 to 33.1 mV predicted. The dummy gate level is 16 to 30 % below the prediction on the top cell, more than on the sampler halves below, because the `dummy_gate` net now runs across the block in the channel over the row and adds to the divider's lower side. The range is 0.6 to 0.9 mV below its prediction, outside the bound of ±(0.3 mV + 30 %) at `fast_cold_high`, which `hois:compare:pedestal_range` lists.
+Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.0049 and 0.150 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 31.4, 25.5, 35.4, 28.4 and 23.6 mV at the five corners against 29.1, 25.7, 33.1, 27.4 and 24.8 mV predicted. The dummy gate level is 13 to 28 % below the prediction on the top cell, because the `dummy_gate` net runs across the block in the channel over the row and adds to the divider's lower side. The range is 0.5 to 0.6 mV below its prediction, within the bound of ±(0.3 mV + 30 %) at every corner.
 
-Before the clock driver's `trackb` and last delay stages were enlarged, the same run gave `range_mv` of 1.239, 1.506 and 1.229 mV, `dummy_lag_ps` of 176.8, 358.6 and 105.5 ps and `switch_vgs_mv` of 1517, 1376 and 1625 mV. The switch gate-source voltage rose by 3 to 5 %. The faster `trackb` releases the pull-down sooner at the start of track, while the turn-on device is already charging the gate, which is the likely cause; the two stage changes were not run apart. The larger last delay stage delays `late`, which lengthens the dummy lag.
+With the two new corners the range of the earlier design reached 2.481 mV at `fast_hot_low` (ff, 1.62 V, 125 °C). Its positive half, held at 0.08 V, stepped −0.26 mV and its negative half, at 0.48 V, −2.74 mV: the switch left 18.0 and 20.3 mV on the two hold nodes, and the dummy took back 17.7 and 16.8 mV, more at the low hold voltage, where its 2.47 µm fingers took charge that followed the hold voltage. The dummy is now drawn in fingers of up to 10 µm, whose charge follows the hold voltage about a third as much at that corner (*Sizing*, Five corners), and the range there is 1.790 mV. The `dummy_lag_ps` figures are shorter than before because the delay stages are larger (*Dynamic and stress benches*).
+
+At three corners, before the clock driver's `trackb` and last delay stages were enlarged, the run of the earlier design gave `range_mv` of 1.239, 1.506 and 1.229 mV, `dummy_lag_ps` of 176.8, 358.6 and 105.5 ps and `switch_vgs_mv` of 1517, 1376 and 1625 mV. The switch gate-source voltage rose by 3 to 5 %. The faster `trackb` releases the pull-down sooner at the start of track, while the turn-on device is already charging the gate, which is the likely cause; the two stage changes were not run apart. The larger last delay stage delays `late`, which lengthens the dummy lag.
 
 ## Earlier results
 

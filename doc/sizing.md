@@ -125,29 +125,54 @@ One run of `make sky130` from this commit gave the design and figures below.
 
 | Part | Size |
 |---|---|
-| follower | P, 432.96 µm by 0.15 µm in 88 fingers, body on its source, 936.5 µA |
-| sink | P, 108.24 µm by 0.15 µm in 22 fingers |
-| input common mode | 0.28 V (window 0.255 to 0.305 V) |
-| switch | 15.0 µm by 0.15 µm in 6 fingers |
-| dummy | 148.2 µm by 0.15 µm in 60 fingers, gate from 0 to 0.2 V at `typical` |
-| dummy gate divider | 63.1 fF from `late`, 252.4 fF to ground, shared by both halves |
+| follower | P, 437.8 µm by 0.15 µm in 88 fingers, body on its source, 947.6 µA |
+| sink | P, 114.84 µm by 0.2 µm in 24 fingers |
+| input common mode | 0.28 V (window 0.255 to 0.305 V at every corner but `slow_cold_low`) |
+| switch | 15.08 µm by 0.15 µm in 8 fingers |
+| dummy | 149.04 µm by 0.15 µm in 16 fingers, gate from 0 to 0.2 V at `typical` |
+| dummy gate divider | 63.4 fF from `late`, 253.5 fF to ground, shared by both halves |
 | hold capacitor | 0.4 pF |
-| boost capacitor | 460.8 fF |
+| boost capacitor | 462.9 fF |
 | own output capacitor | none |
-| reference current | 234.1 µA |
+| reference current | 236.9 µA |
 | feedthrough cancellation | none |
 
-| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
-|---|---|---|---|---|
-| `track.bw_ghz` | 1.523 | 1.096 | 1.921 | ≥ 1.0 |
-| `noise.out_uv` | 183.8 | 208.3 | 181.4 | ≤ 250 |
-| `pedestal.range_mv` | 1.983 | 2.375 | 2.085 | ≤ 2 |
-| `pedestal.dummy_removed_mv` | 29.05 | 25.61 | 33.06 | ≥ 3 |
-| `pedestal.dummy_level_mv` | 199.8 | 181.7 | 217.6 | |
-| `feedthrough.ft_db` | −105.0 | −81.8 | −125.0 | ≤ −50 |
-| `dynamic.idd_ma` | 2.582 | 2.554 | 2.611 | ≤ 3 |
-| `headroom.margin_mv` | 30 | 25 | 30 | ≥ 0 |
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
+|---|---|---|---|---|---|---|
+| `track.bw_ghz` | 1.525 | 1.097 | 1.923 | 1.269 | 1.571 | ≥ 1.0 |
+| `noise.out_uv` | 183.4 | 207.3 | 183.3 | 235.3 | 151.3 | ≤ 250 |
+| `pedestal.range_mv` | 1.726 | 2.260 | 1.882 | 2.246 | 1.282 | ≤ 2 |
+| `pedestal.dummy_removed_mv` | 29.12 | 25.69 | 33.14 | 27.37 | 24.80 | ≥ 3 |
+| `pedestal.dummy_level_mv` | 200.1 | 182.2 | 217.6 | 178.8 | 180.7 | |
+| `feedthrough.ft_db` | −105.0 | −81.8 | −124.9 | −77.7 | −139.5 | ≤ −50 |
+| `dynamic.idd_ma` | 2.611 | 2.583 | 2.640 | 2.588 | 2.585 | ≤ 3 |
+| `headroom.margin_mv` | 30 | 25 | 30 | 30 | −298 | ≥ 0 |
 
-The range is predicted over its limit at `slow_hot_low` and `fast_cold_high`, so `hois size` ends with status 3. None of the 45,360 trials of the search meets every aim, and the one taken falls 36.6 % short of its range aim, 1.74 mV. The extracted block measures a range of 1.239, 1.506 and 1.229 mV at the three corners (*Track/hold top*), so the range model reads about 0.5 to 0.9 mV high on this design, which `hois:compare:pedestal_range` lists. Beside the 0.4 pF capacitor, the 0.73 pF hold node at `typical` carries the dummy's junction and overlap, the follower gate and its wiring.
+The range is predicted over its limit at `slow_hot_low` and `fast_hot_low`, and the headroom short at `slow_cold_low`, so `hois size` ends with status 3. None of the 45,360 trials of the search meets every aim, and the one taken falls 30.0 % short of its range aim, 1.74 mV. The extracted block measures a range of 1.244, 1.641, 1.359, 1.790 and 0.675 mV at the five corners (*Track/hold top*), so the range model reads 0.5 to 0.6 mV high, within its bound at every corner, which `hois:compare:pedestal_range` lists. Beside the 0.4 pF capacitor, the 0.73 pF hold node at `typical` carries the dummy's junction and overlap, the follower gate and its wiring.
 
-The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −82 to −125 dB. The extracted switch adds 2.8 fF from input to hold node in its own finger wiring, which sets −50.1 dB at worst, and the prediction stays a listed miss.
+The predicted feedthrough counts only the off switch's drain-source capacitance, which the models give close to zero and of either sign, so it reads −78 to −140 dB. The extracted switch adds 1.79 fF from input to hold node in its own finger wiring, which sets −53.2 dB at worst, and the prediction stays a listed miss.
+
+## Five corners
+
+The corners `fast_hot_low` (ff, 1.62 V, 125 °C) and `slow_cold_low` (ss, 1.62 V, −40 °C) joined the locked limits after the block had been signed off at three. The earlier design missed three rows there on the extracted netlist: the supply current (3.233 mA at `fast_hot_low`), the pedestal range (2.481 mV at `fast_hot_low`) and the device stress (1.115 at `slow_cold_low`). Two of the mends lie in the sizing.
+
+**Sink length.** The follower current is the sink's, which mirrors the bias cell's p diode. At 0.15 µm the sink's current follows the voltage across it, which the output common mode sets: 1.19 V of output at `slow_cold_low` left 0.43 V across the sink, 0.76 V at `fast_hot_low` left 0.86 V, against the 0.65 to 1.06 V across the diode. The device study (`make study-devices`, bench `sink_mirror`, on 2026-12-22) holds the mirror and one follower of the earlier design at the hold common mode and scales the sink's width with its length.
+
+| Sink length | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` |
+|---|---|---|---|---|---|
+| 0.15 µm | 808.9 µA | 840.1 | 947.2 | 1190.1 | 422.6 |
+| 0.2 µm | 785.4 | 808.2 | 830.8 | 891.0 | 575.1 |
+| 0.3 µm | 798.7 | 816.6 | 824.6 | 850.7 | 622.4 |
+
+From 0.2 µm the current is set by the mirror to within 13 % over the four corners that keep the sink in saturation. A longer sink raises its saturation voltage. A design sized with a 0.5 µm sink, built and run through `signoff run --only drc,lvs,pex,lef,spec` on 2026-12-22 and since replaced, met its sink in triode at the top of the swing at `slow_cold_low` and measured 52.6 dBc of SFDR there. A longer sink also raises the follower's gain, which the feedthrough figure counts (0.78 to 0.83 at `fast_cold_high` from 0.15 to 0.2 µm), so the sink and the mirror sit at 0.2 µm, the characterised long length. At the top of the swing at `slow_cold_low` the shipped sink keeps 230 mV across it against a saturation voltage of 144 mV.
+
+**Dummy fingers.** The held-off dummy's charge at V_DH follows the hold voltage far more on narrow fingers in the models. The same study (bench `dummy_finger`) gives the spread of one finger's charge from 0.08 to 0.48 V of hold voltage, as a part of its charge at 0.28 V.
+
+| Finger | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` |
+|---|---|---|---|---|---|
+| 2.47 µm | 2.32 % | 7.22 % | 0.78 % | 10.99 % | 0.32 % |
+| 10 µm | 1.12 % | 6.52 % | 0.10 % | 3.72 % | 0.27 % |
+
+The dummy is drawn in fingers of at most 10 µm (`DUMMY_FINGER`), and the characterisation measures its charge on one finger of that width (*Device characterisation*). A copy of the earlier design's extracted netlist with the dummy's fingers joined four at a time into 9.88 µm fingers, their junctions summed, gave a range of 1.70 mV against 2.48 mV at `fast_hot_low` in its pedestal bench.
+
+The third mend, of the `trackb` undershoot and the delay stages that the stress measure found next, lies in the clock driver and the top cell's routing (*Dynamic and stress benches*).

@@ -27,7 +27,7 @@ SPARSE, ngspice's default solver, finds no pivot at the first time step with the
 
 ## Results
 
-On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-22, the switch gate-source voltage to the input side was 1571.4, 1416.4 and 1700.3 mV at `typical`, `slow_hot_low` and `fast_cold_high` on both halves, in the transient and at the held operating point alike to 0.01 mV. The rows' figures are in *Track/hold top*.
+On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-22 at the five corners, the `track` bench's switch gate-source voltage to the input side was 1572.3, 1418.8, 1703.1, 1383.1 and 1423.1 mV at `typical`, `slow_hot_low`, `fast_cold_high`, `fast_hot_low` and `slow_cold_low` on both halves, in the transient and at the held operating point alike to 0.02 mV. The rows' figures are in *Track/hold top*.
 
 The first runs, on the schematic of the first design (follower 747 µm) at `typical` from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`, gave 1.786 GHz, 167.14 µV and −103.63 dB, against 1.597 GHz, 166.1 µV and −106.7 dB predicted for that design. The schematic has no wiring, which is why its feedthrough lies 50 dB below the extracted one. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
 
@@ -44,4 +44,4 @@ Each bench is held once against a second simulation, on the extracted top cell, 
 | `feedthrough.ft_db`, transient | −50.17 | −50.56 | −50.09 | |
 | by `.ac` | −50.16 | −50.58 | −50.09 | within 3 dB |
 
-The second simulations come from one run of `make study-crosscheck` on 2026-12-22 (pinned to six cores), and the bench figures from the block's `signoff run` of the same day, both on the design of *Sizing* with the clock driver's larger `trackb` and last delay stages (*Dynamic and stress benches*). The study took 4 min 6 s of wall time. On 2026-12-21, before that clock driver change, it gave 1.767, 1.180 and 2.589 GHz against 1.765, 1.176 and 2.586 GHz from `.ac`, and the transient bandwidth study alone took 2 min 19 s for the three corners.
+The cross-checks were not run again on the five-corner design; the table is that of the three-corner design. The second simulations come from one run of `make study-crosscheck` on 2026-12-22 (pinned to six cores), and the bench figures from the block's `signoff run` of the same day, both on the design of *Sizing* with the clock driver's larger `trackb` and last delay stages (*Dynamic and stress benches*). The study took 4 min 6 s of wall time. On 2026-12-21, before that clock driver change, it gave 1.767, 1.180 and 2.589 GHz against 1.765, 1.176 and 2.586 GHz from `.ac`, and the transient bandwidth study alone took 2 min 19 s for the three corners.

@@ -20,7 +20,7 @@ The boosted gate of each switch (`gatep`, `gaten`), each hold node (`holdp`, `ho
 | Cell | Contents |
 |---|---|
 | `source_follower` | the p follower in rows of fingers inside a tap ring on `out`, which is also its n-well, so its body sits on its source; the p sink in its own ring on `vdd`, one well spacing above; an output MIM on the right where the sizing adds one |
-| `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, and the p diode above them, a quarter of the sink width, so each sink carries four times the reference current |
+| `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, and the p diode above them, a quarter of the sink width, so each sink carries four times the reference current; all three at the sink's length, 0.2 µm |
 
 The bias folds the reference current because the follower sinks are p devices and `ibias` is sunk by the block. The fold branch is counted in the predicted supply current as a second mirror branch.
 
@@ -28,35 +28,58 @@ The bias folds the reference current because the follower sinks are p devices an
 
 The halves are mirror images about the vertical centre line. From each side edge inward lie the sampler (switch and dummy on top, bootstrap under them, hold capacitor inward of both), then the follower, then six risers, then the centre column with the bias mirror at the bottom and the clock driver above it. A fourth-metal strap joins each hold capacitor's top plate to its follower's gate.
 
-A channel of third-metal tracks under the row carries `track`, `trackb`, `late`, `vdd`, `vss` and `bias`, reached by second-metal stubs from the sampler's bottom pins, the follower's and bias's bottom pins and the risers beside the clock driver. A channel of fourth-metal tracks over the row carries `dummy_gate` and `vdd`, reached by third-metal stubs. The outputs and `ibias` run straight down on second metal to the bottom edge, and `clk` straight up on third metal to the top edge. No wire of another net passes over or under a MIM plate, which `tests/top.rs` checks on the shipped design and on one with an output capacitor.
+A channel of third-metal tracks under the row carries, from the row outward, `track`, `late`, `vdd`, `trackb`, `vss` and `bias`, reached by second-metal stubs from the sampler's bottom pins, the follower's and bias's bottom pins and the risers beside the clock driver. `trackb` runs between the supplies, in the channel and among the risers, because a switching neighbour pulled it past the rails at `slow_cold_low` (*Dynamic and stress benches*), and `bias` lies beside `vss`. A channel of fourth-metal tracks over the row carries `dummy_gate` and `vdd`, reached by third-metal stubs. The outputs and `ibias` run straight down on second metal to the bottom edge, and `clk` straight up on third metal to the top edge. No wire of another net passes over or under a MIM plate, which `tests/top.rs` checks on the shipped design and on one with an output capacitor.
 
-On the shipped design the block is 182.5 µm by 58.1 µm, the follower cell 20.95 µm by 21.1 µm and the bias cell 4.5 µm by 17.8 µm.
+On the shipped design the block is 176.0 µm by 58.8 µm, the follower cell 20.95 µm by 21.2 µm and the bias cell 4.7 µm by 18.4 µm.
 
 ## Results
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (438 devices and 8 ports match).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist at the five corners of the locked limits, and ended in SIGNOFF OPEN with every row and every fault passing; what stays open is the unbuilt `feedthrough_cancel` cell. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (358 devices in the extracted netlist, 8 ports).
 
-| Row | `typical` | `slow_hot_low` | `fast_cold_high` | Limit |
-|---|---|---|---|---|
-| `track.bw_ghz` | 1.801 | 1.205 | 2.637 | ≥ 1.0 GHz |
-| `noise.out_uv` | 156.1 | 185.4 | 137.9 | ≤ 250 µV |
-| `dynamic.sfdr_dbc` | 74.16 | 72.85 | 76.30 | ≥ 55 dBc |
-| `dynamic.sndr_db` (stretch) | 62.77 | 60.90 | 64.41 | ≥ 56 dB |
-| `dynamic.idd_ma` | 2.424 | 2.429 | 2.821 | ≤ 3 mA |
-| `pedestal.diff_mv` | 0.0001 | 0.0001 | 0.0002 | ≤ 2 mV |
-| `pedestal.range_mv` | 1.345 | 1.693 | 1.228 | ≤ 2 mV |
-| `feedthrough.ft_db` | −50.17 | −50.56 | −50.09 | ≤ −50 dB |
-| `stress.vmax_ratio` | 1.070 | 1.078 | 1.061 | ≤ 1.1 |
-| `pedestal.dummy_lag_ps` | 257.8 | 437.8 | 179.4 | ≥ 0 ps |
+| Row | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
+|---|---|---|---|---|---|---|
+| `track.bw_ghz` | 1.772 | 1.185 | 2.489 | 1.567 | 1.584 | ≥ 1.0 GHz |
+| `noise.out_uv` | 156.9 | 186.5 | 136.8 | 190.3 | 133.0 | ≤ 250 µV |
+| `dynamic.sfdr_dbc` | 73.94 | 69.59 | 76.21 | 70.44 | 67.81 | ≥ 55 dBc |
+| `dynamic.sndr_db` (stretch) | 62.39 | 60.77 | 64.62 | 60.54 | 62.67 | ≥ 56 dB |
+| `dynamic.idd_ma` | 2.402 | 2.410 | 2.509 | 2.606 | 1.880 | ≤ 3 mA |
+| `pedestal.diff_mv` | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0001 | ≤ 2 mV |
+| `pedestal.range_mv` | 1.244 | 1.641 | 1.359 | 1.790 | 0.675 | ≤ 2 mV |
+| `feedthrough.ft_db` | −53.53 | −54.16 | −53.19 | −53.50 | −53.93 | ≤ −50 dB |
+| `stress.vmax_ratio` | 1.073 | 1.081 | 1.062 | 1.075 | 1.096 | ≤ 1.1 |
+| `pedestal.dummy_lag_ps` | 207.0 | 357.3 | 144.9 | 211.8 | 393.8 | ≥ 0 ps |
 
-Over 30 mismatch samples at `typical`, `pedestal.diff_mv` lies between 0.0025 and 0.177 mV. Over 10 samples, `feedthrough.ft_db` lies between −50.19 and −50.16 dB.
+Over 30 mismatch samples at `typical`, `pedestal.diff_mv` lies between 0.0049 and 0.150 mV. Over 10 samples, `feedthrough.ft_db` lies between −53.54 and −53.53 dB.
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| `switch_width_quarter` | `spec:bandwidth` | 0.450 GHz at `slow_hot_low`, two corners of three outside |
-| `dummy_removed` | `spec:pedestal` | 22.8 to 30.8 mV, every corner outside |
-| `cascode_removed` | `spec:device_stress` | 1.119 to 1.216, every corner outside |
+| `switch_width_quarter` | `spec:bandwidth` | 0.457 GHz at `slow_hot_low`, four corners of five outside |
+| `dummy_removed` | `spec:pedestal` | 23.6 to 35.4 mV, every corner outside |
+| `cascode_removed` | `spec:device_stress` | 1.110 to 1.205, every corner outside |
 
-Feedthrough meets its limit by 0.09 dB at `fast_cold_high`. It is set by 2.8 fF of coupling from input to hold node inside the extracted sampling switch, between its interleaved source and drain fingers. That coupling grows with the switch width and the hold node with the capacitance, and both are set by the switch pole, so a larger hold capacitor does not move it. The plan's `feedthrough_cancel` devices are the remedy, and the sizing leaves them out because its prediction does not count this wiring (`hois:miss:feedthrough_prediction`).
+## Five corners
+
+The design signed off at three corners missed three rows at `fast_hot_low` and `slow_cold_low` once the locked limits took them: 3.233 mA of supply current and 2.481 mV of pedestal range at `fast_hot_low`, and 1.115 of device stress at `slow_cold_low`. Each was traced to a device and mended there.
+
+| Miss | Cause | Mend |
+|---|---|---|
+| supply current | the 0.15 µm sink's current followed the voltage across it, which the output common mode sets (1.19 mA a half at `fast_hot_low`, 0.42 mA at `slow_cold_low`) | sink and mirror at 0.2 µm (*Sizing*, Five corners) |
+| pedestal range | the dummy's 2.47 µm fingers took charge that followed the hold voltage at hot corners | dummy in fingers of up to 10 µm (*Sizing*, Five corners) |
+| device stress | `trackb` ran between `track` and `late`, which pulled it to −0.19 V at each hold edge; then the minimum delay stages, lifted past the supply by their neighbours | channel order with `trackb` between the supplies, delay stages at the input stage's size (*Dynamic and stress benches*) |
+
+The 0.2 µm sink raised the follower's gain (0.78 to 0.83 at `fast_cold_high`, from the held samples of the `dynamic` bench), which the feedthrough figure counts, and took `fast_cold_high` to −49.85 dB on its own. The sampling switch therefore draws its hold side quiet: each drain's first metal stops at a pad under its via, so no first metal of the hold node runs beside the input's along the fingers. The input-to-hold wiring of the extracted switch fell from 2.63 to 1.79 fF, and the feedthrough from −49.85 to −53.19 dB at `fast_cold_high`. The bandwidth at `slow_hot_low` moved from 1.184 to 1.185 GHz.
+
+The two crossings that missed beyond the new corners were run once on the extracted block with `make study-crossings` (`signoff/crossings_sky130.toml`) on 2026-12-22.
+
+| Row | sf, 1.62 V, 125 °C | ss, 1.98 V, 125 °C | Limit |
+|---|---|---|---|
+| `pedestal.range_mv` | 1.982 (2.493 before) | 2.258 | ≤ 2 mV |
+| `feedthrough.ft_db` | −53.98 (−49.98 before) | −54.11 | ≤ −50 dB |
+| `dynamic.idd_ma` | 2.402 | 2.817 (3.092 before) | ≤ 3 mA |
+| `track.bw_ghz` | 1.376 | 1.422 | ≥ 1.0 GHz |
+| `noise.out_uv` | 182.7 | 185.9 | ≤ 250 µV |
+| `dynamic.sfdr_dbc` | 68.31 | 68.20 | ≥ 55 dBc |
+
+The range at ss, 1.98 V and 125 °C misses by 0.26 mV and is worse than at every signed-off corner, so it stands as a `hois:study:crossings` row. Slow and hot, the held-off dummy's charge follows the hold voltage even on 10 µm fingers (6.5 % at `slow_hot_low`), and at the high supply the divider lifts its gate to 0.22 V. `device_stress` is not judged at the crossings, because `hois measure stress` takes its thresholds from the characterised corners and stops at a crossing with its name.
 
 The first design, sized before the follower was drawn, measured 0.828 GHz at `slow_hot_low` after extraction, which led to the wiring and transconductance changes of *Sizing*.
