@@ -100,12 +100,10 @@ let x = pi*f*step
 let weight = (sin(x)/x)^2
 let g2 = mag(v(outp) - v(outn))^2*weight
 let n = length(f)
-let spread = g2[0]*f[0]
-let k = 1
-while k < n
-  let spread = spread + 0.5*(g2[k] + g2[k-1])*(f[k] - f[k-1])
-  let k = k + 1
-end
+* trapezoids over whole vectors: a while loop over the 1201 points took 7 s a run
+let heights = g2[1,n-1] + g2[0,n-2]
+let widths = f[1,n-1] - f[0,n-2]
+let spread = g2[0]*f[0] + 0.5*mean(heights*widths)*(n - 1)
 
 * each side's source holds a gaussian value of rms na for nt, of density 2*na^2*nt
 * at low frequency, and the two are independent
@@ -126,6 +124,8 @@ alter vholdp dc = common
 alter vholdn dc = common
 * 20 ps steps move sfdr by 0.13 dB from 10 ps steps, and 40 ps steps by 1.1 dB
 let stop = 131.05/fs + 5p
+* only the written vectors are kept, which takes about a tenth off the run
+save v(clk) v(outp) v(outn) i(vsup)
 tran 20p $&stop
 wrdata dynamic.txt v(clk) v(outp) v(outn) i(vsup)
 .endc
