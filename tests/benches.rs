@@ -114,3 +114,59 @@ fn trrandom_density_is_the_one_the_dynamic_bench_assumes() {
     let expected = variance.sqrt();
     assert!((measured / expected - 1.0).abs() < 0.02, "{measured:e} V rms against {expected:e} V by hand");
 }
+
+/// The dynamic bench integrates its weighted gain by trapezoids over whole vectors. Its
+/// own lines, run on a differential 1 ns low-pass, give the sum by hand.
+#[test]
+fn dynamic_bench_integrates_the_weighted_gain_by_trapezoids() {
+    let bench = fs::read_to_string("benches/dynamic.sp").unwrap();
+    let start = bench.find("let f = real(frequency)").expect("the bench takes the frequencies of its .ac");
+    let last = start + bench[start..].find("let spread =").expect("the bench sums the spread");
+    let end = last + bench[last..].find('\n').unwrap();
+    let deck = format!(
+        "* weighted gain of a differential low-pass\n\
+         .csparam step=100p\n\
+         vinp inp 0 dc 0 ac 0.5\n\
+         vinn inn 0 dc 0 ac -0.5\n\
+         rp inp outp 1k\n\
+         cp outp 0 1p\n\
+         rn inn outn 1k\n\
+         cn outn 0 1p\n\
+         .control\n\
+         ac dec 240 1meg 100g\n\
+         {}\n\
+         set numdgt=15\n\
+         print spread\n\
+         .endc\n\
+         .end\n",
+        &bench[start..end]
+    );
+    let folder = scratch("weighted_gain");
+    fs::write(folder.join("gain.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "gain.sp"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let log = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{log}");
+    let measured: f64 = log
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("spread"))
+        .and_then(|rest| rest.trim_start().strip_prefix('=')?.split_whitespace().next()?.parse().ok())
+        .unwrap_or_else(|| panic!("no spread in\n{log}"));
+
+    // hand value: the same trapezoids over 240 points a decade, from the first point down to zero
+    let (step, corner) = (100e-12, 1.0 / (2.0 * std::f64::consts::PI * 1e-9));
+    let weighted = |f: f64| {
+        let x = std::f64::consts::PI * f * step;
+        (x.sin() / x).powi(2) / (1.0 + (f / corner).powi(2))
+    };
+    let frequencies: Vec<f64> = (0..=1200).map(|k| 1e6 * 10f64.powf(k as f64 / 240.0)).collect();
+    let mut expected = weighted(frequencies[0]) * frequencies[0];
+    for pair in frequencies.windows(2) {
+        expected += 0.5 * (weighted(pair[0]) + weighted(pair[1])) * (pair[1] - pair[0]);
+    }
+    assert!((measured / expected - 1.0).abs() < 1e-9, "{measured:e} Hz against {expected:e} Hz by hand");
+}
