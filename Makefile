@@ -4,7 +4,7 @@ CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck clean
+.PHONY: all hois sky130 fault-sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck clean
 
 all: sky130
 
@@ -12,9 +12,20 @@ hois:
 	cargo build --release --locked
 
 # a predicted miss (status 3) still goes on to the views and signoff
-sky130: hois
+define views
 	$(HOIS) size $(SPEC) --kit sky130 --out build/sky130 || [ $$? -eq 3 ]
 	$(HOIS) views --design build/sky130/design.toml --out build/sky130
+endef
+
+sky130: hois
+	$(views)
+
+# the build of signoff's fault copies, which hold target/ with its file times, so cargo
+# recompiles the patched hois alone; unoptimised it compiles in a third of the time and
+# writes the same views
+fault-sky130:
+	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
+	$(views)
 
 characterise: hois
 	$(HOIS) characterise sky130
