@@ -10,9 +10,11 @@ The deck first runs the `noise` bench in place: an opening transient of 3.45 clo
 
   na = out / sqrt(4 · nt · ∫ |H(f)|² sinc²(f · nt) df)
 
-where H is the differential gain and nt the 100 ps step. Each source's one-sided density is 2 · na² · nt · sinc²(f · nt), and the two are independent, so the track-mode output noise from the sources equals the `.noise` result at the corner. The deck prints `amplitude_uv` (na). `tests/benches.rs` holds that density against a hand integral through a 1 ns low-pass within 2 %.
+where H is the differential gain and nt the 100 ps step. Each source's one-sided density is 2 · na² · nt · sinc²(f · nt), and the two are independent, so the track-mode output noise from the sources equals the `.noise` result at the corner. The deck prints `amplitude_uv` (na). The integral is a sum of trapezoids over the 1201 points of the `.ac` (240 a decade), written as operations on whole vectors, since a `while` loop over the points took 7 to 11 s of each run. `tests/benches.rs` holds that density against a hand integral through a 1 ns low-pass within 2 %, and runs the deck's own integral lines on a differential 1 ns low-pass against the same trapezoids by hand.
 
-The sampled transient then starts again from time zero with the sine and the noise on, for 131.05 periods: three opening periods and 128 sampled ones. The clock and the stop times are 5 ps off the 100 ps noise steps, because ngspice stops with "timestep too small" where a noise step meets a clock edge. It writes `dynamic.txt` (time, `clk`, `outp`, `outn`, `i(vsup)`). The reference current is drawn from the `vdd` node, so `i(vsup)` is the whole current from the supply and the reference source. The held-net inductors stay in the circuit and keep the current of the first operating point (about 1.6 nA on the gates) to within a femtoampere over the run.
+The sampled transient then starts again from time zero with the sine and the noise on, for 131.05 periods: three opening periods and 128 sampled ones. The clock and the stop times are 5 ps off the 100 ps noise steps, because ngspice stops with "timestep too small" where a noise step meets a clock edge. It writes `dynamic.txt` (time, `clk`, `outp`, `outn`, `i(vsup)`), and only these four vectors are saved during the run, which takes about a tenth off its time. The reference current is drawn from the `vdd` node, so `i(vsup)` is the whole current from the supply and the reference source. The held-net inductors stay in the circuit and keep the current of the first operating point (about 1.6 nA on the gates) to within a femtoampere over the run.
+
+Three opening periods are more than the block needs. Two runs that drew their noise from the start of the seed's sequence, one of 131.05 periods and one of 129.05 periods with the sine's phase advanced by two periods and two periods of draws skipped, gave held samples within 6.8 µV of each other over the first three samples and within 0.07 µV from the fifth, and the same three figures to 0.003 dB. The bench keeps three periods all the same, because a shorter run cannot keep its present draws. The sampled run's draws do not begin at the start of the seed's sequence, and `sgauss`, which the control script would call to skip draws, restarts the sequence from the seed. That restart alone moved `sfdr_dbc` at `typical` from 74.16 to 72.44 dBc and `sndr_db` from 62.77 to 62.73 dB. These runs were made with ngspice, pinned to one core, on copies of the `typical` run folder of the signoff run in *Results*.
 
 `hois measure dynamic` skips the first three falling clock crossings as the opening. Every later fall that is followed by a rise is a sampled hold phase, and there must be exactly 128. The held sample is the differential output 10 ps before the rising crossing that ends the hold phase. The samples go through an FFT (`rustfft`) without a window, since the tone is coherent. The tone's bin k0 = fin/fs · 128 must lie within 1e-6 of a whole bin from 1 to 63. Powers are one-sided, with the Nyquist bin counted once, and DC is left out.
 
@@ -46,7 +48,7 @@ Because the noise is in the same samples, the largest bin other than the signal 
 | `dynamic.idd_ma` predicted | 2.582 | 2.554 | 2.611 | |
 | `stress.vmax_ratio` | 1.070 | 1.078 | 1.061 | ≤ 1.1 |
 
-At `typical` and `fast_cold_high` the figure is set by `trackb` on the gate of a pull-down, 1.926 V and 2.101 V, which the rising `track` still lifts past the supply at the start of track. At `slow_hot_low` it is set at 33 ps, as the first clock edge leaves the operating point at time zero. The supply current is 6 % and 5 % below the prediction at `typical` and `slow_hot_low`, and 8 % above it at `fast_cold_high`. A second run at `typical` (`signoff sim signoff/track_hold_sky130.toml dynamic --corner typical --samples 0`) gave the same three figures to the last digit, since the noise repeats under the seed.
+At `typical` and `fast_cold_high` the figure is set by `trackb` on the gate of a pull-down, 1.926 V and 2.101 V, which the rising `track` still lifts past the supply at the start of track. At `slow_hot_low` it is set at 33 ps, as the first clock edge leaves the operating point at time zero. The supply current is 6 % and 5 % below the prediction at `typical` and `slow_hot_low`, and 8 % above it at `fast_cold_high`. A second run at `typical` (`signoff sim signoff/track_hold_sky130.toml dynamic --corner typical --samples 0`) gave the same three figures to the last digit, since the noise repeats under the seed. The deck with its integral over whole vectors and its four saved vectors wrote the same `dynamic.txt`, byte for byte, and the same `noise_uv` and `amplitude_uv` as the deck of that run, on copies of its `typical` and `slow_cold_low` run folders (ngspice pinned to one core).
 
 The `cascode_removed` fault (`tests/faults/cascode_removed.patch`) puts the drain of each bootstrap's gate pull-down on the switch gate instead of on its cascode, which stays drawn with its source on a net of its own. The patched block passes DRC and LVS. Its stress runs gave 1.170, 1.216 and 1.119 at the three corners, across the pull-down, so `spec:device_stress` catches it at every corner.
 
