@@ -43,6 +43,8 @@ make test     # Rust tests, then signoff on both configurations, then prints sig
 
 `make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`).
 
+`make fault-sky130` is the build that signoff runs in the copy of the project where it plants a fault: it compiles the patched `hois` without optimisation, which writes the same views in less time (`doc/ci_budget.md`), then sizes the design and writes the views as `make sky130` does.
+
 `.ci/run` installs the Debian packages and crates that these use and then calls `make test`. `make bench` reports how long Hois takes to write every view of one kit.
 
 ## Tools

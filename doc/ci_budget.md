@@ -43,6 +43,43 @@ Each time is that of ngspice on the deck that signoff wrote at `typical` (`run.s
 
 The `pedestal`, `track`, `noise` and `feedthrough` rows come from the run folders of the block's signoff run on 2026-12-21, before the clock driver's `trackb` and last delay stages were enlarged, and were not measured again. `track` and `noise` run an opening transient of 3.45 clock periods and then the held `.op` with `.ac` or `.noise`, `feedthrough` runs one transient of 94 ns, and `pedestal` runs three transients of four periods. The `pedestal` run is within 1 s of its budget on one core. The earlier rows were taken before the top cell was drawn, the schematic ones from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0` on the first design.
 
+## Dynamic bench by phase
+
+The `dynamic` deck was timed phase by phase on 2026-12-22, with ngspice's `rusage` after each analysis, on copies of the `typical` and `slow_cold_low` run folders of the block signoff that gave *Results* in `doc/dynamic.md`, under signoff's own start-up file and pinned to one core. The deck of that run and the present deck ran side by side on two cores. Other runs loaded the machine to about 9 on its 8 cores, so every time is more than twice that of the `dynamic` row above.
+
+| Phase | `typical`, earlier deck | `typical`, present deck | `slow_cold_low`, earlier deck | `slow_cold_low`, present deck |
+|---|---|---|---|---|
+| loading the deck and models | 2.6 s | 2.4 s | 2.0 s | 1.5 s |
+| opening transient, 3.45 periods at 10 ps | 16.6 s | 17.3 s | 13.8 s | 15.1 s |
+| held `.op` | 0.1 s | 0.1 s | 0.2 s | 0.1 s |
+| `.noise` | 0.9 s | 0.8 s | 1.0 s | 0.7 s |
+| `.ac`, 1201 points | 1.8 s | 1.7 s | 2.1 s | 1.7 s |
+| integral for the noise sources | 10.7 s | 0.02 s | 9.2 s | 0.03 s |
+| `reset` | 0.8 s | 0.7 s | 0.6 s | 0.7 s |
+| sampled transient, 131.05 periods at 20 ps | 339.3 s | 300.0 s | 344.7 s | 311.5 s |
+| `wrdata` | 0.1 s | 0.1 s | 0.2 s | 0.1 s |
+| whole run (`/usr/bin/time`) | 372.9 s | 323.1 s | 373.8 s | 331.6 s |
+
+The present deck sums the integral over whole vectors instead of in a `while` loop, and saves only the four vectors that it writes through the sampled transient. Both decks wrote the same `dynamic.txt` byte for byte at both corners, so `sfdr_dbc`, `sndr_db` and `idd_ma` (74.162, 62.770 and 2.424 at `typical`, 74.875, 63.188 and 1.502 at `slow_cold_low`) and the printed `noise_uv` and `amplitude_uv` did not move. The whole run took 13 % and 11 % less. Run one after the other later that day, with the machine's load at 1 to 3, the two decks took 312.1 s and 260.5 s at `typical`. Scaled by the ratios of the runs side by side, the 153 s of the `dynamic` row would be 133 s to 136 s, which was not measured.
+
+The sampled transient is over nine tenths of the run. It takes 338 time points a period, because every 100 ps noise step is a breakpoint after which ngspice starts again from a short step. Its three opening periods are 2.3 % of it, and *Dynamic and stress benches* gives why they stay. The `.ac` at 120 points a decade instead of 240 would save under a second and moved `amplitude_uv` by 2 parts in 100 000, so it was left at 240.
+
+## Fault builds
+
+signoff plants each fault in a copy of the project that holds every built file with its file times, `target/` included, and runs the fault's `build` there. cargo therefore finds every crate fresh except the patched `hois`, and nothing is built from scratch. In `signoff run signoff/track_hold_sky130.toml --only faults` under `taskset -c 4,5` on 2026-12-22, when the faults still built with `make sky130`, each `build.log` shows `Compiling hois` alone. Two of the builds ran side by side and took 85 s and 87 s, and the third took 65 s. Of a rebuild of `hois` alone on two cores (`cargo build --timings`), 50 s of the 52 s went to the library and 2 s to the binary.
+
+The faults now build with `make fault-sky130`, which compiles the patched `hois` without optimisation (`opt-level` 0 for that package only, so the other crates stay fresh) and then sizes the design and writes the views as `make sky130` does. The times below were taken in copies of the project made as signoff makes them, one build at a time under `taskset -c 6,7`, with other runs on the machine.
+
+| Fault | `make sky130` | `make fault-sky130` |
+|---|---|---|
+| `switch_width_quarter` | 46.1 s (78.2 s user) | 20.6 s (25.6 s user) |
+| `dummy_removed` | 51.6 s (86.0 s user) | 23.4 s (31.4 s user) |
+| `cascode_removed` | 48.1 s (82.7 s user) | 25.3 s (31.4 s user) |
+
+The three builds take about 2.6 core-minutes less, of which the slower measurements of the faults' rows give back about 12 s (`measure stress` at five corners). For each patch the two builds wrote the same views, byte for byte, so the extracted block and every bench run on it are those of an optimised build. Sizing and views take 5.6 s unoptimised against 1.0 s, and a measurement 0.3 s (`measure dynamic`) to 2.6 s (`measure stress`) against 0.1 s to 0.2 s. The unoptimised `hois` printed the same figures as the optimised one on the fault runs of `switch_width_quarter` (`bw_ghz` of 0.4503 to 1.2271 GHz at the five corners) and `dummy_removed` (`diff_mv` of 20.73 to 31.73 mV) from the run above, and `signoff sim signoff/track_hold_sky130.toml stress --corner typical,slow_hot_low --samples 0`, run in the `cascode_removed` copy built with `make fault-sky130`, gave `vmax_ratio` of 1.153 and 1.195, both read alike by either `hois`. A copy of a fresh clone built with `make` also recompiled `hois` alone, in 26.2 s with `make fault-sky130`.
+
+That `--only faults` run itself ended in errors, after 4168 s. Without the spec rows of the same run, signoff ran the whole `spec` check again on the clean project as the reference, with one core (two cores over three faults), and stopped it at its 60-minute time-out. A whole signoff run takes the reference from its own `spec` check and does not run it again.
+
 ## Views benchmark
 
 `make bench` runs `perf/views.rs`, which writes the SPICE, GDS and LEF of every SKY130 cell 20 times and prints the mean. It builds the cells from the design in `tests/cases/design_sky130.toml`. On 2026-12-21 on the development machine, with the sizing in place, it gave 5.26 ms a build for the five cells (`sampling_switch`, `hold_capacitor` and the three probes). With `bootstrap`, `sampler` and `clock_driver` added it gave 8.22 ms a build for the eight cells. It is a benchmark, not a test, and gates nothing.
