@@ -20,9 +20,9 @@ endef
 sky130: hois
 	$(views)
 
-# the build of signoff's fault copies, which hold target/ with its file times, so cargo
-# recompiles the patched hois alone; unoptimised it compiles in a third of the time and
-# writes the same views
+# the build in signoff's fault copies, which hold target/ with its file times, so cargo
+# recompiles the patched hois alone. Unoptimised it compiles in a third of the time and
+# writes the same views.
 fault-sky130:
 	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
 	$(views)
