@@ -97,11 +97,11 @@ fn missing_figure_fails_naming_it() {
 
 #[test]
 fn non_numeric_value_fails_naming_the_figure() {
-    let text = typical_log().replace("cap_gate_n_long = 2.12148E-14", "cap_gate_n_long = 2.12148E-1x");
+    let text = typical_log().replace("cap_gate_n_long = 9.54171E-15", "cap_gate_n_long = 9.54171E-1x");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("cap_gate_n_long") && error.contains("not a number"), "{error}");
 
-    let text = typical_log().replace("sat_gm_p_long = 0.000146916", "sat_gm_p_long = nan");
+    let text = typical_log().replace("sat_gm_p_long = 0.000368817", "sat_gm_p_long = nan");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("sat_gm_p_long") && error.contains("not a number"), "{error}");
 }
