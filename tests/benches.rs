@@ -87,19 +87,7 @@ fn idle_dummy_study_applies_to_a_copy_of_the_top_cell() {
 fn trrandom_density_is_the_one_the_dynamic_bench_assumes() {
     let folder = scratch("trrandom_density");
     fs::copy("tests/cases/noise_source/rc.sp", folder.join("rc.sp")).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "rc.sp"])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice runs");
-    let log = String::from_utf8_lossy(&output.stdout).to_string();
-    assert!(output.status.success(), "{log}");
-    let measured: f64 = log
-        .lines()
-        .find_map(|line| line.trim().strip_prefix("out_rms"))
-        .and_then(|rest| rest.trim_start().strip_prefix('=')?.split_whitespace().next()?.parse().ok())
-        .unwrap_or_else(|| panic!("no out_rms in\n{log}"));
+    let measured = figure(&run_deck(&folder, "rc.sp"), "out_rms");
 
     // hand value: the density through the low-pass, integrated to twenty nulls of the sinc
     let (amplitude, step, corner) = (1e-3, 100e-12, 1.0 / (2.0 * std::f64::consts::PI * 1e-9));
@@ -143,19 +131,7 @@ fn dynamic_bench_integrates_the_weighted_gain_by_trapezoids() {
     );
     let folder = scratch("weighted_gain");
     fs::write(folder.join("gain.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "gain.sp"])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice runs");
-    let log = String::from_utf8_lossy(&output.stdout).to_string();
-    assert!(output.status.success(), "{log}");
-    let measured: f64 = log
-        .lines()
-        .find_map(|line| line.trim().strip_prefix("spread"))
-        .and_then(|rest| rest.trim_start().strip_prefix('=')?.split_whitespace().next()?.parse().ok())
-        .unwrap_or_else(|| panic!("no spread in\n{log}"));
+    let measured = figure(&run_deck(&folder, "gain.sp"), "spread");
 
     // hand value: the same trapezoids over 240 points a decade, from the first point down to zero
     let (step, corner) = (100e-12, 1.0 / (2.0 * std::f64::consts::PI * 1e-9));
@@ -169,4 +145,25 @@ fn dynamic_bench_integrates_the_weighted_gain_by_trapezoids() {
         expected += 0.5 * (weighted(pair[0]) + weighted(pair[1])) * (pair[1] - pair[0]);
     }
     assert!((measured / expected - 1.0).abs() < 1e-9, "{measured:e} Hz against {expected:e} Hz by hand");
+}
+
+/// The standard output of one single-threaded ngspice run of a deck in its folder.
+fn run_deck(folder: &std::path::Path, deck: &str) -> String {
+    let output = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let log = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{log}");
+    log
+}
+
+/// The number printed as `name = value`.
+fn figure(log: &str, name: &str) -> f64 {
+    log.lines()
+        .find_map(|line| line.trim().strip_prefix(name))
+        .and_then(|rest| rest.trim_start().strip_prefix('=')?.split_whitespace().next()?.parse().ok())
+        .unwrap_or_else(|| panic!("no {name} in\n{log}"))
 }
