@@ -139,6 +139,8 @@ fn draw(kit: &Kit, spec: &MosSpec, nets: &MosNets, quiet_drain: bool) -> Result<
     let via_rect = Rect::centered(0, middle, via.size, via.size);
     let one_net = nets.source == nets.drain;
 
+    let low = snap_down((mys[0] - mcon.above.1).min(middle - via.size / 2 - via.below.1), grid);
+    let high = snap_up((*mys.last().unwrap() + mcon.size + mcon.above.1).max(middle + via.size / 2 + via.below.1), grid);
     let mut stripes = Vec::new();
     for j in 0..=nf {
         let x = if j == 0 { end - r.contact_to_gate - cut.size } else { gate_x(j - 1) + l + r.contact_to_gate };
@@ -161,16 +163,13 @@ fn draw(kit: &Kit, spec: &MosSpec, nets: &MosNets, quiet_drain: bool) -> Result<
         for &y in &mys {
             layout.add_net(Layer::LocalContact, Rect::new(x, y, x + mcon.size, y + mcon.size), net);
         }
-        let low = (mys[0] - mcon.above.1).min(middle - via.size / 2 - via.below.1);
-        let high = (*mys.last().unwrap() + mcon.size + mcon.above.1).max(middle + via.size / 2 + via.below.1);
-        let stripe = Rect::new(cx - stripe_width / 2, snap_down(low, grid), cx - stripe_width / 2 + stripe_width, snap_up(high, grid));
+        let stripe = Rect::new(cx - stripe_width / 2, low, cx - stripe_width / 2 + stripe_width, high);
         stripes.push((j, cx, stripe, net.clone()));
     }
 
     let on_met2 = |j: Nm| one_net || j % 2 == 1;
     // the source bus clears a full drain stripe, quiet or not, so it never crosses the fingers
-    let full_top = snap_up((*mys.last().unwrap() + mcon.size + mcon.above.1).max(middle + via.size / 2 + via.below.1), grid);
-    let drain_top = stripes.iter().filter(|s| on_met2(s.0)).map(|s| s.2.y1).max().unwrap().max(full_top);
+    let drain_top = stripes.iter().filter(|s| on_met2(s.0)).map(|s| s.2.y1).max().unwrap().max(high);
     let source_bus = if one_net {
         None
     } else {
