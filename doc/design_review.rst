@@ -204,7 +204,7 @@ The third review, *Design review of the architecture* (Third review: corners, si
      - serious
      - The budget stays. A shorter settling before the first held sample of ``dynamic`` and fault builds that reuse ``target/`` bring the runs within it, and the sizes set has its own line of 5 core-minutes a kit.
      - The five-corner SKY130 run under ``taskset -c 0,1`` with the projection for both kits, in the CI budget
-     - built: the five-corner run and the projection (*CI budget*)
+     - the five-corner SKY130 run under ``taskset -c 0,1`` built, with the projection (*CI budget*); the SG13G2 stand-in not yet
    * - C2
      - A row that misses at a new corner and goes on the pending list stops gating the corners where it is met, and ``cascode_removed`` needs ``device_stress`` to pass on the clean block.
      - serious

@@ -9,16 +9,29 @@ perf/ci_budget.sh 0,1      # under taskset -c 0,1
 
 The script clones the repository into /tmp, runs each step of `.ci/run` and `make test` on its own and prints one row a step.
 
-| Step | Command | 8 cores | 2 cores |
-|---|---|---|---|
-| installs | `apt-get update`, `apt-get install` of `.ci/packages` (make, patch, gcc, libc6-dev), `cargo fetch --locked` | 5 s | 4 s |
-| Rust build | `cargo build --release --locked` | 26 s | 71 s |
-| Rust tests | `cargo test --release --locked` | 80 s | 258 s |
-| sizing and views | `make` (after the build) | 1 s | 1 s |
-| generator signoff | `signoff run signoff/generators_sky130.toml` | 23 s | 36 s |
-| block signoff | `signoff run signoff/track_hold_sky130.toml` | 317 s | 1097 s |
+## Five corners
 
-The serial steps take about 5.6 minutes on 2 cores against 15. The Rust tests build their own binaries and run ngspice: the characterisation is run again in full and held equal to `kits/sky130.toml`, six single-device decks, the stress hand deck and the noise source deck check their figures, and `tests/faults.rs` builds three patched copies of the crate. The block signoff runs DRC, LVS, extraction and LEF on eight cells, the six benches on the extracted `track_hold` at three corners with 30 and 10 mismatch samples, and the three faults, each of which rebuilds the block in a copy and runs its row at three corners: 1097 s of wall time on 2 cores, about 36.6 core-minutes. On every core the same run took 36.7 minutes of user time (`time signoff run signoff/track_hold_sky130.toml`, 2026-12-22, 6 min 42 s of wall time), so the SKY130 run alone takes 46 % of the 80 core-minutes that both kits' runs share. The three `dynamic` runs take about 7.7 core-minutes of it. A whole `.ci/run` in a fresh clone with an empty HOME took 19 min 30 s under `taskset -c 0,1` on 2026-12-22 (35.2 minutes of user time), against the 60-minute limit.
+With the two corners that the locked limits gained, the script was run again pinned to two cores on 2026-12-22 at a761df6, and the block signoff alone twice more under `taskset -c 0,1` with `/usr/bin/time`, once on this design and once on the three-corner design of 28a6d11, so that both were measured on the machine as it ran that hour.
+
+| Step | Command | 2 cores, five corners |
+|---|---|---|
+| installs | `apt-get update`, `apt-get install` of `.ci/packages`, `cargo fetch --locked` | 10 s |
+| Rust build | `cargo build --release --locked` | 102 s |
+| Rust tests | `cargo test --release --locked` | 506 s |
+| sizing and views | `make` (after the build) | 1 s |
+| generator signoff | `signoff run signoff/generators_sky130.toml` | 78 s |
+| block signoff | `signoff run signoff/track_hold_sky130.toml` | 1856 s |
+
+During the first ten minutes of that block signoff a `.ci/run` ran on the other six cores. Run alone, the block signoff took:
+
+| Design | Corners | Wall time | Processor time |
+|---|---|---|---|
+| 28a6d11, three-corner design and benches | 3 | 1656 s | 2996 s (49.9 core-minutes) |
+| d257b21, this design | 5 | 1638 s | 2901 s (48.4 core-minutes) |
+
+The five-corner run costs no more than the three-corner run did, for three reasons: the extracted `track_hold` has 358 devices where it had 438 (the dummy in 16 fingers instead of 60) and every bench runs faster on it, the `dynamic` deck is 11 to 13 % faster (*Dynamic bench by phase* below), and the faults build with `make fault-sky130` in about 25 s each instead of 51 to 60 s. Its spec check took 1166 s against 1316 s and its faults 470 s against 310 s. The machine ran that hour about 1.5 times slower than when the three-corner run was first measured (1656 s against 1097 s for the same run), so the five-corner run comes to about 36 core-minutes at the speed of the figures above, and twice that, about 72 of the 80 core-minutes, for both kits if SG13G2 costs the same. At that hour's speed the two runs would take 97 core-minutes of processor time, and the SG13G2 stand-in has not been measured, so `hois:review:C1` stays open. The serial steps take 11.6 minutes on 2 cores against 15, and the steps together 42.6 minutes against the 60-minute limit.
+
+One run of each bench at `typical` on the five-corner block, pinned to one core with the machine otherwise idle, took 256.8 s (`dynamic`), 66.1 s (`stress`), 35.1 s (`pedestal`), 15.6 s (`track`), 14.1 s (`noise`) and 12.9 s (`feedthrough`). The `dynamic` deck of the three-corner design, run the same way that hour, took 289.7 s against the 153.0 s of the table below, so these times, like the block's, are of a slower hour. Scaled by that deck's ratio, `pedestal` and `dynamic` come within their budgets of 25 s and 4 minutes; unscaled they do not.
 
 On 2026-12-21, with four benches and two faults, the same script gave 47 s, 155 s and 405 s for the build, the tests and the block signoff on 2 cores, and a whole `.ci/run` took 10 min 37 s under `taskset -c 0,1`.
 
