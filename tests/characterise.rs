@@ -9,6 +9,9 @@ use hois::characterise::{
 };
 use hois::kit::{Constants, Corner, Kit, MosKind};
 
+mod common;
+use common::edited;
+
 const BOLTZMANN: f64 = 1.380649e-23;
 
 fn root() -> PathBuf {
@@ -83,7 +86,7 @@ fn stored_log_gives_the_committed_typical_corner() {
 
 #[test]
 fn garbled_line_fails_naming_the_figure() {
-    let text = typical_log().replace("triode_vth_n_short = ", "triode_vth_n_short ");
+    let text = edited(&typical_log(), "triode_vth_n_short = ", "triode_vth_n_short ");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("triode_vth_n_short") && error.contains("garbled"), "{error}");
 }
@@ -97,18 +100,18 @@ fn missing_figure_fails_naming_it() {
 
 #[test]
 fn non_numeric_value_fails_naming_the_figure() {
-    let text = typical_log().replace("cap_gate_n_long = 9.54171E-15", "cap_gate_n_long = 9.54171E-1x");
+    let text = edited(&typical_log(), "cap_gate_n_long = 9.54171E-15", "cap_gate_n_long = 9.54171E-1x");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("cap_gate_n_long") && error.contains("not a number"), "{error}");
 
-    let text = typical_log().replace("sat_gm_p_long = 0.000368817", "sat_gm_p_long = nan");
+    let text = edited(&typical_log(), "sat_gm_p_long = 0.000368817", "sat_gm_p_long = nan");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("sat_gm_p_long") && error.contains("not a number"), "{error}");
 }
 
 #[test]
 fn short_or_repeated_figure_fails() {
-    let text = typical_log().replace("mim_small = 2.06045E-13", "mim_small = 2.06045E-13 1");
+    let text = edited(&typical_log(), "mim_small = 2.06045E-13", "mim_small = 2.06045E-13 1");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("mim_small") && error.contains("2 values"), "{error}");
 
@@ -119,7 +122,7 @@ fn short_or_repeated_figure_fails() {
 
 #[test]
 fn figure_of_the_wrong_sign_fails() {
-    let text = typical_log().replace("cap_junction_p_short = 1.15845E-15", "cap_junction_p_short = -1.15845E-15");
+    let text = edited(&typical_log(), "cap_junction_p_short = 1.15845E-15", "cap_junction_p_short = -1.15845E-15");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("cap_junction_p_short") && error.contains("positive"), "{error}");
 }
@@ -399,17 +402,17 @@ fn corner_lacking_a_field_fails_naming_it() {
 
 #[test]
 fn unequal_passives_fail_on_sky130() {
-    let error = corners_error(&LIMITS.replace("cap = \"high\"", "cap = \"low\""));
+    let error = corners_error(&edited(LIMITS, "cap = \"high\"", "cap = \"low\""));
     for part in ["slow_cold_low", "'high'", "'low'", "sky130"] {
         assert!(error.contains(part), "{part}: {error}");
     }
-    let error = corners_error(&LIMITS.replace("cap = \"high\"\n", ""));
+    let error = corners_error(&edited(LIMITS, "cap = \"high\"\n", ""));
     assert!(error.contains("slow_cold_low") && error.contains("none"), "{error}");
 }
 
 #[test]
 fn corner_listed_twice_fails() {
-    let error = corners_error(&LIMITS.replace("slow_cold_low", "typical"));
+    let error = corners_error(&edited(LIMITS, "slow_cold_low", "typical"));
     assert!(error.contains("typical") && error.contains("twice"), "{error}");
 }
 

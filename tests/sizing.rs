@@ -10,7 +10,7 @@ use hois::sizing::{
 use hois::spec::Spec;
 
 mod common;
-use common::scratch;
+use common::{edited, scratch};
 
 fn root(path: &str) -> std::path::PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
@@ -407,7 +407,7 @@ fn size_command_refuses_what_it_cannot_size() {
     let out_folder = dir.join("out");
     let out_dir = out_folder.to_str().unwrap();
     let other_kit = dir.join("other_kit.toml");
-    std::fs::write(&other_kit, std::fs::read_to_string("kits/sky130.toml").unwrap().replace("kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
+    std::fs::write(&other_kit, edited(&std::fs::read_to_string("kits/sky130.toml").unwrap(), "kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
     let garbled = dir.join("garbled.toml");
     std::fs::write(&garbled, "kit = [").unwrap();
     let cases: Vec<Vec<&str>> = vec![
@@ -531,6 +531,21 @@ fn size_status_zero_where_every_figure_holds() {
     assert_eq!(output.status.code(), Some(0), "{text}");
     assert!(text.contains("predicted: every figure within its limit\n"), "{text}");
     assert!(!std::fs::read_to_string(out.join("predicted.toml")).unwrap().contains("[[miss]]"));
+}
+
+// listed miss: hois:miss:n_follower_views
+#[test]
+fn n_follower_design_is_not_drawn_yet() {
+    let out = scratch("n_follower_views");
+    let design = out.join("design.toml");
+    assert_eq!(hois(&["size", "tests/cases/sizing/narrow_input.toml", "--kit", "sky130", "--out", out.to_str().unwrap()]).status.code(), Some(0));
+    assert!(std::fs::read_to_string(&design).unwrap().contains("follower_kind = \"n\""));
+    let views = hois(&["views", "--design", design.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    let error = String::from_utf8_lossy(&views.stderr);
+    assert!(!views.status.success(), "the n follower is drawn: take hois:miss:n_follower_views off signoff/pending");
+    assert!(error.contains("only the fold to p sinks is drawn"), "{error}");
+    let pending = std::fs::read_to_string(root("signoff/pending")).unwrap();
+    assert!(pending.lines().any(|l| l.starts_with("hois:miss:n_follower_views ")));
 }
 
 #[test]

@@ -3,6 +3,9 @@ use std::path::{Path, PathBuf};
 
 use hois::spec::{Limit, Row, Spec, KIT_NAMES};
 
+mod common;
+use common::edited;
+
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
@@ -222,7 +225,7 @@ fn missing_file_names_the_path() {
 #[test]
 fn every_unit_spelling_reads() {
     let text = fs::read_to_string(shipped_path()).unwrap();
-    let spelt = |from: &str, to: &str| Spec::parse(&text.replace(from, to)).unwrap_or_else(|e| panic!("{to}: {e}"));
+    let spelt = |from: &str, to: &str| Spec::parse(&edited(&text, from, to)).unwrap_or_else(|e| panic!("{to}: {e}"));
 
     assert_eq!(spelt("\"250 MS/s\"", "\"250 MHz\"").sample_rate, 250e6);
     assert_eq!(spelt("\"250 MS/s\"", "\"0.25GS/s\"").sample_rate, 250e6);
@@ -242,7 +245,7 @@ fn every_unit_spelling_reads() {
 fn misspelt_units_are_refused() {
     let text = fs::read_to_string(shipped_path()).unwrap();
     let refused = |from: &str, to: &str, words: &[&str]| {
-        let error = Spec::parse(&text.replace(from, to)).unwrap_err().to_string();
+        let error = Spec::parse(&edited(&text, from, to)).unwrap_err().to_string();
         for word in words {
             assert!(error.contains(word), "{to}: \"{word}\" not in: {error}");
         }

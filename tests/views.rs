@@ -9,7 +9,7 @@ use hois::sizing::Design;
 use hois::views::{netlists, spice, write_all};
 
 mod common;
-use common::scratch;
+use common::{edited, scratch};
 
 const DESIGN: &str = "tests/cases/design_sky130.toml";
 
@@ -164,7 +164,7 @@ fn views_command_refuses_bad_input() {
     let blocked = dir.join("file");
     fs::write(&blocked, "not a folder").unwrap();
     let nokit = dir.join("nokit.toml");
-    fs::write(&nokit, fs::read_to_string(DESIGN).unwrap().replace("kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
+    fs::write(&nokit, edited(&fs::read_to_string(DESIGN).unwrap(), "kit = \"sky130\"", "kit = \"nokit\"")).unwrap();
     let garbled = dir.join("garbled.toml");
     fs::write(&garbled, "kit = [").unwrap();
     let cases: Vec<Vec<&str>> = vec![

@@ -24,3 +24,9 @@ pub fn contains_all(message: &str, words: &[&str]) {
         assert!(message.contains(word), "'{message}' lacks '{word}'");
     }
 }
+
+/// The text with one edit, which must apply.
+pub fn edited(text: &str, from: &str, to: &str) -> String {
+    assert!(text.contains(from), "the edit's text '{from}' is not there");
+    text.replace(from, to)
+}
