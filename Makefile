@@ -1,12 +1,14 @@
 HOIS := target/release/hois
 SPEC := specs/track_hold_250m.toml
 CONFIGS := signoff/generators_sky130.toml signoff/track_hold_sky130.toml
+# the sizes set: own specifications, each built into build/sizes/NAME
+SIZES := $(sort $(basename $(notdir $(wildcard tests/cases/sizes/*.toml))))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all hois sky130 fault-sky130 characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck study-crossings study-devices clean
+.PHONY: all hois sky130 sizes doc-sizes signoff-sizes fault-sky130 fault-sizes characterise test rust-test signoff bench study-dummy study-pedestal study-crosscheck study-crossings study-devices study-sizes-current clean
 
-all: sky130
+all: sky130 sizes
 
 hois:
 	cargo build --release --locked
@@ -27,14 +29,42 @@ fault-sky130:
 	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
 	$(views)
 
+# cases of the sizes set sized and drawn; a predicted miss (status 3) is still drawn
+define build-sizes
+	@for name in $(1); do \
+	    mkdir -p build/sizes/$$name; \
+	    $(HOIS) size tests/cases/sizes/$$name.toml --kit sky130 --out build/sizes/$$name > build/sizes/$$name/size.txt \
+	        || [ $$? -eq 3 ] || { cat build/sizes/$$name/size.txt; exit 1; }; \
+	    $(HOIS) views --design build/sizes/$$name/design.toml --out build/sizes/$$name > /dev/null || exit 1; \
+	    echo "build/sizes/$$name: sized and drawn"; \
+	done
+endef
+
+sizes: hois
+	$(call build-sizes,$(SIZES))
+
+# the table of the sizes set, doc/sizes.md
+doc-sizes: sizes
+	$(HOIS) sizes $(foreach name,$(SIZES),build/sizes/$(name)/design.toml) > doc/sizes.md
+
+signoff-sizes: sizes
+	@status=0; for name in $(SIZES); do signoff run signoff/sizes_sky130.toml -D design=$$name || status=1; done; exit $$status
+
+# the build in signoff's fault copies of the sizes set: hois unoptimised, as fault-sky130,
+# and the one design that the run signs off
+fault-sizes:
+	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
+	$(call build-sizes,$(DESIGN))
+
 characterise: hois
 	$(HOIS) characterise sky130
 
 rust-test:
 	cargo test --release --locked
 
-signoff: sky130
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: sky130 sizes
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for name in $(SIZES); do signoff run signoff/sizes_sky130.toml -D design=$$name || status=1; done; exit $$status
 
 test: rust-test signoff
 	@echo "signoff/pending:"
@@ -71,6 +101,11 @@ study-crosscheck: sky130
 study-devices: sky130
 	signoff sim signoff/studies_sky130.toml sink_mirror --samples 0 --schematic
 	signoff sim signoff/studies_sky130.toml dummy_finger --samples 0 --schematic
+
+# the supply current of the slow_100m case, one-row bias diode, on the schematic and extracted
+study-sizes-current: sizes
+	signoff sim signoff/sizes_current_sky130.toml dynamic -D design=slow_100m --corner typical --samples 0 --schematic --out build/signoff/sizes_current_schematic
+	signoff sim signoff/sizes_current_sky130.toml dynamic -D design=slow_100m --corner typical --samples 0 --out build/signoff/sizes_current_extracted
 
 # every bench once on the extracted block at crossings the corners leave out
 study-crossings: sky130

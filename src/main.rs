@@ -9,6 +9,7 @@ use hois::spec::Spec;
 const USAGE: &str = "usage:
     hois size SPEC --kit KIT [--constants FILE] [--out DIR]
     hois views --design FILE --out DIR
+    hois sizes DESIGN...
     hois characterise KIT
     hois measure pedestal [DIR]
     hois measure track [DIR]
@@ -37,6 +38,26 @@ fn views(args: &[String]) -> Result<(), String> {
     for name in hois::views::write_all(&kit, &design, &out)? {
         println!("{}: {name}.spice {name}.gds {name}.lef", out.display());
     }
+    Ok(())
+}
+
+/// The sizes set's table, doc/sizes.md, from the designs given, in the order given.
+fn sizes(args: &[String]) -> Result<(), String> {
+    if args.is_empty() {
+        return Err(format!("no design given\n{USAGE}"));
+    }
+    let mut drawn = Vec::new();
+    let mut kit_name: Option<String> = None;
+    for path in args {
+        let design = Design::read(&PathBuf::from(path)).map_err(|e| e.to_string())?;
+        if kit_name.get_or_insert(design.kit.clone()) != &design.kit {
+            return Err(format!("{path}: a design for kit '{}' among designs for '{}'", design.kit, kit_name.unwrap()));
+        }
+        let kit = Kit::by_name(&design.kit).map_err(|e| e.to_string())?;
+        drawn.push(hois::views::table::Drawn::of(&kit, &design).map_err(|e| format!("{path}: {e}"))?);
+    }
+    let kit = Kit::by_name(&kit_name.unwrap()).map_err(|e| e.to_string())?;
+    print!("{}", hois::views::table::markdown(&kit, &drawn));
     Ok(())
 }
 
@@ -213,6 +234,7 @@ fn main() -> ExitCode {
     let done = |result: Result<(), String>| result.map(|()| ExitCode::SUCCESS);
     let result = match args.first().map(String::as_str) {
         Some("views") => done(views(&args[1..])),
+        Some("sizes") => done(sizes(&args[1..])),
         Some("characterise") => done(characterise(&args[1..])),
         Some("size") => size(&args[1..]),
         Some("measure") => done(measure(&args[1..])),

@@ -323,3 +323,32 @@ fn cascode_removed_puts_the_pull_down_on_the_gate_of_both_halves() {
 
     views_ran("cascode_removed", &fault);
 }
+
+#[test]
+fn sink_doubled_doubles_each_sink_and_leaves_the_mirror() {
+    let fault = planted("sink_doubled");
+    let clean = clean();
+    let (patched, original) = (fault.netlist(), clean.netlist());
+    for name in ["design.toml", "predicted.toml"] {
+        assert_eq!(fault.file(name), clean.file(name), "{name} differs from the clean build");
+    }
+
+    let sinks = original.devices("source_follower", "xsink");
+    let doubled = patched.devices("source_follower", "xsink");
+    assert!(!sinks.is_empty());
+    assert_eq!(doubled.len(), 2 * sinks.len());
+    assert!((total_width_um(&doubled) - 2.0 * total_width_um(&sinks)).abs() < 1e-6, "{} um", total_width_um(&doubled));
+    for device in &doubled {
+        assert_eq!(device[1..6], sinks[0][1..6], "{device:?}");
+        assert_eq!(param(device, "W"), param(&sinks[0], "W"));
+    }
+    assert_eq!(patched.devices("source_follower", "xfollower"), original.devices("source_follower", "xfollower"));
+    for (name, lines) in &original.subcircuits {
+        if name != "source_follower" {
+            assert_eq!(patched.lines(name), &lines[..], "{name} differs from the clean build");
+        }
+    }
+    assert_eq!(patched.subcircuits.len(), original.subcircuits.len());
+
+    views_ran("sink_doubled", &fault);
+}

@@ -1,8 +1,8 @@
 use super::{mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
-use crate::kit::{Kit, Layer, MosKind};
+use crate::kit::{Kit, Layer, MosKind, Nm};
 use crate::layout::{
-    edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, snap_down, snap_up, spine, tap_ring, tie_sources, DrawError, Edge, Layout, MosNets,
-    Rect,
+    edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, snap_down, snap_up, spine, tap_ring, tap_ring_across, tie_sources, DrawError, Edge, Layout, MosNets,
+    Rect, Rows,
 };
 use crate::sizing::{Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
 
@@ -29,6 +29,33 @@ impl Bias {
         let fold = sized(MosKind::N, diode.width as f64 / 1000.0 * FOLD_RATIO);
         Bias { input: fold, fold, diode }
     }
+}
+
+impl Bias {
+    /// Rows of the p diode and the tap rows across them: as many rows as keep it no longer
+    /// than the n pair below.
+    pub fn diode_rows(&self, kit: &Kit) -> Result<(usize, usize), DrawError> {
+        let (_, _, n_length) = n_pair(self, kit)?;
+        let diode = rows(kit, &self.diode.spec(kit)?, row_count(kit, &self.diode.spec(kit)?, &diode_nets(), n_length)?, &diode_nets())?;
+        Ok((diode.gates.len(), diode.taps.len()))
+    }
+}
+
+fn diode_nets() -> MosNets {
+    MosNets { gate: "bias".into(), source: "vdd".into(), drain: "bias".into() }
+}
+
+/// The input and fold rows side by side, and the length of their diffusion.
+fn n_pair(cell: &Bias, kit: &Kit) -> Result<(Rows, Rows, Nm), DrawError> {
+    let r = &kit.rules;
+    let input_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "ibias".into() };
+    let fold_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "bias".into() };
+    let input = rows(kit, &cell.input.spec(kit)?, 1, &input_nets)?;
+    let mut fold = rows(kit, &cell.fold.spec(kit)?, 1, &fold_nets)?;
+    let input_diff = input.layout.bbox_of(&[Layer::Diff]).unwrap();
+    fold.translate(input_diff.x1 + 2 * r.diff_space, 0);
+    let n_length = fold.layout.bbox_of(&[Layer::Diff]).unwrap().x1 - input_diff.x0;
+    Ok((input, fold, n_length))
 }
 
 impl Cell for Bias {
@@ -71,20 +98,14 @@ fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
     let grid = r.grid;
 
     // n pair
-    let input_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "ibias".into() };
-    let fold_nets = MosNets { gate: "ibias".into(), source: "vss".into(), drain: "bias".into() };
-    let input = rows(kit, &cell.input.spec(kit)?, 1, &input_nets)?;
-    let mut fold = rows(kit, &cell.fold.spec(kit)?, 1, &fold_nets)?;
-    let input_diff = input.layout.bbox_of(&[Layer::Diff]).unwrap();
-    fold.translate(input_diff.x1 + 2 * r.diff_space, 0);
-    let n_length = fold.layout.bbox_of(&[Layer::Diff]).unwrap().x1 - input_diff.x0;
+    let (input, fold, n_length) = n_pair(cell, kit)?;
     let (input_gate, fold_gate) = (input.gates[0], fold.gates[0]);
     if (input_gate.y0, input_gate.y1) != (fold_gate.y0, fold_gate.y1) {
         return Err(DrawError("the input and fold gate bars do not line up".into()));
     }
 
     // p diode rows
-    let diode_nets = MosNets { gate: "bias".into(), source: "vdd".into(), drain: "bias".into() };
+    let diode_nets = diode_nets();
     let diode_spec = cell.diode.spec(kit)?;
     let count = row_count(kit, &diode_spec, &diode_nets, n_length)?;
     let diode = rows(kit, &diode_spec, count, &diode_nets)?;
@@ -107,7 +128,7 @@ fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
     upper.merge(&diode.layout, 0, 0);
     let pads = gate_pads(&mut upper, kit, &diode.gates, bias_x, "bias")?;
     reach_drains(&mut upper, kit, &diode.drains, bias_x, "bias");
-    let mut upper_ring = tap_ring(&mut upper, kit, MosKind::P, "vdd")?;
+    let mut upper_ring = tap_ring_across(&mut upper, kit, MosKind::P, "vdd", &diode.taps)?;
     tie_sources(&mut upper, &diode.sources, &upper_ring, "vdd");
     let dy = snap_up(n_top + r.ndiff_to_well - upper.bbox_of(&[Layer::NWell]).unwrap().y0, grid);
     upper.translate(0, dy);
@@ -118,7 +139,9 @@ fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
     let mut layout = Layout::new();
     layout.merge(&lower, 0, 0);
     layout.merge(&upper, 0, 0);
-    spine(&mut layout, kit, bias_x, pin_y, pads.iter().max().unwrap() + dy, "bias");
+    // up past the last gate pad and the last drain bus, whichever is higher
+    let diode_top = pads.iter().copied().chain(diode.drains.iter().map(|d| d.center().1)).max().unwrap();
+    spine(&mut layout, kit, bias_x, pin_y, diode_top + dy, "bias");
 
     let bbox = layout.bbox().unwrap();
     edge_pin(&mut layout, kit, Layer::Met2, ibias_x, pin_y, Edge::Bottom, bbox.y0, "ibias")?;

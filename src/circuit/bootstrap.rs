@@ -1,7 +1,7 @@
-use super::{mim_instance, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
-use crate::kit::{Kit, Layer, MosKind, Nm};
+use super::{mim_instances, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
+use crate::kit::{Kit, MimPlates, Layer, MosKind, Nm};
 use crate::layout::{
-    draw_mim, draw_mos, route_channel, snap_down, snap_up, tap_ring, trunk, via, Along, Channel, DrawError, Layout, MosNets,
+    draw_mim_plates, draw_mos, route_channel, snap_down, snap_up, tap_ring, trunk, via, Along, Channel, DrawError, Layout, MosNets,
     Rect, Stub, Track, Wiring,
 };
 
@@ -39,8 +39,8 @@ impl Bootstrap {
         }
     }
 
-    pub fn boost_side(&self, kit: &Kit) -> i64 {
-        kit.mim.square_side(self.boost, kit.rules.grid)
+    pub fn boost_plates(&self, kit: &Kit) -> MimPlates {
+        kit.mim.plates(self.boost, kit.rules.grid)
     }
 }
 
@@ -77,8 +77,7 @@ impl Cell for Bootstrap {
         instances.extend(mos_instances(kit, "xcascode", &self.cascode, "gate", "vdd", "pull", "vss")?);
         instances.extend(mos_instances(kit, "xpull_down", &self.pull_down, "pull", "trackb", "vss", "vss")?);
 
-        let side = self.boost_side(kit);
-        instances.push(mim_instance(kit, "xboost", "top", "bottom", side, side)?);
+        instances.extend(mim_instances(kit, "xboost", "top", "bottom", self.boost_plates(kit))?);
         Ok(Subcircuit::of(self, instances))
     }
 
@@ -368,8 +367,7 @@ fn draw(cell: &Bootstrap, kit: &Kit) -> Result<Layout, DrawError> {
             .max(rows_right),
         grid,
     );
-    let side = cell.boost_side(kit);
-    let mim = draw_mim(kit, side, side, "top", "bottom")?;
+    let mim = draw_mim_plates(kit, cell.boost_plates(kit), "top", "bottom")?;
     let tab = mim.bottom;
 
     // centred between its two tracks, kept below the top channel, and always with the tab

@@ -1,7 +1,7 @@
-use super::{mim_instance, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
-use crate::kit::{Kit, MosKind, Nm};
+use super::{mim_instances, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
+use crate::kit::{Kit, MimPlates, MosKind, Nm};
 use crate::layout::{
-    draw_mim, draw_mos, snap_down, snap_up, tap_ring, via_between, via_stack, DrawError, Layer, Layout, MosLayout, MosNets, Rect,
+    draw_mim_plates, draw_mos, snap_down, snap_up, tap_ring, via_between, via_stack, DrawError, Layer, Layout, MosLayout, MosNets, Rect,
 };
 
 /// One inverter, n and p widths in nm, both at the kit's least length.
@@ -46,10 +46,10 @@ impl ClockDriver {
         MosSize::split(kind, width, kit.mos(kind).min_length, CLOCK_FINGER)
     }
 
-    /// The capacitor sides, coupling then ground, on the kit grid.
-    pub fn sides(&self, kit: &Kit) -> (Nm, Nm) {
+    /// The capacitors' plates, coupling then ground.
+    pub fn plates(&self, kit: &Kit) -> (MimPlates, MimPlates) {
         let grid = kit.rules.grid;
-        (kit.mim.square_side(self.couple, grid), kit.mim.square_side(self.ground, grid))
+        (kit.mim.plates(self.couple, grid), kit.mim.plates(self.ground, grid))
     }
 }
 
@@ -103,9 +103,9 @@ impl Cell for ClockDriver {
         // dummy gate divider and its reset
         let reset = ClockDriver::size(kit, MosKind::N, RESET_WIDTH);
         instances.extend(mos_instances(kit, "xreset", &reset, "dummy_gate", "track", "vss", "vss")?);
-        let (couple, ground) = self.sides(kit);
-        instances.push(mim_instance(kit, "xcouple", "dummy_gate", "late", couple, couple)?);
-        instances.push(mim_instance(kit, "xground", "dummy_gate", "vss", ground, ground)?);
+        let (couple, ground) = self.plates(kit);
+        instances.extend(mim_instances(kit, "xcouple", "dummy_gate", "late", couple)?);
+        instances.extend(mim_instances(kit, "xground", "dummy_gate", "vss", ground)?);
         Ok(Subcircuit::of(self, instances))
     }
 
@@ -386,9 +386,9 @@ fn draw(cell: &ClockDriver, kit: &Kit) -> Result<Layout, DrawError> {
     }
 
     // divider capacitors below the n row, coupling capacitor on the left
-    let (couple_side, ground_side) = cell.sides(kit);
-    let couple = draw_mim(kit, couple_side, couple_side, "dummy_gate", "late")?;
-    let ground = draw_mim(kit, ground_side, ground_side, "dummy_gate", "vss")?;
+    let (couple_plates, ground_plates) = cell.plates(kit);
+    let couple = draw_mim_plates(kit, couple_plates, "dummy_gate", "late")?;
+    let ground = draw_mim_plates(kit, ground_plates, "dummy_gate", "vss")?;
     let n_box = n_row.bbox().unwrap();
     let left = n_box.union(&p_row.bbox().unwrap()).x0;
     let couple_under = couple.layout.bbox_of(&[Layer::Met3]).unwrap();

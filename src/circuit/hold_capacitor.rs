@@ -1,6 +1,6 @@
-use super::{mim_instance, Cell, Design, Direction, Port, PortUse, Subcircuit};
-use crate::kit::Kit;
-use crate::layout::{draw_mim, DrawError, Layout};
+use super::{mim_instances, Cell, Design, Direction, Port, PortUse, Subcircuit};
+use crate::kit::{Kit, MimPlates};
+use crate::layout::{draw_mim_plates, DrawError, Layout};
 
 /// The MIM hold capacitor, top plate on `hold`.
 #[derive(Clone, Debug, PartialEq)]
@@ -15,8 +15,8 @@ impl HoldCapacitor {
         }
     }
 
-    pub fn side(&self, kit: &Kit) -> i64 {
-        kit.mim.square_side(self.capacitance, kit.rules.grid)
+    pub fn plates(&self, kit: &Kit) -> MimPlates {
+        kit.mim.plates(self.capacitance, kit.rules.grid)
     }
 }
 
@@ -33,14 +33,12 @@ impl Cell for HoldCapacitor {
     }
 
     fn netlist(&self, kit: &Kit) -> Result<Subcircuit, DrawError> {
-        let side = self.side(kit);
-        Ok(Subcircuit::of(self, vec![mim_instance(kit, "xhold", "hold", "vss", side, side)?]))
+        Ok(Subcircuit::of(self, mim_instances(kit, "xhold", "hold", "vss", self.plates(kit))?))
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout, DrawError> {
         // top plate on the upper metal, so the hold node sees the smaller parasitic
-        let side = self.side(kit);
-        let mim = draw_mim(kit, side, side, "hold", "vss")?;
+        let mim = draw_mim_plates(kit, self.plates(kit), "hold", "vss")?;
         let mut layout = mim.layout;
         layout.pin("hold", kit.mim.upper, mim.top);
         layout.pin("vss", kit.mim.lower, mim.bottom);

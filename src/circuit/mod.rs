@@ -18,7 +18,7 @@ pub use sampling_switch::SamplingSwitch;
 pub use source_follower::SourceFollower;
 pub use track_hold::{TrackHold, LABELLED};
 
-use crate::kit::{Kit, MosKind, Nm};
+use crate::kit::{Kit, MimPlates, MosKind, Nm};
 use crate::layout::{DrawError, Layout, MosSpec};
 use crate::sizing::{Design, Transistor};
 pub use crate::port::{Direction, Port, PortUse};
@@ -143,6 +143,16 @@ pub fn mos_instances(kit: &Kit, prefix: &str, size: &MosSize, d: &str, g: &str, 
             ],
         })
         .collect())
+}
+
+/// One kit capacitor a plate: `prefix` alone, or `prefix_0` onwards for several.
+pub fn mim_instances(kit: &Kit, prefix: &str, top: &str, bottom: &str, plates: MimPlates) -> Result<Vec<Instance>, DrawError> {
+    if plates.count == 1 {
+        return Ok(vec![mim_instance(kit, prefix, top, bottom, plates.side, plates.side)?]);
+    }
+    (0..plates.count)
+        .map(|plate| mim_instance(kit, &format!("{prefix}_{plate}"), top, bottom, plates.side, plates.side))
+        .collect()
 }
 
 pub fn mim_instance(kit: &Kit, name: &str, top: &str, bottom: &str, width: Nm, length: Nm) -> Result<Instance, DrawError> {

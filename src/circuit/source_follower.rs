@@ -1,8 +1,8 @@
-use super::{mim_instance, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
-use crate::kit::{Kit, Layer, MosKind, Nm};
+use super::{mim_instances, mos_instances, Cell, Design, Direction, MosSize, Port, PortUse, Subcircuit};
+use crate::kit::{Kit, MimPlates, Layer, MosKind, Nm};
 use crate::layout::{
-    draw_mim, edge_pin, gate_pads, pin_pitch, pin_size, reach_drains, row_count, rows, snap_down, snap_up, spine, spine_end, spine_width,
-    tap_ring, tie_sources, via, via_between, Along, DrawError, Edge, Layout, MosNets, Rect,
+    draw_mim_plates, edge_pin, gate_pads, pin_pitch, pin_size, reach_drains, row_count, rows, snap_down, snap_up, spine, spine_end, spine_width,
+    tap_ring_across, tie_sources, via, via_between, Along, DrawError, Edge, Layout, MosNets, Rect,
 };
 
 /// The buffer of one half: the follower from `hold` to `out` and its current sink on
@@ -25,10 +25,31 @@ impl SourceFollower {
         }
     }
 
-    /// The output capacitor's side on the kit grid, none without one.
-    pub fn output_side(&self, kit: &Kit) -> Option<Nm> {
-        (self.output > 0.0).then(|| kit.mim.square_side(self.output, kit.rules.grid))
+    /// The output capacitor's plates, none without one.
+    pub fn output_plates(&self, kit: &Kit) -> Option<MimPlates> {
+        (self.output > 0.0).then(|| kit.mim.plates(self.output, kit.rules.grid))
     }
+}
+
+impl SourceFollower {
+    /// Rows and the tap rows across them, of the follower then of the sink.
+    pub fn row_plan(&self, kit: &Kit) -> Result<[(usize, usize); 2], DrawError> {
+        let mut plan = [(0, 0); 2];
+        for (slot, (size, nets)) in plan.iter_mut().zip([(&self.follower, follower_nets()), (&self.sink, sink_nets())]) {
+            let spec = size.spec(kit)?;
+            let drawn = rows(kit, &spec, row_count(kit, &spec, &nets, ROW_LENGTH)?, &nets)?;
+            *slot = (drawn.gates.len(), drawn.taps.len());
+        }
+        Ok(plan)
+    }
+}
+
+fn follower_nets() -> MosNets {
+    MosNets { gate: "hold".into(), source: "out".into(), drain: "vss".into() }
+}
+
+fn sink_nets() -> MosNets {
+    MosNets { gate: "bias".into(), source: "vdd".into(), drain: "out".into() }
 }
 
 impl Cell for SourceFollower {
@@ -55,8 +76,8 @@ impl Cell for SourceFollower {
             MosKind::P => mos_instances(kit, "xsink", &self.sink, "out", "bias", "vdd", "vdd")?,
             MosKind::N => mos_instances(kit, "xsink", &self.sink, "out", "bias", "vss", "vss")?,
         });
-        if let Some(side) = self.output_side(kit) {
-            instances.push(mim_instance(kit, "xoutput", "out", "vss", side, side)?);
+        if let Some(plates) = self.output_plates(kit) {
+            instances.extend(mim_instances(kit, "xoutput", "out", "vss", plates)?);
         }
         Ok(Subcircuit::of(self, instances))
     }
@@ -85,8 +106,8 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
     let width = spine_width(kit);
     let end = spine_end(kit);
 
-    let follower_nets = MosNets { gate: "hold".into(), source: "out".into(), drain: "vss".into() };
-    let sink_nets = MosNets { gate: "bias".into(), source: "vdd".into(), drain: "out".into() };
+    let follower_nets = follower_nets();
+    let sink_nets = sink_nets();
     let follower_spec = cell.follower.spec(kit)?;
     let sink_spec = cell.sink.spec(kit)?;
     let follower = rows(kit, &follower_spec, row_count(kit, &follower_spec, &follower_nets, ROW_LENGTH)?, &follower_nets)?;
@@ -100,7 +121,7 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
     let hold_pads = gate_pads(&mut lower, kit, &follower.gates, hold_x, "hold")?;
     let vss_x = follower.last_drain;
     reach_drains(&mut lower, kit, &follower.drains, vss_x, "vss");
-    let ring = tap_ring(&mut lower, kit, MosKind::P, "out")?;
+    let ring = tap_ring_across(&mut lower, kit, MosKind::P, "out", &follower.taps)?;
     tie_sources(&mut lower, &follower.sources, &ring, "out");
     let hold_y = hold_pads.iter().copied().max().unwrap().max(snap_down(ring[1].y0 - end - met2.space, grid));
     spine(&mut lower, kit, hold_x, *hold_pads.iter().min().unwrap(), hold_y, "hold");
@@ -117,7 +138,7 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
     let bias_pads = gate_pads(&mut upper, kit, &sink.gates, bias_x, "bias")?;
     let out_x = sink.first_drain;
     reach_drains(&mut upper, kit, &sink.drains, out_x, "out");
-    let mut upper_ring = tap_ring(&mut upper, kit, MosKind::P, "vdd")?;
+    let mut upper_ring = tap_ring_across(&mut upper, kit, MosKind::P, "vdd", &sink.taps)?;
     tie_sources(&mut upper, &sink.sources, &upper_ring, "vdd");
     let dy = snap_up(lower_well.y1 + r.well_space - upper.bbox_of(&[Layer::NWell]).unwrap().y0, grid);
     upper.translate(0, dy);
@@ -154,7 +175,7 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
     spine(&mut layout, kit, bias_column, pin_y, gap_y, "bias");
 
     // output capacitor right of the bias spine, with out brought up beside it
-    if let Some(side) = cell.output_side(kit) {
+    if let Some(plates) = cell.output_plates(kit) {
         let via3 = kit.via_above(Layer::Met3);
         // clear of the bias pin, whose top is one pin length above the edge at most
         let (pin_width, pin_length) = pin_size(kit);
@@ -174,7 +195,7 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
         let half = kit.via_above(Layer::Met1).size / 2 + kit.via_above(Layer::Met1).below.0;
         layout.add_net(Layer::Met1, Rect::new(ring[3].x0, stack_y - half, stack_x, stack_y + half), "out");
 
-        let mim = draw_mim(kit, side, side, "out", "vss")?;
+        let mim = draw_mim_plates(kit, plates, "out", "vss")?;
         let tab_x = snap_up(landing3.x1 + r.wide_metal_space, grid);
         let mx = tab_x - mim.bottom.x0;
         let my = lower_well.y0 - mim.layout.bbox().unwrap().y0;

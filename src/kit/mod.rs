@@ -43,6 +43,24 @@ pub struct MimDevice {
     pub side_growth: f64,
 }
 
+/// A capacitor drawn as `count` square plates of one side in parallel.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct MimPlates {
+    pub count: usize,
+    pub side: Nm,
+}
+
+impl MimPlates {
+    /// Columns of the array, rows following: as near square as the count allows.
+    pub fn columns(&self) -> usize {
+        (1..=self.count).find(|c| c * c >= self.count).unwrap_or(1)
+    }
+
+    pub fn rows(&self) -> usize {
+        self.count.div_ceil(self.columns())
+    }
+}
+
 impl MimDevice {
     /// Side of a square capacitor of the given value, on the layout grid.
     pub fn square_side(&self, capacitance: f64, grid: Nm) -> Nm {
@@ -50,6 +68,18 @@ impl MimDevice {
         let drawn_um = electrical - self.side_growth;
         let steps = (drawn_um * 1000.0 / grid as f64).round() as Nm;
         steps * grid
+    }
+
+    /// Equal square plates for a capacitance, as few as keep each within the kit's largest side.
+    pub fn plates(&self, capacitance: f64, grid: Nm) -> MimPlates {
+        let mut count = 1;
+        loop {
+            let side = self.square_side(capacitance / count as f64, grid);
+            if side <= self.max_side {
+                return MimPlates { count, side };
+            }
+            count += 1;
+        }
     }
 
     pub fn capacitance(&self, width: Nm, length: Nm) -> f64 {
@@ -99,6 +129,8 @@ pub struct Rules {
     /// n-well to n-well on different nets
     pub well_space: Nm,
     pub tap_ring_clearance: Nm,
+    /// farthest diffusion from its tap (latch-up)
+    pub latchup_distance: Nm,
     pub local: WireRule,
     pub local_contact_end: Nm,
     pub metal_contact: CutRule,
@@ -107,6 +139,8 @@ pub struct Rules {
     pub mim_metal_enclosure: Nm,
     pub mim_via_enclosure: Nm,
     pub mim_to_unrelated_metal: Nm,
+    /// between two plates
+    pub mim_space: Nm,
     /// metal beside a wide plate, such as a capacitor tab
     pub wide_metal_space: Nm,
 }

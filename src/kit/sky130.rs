@@ -99,6 +99,8 @@ fn rules() -> Rules {
         ndiff_to_well: 340,
         well_space: 1270,
         tap_ring_clearance: 300,
+        // LU.2 and LU.3
+        latchup_distance: 15_000,
         local: WireRule {
             width: 170,
             space: 170,
@@ -126,6 +128,8 @@ fn rules() -> Rules {
         mim_metal_enclosure: 140,
         mim_via_enclosure: 200,
         mim_to_unrelated_metal: 1340,
+        // capm.2a
+        mim_space: 840,
         // met3 beside a plate wider than 3 um
         wide_metal_space: 400,
     }

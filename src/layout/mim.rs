@@ -1,6 +1,6 @@
 use super::draw::{cut_array, DrawError};
 use super::geometry::{Layout, Rect};
-use crate::kit::{Kit, Layer, Nm};
+use crate::kit::{Kit, Layer, MimPlates, Nm};
 
 #[derive(Clone, Debug)]
 pub struct MimLayout {
@@ -60,4 +60,35 @@ pub fn draw_mim(kit: &Kit, width: Nm, length: Nm, top: &str, bottom: &str) -> Re
         top: top_metal,
         bottom: tab,
     })
+}
+
+/// Plates in parallel in columns and rows, on one lower-metal sheet whose tab runs out to
+/// the left, and under one upper-metal strap across them all.
+pub fn draw_mim_plates(kit: &Kit, plates: MimPlates, top: &str, bottom: &str) -> Result<MimLayout, DrawError> {
+    if plates.count == 0 {
+        return Err(DrawError(format!("{}: at least one plate is needed", kit.mim.model)));
+    }
+    let one = draw_mim(kit, plates.side, plates.side, top, bottom)?;
+    if plates.count == 1 {
+        return Ok(one);
+    }
+    let r = &kit.rules;
+    let pitch = plates.side + r.mim_space.max(2 * r.mim_via_enclosure);
+    let mut layout = Layout::new();
+    let mut top_metal: Option<Rect> = None;
+    for index in 0..plates.count {
+        let (column, row) = ((index % plates.columns()) as Nm, (index / plates.columns()) as Nm);
+        let plate = Rect::new(0, 0, plates.side, plates.side).translate(column * pitch, row * pitch);
+        layout.add_net(Layer::Mim, plate, top);
+        cut_array(&mut layout, &kit.via_above(kit.mim.lower), plate.grow(-r.mim_via_enclosure), r.grid, Some(top));
+        let metal = plate.grow(-(r.mim_via_enclosure / 2));
+        top_metal = Some(top_metal.map_or(metal, |m| m.union(&metal)));
+    }
+    let top_metal = top_metal.unwrap();
+    layout.add_net(kit.mim.upper, top_metal, top);
+    let under = layout.bbox_of(&[Layer::Mim]).unwrap().grow(r.mim_metal_enclosure);
+    let tab_width = 4 * kit.metal(kit.mim.lower).width;
+    let tab = Rect::new(under.x0 - tab_width, under.y0, under.x0, under.y1);
+    layout.add_net(kit.mim.lower, under.union(&tab), bottom);
+    Ok(MimLayout { layout, top: top_metal, bottom: tab })
 }

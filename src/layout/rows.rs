@@ -1,4 +1,4 @@
-use super::draw::DrawError;
+use super::draw::{keep_out, tap_width, DrawError};
 use super::geometry::{snap_up, Layout, Rect};
 use super::mos::{draw_mos, MosNets, MosSpec};
 use super::route::{via, Along};
@@ -17,6 +17,8 @@ pub struct Rows {
     /// centres of the first and the last drain via
     pub first_drain: Nm,
     pub last_drain: Nm,
+    /// heights of the tap rows between groups of rows, bottom and top of each
+    pub taps: Vec<(Nm, Nm)>,
 }
 
 impl Rows {
@@ -27,6 +29,9 @@ impl Rows {
         }
         self.first_drain += dx;
         self.last_drain += dx;
+        for tap in &mut self.taps {
+            *tap = (tap.0 + dy, tap.1 + dy);
+        }
     }
 }
 
@@ -37,9 +42,62 @@ pub fn row_count(kit: &Kit, spec: &MosSpec, nets: &MosNets, longest: Nm) -> Resu
     Ok(((length + longest - 1) / longest).max(1) as usize)
 }
 
+/// The rows in groups, each group short enough that no diffusion in it lies beyond the kit's
+/// latch-up distance from a tap, with a tap row across the ring between groups (`taps`).
 pub fn rows(kit: &Kit, spec: &MosSpec, count: usize, nets: &MosNets) -> Result<Rows, DrawError> {
-    let spec = *spec;
     let count = count.clamp(1, spec.fingers);
+    let fingers: Vec<usize> = (0..count).map(|row| spec.fingers / count + usize::from(row < spec.fingers % count)).collect();
+    let per_group = group_size(kit, spec, &fingers, nets)?;
+    let tap_width = tap_width(kit);
+    let grid = kit.rules.grid;
+    let mut out: Option<Rows> = None;
+    for chunk in fingers.chunks(per_group) {
+        let mut group = stack(kit, spec, chunk, nets)?;
+        let Some(below) = out.as_mut() else {
+            out = Some(group);
+            continue;
+        };
+        // room for the gate pads, which stand out of the gate bars by their via's enclosure
+        let pad = kit.via_above(Layer::Met1).below.1;
+        let tap_y0 = snap_up(keep_out(&below.layout, kit)?.y1 + pad, grid);
+        let tap_y1 = tap_y0 + tap_width;
+        let dy = snap_up(tap_y1 + pad - keep_out(&group.layout, kit)?.y0, grid);
+        group.translate(0, dy);
+        below.layout.merge(&group.layout, 0, 0);
+        below.gates.extend(group.gates);
+        below.drains.extend(group.drains);
+        below.sources.extend(group.sources);
+        below.first_drain = below.first_drain.min(group.first_drain);
+        below.last_drain = below.last_drain.max(group.last_drain);
+        below.taps.push((tap_y0, tap_y1));
+    }
+    Ok(out.unwrap())
+}
+
+/// Most rows in one group, an even count where it splits, whose clear span between the taps
+/// above and below it is no more than twice the latch-up distance less a margin.
+fn group_size(kit: &Kit, spec: &MosSpec, fingers: &[usize], nets: &MosNets) -> Result<usize, DrawError> {
+    let reach = 2 * (kit.rules.latchup_distance - LATCHUP_MARGIN);
+    let mut best = 1;
+    for size in 1..=fingers.len() {
+        let group = stack(kit, spec, &fingers[..size], nets)?;
+        if keep_out(&group.layout, kit)?.height() > reach {
+            break;
+        }
+        best = size;
+    }
+    if best < fingers.len() && best > 1 {
+        best -= best % 2;
+    }
+    Ok(best)
+}
+
+/// clearance kept below the latch-up distance
+const LATCHUP_MARGIN: Nm = 1_000;
+
+/// Rows of the given finger counts, every second row turned over.
+fn stack(kit: &Kit, spec: &MosSpec, fingers: &[usize], nets: &MosNets) -> Result<Rows, DrawError> {
+    let spec = *spec;
     let r = &kit.rules;
     let grid = r.grid;
     let mut out = Rows {
@@ -49,9 +107,9 @@ pub fn rows(kit: &Kit, spec: &MosSpec, count: usize, nets: &MosNets) -> Result<R
         sources: Vec::new(),
         first_drain: Nm::MAX,
         last_drain: Nm::MIN,
+        taps: Vec::new(),
     };
-    for row in 0..count {
-        let fingers = spec.fingers / count + usize::from(row < spec.fingers % count);
+    for (row, &fingers) in fingers.iter().enumerate() {
         let mos = draw_mos(kit, &MosSpec { fingers, ..spec }, nets)?;
         let mut layout = mos.layout;
         let mut gate = mos.gate;

@@ -639,8 +639,8 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     let mut best: Option<(f64, Trial, f64, f64, &'static str)> = None;
     let mut feasible = 0usize;
     let mut tried = 0usize;
-    for hold_step in 4..=18 {
-        let hold = hold_step as f64 * 0.1e-12;
+    for hold_step in HOLD_STEPS.0..=HOLD_STEPS.1 {
+        let hold = hold_step as f64 * HOLD_STEP;
         for output_step in 0..=20 {
             let output = output_step as f64 * 0.1e-12;
             for split_step in 0..16 {
@@ -775,6 +775,10 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     steps.push(Step { title: "current".into(), lines: current_lines });
     Ok(Sizing { design, steps, predicted })
 }
+
+/// the hold capacitor's steps in the search, least and greatest
+pub const HOLD_STEP: f64 = 0.1e-12;
+pub const HOLD_STEPS: (usize, usize) = (4, 18);
 
 /// bandwidths aimed at, over its target, so that rounding to the grid can be absorbed
 const BANDWIDTH_AIMS: [f64; 3] = [1.0, 1.02, 1.05];

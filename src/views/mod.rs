@@ -1,4 +1,5 @@
 pub mod spice;
+pub mod table;
 
 use std::fs;
 use std::path::Path;

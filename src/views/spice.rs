@@ -24,10 +24,13 @@ pub fn file(kit: &Kit, subs: &[Subcircuit]) -> String {
     text
 }
 
-/// The design's operating conditions as parameters for the benches.
+/// The design's operating conditions as parameters for the benches: common mode, reference
+/// current, and the quiescent supply current that the mirrors set (the reference, its fold
+/// and both followers' sinks).
 pub fn operating(kit: &Kit, design: &Design) -> String {
+    let quiescent = 2.0 * design.reference_current_ua + 2.0 * design.follower_current_ua;
     format!(
-        "* operating point of the {} design, written by hois views\n.param vcm={}\n.param iref={}u\n",
-        kit.name, design.common_mode_v, design.reference_current_ua
+        "* operating point of the {} design, written by hois views\n.param vcm={}\n.param iref={}u\n.param iquiescent={:.1}u\n",
+        kit.name, design.common_mode_v, design.reference_current_ua, quiescent
     )
 }

@@ -23,7 +23,8 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 |---|---|---|
 | `hois characterise sky130` (`make characterise`) | the models under `$PDK_ROOT`, at the corners of `signoff/track_hold_sky130.limits.toml` | `kits/sky130.toml`, the device constants at each corner |
 | `hois size specs/track_hold_250m.toml --kit sky130` | the specification and the constants of `kits/sky130.toml`, built into `hois` (`--constants FILE` reads another file) | `build/sky130/design.toml` and `build/sky130/predicted.toml` |
-| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point (common mode and reference current) |
+| `hois views --design build/sky130/design.toml --out build/sky130` | the design | the netlist, GDS and LEF of every cell, and the benches' operating point (common mode, reference current and the quiescent supply current that the mirrors set) |
+| `hois sizes DESIGN...` (`make doc-sizes`) | designs of the sizes set | `doc/sizes.md`, the key sizes, rows and plates of each design and the layout features it draws |
 | `hois measure pedestal [DIR]` | the pedestal bench's three waveform files | `diff_mv` and `range_mv`, run by signoff after each pedestal run |
 | `hois measure track [DIR]` | the track bench's response, `track_ac.txt` | `bw_ghz`, run by signoff after each track run |
 | `hois measure feedthrough [DIR] [--fin HZ]` | the feedthrough bench's transient, `feedthrough.txt`, at the tone of `--fin` or `$SIGNOFF_FIN` | `ft_db`, run by signoff after each feedthrough run |
@@ -37,11 +38,15 @@ The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make          # builds hois, sizes the SKY130 design and writes every view into build/sky130/
-make test     # Rust tests, then signoff on both configurations, then prints signoff/pending
+make          # builds hois, sizes the SKY130 design and writes every view into build/sky130/,
+              # then sizes and draws every case of the sizes set into build/sizes/NAME/
+make test     # Rust tests, then signoff on both configurations and on each design of the
+              # sizes set, then prints signoff/pending
 ```
 
 `make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`). `make study-devices` runs the single-device studies behind the sink length and the dummy's finger width at every corner (`doc/sizing.md`), and `make study-crossings` runs every bench once on the extracted block at crossings of the ranges that the corners leave out (`doc/track_hold.md`).
+
+The sizes set is the project's own specifications in `tests/cases/sizes/`, which differ from the shipped one in sample rate, input range, load and the bandwidth, noise and current limits. `make sizes` sizes and draws each into `build/sizes/NAME/`, `make signoff-sizes` runs `signoff/sizes_sky130.toml` on each (DRC, LVS, PEX and LEF of every cell, and the quiescent supply current of the extracted block), and `make doc-sizes` writes `doc/sizes.md`. `make study-sizes-current` runs the `dynamic` bench on the `slow_100m` case at `typical`, on its schematic and after extraction.
 
 `make fault-sky130` is the build that signoff runs in the copy of the project where it plants a fault: it compiles the patched `hois` without optimisation, which writes the same views in less time (`doc/ci_budget.md`), then sizes the design and writes the views as `make sky130` does.
 

@@ -77,6 +77,17 @@ The present deck sums the integral over whole vectors instead of in a `while` lo
 
 The sampled transient is over nine tenths of the run. It takes 338 time points a period, because every 100 ps noise step is a breakpoint after which ngspice starts again from a short step. Its three opening periods are 2.3 % of it, and *Dynamic and stress benches* gives why they stay. The `.ac` at 120 points a decade instead of 240 would save under a second and moved `amplitude_uv` by 2 parts in 100 000, so it was left at 240.
 
+## Sizes set
+
+`make signoff-sizes` runs `signoff/sizes_sky130.toml` on each of the eight designs of the sizes set in turn. Each run does DRC, LVS, PEX and LEF of the eight cells, the `quiescent` bench (one `.op` of the extracted block) at three corners, and the `sink_doubled` fault, whose build compiles the patched `hois` unoptimised and draws that one design again (`make fault-sizes`). Both were measured on 2026-12-22 under `taskset -c 0,1` with `/usr/bin/time`, the sizes built beforehand:
+
+| Run | Wall time | Processor time |
+|---|---|---|
+| `signoff run signoff/sizes_sky130.toml -D design=NAME --only drc,lvs,pex,lef`, the eight in turn | 110 s | 189.6 s (3.2 core-minutes) |
+| `make signoff-sizes`, whole | 328 s | 475.8 s (7.9 core-minutes) |
+
+The DRC, LVS, PEX and LEF of the set take 3.2 of their 5 core-minutes. The bench and the fault add 4.7 core-minutes, which no line of the budget names, and 3.6 minutes of wall time on 2 cores, so the steps of `.ci/run` come to about 48 of the 60 minutes. The same run at the five corners of the locked limits took 551.8 s of processor time and 360 s of wall time, with other work on the machine's remaining cores. `make sizes` takes about 1 s for the eight designs.
+
 ## Fault builds
 
 signoff plants each fault in a copy of the project that holds every built file with its file times, `target/` included, and runs the fault's `build` there. cargo therefore finds every crate fresh except the patched `hois`, and nothing is built from scratch. In `signoff run signoff/track_hold_sky130.toml --only faults` under `taskset -c 4,5` on 2026-12-22, when the faults still built with `make sky130`, each `build.log` shows `Compiling hois` alone. Two of the builds ran side by side and took 85 s and 87 s, and the third took 65 s. Of a rebuild of `hois` alone on two cores (`cargo build --timings`), 50 s of the 52 s went to the library and 2 s to the binary.

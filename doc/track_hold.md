@@ -22,7 +22,18 @@ The boosted gate of each switch (`gatep`, `gaten`), each hold node (`holdp`, `ho
 | `source_follower` | the p follower in rows of fingers inside a tap ring on `out`, which is also its n-well, so its body sits on its source; the p sink in its own ring on `vdd`, one well spacing above; an output MIM on the right where the sizing adds one |
 | `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, and the p diode above them, a quarter of the sink width, so each sink carries four times the reference current; all three at the sink's length, 0.2 µm |
 
-The bias folds the reference current because the follower sinks are p devices and `ibias` is sunk by the block. The fold branch is counted in the predicted supply current as a second mirror branch.
+The bias folds the reference current because the follower sinks are p devices and `ibias` is sunk by the block. The fold branch is counted in the predicted supply current as a second mirror branch. The p diode takes as many rows as keep it no longer than the n pair, and the `bias` wire rises past its last gate pad and its last drain bus, whichever is higher.
+
+**At other sizes.** A transistor drawn in rows (the follower, the sink and the bias diode) is split into groups of rows, each short enough that no diffusion lies farther from a tap than the kit's latch-up distance (15 µm on SKY130, LU.2 and LU.3) less 1 µm: four rows of 5 µm fingers. A tap row on the ring's net runs across the ring between two groups, and each group has its own implant. A capacitor larger than the kit's largest MIM plate (30 µm square) is drawn as equal square plates in parallel, in columns and rows 0.84 µm apart (capm.2a) on one third-metal sheet under one fourth-metal strap, with one instance a plate in the netlist; the hold, boost, output and divider capacitors are all drawn so. The sizes set (`doc/sizes.md`) holds both in CI.
+
+Before the `bias` wire reached the drain of a one-row diode, the extracted block of such a design drew several milliamperes against under half a milliampere on its schematic. The `slow_100m` case of the sizes set has a one-row diode (5.56 µm in two fingers). `make study-sizes-current` ran the `dynamic` bench on it at `typical` on 2026-12-22:
+
+| Netlist | Command | `idd_ma` |
+|---|---|---|
+| schematic | `signoff sim signoff/sizes_current_sky130.toml dynamic -D design=slow_100m --corner typical --samples 0 --schematic` | 0.467 |
+| extracted | `signoff sim signoff/sizes_current_sky130.toml dynamic -D design=slow_100m --corner typical --samples 0` | 0.524 |
+
+The extracted block draws 12.2 % more, within the ±15 % that the repair asks; the rise was not broken down by branch. Each design of the set also carries the `quiescent_current` row of `signoff/sizes_sky130.toml`: with the clock low and the hold nodes at the common mode, the block's supply current over the reference, its fold and both sinks as the mirrors set them. Over the eight designs at the five corners of the locked limits it gave 0.68 to 1.02 (`signoff sim signoff/sizes_sky130.toml quiescent -D design=NAME --samples 0` with the five corners, 2026-12-22), lowest at `slow_cold_low`, where the sink is short of headroom (`hois:miss:headroom_slow_cold_low`), and highest at `fast_hot_low`, against its bounds of 0.5 and 1.5; the configuration keeps `typical` and those two corners. The `sink_doubled` fault, each sink drawn twice as wide in netlist and layout alike, gave 1.23 to 1.72 on `slow_100m`, four corners of five outside.
 
 ## Floorplan
 
