@@ -147,6 +147,89 @@ fn dynamic_bench_integrates_the_weighted_gain_by_trapezoids() {
     assert!((measured / expected - 1.0).abs() < 1e-9, "{measured:e} Hz against {expected:e} Hz by hand");
 }
 
+#[test]
+fn track_bench_flags_a_held_vgs_drift_past_20_mv() {
+    held_vgs_check_flags_each_half("track");
+}
+
+#[test]
+fn noise_bench_flags_a_held_vgs_drift_past_20_mv() {
+    held_vgs_check_flags_each_half("noise");
+}
+
+/// The bench's own vgs check, run on fixed gates and inputs with the drift of each half
+/// set. The transient values differ between halves and from the held ones, so a check
+/// that swapped a node or dropped the input would miss the drift.
+fn held_vgs_check_flags_each_half(bench: &str) {
+    let check = held_vgs_check(bench);
+    let folder = scratch(&format!("held_vgs_{bench}"));
+    let (gatep_end, inp_end, gaten_end, inn_end) = (0.04, 0.352, 1.76, 0.347);
+    let (inp, inn) = (0.36, 0.34);
+
+    for (drift_p, drift_n) in [(20.5f64, 19.5), (19.5, 20.5), (-20.5, -19.5), (-19.5, -20.5)] {
+        // op minus transient vgs is the drift, so the gates move with it
+        let gatep = inp + gatep_end - inp_end + drift_p * 1e-3;
+        let gaten = inn + gaten_end - inn_end + drift_n * 1e-3;
+        let deck = format!(
+            "* held vgs check of the {bench} bench on fixed gates\n\
+             .subckt dut vss\n\
+             vgatep gatep vss dc {gatep:.9}\n\
+             vgaten gaten vss dc {gaten:.9}\n\
+             .ends\n\
+             xdut 0 dut\n\
+             vinp inp 0 dc {inp}\n\
+             vinn inn 0 dc {inn}\n\
+             .control\n\
+             let gatep_end = {gatep_end}\n\
+             let inp_end = {inp_end}\n\
+             let gaten_end = {gaten_end}\n\
+             let inn_end = {inn_end}\n\
+             op\n\
+             {check}\n\
+             echo vgsp_drift_mv = $&vgsp_drift_mv\n\
+             echo vgsn_drift_mv = $&vgsn_drift_mv\n\
+             .endc\n\
+             .end\n"
+        );
+        fs::write(folder.join("held_vgs.sp"), deck).unwrap();
+        let log = run_deck(&folder, "held_vgs.sp");
+        let errors: Vec<&str> = log.lines().filter(|l| l.trim_start().starts_with("Error:")).collect();
+
+        for (half, drift) in [("p", drift_p), ("n", drift_n)] {
+            let measured = figure(&log, &format!("vgs{half}_drift_mv"));
+            assert!((measured - drift.abs()).abs() < 0.01, "{bench}: vgs{half} drift {measured} mV, set {drift} mV");
+            let flagged = errors.iter().any(|l| l.contains(&format!("the {half} switch")));
+            assert_eq!(flagged, drift.abs() > 20.0, "{bench}: {half} half at {drift} mV\n{log}");
+        }
+        assert_eq!(errors.len(), 1, "{bench}: p at {drift_p} mV, n at {drift_n} mV\n{log}");
+    }
+}
+
+/// The bench's lines from `let vgsp_tran_mv` to the `end` of its second `if`.
+fn held_vgs_check(bench: &str) -> String {
+    let text = fs::read_to_string(format!("benches/{bench}.sp")).unwrap();
+    let start = text.find("\nlet vgsp_tran_mv").unwrap_or_else(|| panic!("{bench}: no vgsp_tran_mv line")) + 1;
+    let mut lines = Vec::new();
+    let (mut branches, mut closed) = (0, false);
+    for line in text[start..].lines().take_while(|l| l.trim() != ".endc") {
+        lines.push(line);
+        match line.split_whitespace().next() {
+            Some("if") => branches += 1,
+            Some("end") if branches == 2 => {
+                closed = true;
+                break;
+            }
+            _ => {}
+        }
+    }
+    assert!(closed, "{bench}: the vgs check does not close a second if before .endc");
+    let check = lines.join("\n");
+    for needed in ["let vgsp_drift_mv", "let vgsn_drift_mv", "if vgsp_drift_mv", "if vgsn_drift_mv", "the p switch", "the n switch"] {
+        assert!(check.contains(needed), "{bench}: the vgs check lacks '{needed}'\n{check}");
+    }
+    check
+}
+
 /// The standard output of one single-threaded ngspice run of a deck in its folder.
 fn run_deck(folder: &std::path::Path, deck: &str) -> String {
     let output = Command::new("ngspice")
