@@ -3,7 +3,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use hois::measure::dynamic::{measure, read_folder, sampled, Dynamic, Record, FILE, SAMPLES};
+use hois::measure::dynamic::{measure, read_folder, sampled, spectrum, Dynamic, Record, FILE, SAMPLES};
 use hois::measure::pedestal::{OPENING_EDGES, SETTLE};
 use hois::spec::{Limit, Spec};
 
@@ -434,4 +434,17 @@ fn command_refuses_fs_for_other_measurements() {
         .unwrap();
     assert!(!output.status.success());
     contains_all(&String::from_utf8_lossy(&output.stderr), &["unknown argument '--fs'"]);
+}
+
+#[test]
+fn tone_alone_with_every_other_bin_empty_is_refused() {
+    // a cosine at fs/4 transforms exactly, every other bin zero
+    let mut samples: Vec<f64> = (0..SAMPLES).map(|k| [1.0, 0.0, -1.0, 0.0][k % 4]).collect();
+    let error = error_of(spectrum("exact", &samples, SAMPLES / 4));
+    contains_all(&error, &["exact", "every bin but the tone's is empty"]);
+    // one sample moved by a nanovolt gives a spur, and figures again
+    samples[5] += 1e-9;
+    let found = spectrum("moved", &samples, SAMPLES / 4).unwrap();
+    assert!(found.sfdr_dbc.is_finite() && found.sfdr_dbc > 150.0, "{}", found.sfdr_dbc);
+    assert!(found.sndr_db.is_finite() && found.sndr_db <= found.sfdr_dbc, "{}", found.sndr_db);
 }

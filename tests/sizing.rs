@@ -523,6 +523,75 @@ fn size_status_on_a_range_one_step_either_side_of_reach() {
     assert!(range > 2.255 && range <= 2.265, "worst range {range} mV: the two cases must move with the sizing's reach");
 }
 
+/// The status and the predicted misses that hois size prints on a case.
+fn size_misses(case: &str, out: &Path) -> (Option<i32>, String, Vec<String>) {
+    let output = hois(&["size", case, "--kit", "sky130", "--out", out.to_str().unwrap()]);
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    let missed = text.lines().filter(|line| line.starts_with("predicted miss: ")).map(String::from).collect();
+    (output.status.code(), text, missed)
+}
+
+fn worst_bandwidth(predicted: &Path) -> f64 {
+    let predicted: toml::Value = toml::from_str(&std::fs::read_to_string(predicted).unwrap()).unwrap();
+    predicted["corner"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|corner| corner["track.bw_ghz"].as_float().unwrap())
+        .fold(f64::INFINITY, f64::min)
+}
+
+#[test]
+fn size_status_on_a_bandwidth_one_step_either_side_of_reach() {
+    let dir = scratch("size_bandwidth");
+    let inside = dir.join("inside");
+    let (status, text, missed) = size_misses("tests/cases/sizing/bandwidth_just_inside.toml", &inside);
+    assert_eq!(status, Some(PREDICTED_MISS), "{text}");
+    assert!(!missed.iter().any(|m| m.starts_with("predicted miss: bandwidth ")), "{missed:?}");
+    assert!(worst_bandwidth(&inside.join("predicted.toml")) >= 1.27);
+    assert!(!text.contains("runs again"), "{text}");
+
+    let past = dir.join("past");
+    let (status, text, missed) = size_misses("tests/cases/sizing/bandwidth_just_past.toml", &past);
+    assert_eq!(status, Some(PREDICTED_MISS), "{text}");
+    let bandwidth: Vec<&String> = missed.iter().filter(|m| m.starts_with("predicted miss: bandwidth at ")).collect();
+    assert!(!bandwidth.is_empty(), "{missed:?}");
+    assert!(bandwidth.iter().all(|m| m.contains(": track.bw_ghz = ") && m.ends_with(" against min 1.28 GHz")), "{bandwidth:?}");
+    assert!(worst_bandwidth(&past.join("predicted.toml")) < 1.28);
+    // the first grid's best misses there, so the second search runs
+    assert!(text.contains("the best misses the bandwidth limit, so the search runs again"), "{text}");
+    Design::read(&past.join("design.toml")).unwrap();
+}
+
+#[test]
+fn bandwidth_far_past_reach_writes_its_best_design() {
+    let out = scratch("size_bandwidth_far");
+    let (status, text, missed) = size_misses("tests/cases/sizing/bandwidth_far_past.toml", &out);
+    assert_eq!(status, Some(PREDICTED_MISS), "{text}");
+    assert!(text.contains("so the search runs again from 0.1 pF with the fastest switch"), "{text}");
+    for corner in ["typical", "slow_hot_low", "fast_cold_high", "fast_hot_low", "slow_cold_low"] {
+        let line = format!("predicted miss: bandwidth at {corner}: track.bw_ghz = ");
+        assert!(missed.iter().any(|m| m.starts_with(&line) && m.ends_with(" against min 5 GHz")), "{corner}: {missed:?}");
+    }
+    let predicted = std::fs::read_to_string(out.join("predicted.toml")).unwrap();
+    assert!(predicted.contains("[[miss]]\nrow = \"bandwidth\""), "{predicted}");
+    let design = Design::read(&out.join("design.toml")).unwrap();
+    assert!(design.switch.width > 0 && design.follower.width > 0);
+    let views = hois(&["views", "--design", out.join("design.toml").to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    assert!(views.status.success(), "{}", String::from_utf8_lossy(&views.stderr));
+}
+
+#[test]
+fn a_miss_other_than_bandwidth_stands_alone() {
+    let out = scratch("size_noise_only");
+    let (status, text, missed) = size_misses("tests/cases/sizing/noise_only_miss.toml", &out);
+    assert_eq!(status, Some(PREDICTED_MISS), "{text}");
+    assert!(!missed.is_empty());
+    assert!(missed.iter().all(|m| m.starts_with("predicted miss: noise at ") && m.ends_with(" against max 80 uV")), "{missed:?}");
+    assert!(text.contains("meet every figure with margin"), "{text}");
+    assert!(!text.contains("runs again"), "{text}");
+}
+
 #[test]
 fn size_status_zero_where_every_figure_holds() {
     let out = scratch("size_status_zero");

@@ -161,6 +161,9 @@ pub fn spectrum(source: &str, samples: &[f64], bin: usize) -> Result<Spectrum, M
     let others = (1..=half).filter(|&k| !is_signal(k)).map(|k| power[k]);
     let spur = others.clone().fold(0.0, f64::max);
     let rest: f64 = others.sum();
+    if spur <= 0.0 || rest <= 0.0 {
+        return Err(MeasureError(format!("{source}: every bin but the tone's is empty, so no spur or noise can be measured")));
+    }
 
     Ok(Spectrum { sfdr_dbc: 10.0 * (signal / spur).log10(), sndr_db: 10.0 * (signal / rest).log10() })
 }

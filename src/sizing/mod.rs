@@ -635,42 +635,44 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         well: well_per_width(kit, chosen.kind, chosen.length)?,
     };
 
-    // search
-    let mut best: Option<(f64, Trial, f64, f64, &'static str)> = None;
-    let mut feasible = 0usize;
-    let mut tried = 0usize;
-    for hold_step in HOLD_STEPS.0..=HOLD_STEPS.1 {
-        let hold = hold_step as f64 * HOLD_STEP;
-        for output_step in 0..=20 {
-            let output = output_step as f64 * 0.1e-12;
-            for split_step in 0..16 {
-                let split = 1.1 * (4.0f64 / 1.1).powf(split_step as f64 / 15.0);
-                for (overdrive_target, aim) in FOLLOWER_OVERDRIVES.iter().flat_map(|&o| BANDWIDTH_AIMS.map(|a| (o, a))) {
-                    tried += 1;
-                    let Some(trial) = trial(&context, hold, output, split, overdrive_target, aim)? else {
-                        continue;
-                    };
-                    // judged as drawn, since rounding up a finger moves the output pole
-                    let trial = undraw(&draw(&context, kit, spec, &trial));
-                    let (cost, ok, shortfall, figure) = score(&context, &trial)?;
-                    if ok {
-                        feasible += 1;
-                    }
-                    if best.as_ref().map_or(true, |b| cost < b.0) {
-                        best = Some((cost, trial, split, shortfall, figure));
-                    }
-                }
-            }
-        }
+    // search, and where its best misses the bandwidth limit or it builds no trial, the
+    // search again from a smaller hold capacitor with the fastest switch; the better is taken
+    let mut found = search(&context, kit, spec, HOLD_STEPS, Reach::Converged)?;
+    let mut search_lines = Vec::new();
+    let short = match &found.best {
+        Some(best) => bandwidth_short(&context, &best.1)?,
+        None => true,
+    };
+    if short {
+        search_lines.push(format!(
+            "{} of {} trials reach their switch pole{}, so the search runs again from {:.1} pF with the fastest switch where the pole is out of reach",
+            found.built,
+            found.tried,
+            if found.built > 0 { " and the best misses the bandwidth limit" } else { "" },
+            FALLBACK_HOLD_STEPS.0 as f64 * HOLD_STEP * 1e12
+        ));
+        let again = search(&context, kit, spec, FALLBACK_HOLD_STEPS, Reach::Fastest)?;
+        let better = match (&found.best, &again.best) {
+            (Some(first), Some(second)) => second.0 < first.0,
+            (None, _) => true,
+            (Some(_), None) => false,
+        };
+        found = Search {
+            best: if better { again.best } else { found.best },
+            feasible: found.feasible + again.feasible,
+            tried: found.tried + again.tried,
+            built: found.built + again.built,
+        };
     }
-    let (_, trial, split, shortfall, figure) = best.ok_or_else(|| SizingError("no trial could be sized".into()))?;
+    let Search { best, feasible, tried, .. } = found;
+    let (_, trial, split, shortfall, figure) = best.ok_or_else(|| SizingError("no trial could be built from the constants".into()))?;
     let mut design = draw(&context, kit, spec, &trial);
     let drawn = undraw(&design);
 
     let c = &context.conditions;
     steps.push(Step {
         title: "search".into(),
-        lines: vec![
+        lines: search_lines.into_iter().chain([
             format!("{tried} trials, {feasible} meet every figure with margin"),
             if shortfall > 0.0 {
                 format!("none does, so the closest is taken: its {figure} falls {:.1} % short of its target", shortfall * 100.0)
@@ -684,7 +686,8 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
                 c.pedestal_range / PEDESTAL_MARGIN * 1e3,
                 c.current / CURRENT_MARGIN * 1e3
             ),
-        ],
+        ])
+        .collect(),
     });
 
     let slow_devices = context.devices(slow, &drawn)?;
@@ -700,7 +703,7 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         title: "bandwidth split".into(),
         lines: vec![
             format!(
-                "slow_hot_low: switch pole {:.2} GHz ({split:.2} times the target), follower pole {:.2} GHz, together {:.3} GHz",
+                "slow_hot_low: switch pole {:.2} GHz (sized at {split:.2} times the target), follower pole {:.2} GHz, together {:.3} GHz",
                 switch_pole / 1e9,
                 follower_pole / 1e9,
                 crate::equations::two_pole_bandwidth(switch_pole, follower_pole) / 1e9
@@ -779,12 +782,79 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
 /// the hold capacitor's steps in the search, least and greatest
 pub const HOLD_STEP: f64 = 0.1e-12;
 pub const HOLD_STEPS: (usize, usize) = (4, 18);
+/// the hold capacitor's steps in the second search, where the first builds no trial
+pub const FALLBACK_HOLD_STEPS: (usize, usize) = (1, 18);
 
 /// bandwidths aimed at, over its target, so that rounding to the grid can be absorbed
 const BANDWIDTH_AIMS: [f64; 3] = [1.0, 1.02, 1.05];
 
+/// narrowest and widest switch, and widest follower, of the search, um
+pub const SWITCH_LEAST: f64 = 1.0;
+pub const SWITCH_MOST: f64 = 2000.0;
+pub const FOLLOWER_MOST: f64 = 5000.0;
+
 /// passes over the coupled sizes of one trial; the hold and output nodes settle within them
 const TRIAL_PASSES: usize = 12;
+
+/// How a trial meets a switch pole that the hold node puts out of reach.
+#[derive(Clone, Copy, PartialEq)]
+enum Reach {
+    /// it is not built, nor past the widest switch or follower
+    Converged,
+    /// it takes the fastest switch, and the switch and follower stop at their widest
+    Fastest,
+}
+
+struct Search {
+    best: Option<(f64, Trial, f64, f64, &'static str)>,
+    feasible: usize,
+    tried: usize,
+    built: usize,
+}
+
+/// Whether a trial's bandwidth falls short of the specification's limit at any corner.
+fn bandwidth_short(context: &Context, trial: &Trial) -> Result<bool, SizingError> {
+    let aim = context.conditions.bandwidth;
+    for corner in &context.corners {
+        let figures = corner_figures(context, &context.devices(corner, trial)?, false);
+        if !(figures.bandwidth >= aim) {
+            return Ok(true);
+        }
+    }
+    Ok(false)
+}
+
+/// The trial of least cost over the grid: hold capacitor, output capacitor, pole split,
+/// follower overdrive and bandwidth aim.
+fn search(context: &Context, kit: &Kit, spec: &Spec, holds: (usize, usize), reach: Reach) -> Result<Search, SizingError> {
+    let mut found = Search { best: None, feasible: 0, tried: 0, built: 0 };
+    for hold_step in holds.0..=holds.1 {
+        let hold = hold_step as f64 * HOLD_STEP;
+        for output_step in 0..=20 {
+            let output = output_step as f64 * 0.1e-12;
+            for split_step in 0..16 {
+                let split = 1.1 * (4.0f64 / 1.1).powf(split_step as f64 / 15.0);
+                for (overdrive_target, aim) in FOLLOWER_OVERDRIVES.iter().flat_map(|&o| BANDWIDTH_AIMS.map(|a| (o, a))) {
+                    found.tried += 1;
+                    let Some(trial) = trial(context, hold, output, split, overdrive_target, aim, reach)? else {
+                        continue;
+                    };
+                    found.built += 1;
+                    // judged as drawn, since rounding up a finger moves the output pole
+                    let trial = undraw(&draw(context, kit, spec, &trial));
+                    let (cost, ok, shortfall, figure) = score(context, &trial)?;
+                    if ok {
+                        found.feasible += 1;
+                    }
+                    if found.best.as_ref().map_or(true, |b| cost < b.0) {
+                        found.best = Some((cost, trial, split, shortfall, figure));
+                    }
+                }
+            }
+        }
+    }
+    Ok(found)
+}
 
 /// Continuous sizes for one point of the search, or None where it cannot be built.
 fn trial(
@@ -794,6 +864,7 @@ fn trial(
     split: f64,
     follower_overdrive: f64,
     aim: f64,
+    reach: Reach,
 ) -> Result<Option<Trial>, SizingError> {
     let c = &context.conditions;
     let target = c.bandwidth * BANDWIDTH_MARGIN * aim;
@@ -819,12 +890,20 @@ fn trial(
         // switch from the slow corner's pole
         t.boost = BOOST_RATIO * (1.0 + BOOT_PARASITIC) * context.devices(slow, &t)?.switch_gate();
         let devices = context.devices(slow, &t)?;
+        // where the hold node leaves no resistance for the pole, the fastest switch, whose
+        // pole falls short
         let resistance = 1.0 / (2.0 * PI * switch_pole * devices.hold_node(true)) - c.source;
-        if resistance <= 0.0 {
+        t.switch = if resistance > 0.0 {
+            let ron = devices.on_resistance(context.common_mode, BOOT_PARASITIC) * t.switch;
+            ron / resistance
+        } else if reach == Reach::Fastest {
+            fastest_switch(context, &t)?
+        } else {
             return Ok(None);
+        };
+        if reach == Reach::Fastest {
+            t.switch = t.switch.min(SWITCH_MOST);
         }
-        let ron = devices.on_resistance(context.common_mode, BOOT_PARASITIC) * t.switch;
-        t.switch = ron / resistance;
 
         // follower from its pole and the slew of the full-scale sine
         let devices = context.devices(slow, &t)?;
@@ -835,6 +914,9 @@ fn trial(
         t.current = (gm / per_current).max(slew);
         let follower = devices.follower;
         t.follower = width_for(follower, t.current, follower_overdrive);
+        if reach == Reach::Fastest {
+            t.follower = t.follower.min(FOLLOWER_MOST);
+        }
         t.sink = width_for(devices.sink, t.current, SINK_OVERDRIVE);
 
         // dummy cancels the step of its half at the common mode
@@ -844,11 +926,32 @@ fn trial(
         t.dummy = dummy;
         (t.couple, t.ground) = divider(context.typical, &t, context.common_mode)?;
     }
-    if !(t.switch.is_finite() && t.follower.is_finite() && t.dummy.is_finite()) || t.switch > 2000.0 || t.follower > 5000.0 {
+    if !(t.switch.is_finite() && t.follower.is_finite() && t.dummy.is_finite()) || t.switch > SWITCH_MOST || t.follower > FOLLOWER_MOST {
         return Ok(None);
     }
     Ok(Some(t))
 }
+
+/// The switch width of the highest pole at the slow corner, its dummy scaled with it, over
+/// the search's range of widths.
+fn fastest_switch(context: &Context, trial: &Trial) -> Result<f64, SizingError> {
+    let c = &context.conditions;
+    let ratio = trial.dummy / trial.switch;
+    let mut best = (f64::NEG_INFINITY, trial.switch);
+    for step in 0..=FASTEST_STEPS {
+        let mut t = *trial;
+        t.switch = SWITCH_LEAST * (SWITCH_MOST / SWITCH_LEAST).powf(step as f64 / FASTEST_STEPS as f64);
+        t.dummy = ratio * t.switch;
+        let pole = context.devices(context.slow, &t)?.switch_pole(context.common_mode, c.source, BOOT_PARASITIC);
+        if pole > best.0 {
+            best = (pole, t.switch);
+        }
+    }
+    Ok(best.1)
+}
+
+/// widths tried for the fastest switch, on a log scale
+const FASTEST_STEPS: usize = 60;
 
 /// The highest characterised gate level, and the dummy width that cancels at the common
 /// mode, whose charge spread over the swing stays within its share at every corner and

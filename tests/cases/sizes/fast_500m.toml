@@ -1,4 +1,4 @@
-# sizes set: twice the shipped rate: a wide switch, whose boost capacitor is drawn as several plates
+# sizes set: twice the shipped rate with a bandwidth limit past reach: a design of the second search, its hold capacitor above its least
 name = "fast_500m"
 sample_rate = "500 MS/s"
 duty = 0.5

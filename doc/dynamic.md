@@ -24,7 +24,7 @@ Three opening periods are more than the block needs. Two runs that drew their no
 | `sndr_db` | the same signal over the sum of every other bin from 1 to 64 |
 | `idd_ma` | minus the mean of `i(vsup)`, by trapezoids over exactly the 128 sampled periods, from the rising crossing before the first sampled fall to the one that ends the last sampled hold |
 
-The measurement fails on any other count of hold phases, a tone that is not coherent or not in the largest bin, a mean current that is not positive, a record without five columns, or a line that does not parse. `tests/dynamic.rs` holds it against synthetic records with known spurs above and below the tone, SNDR by hand within 0.1 dB, and the mean current by hand.
+The measurement fails on any other count of hold phases, a tone that is not coherent or not in the largest bin, every bin but the tone's empty (which would give infinite figures), a mean current that is not positive, a record without five columns, or a line that does not parse. `tests/dynamic.rs` holds it against synthetic records with known spurs above and below the tone, SNDR by hand within 0.1 dB, and the mean current by hand.
 
 Because the noise is in the same samples, the largest bin other than the signal is either the third harmonic (bin 25) or a noise bin, each near −75 dBc at `typical`. The same transient without the noise sources (the deck with `na` held at 0) gave 75.27 dBc at `typical`, set by the third harmonic, with 10 ps steps. With 20 ps steps it gave 75.14 dBc and held samples within 37 µV rms of the 10 ps run, and with 40 ps steps 74.15 dBc and 375 µV rms, more than the noise, so the bench steps at 20 ps.
 

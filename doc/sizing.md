@@ -14,7 +14,17 @@ The command prints each step with its numbers and writes `design.toml` and `pred
 | 3 | design written, one or more predicted misses, each printed as a `predicted miss:` line and listed in `predicted.toml` |
 | 1 | input error: a specification or constants file that is missing, garbled or short of a field, an unknown kit, or constants of another kit. Nothing is written. |
 
-A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The shipped specification gives 3, for the predicted `pedestal_range` and the headroom at `slow_cold_low` below. `tests/sizing.rs` holds the statuses on three cases: the shipped specification with the `pedestal_range` limit at 2.265 mV and at 2.255 mV, half a step either side of the 2.260 mV that the sizing reaches at `slow_hot_low` (one design, the headroom miss in both, the range miss in the second), and a specification with a 0.3 Vpp input, which has a window at every corner and gives 0.
+A failed write also ends with 1. `make sky130` runs the command and builds the views from `build/sky130/design.toml` on 0 and 3, so a predicted miss still reaches signoff and `signoff/pending`, and it stops on 1. The shipped specification gives 3, for the predicted `pedestal_range` and the headroom at `slow_cold_low` below. `tests/sizing.rs` holds the statuses on these cases in `tests/cases/sizing/`:
+
+| Case | Status | Misses |
+|---|---|---|
+| `range_just_inside`, `range_just_past`: the shipped specification with the `pedestal_range` limit at 2.265 and 2.255 mV, half a step either side of the 2.260 mV that the sizing reaches at `slow_hot_low` | 3 | one design; the headroom miss in both, the range miss in the second |
+| `bandwidth_just_inside`, `bandwidth_just_past`: the bandwidth limit at 1.27 and 1.28 GHz, one step of 0.01 GHz either side of where the best design first misses it | 3 | the bandwidth miss in the second alone |
+| `bandwidth_far_past`: a bandwidth limit of 5 GHz | 3 | the bandwidth at every corner, among others; the design is written and drawn |
+| `noise_only_miss`: a 0.3 Vpp input, a noise limit of 80 µV and a current limit of 50 mA | 3 | noise alone |
+| `narrow_input`: a 0.3 Vpp input, which has a window at every corner | 0 | none |
+
+No well-formed specification is refused: status 1 is for input errors alone.
 
 ## Steps
 
@@ -56,6 +66,10 @@ At `slow_cold_low` (ss, 1.62 V, −40 °C) the p follower's characterised thresh
 | supply current | ≤ 3 mA / 1.10 |
 
 The met trial of least supply current is taken. Where none is met, the trial whose worst figure falls least short of its aim is taken, and the step says which figure and by how much.
+
+**Bounds of the search.** A trial is not built where the hold node leaves no resistance for its switch pole, 1/(2π (R_on + r_src) C_hold) with the 25 Ω source, or where its switch comes out wider than 2000 µm or its follower wider than 5000 µm (`SWITCH_MOST`, `FOLLOWER_MOST`). Neither width is what stops a high bandwidth: the hold node grows with the switch (its junction, and a dummy of about ten times its width) and with the follower's gate, so past some width a wider switch is slower; in the designs of the second search below the switch came out at 27 to 51 µm. What stops it is the kit's capacitance per width against its on-resistance per width, and the source resistance. Where the best trial of the search misses the bandwidth limit, or no trial is built at all, the search runs again over a second grid: the hold capacitor from 0.1 pF (`FALLBACK_HOLD_STEPS`), the fastest switch (the width of highest pole at `slow_hot_low`, 1 to 2000 µm on a log scale, its dummy scaled with it) wherever the pole is out of reach, and the switch and follower stopped at their widest. The better of the two by the same cost is taken. The step prints how many trials of the first grid were built. The shipped specification and every case that met its bandwidth before keep their design.
+
+With everything else as shipped, the best design meets a bandwidth limit up to 1.27 GHz (1.284 GHz predicted at `slow_hot_low`, 7.26 to 7.50 mA predicted over the corners, which misses the 3 mA limit, as the range and the headroom at `slow_cold_low` miss). From 1.28 GHz it misses its bandwidth. There the closest trial by its worst shortfall trades bandwidth for current and range: the design taken at 1.28 to 1.4 GHz gives 0.95 to 1.02 GHz at `slow_hot_low`, and at 5 GHz 1.20 GHz with a 0.1 pF hold capacitor and the follower at its widest. The first grid builds no trial from 1.33 GHz (`hois size` with the bandwidth limit alone changed, 2026-12-22).
 
 ## Models
 

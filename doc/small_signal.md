@@ -6,7 +6,7 @@ A bootstrapped switch has no DC operating point that matches its operation. In `
 
 `benches/track.sp` and `benches/noise.sp` drive the top cell from the common mode through the 25 Ω source resistors (noiseless) into the 200 fF loads, and run a transient of 3.45 clock periods: three opening cycles and most of the fourth track phase. Each of the labelled nets `gatep`, `gaten`, `holdp` and `holdn` is tied to a DC source through a 1 GH inductor, a top-level element on `xdut.NET`. The inductor is a short in `.op` and open at every analysed frequency (63 TΩ at 10 kHz).
 
-After the transient each source is set with `alter` to its net's value at the end of the transient, and the clock is held high by a DC source in series with the pulse source. The `.op` that follows then prints the switch gate-source voltage of each half (`vgsp_op_mv`, `vgsn_op_mv`, gate less the input, which the held nets do not force) beside the transient's (`vgsp_tran_mv`, `vgsn_tran_mv`). A difference over 20 mV is echoed as a line starting with `Error:`, which signoff counts as an ngspice error, so the run gives no figure and the row fails.
+After the transient each source is set with `alter` to its net's value at the end of the transient, and the clock is held high by a DC source in series with the pulse source. The `.op` that follows then prints the switch gate-source voltage of each half (`vgsp_op_mv`, `vgsn_op_mv`, gate less the input, which the held nets do not force) beside the transient's (`vgsp_tran_mv`, `vgsn_tran_mv`). A difference over 20 mV is echoed as a line starting with `Error:`, which signoff counts as an ngspice error, so the run gives no figure and the row fails. `tests/benches.rs` runs the check's lines, taken from each bench file, on a deck of DC sources with each half 0.5 mV past and 0.5 mV inside 20 mV, of either sign and in both orders of the halves.
 
 The held-net sources start at the hold-phase values (gate at 0 V, hold node at the common mode), and the clock is low at time zero, so the inductors carry about 1.6 nA and 35 pA out of the transient's operating point at `typical`. A 1 GH inductor holds that current through the transient, which is why the starting values matter.
 
