@@ -483,14 +483,14 @@ fn size_runs_from_a_folder_outside_the_repository() {
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-fn worst_range(predicted: &Path) -> f64 {
+/// One predicted figure at every corner.
+fn at_corners(predicted: &Path, figure: &str) -> Vec<f64> {
     let predicted: toml::Value = toml::from_str(&std::fs::read_to_string(predicted).unwrap()).unwrap();
-    predicted["corner"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .map(|corner| corner["pedestal.range_mv"].as_float().unwrap())
-        .fold(f64::NEG_INFINITY, f64::max)
+    predicted["corner"].as_array().unwrap().iter().map(|corner| corner[figure].as_float().unwrap()).collect()
+}
+
+fn worst_range(predicted: &Path) -> f64 {
+    at_corners(predicted, "pedestal.range_mv").into_iter().fold(f64::NEG_INFINITY, f64::max)
 }
 
 #[test]
@@ -532,13 +532,7 @@ fn size_misses(case: &str, out: &Path) -> (Option<i32>, String, Vec<String>) {
 }
 
 fn worst_bandwidth(predicted: &Path) -> f64 {
-    let predicted: toml::Value = toml::from_str(&std::fs::read_to_string(predicted).unwrap()).unwrap();
-    predicted["corner"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .map(|corner| corner["track.bw_ghz"].as_float().unwrap())
-        .fold(f64::INFINITY, f64::min)
+    at_corners(predicted, "track.bw_ghz").into_iter().fold(f64::INFINITY, f64::min)
 }
 
 #[test]

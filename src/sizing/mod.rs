@@ -933,25 +933,41 @@ fn trial(
 }
 
 /// The switch width of the highest pole at the slow corner, its dummy scaled with it, over
-/// the search's range of widths.
+/// the search's range of widths: a golden-section search on the width's logarithm, since
+/// the pole rises with the width until the switch's own capacitance dominates, then falls.
 fn fastest_switch(context: &Context, trial: &Trial) -> Result<f64, SizingError> {
     let c = &context.conditions;
     let ratio = trial.dummy / trial.switch;
-    let mut best = (f64::NEG_INFINITY, trial.switch);
-    for step in 0..=FASTEST_STEPS {
+    let pole = |log_width: f64| -> Result<f64, SizingError> {
         let mut t = *trial;
-        t.switch = SWITCH_LEAST * (SWITCH_MOST / SWITCH_LEAST).powf(step as f64 / FASTEST_STEPS as f64);
+        t.switch = log_width.exp();
         t.dummy = ratio * t.switch;
-        let pole = context.devices(context.slow, &t)?.switch_pole(context.common_mode, c.source, BOOT_PARASITIC);
-        if pole > best.0 {
-            best = (pole, t.switch);
+        Ok(context.devices(context.slow, &t)?.switch_pole(context.common_mode, c.source, BOOT_PARASITIC))
+    };
+    let golden = (5f64.sqrt() - 1.0) / 2.0;
+    let (mut low, mut high) = (SWITCH_LEAST.ln(), SWITCH_MOST.ln());
+    let mut left = high - golden * (high - low);
+    let mut right = low + golden * (high - low);
+    let (mut at_left, mut at_right) = (pole(left)?, pole(right)?);
+    for _ in 0..FASTEST_STEPS {
+        if at_left < at_right {
+            low = left;
+            (left, at_left) = (right, at_right);
+            right = low + golden * (high - low);
+            at_right = pole(right)?;
+        } else {
+            high = right;
+            (right, at_right) = (left, at_left);
+            left = high - golden * (high - low);
+            at_left = pole(left)?;
         }
     }
-    Ok(best.1)
+    Ok(((low + high) / 2.0).exp())
 }
 
-/// widths tried for the fastest switch, on a log scale
-const FASTEST_STEPS: usize = 60;
+/// golden-section steps for the fastest switch, each narrowing the range by 0.618: 20
+/// steps leave under a part in a thousand of the width
+const FASTEST_STEPS: usize = 20;
 
 /// The highest characterised gate level, and the dummy width that cancels at the common
 /// mode, whose charge spread over the swing stays within its share at every corner and

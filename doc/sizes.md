@@ -8,10 +8,10 @@ The own specifications in `tests/cases/sizes/`, each sized and drawn by `make si
 
 | Case | Switch | Dummy | Hold | Boost | Follower | Sink | Output | Bias diode | Layout features |
 |---|---|---|---|---|---|---|---|---|---|
-| `fast_500m` | 50.82 / 0.15 µm, 22 | 512.72 / 0.15 µm, 52 | 1.2 pF (1 × 24.34 µm) | 1778 fF (1 × 29.67 µm) | 565.44 / 0.15 µm, 114, 2 rows | 148.35 / 0.20 µm, 30, 1 row | none | 37.12 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 2 rows; hold capacitor above its least |
+| `fast_500m` | 54.45 / 0.15 µm, 22 | 543.76 / 0.15 µm, 56 | 1.3 pF (1 × 25.34 µm) | 1774 fF (1 × 29.64 µm) | 476.16 / 0.15 µm, 96, 2 rows | 124.80 / 0.20 µm, 26, 1 row | none | 31.20 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 2 rows; hold capacitor above its least |
 | `load_1p_500m` | 39.28 / 0.15 µm, 16 | 387.00 / 0.15 µm, 40 | 0.4 pF (1 × 13.99 µm) | 1173 fF (1 × 24.07 µm) | 2187.81 / 0.15 µm, 438, 6 rows | 573.62 / 0.20 µm, 116, 2 rows | none | 143.55 / 0.20 µm, 30, 2 rows | bias diode in 2 rows; follower in 6 rows with a tap row across; sink in 2 rows |
 | `load_500f_300m` | 47.50 / 0.15 µm, 20 | 467.04 / 0.15 µm, 48 | 0.7 pF (1 × 18.56 µm) | 1404 fF (1 × 26.35 µm) | 1764.69 / 0.15 µm, 354, 5 rows | 462.95 / 0.20 µm, 94, 2 rows | none | 115.80 / 0.20 µm, 24, 2 rows | bias diode in 2 rows; follower in 5 rows with a tap row across; sink in 2 rows; hold capacitor above its least |
-| `load_500f_500m` | 57.72 / 0.15 µm, 24 | 627.52 / 0.15 µm, 64 | 1.3 pF (1 × 25.34 µm) | 4317 fF (3 × 26.68 µm) | 1434.24 / 0.15 µm, 288, 4 rows | 375.82 / 0.20 µm, 76, 2 rows | 0.1 pF (1 × 6.92 µm) | 94.00 / 0.20 µm, 20, 2 rows | bias diode in 2 rows; follower in 4 rows; sink in 2 rows; hold capacitor above its least; boost capacitor in 3 plates; output capacitor |
+| `load_500f_500m` | 65.52 / 0.15 µm, 28 | 712.80 / 0.15 µm, 72 | 1.5 pF (1 × 27.23 µm) | 4844 fF (3 × 28.26 µm) | 1465.59 / 0.15 µm, 294, 4 rows | 384.15 / 0.20 µm, 78, 2 rows | none | 96.10 / 0.20 µm, 20, 2 rows | bias diode in 2 rows; follower in 4 rows; sink in 2 rows; hold capacitor above its least; boost capacitor in 3 plates |
 | `low_noise_100m` | 19.80 / 0.15 µm, 8 | 195.90 / 0.15 µm, 20 | 1.8 pF (1 × 29.85 µm) | 610 fF (1 × 17.31 µm) | 2791.60 / 0.15 µm, 560, 7 rows | 159.36 / 0.20 µm, 32, 1 row | 2.0 pF (2 × 22.21 µm) | 39.84 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 7 rows with a tap row across; hold capacitor above its least; output capacitor in 2 plates |
 | `quiet_250m` | 28.56 / 0.15 µm, 12 | 281.85 / 0.15 µm, 30 | 0.4 pF (1 × 13.99 µm) | 870 fF (1 × 20.71 µm) | 564.30 / 0.15 µm, 114, 2 rows | 148.05 / 0.20 µm, 30, 1 row | 0.2 pF (1 × 9.85 µm) | 37.04 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 2 rows; output capacitor |
 | `slow_100m` | 15.76 / 0.15 µm, 8 | 156.16 / 0.15 µm, 16 | 1.0 pF (1 × 22.21 µm) | 486 fF (1 × 15.44 µm) | 190.60 / 0.15 µm, 40, 1 row | 22.23 / 0.20 µm, 6, 1 row | none | 5.56 / 0.20 µm, 2, 1 row | bias diode in one row; follower in one row; hold capacitor above its least |

@@ -67,9 +67,9 @@ At `slow_cold_low` (ss, 1.62 V, −40 °C) the p follower's characterised thresh
 
 The met trial of least supply current is taken. Where none is met, the trial whose worst figure falls least short of its aim is taken, and the step says which figure and by how much.
 
-**Bounds of the search.** A trial is not built where the hold node leaves no resistance for its switch pole, 1/(2π (R_on + r_src) C_hold) with the 25 Ω source, or where its switch comes out wider than 2000 µm or its follower wider than 5000 µm (`SWITCH_MOST`, `FOLLOWER_MOST`). Neither width is what stops a high bandwidth: the hold node grows with the switch (its junction, and a dummy of about ten times its width) and with the follower's gate, so past some width a wider switch is slower; in the designs of the second search below the switch came out at 27 to 51 µm. What stops it is the kit's capacitance per width against its on-resistance per width, and the source resistance. Where the best trial of the search misses the bandwidth limit, or no trial is built at all, the search runs again over a second grid: the hold capacitor from 0.1 pF (`FALLBACK_HOLD_STEPS`), the fastest switch (the width of highest pole at `slow_hot_low`, 1 to 2000 µm on a log scale, its dummy scaled with it) wherever the pole is out of reach, and the switch and follower stopped at their widest. The better of the two by the same cost is taken. The step prints how many trials of the first grid were built. The shipped specification and every case that met its bandwidth before keep their design.
+**Bounds of the search.** A trial is not built where the hold node leaves no resistance for its switch pole, 1/(2π (R_on + r_src) C_hold) with the 25 Ω source, or where its switch comes out wider than 2000 µm or its follower wider than 5000 µm (`SWITCH_MOST`, `FOLLOWER_MOST`). Neither width is what stops a high bandwidth: the hold node grows with the switch (its junction, and a dummy of about ten times its width) and with the follower's gate, so past some width a wider switch is slower; in the designs of the second search below the switch came out at 28 to 55 µm. What stops it is the kit's capacitance per width against its on-resistance per width, and the source resistance. Where the best trial of the search misses the bandwidth limit, or no trial is built at all, the search runs again over a second grid: the hold capacitor from 0.1 pF (`FALLBACK_HOLD_STEPS`), the fastest switch (the width of highest pole at `slow_hot_low`, 1 to 2000 µm on a log scale, its dummy scaled with it) wherever the pole is out of reach, and the switch and follower stopped at their widest. The better of the two by the same cost is taken. The step prints how many trials of the first grid were built. The shipped specification and every case that met its bandwidth before keep their design.
 
-With everything else as shipped, the best design meets a bandwidth limit up to 1.27 GHz (1.284 GHz predicted at `slow_hot_low`, 7.26 to 7.50 mA predicted over the corners, which misses the 3 mA limit, as the range and the headroom at `slow_cold_low` miss). From 1.28 GHz it misses its bandwidth. There the closest trial by its worst shortfall trades bandwidth for current and range: the design taken at 1.28 to 1.4 GHz gives 0.95 to 1.02 GHz at `slow_hot_low`, and at 5 GHz 1.20 GHz with a 0.1 pF hold capacitor and the follower at its widest. The first grid builds no trial from 1.33 GHz (`hois size` with the bandwidth limit alone changed, 2026-12-22).
+With everything else as shipped, the best design meets a bandwidth limit up to 1.27 GHz (1.284 GHz predicted at `slow_hot_low`, 7.26 to 7.50 mA predicted over the corners, which misses the 3 mA limit, as the range and the headroom at `slow_cold_low` miss). From 1.28 GHz it misses its bandwidth. There the closest trial by its worst shortfall trades bandwidth for current and range: the design taken at 1.28 to 1.4 GHz gives 0.95 to 0.99 GHz at `slow_hot_low`, and at 5 GHz 1.20 GHz with a 0.1 pF hold capacitor and the follower at its widest. The first grid builds no trial from 1.33 GHz (`hois size` with the bandwidth limit alone changed, 2026-12-22).
 
 ## Models
 
