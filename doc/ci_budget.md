@@ -79,14 +79,14 @@ The sampled transient is over nine tenths of the run. It takes 338 time points a
 
 ## Sizes set
 
-`make signoff-sizes` runs `signoff/sizes_sky130.toml` on each of the eight designs of the sizes set in turn. Each run does DRC, LVS, PEX and LEF of the eight cells, the `quiescent` bench (one `.op` of the extracted block) at three corners, and the `sink_doubled` fault, whose build compiles the patched `hois` unoptimised and draws that one design again (`make fault-sizes`). Both were measured on 2026-12-22 under `taskset -c 0,1` with `/usr/bin/time`, the sizes built beforehand:
+`make signoff-sizes` runs `signoff/sizes_sky130.toml` on each of the nine designs of the sizes set in turn. Each run does DRC, LVS, PEX and LEF of the eight cells, the `quiescent` bench (one `.op` of the extracted block) at three corners, and the `sink_doubled` fault, whose build compiles the patched `hois` unoptimised and sizes and draws that one design again (`make fault-sizes`). Both runs below were made on 2026-12-22 in a fresh clone at the commit that added the golden-section search, after `make`, under `taskset -c 0,1` with `/usr/bin/time`:
 
 | Run | Wall time | Processor time |
 |---|---|---|
-| `signoff run signoff/sizes_sky130.toml -D design=NAME --only drc,lvs,pex,lef`, the eight in turn | 110 s | 189.6 s (3.2 core-minutes) |
-| `make signoff-sizes`, whole | 328 s | 475.8 s (7.9 core-minutes) |
+| `signoff run signoff/sizes_sky130.toml -D design=NAME --only drc,lvs,pex,lef`, the nine in turn | 103 s | 178.5 s (3.0 core-minutes) |
+| `make signoff-sizes`, whole | 426 s | 579.2 s (9.7 core-minutes) |
 
-The DRC, LVS, PEX and LEF of the set take 3.2 of their 5 core-minutes. The bench and the fault add 4.7 core-minutes, which no line of the budget names, and 3.6 minutes of wall time on 2 cores, so the steps of `.ci/run` come to about 48 of the 60 minutes. The same run at the five corners of the locked limits took 551.8 s of processor time and 360 s of wall time, with other work on the machine's remaining cores. `make sizes` takes about 1 s for the eight designs.
+The DRC, LVS, PEX and LEF of the set take 3.0 of their 5 core-minutes. The bench and the fault add 6.7 core-minutes, which no line of the budget names, and 5.4 minutes of wall time on 2 cores. The faults of `fast_500m` and `load_500f_500m` took 56 s and 61 s against 17 s to 36 s for the others, because their sizing runs the second search (`doc/sizing.md`), which is slow unoptimised. The steps of `.ci/run` for SKY130 then come to about 50 of the 60 minutes on 2 cores. An earlier measurement of eight designs, before the second search, took 189.6 s for the drawn checks and 475.8 s whole.
 
 ## Fault builds
 
