@@ -782,7 +782,8 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
 /// the hold capacitor's steps in the search, least and greatest
 pub const HOLD_STEP: f64 = 0.1e-12;
 pub const HOLD_STEPS: (usize, usize) = (4, 18);
-/// the hold capacitor's steps in the second search, where the first builds no trial
+/// the hold capacitor's steps in the second search, where the first misses the bandwidth limit
+/// or builds no trial
 pub const FALLBACK_HOLD_STEPS: (usize, usize) = (1, 18);
 
 /// bandwidths aimed at, over its target, so that rounding to the grid can be absorbed
