@@ -29,20 +29,20 @@ impl Bias {
         let fold = sized(MosKind::N, diode.width as f64 / 1000.0 * FOLD_RATIO);
         Bias { input: fold, fold, diode }
     }
-}
 
-impl Bias {
-    /// Rows of the p diode and the tap rows across them: as many rows as keep it no longer
-    /// than the n pair below.
+    /// Rows of the p diode and the tap rows across them.
     pub fn diode_rows(&self, kit: &Kit) -> Result<(usize, usize), DrawError> {
         let (_, _, n_length) = n_pair(self, kit)?;
-        let diode = rows(kit, &self.diode.spec(kit)?, row_count(kit, &self.diode.spec(kit)?, &diode_nets(), n_length)?, &diode_nets())?;
+        let diode = diode_stack(self, kit, n_length)?;
         Ok((diode.gates.len(), diode.taps.len()))
     }
 }
 
-fn diode_nets() -> MosNets {
-    MosNets { gate: "bias".into(), source: "vdd".into(), drain: "bias".into() }
+/// The p diode in as many rows as keep it no longer than the n pair below.
+fn diode_stack(cell: &Bias, kit: &Kit, n_length: Nm) -> Result<Rows, DrawError> {
+    let nets = MosNets { gate: "bias".into(), source: "vdd".into(), drain: "bias".into() };
+    let spec = cell.diode.spec(kit)?;
+    rows(kit, &spec, row_count(kit, &spec, &nets, n_length)?, &nets)
 }
 
 /// The input and fold rows side by side, and the length of their diffusion.
@@ -105,10 +105,7 @@ fn draw(cell: &Bias, kit: &Kit) -> Result<Layout, DrawError> {
     }
 
     // p diode rows
-    let diode_nets = diode_nets();
-    let diode_spec = cell.diode.spec(kit)?;
-    let count = row_count(kit, &diode_spec, &diode_nets, n_length)?;
-    let diode = rows(kit, &diode_spec, count, &diode_nets)?;
+    let diode = diode_stack(cell, kit, n_length)?;
     let ibias_x = input.first_drain;
     let bias_x = fold.last_drain.max(diode.last_drain).max(snap_up(ibias_x + 2 * pin_pitch(kit), grid));
 

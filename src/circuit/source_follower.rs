@@ -2,7 +2,7 @@ use super::{mim_instances, mos_instances, Cell, Design, Direction, MosSize, Port
 use crate::kit::{Kit, MimPlates, Layer, MosKind, Nm};
 use crate::layout::{
     draw_mim_plates, edge_pin, gate_pads, pin_pitch, pin_size, reach_drains, row_count, rows, snap_down, snap_up, spine, spine_end, spine_width,
-    tap_ring_across, tie_sources, via, via_between, Along, DrawError, Edge, Layout, MosNets, Rect,
+    tap_ring_across, tie_sources, via, via_between, Along, DrawError, Edge, Layout, MosNets, Rect, Rows,
 };
 
 /// The buffer of one half: the follower from `hold` to `out` and its current sink on
@@ -29,19 +29,23 @@ impl SourceFollower {
     pub fn output_plates(&self, kit: &Kit) -> Option<MimPlates> {
         (self.output > 0.0).then(|| kit.mim.plates(self.output, kit.rules.grid))
     }
-}
 
-impl SourceFollower {
     /// Rows and the tap rows across them, of the follower then of the sink.
     pub fn row_plan(&self, kit: &Kit) -> Result<[(usize, usize); 2], DrawError> {
-        let mut plan = [(0, 0); 2];
-        for (slot, (size, nets)) in plan.iter_mut().zip([(&self.follower, follower_nets()), (&self.sink, sink_nets())]) {
-            let spec = size.spec(kit)?;
-            let drawn = rows(kit, &spec, row_count(kit, &spec, &nets, ROW_LENGTH)?, &nets)?;
-            *slot = (drawn.gates.len(), drawn.taps.len());
-        }
-        Ok(plan)
+        let (follower, sink) = stacks(self, kit)?;
+        Ok([(follower.gates.len(), follower.taps.len()), (sink.gates.len(), sink.taps.len())])
     }
+}
+
+/// The follower's and the sink's rows, each no longer than a row's longest diffusion.
+fn stacks(cell: &SourceFollower, kit: &Kit) -> Result<(Rows, Rows), DrawError> {
+    let mut out = Vec::new();
+    for (size, nets) in [(&cell.follower, follower_nets()), (&cell.sink, sink_nets())] {
+        let spec = size.spec(kit)?;
+        out.push(rows(kit, &spec, row_count(kit, &spec, &nets, ROW_LENGTH)?, &nets)?);
+    }
+    let sink = out.pop().unwrap();
+    Ok((out.pop().unwrap(), sink))
 }
 
 fn follower_nets() -> MosNets {
@@ -106,12 +110,7 @@ fn draw(cell: &SourceFollower, kit: &Kit) -> Result<Layout, DrawError> {
     let width = spine_width(kit);
     let end = spine_end(kit);
 
-    let follower_nets = follower_nets();
-    let sink_nets = sink_nets();
-    let follower_spec = cell.follower.spec(kit)?;
-    let sink_spec = cell.sink.spec(kit)?;
-    let follower = rows(kit, &follower_spec, row_count(kit, &follower_spec, &follower_nets, ROW_LENGTH)?, &follower_nets)?;
-    let mut sink = rows(kit, &sink_spec, row_count(kit, &sink_spec, &sink_nets, ROW_LENGTH)?, &sink_nets)?;
+    let (follower, mut sink) = stacks(cell, kit)?;
 
     // follower block
     let mut lower = Layout::new();

@@ -68,10 +68,10 @@ pub fn draw_mim_plates(kit: &Kit, plates: MimPlates, top: &str, bottom: &str) ->
     if plates.count == 0 {
         return Err(DrawError(format!("{}: at least one plate is needed", kit.mim.model)));
     }
-    let one = draw_mim(kit, plates.side, plates.side, top, bottom)?;
     if plates.count == 1 {
-        return Ok(one);
+        return draw_mim(kit, plates.side, plates.side, top, bottom);
     }
+    check_mim(kit, plates.side, plates.side)?;
     let r = &kit.rules;
     let pitch = plates.side + r.mim_space.max(2 * r.mim_via_enclosure);
     let mut layout = Layout::new();
