@@ -29,19 +29,22 @@ fault-sky130:
 	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
 	$(views)
 
-# cases of the sizes set sized and drawn; a predicted miss (status 3) is still drawn
+# cases of the sizes set sized and drawn; a predicted miss (status 3) is still drawn. In the
+# clean build a case whose views stop goes on to signoff without them, which fails it unless
+# signoff/pending lists it (wide_input_100m sizes to an n follower); a fault build stops.
 define build-sizes
 	@for name in $(1); do \
 	    mkdir -p build/sizes/$$name; \
 	    $(HOIS) size tests/cases/sizes/$$name.toml --kit sky130 --out build/sizes/$$name > build/sizes/$$name/size.txt \
 	        || [ $$? -eq 3 ] || { cat build/sizes/$$name/size.txt; exit 1; }; \
-	    $(HOIS) views --design build/sizes/$$name/design.toml --out build/sizes/$$name > /dev/null || exit 1; \
-	    echo "build/sizes/$$name: sized and drawn"; \
+	    if $(HOIS) views --design build/sizes/$$name/design.toml --out build/sizes/$$name > /dev/null 2> build/sizes/$$name/views.txt; \
+	    then echo "build/sizes/$$name: sized and drawn"; \
+	    else echo "build/sizes/$$name: sized, views stopped: $$(tail -n 1 build/sizes/$$name/views.txt)"; $(2); fi; \
 	done
 endef
 
 sizes: hois
-	$(call build-sizes,$(SIZES))
+	$(call build-sizes,$(SIZES),true)
 
 # the table of the sizes set, doc/sizes.md
 doc-sizes: sizes
@@ -54,7 +57,7 @@ signoff-sizes: sizes
 # and the one design that the run signs off
 fault-sizes:
 	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
-	$(call build-sizes,$(DESIGN))
+	$(call build-sizes,$(DESIGN),exit 1)
 
 characterise: hois
 	$(HOIS) characterise sky130

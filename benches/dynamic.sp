@@ -1,10 +1,16 @@
 * held samples of a full-scale sine through the track_hold block, with input noise
 .param na=0
 .param swing=0
-.param nt=100p
+.param nt={0.5/fs}
+.param nt_delay={0.25/fs}
+* the opening run keeps 100 ps noise steps: with the sampled run's steps, its 10 ps time
+* steps meet a breakpoint just short and ngspice stops with timestep too small
+.param source_step=100p
+.param source_delay=0
 .csparam fs={fs}
 .csparam supply={vdd}
 .csparam step={nt}
+.csparam step_delay={nt_delay}
 .csparam common={vcm}
 * sparse finds no pivot at the first time step with the 1 GH inductors below; klu does
 .option klu
@@ -23,8 +29,8 @@ vinn sinn 0 dc {vcm} ac -0.5 sin({vcm} {-swing*vid/4} {fin})
 
 * input noise, its amplitude set from the noise run below; trrandom repeats under the
 * run's seed, which trnoise does not
-vnoisep sinp srcp dc 0 trrandom(2 {nt} 0 {na} 0)
-vnoisen sinn srcn dc 0 trrandom(2 {nt} 0 {na} 0)
+vnoisep sinp srcp dc 0 trrandom(2 {source_step} {source_delay} {na} 0)
+vnoisen sinn srcn dc 0 trrandom(2 {source_step} {source_delay} {na} 0)
 rsp srcp inp {rsrc} noisy=0
 rsn srcn inn {rsrc} noisy=0
 
@@ -113,9 +119,13 @@ let amplitude_uv = amplitude*1e6
 echo noise_uv = $&noise_uv
 echo amplitude_uv = $&amplitude_uv
 
-* the sampled run, clock running, from time zero
+* the sampled run, clock running, from time zero. The noise steps once a half period, a
+* quarter period ahead of each clock edge, so every held sample takes one value that has
+* settled, and each step is a breakpoint: 216 time points a period against 338 with 100 ps
 alterparam swing = 1
 alterparam na = $&amplitude
+alterparam source_step = $&step
+alterparam source_delay = $&step_delay
 reset
 alter vtrack dc = 0
 alter vgatep dc = 0

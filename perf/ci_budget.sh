@@ -30,4 +30,5 @@ step make make
 for config in signoff/generators_sky130.toml signoff/track_hold_sky130.toml; do
     step "signoff_$(basename "$config" .toml)" signoff run "$config"
 done
+step signoff_sizes make signoff-sizes
 rm -rf "$work"

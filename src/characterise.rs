@@ -33,9 +33,10 @@ pub struct Size {
     pub length: f64,
 }
 
-pub const SIZES: [Size; 2] = [
+pub const SIZES: [Size; 3] = [
     Size { name: "short", width: 2.5, length: 0.15 },
     Size { name: "long", width: 5.0, length: 0.2 },
+    Size { name: "sink", width: 5.0, length: 0.3 },
 ];
 
 /// One finger of the held-off dummy as it is drawn. On fingers narrower than about 7 um
@@ -45,6 +46,9 @@ pub const DUMMY_SIZE: Size = Size { name: "dummy", width: 10.0, length: 0.15 };
 /// Source voltages of the triode sweep, in tenths of a volt, and the ones the threshold fit takes.
 const SOURCE_STEPS: usize = 11;
 const THRESHOLD_STEPS: [usize; 5] = [0, 2, 4, 6, 8];
+
+/// How far the saturation deck raises the drain past vdd/2 at the higher overdrive, V.
+pub const DRAIN_STEP: f64 = 0.25;
 
 /// The saturation deck biases at vth0 plus these overdrives.
 const OVERDRIVE_LOW: f64 = 0.15;
@@ -458,6 +462,11 @@ fn mos_constants(corner: &Corner, kind: MosKind, size: &Size, figures: &Figures)
     let low = figures.positive(&format!("sat_current_low_{tag}"), 1)?[0];
     let high = figures.positive(&format!("sat_current_high_{tag}"), 1)?[0];
     let mu_cox = square_law(low, high, width, length);
+    let far = figures.positive(&format!("sat_current_far_{tag}"), 1)?[0];
+    let output_conductance = (far - high) / (high * DRAIN_STEP);
+    if !(output_conductance >= 0.0) {
+        return fail(format!("{tag}: the drain current falls from {high} A to {far} A as the drain rises"));
+    }
 
     // noise
     let gm = figures.positive(&format!("sat_gm_{tag}"), 1)?[0];
@@ -496,6 +505,7 @@ fn mos_constants(corner: &Corner, kind: MosKind, size: &Size, figures: &Figures)
         flicker: round(flicker),
         flicker_exponent: round(exponent),
         off_current: round(off / width),
+        output_conductance: round(output_conductance),
         ron_source: source,
         ron_width,
     };

@@ -73,34 +73,40 @@ fn idle_dummy_study_applies_to_a_copy_of_the_top_cell() {
     assert!(!String::from_utf8_lossy(&output.stdout).contains("fuzz"));
     let patched = fs::read_to_string(copy.join("src/circuit/track_hold.rs")).unwrap();
     let negative = patched.lines().find(|l| l.contains("\"xsamplern\"")).unwrap();
-    assert!(negative.contains(r#"&["inn", "holdn", "gaten", "track", "trackb", "late", "vss", "vdd", "vss"]"#), "{negative}");
+    assert!(
+        negative.contains(r#"&["inn", "holdn", "gaten", "platen", "platep", "track", "trackb", "late", "vss", "vdd", "vss"]"#),
+        "{negative}"
+    );
     let ports: Vec<String> = Sampler::from_design(&design()).ports().into_iter().map(|p| p.name).collect();
-    assert_eq!(ports[6], "dummy_gate", "the seventh node of the negative sampler is its dummy gate");
+    assert_eq!(ports[8], "dummy_gate", "the ninth node of the negative sampler is its dummy gate");
     let positive = patched.lines().find(|l| l.contains("\"xsamplerp\"")).unwrap();
-    assert!(positive.contains(r#"&half("inp", "holdp", "gatep")"#), "{positive}");
+    assert!(positive.contains(r#"&half("inp", "holdp", "gatep", "platep", "platen")"#), "{positive}");
 }
 
 /// The dynamic bench sets its input noise from a one-sided density of 2 na² nt
 /// sinc²(f nt) for each `trrandom` source, which holds a gaussian value for nt. A
-/// source into a 1 ns low-pass is held to that.
+/// source into a 1 ns low-pass is held to that, at the opening run's 100 ps steps and at
+/// the sampled run's 2 ns steps delayed by 1 ns.
 #[test]
 fn trrandom_density_is_the_one_the_dynamic_bench_assumes() {
-    let folder = scratch("trrandom_density");
-    fs::copy("tests/cases/noise_source/rc.sp", folder.join("rc.sp")).unwrap();
-    let measured = figure(&run_deck(&folder, "rc.sp"), "out_rms");
+    for (deck, step) in [("rc.sp", 100e-12), ("rc_delayed.sp", 2e-9)] {
+        let folder = scratch(&format!("trrandom_density_{}", deck.trim_end_matches(".sp")));
+        fs::copy(format!("tests/cases/noise_source/{deck}"), folder.join(deck)).unwrap();
+        let measured = figure(&run_deck(&folder, deck), "out_rms");
 
-    // hand value: the density through the low-pass, integrated to twenty nulls of the sinc
-    let (amplitude, step, corner) = (1e-3, 100e-12, 1.0 / (2.0 * std::f64::consts::PI * 1e-9));
-    let density = |f: f64| {
-        let x = std::f64::consts::PI * f * step;
-        let sinc = if x == 0.0 { 1.0 } else { x.sin() / x };
-        2.0 * amplitude * amplitude * step * sinc.powi(2) / (1.0 + (f / corner).powi(2))
-    };
-    let (points, top) = (400_000, 20.0 / step);
-    let df = top / points as f64;
-    let variance: f64 = (0..points).map(|k| 0.5 * (density(k as f64 * df) + density((k + 1) as f64 * df)) * df).sum();
-    let expected = variance.sqrt();
-    assert!((measured / expected - 1.0).abs() < 0.02, "{measured:e} V rms against {expected:e} V by hand");
+        // hand value: the density through the low-pass, integrated to twenty nulls of the sinc
+        let (amplitude, corner) = (1e-3, 1.0 / (2.0 * std::f64::consts::PI * 1e-9));
+        let density = |f: f64| {
+            let x = std::f64::consts::PI * f * step;
+            let sinc = if x == 0.0 { 1.0 } else { x.sin() / x };
+            2.0 * amplitude * amplitude * step * sinc.powi(2) / (1.0 + (f / corner).powi(2))
+        };
+        let (points, top) = (400_000, 20.0 / step);
+        let df = top / points as f64;
+        let variance: f64 = (0..points).map(|k| 0.5 * (density(k as f64 * df) + density((k + 1) as f64 * df)) * df).sum();
+        let expected = variance.sqrt();
+        assert!((measured / expected - 1.0).abs() < 0.02, "{deck}: {measured:e} V rms against {expected:e} V by hand");
+    }
 }
 
 /// The dynamic bench integrates its weighted gain by trapezoids over whole vectors. Its

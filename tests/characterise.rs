@@ -122,9 +122,25 @@ fn short_or_repeated_figure_fails() {
 
 #[test]
 fn figure_of_the_wrong_sign_fails() {
-    let text = edited(&typical_log(), "cap_junction_p_short = 1.15845E-15", "cap_junction_p_short = -1.15845E-15");
+    let text = edited(&typical_log(), "cap_junction_p_short = 1.1555E-15", "cap_junction_p_short = -1.1555E-15");
     let error = typical_corner(&text).unwrap_err();
     assert!(error.contains("cap_junction_p_short") && error.contains("positive"), "{error}");
+}
+
+#[test]
+fn output_conductance_by_hand_and_a_drain_that_takes_less_fails() {
+    // the sink's p device: 60.1066 uA at vdd/2, 62.4199 uA 0.25 V further
+    let corner = typical_corner(&typical_log()).unwrap();
+    let lambda = corner.mos(MosKind::P, 0.3).unwrap().output_conductance;
+    let hand = (62.4199 - 60.1066) / (60.1066 * 0.25);
+    assert!((lambda - hand).abs() < 1e-5, "{lambda} against {hand} /V by hand");
+
+    let text = edited(&typical_log(), "sat_current_far_p_sink = 6.24199E-05", "sat_current_far_p_sink = 5.90000E-05");
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("p_sink") && error.contains("falls"), "{error}");
+    let text: String = typical_log().lines().filter(|l| !l.starts_with("sat_current_far_n_short")).map(|l| format!("{l}\n")).collect();
+    let error = typical_corner(&text).unwrap_err();
+    assert!(error.contains("sat_current_far_n_short") && error.contains("missing"), "{error}");
 }
 
 #[test]
@@ -282,8 +298,8 @@ fn committed_file_names_its_command_and_the_kit_corners() {
         assert_eq!(measured.process, corner.process);
         assert_eq!(measured.vdd, corner.vdd);
         assert_eq!(measured.temp, corner.temp);
-        assert_eq!(measured.mos.len(), 4);
-        for (kind, length) in [(MosKind::N, 0.15), (MosKind::N, 0.2), (MosKind::P, 0.15), (MosKind::P, 0.2)] {
+        assert_eq!(measured.mos.len(), 6);
+        for (kind, length) in [(MosKind::N, 0.15), (MosKind::N, 0.2), (MosKind::N, 0.3), (MosKind::P, 0.15), (MosKind::P, 0.2), (MosKind::P, 0.3)] {
             measured.mos(kind, length).unwrap();
         }
         assert_eq!(measured.dummy.len(), 7);
@@ -467,6 +483,7 @@ fn flicker_against_noise(deck: &str, kind: MosKind, length: f64, width: f64) {
 #[test]
 fn flicker_term_holds_against_a_wider_follower() {
     flicker_against_noise("pfet_noise.sp", MosKind::P, 0.2, 20.0);
+    flicker_against_noise("pfet_noise.sp", MosKind::P, 0.3, 20.0);
     flicker_against_noise("pfet_noise.sp", MosKind::P, 0.15, 40.0);
 }
 

@@ -67,7 +67,24 @@ fn sizes_set_exercises_every_feature() {
     any("a hold capacitor above its least", &|d| d.hold_pf * 1e-12 > HOLD_STEPS.0 as f64 * HOLD_STEP * 1.001);
     any("an output capacitor", &|d| d.output.is_some());
     for (name, design) in &set {
-        assert_eq!(design.follower.kind, MosKind::P, "{name}: only the p follower is drawn");
+        if name != "wide_input_100m" {
+            assert_eq!(design.follower.kind, MosKind::P, "{name}: only the p follower is drawn");
+        }
+    }
+}
+
+// listed miss: hois:miss:wide_input_n_follower
+#[test]
+fn wide_input_case_takes_an_n_follower_at_seven_corners() {
+    let (_, design) = set().into_iter().find(|(name, _)| name == "wide_input_100m").unwrap();
+    assert_eq!(
+        design.follower.kind,
+        MosKind::N,
+        "the wide input case takes a p follower again: take hois:miss:wide_input_n_follower and its sizes_sky130 row off signoff/pending"
+    );
+    let pending = fs::read_to_string(root("signoff/pending")).unwrap();
+    for row in ["hois:miss:wide_input_n_follower ", "sizes_sky130-wide_input_100m:* "] {
+        assert!(pending.lines().any(|l| l.starts_with(row)), "{row}");
     }
 }
 

@@ -4,7 +4,7 @@ use hois::kit::{Constants, CornerConstants, MosKind};
 use hois::sizing::model::{self, Devices};
 use hois::sizing::Design;
 use hois::sizing::{
-    choose, headroom, misses, pedestal_range, window, window_over, CornerFigures, Transistor, Window, BOOST_RATIO, SINK_LENGTH,
+    choose, headroom, least_worst, misses, pedestal_range, window, window_over, CornerFigures, Transistor, Window, BOOST_RATIO, SINK_LENGTH,
     HEADROOM_MARGIN, SWITCH_LENGTH, SWITCH_OVERDRIVE,
 };
 use hois::spec::Spec;
@@ -114,16 +114,67 @@ fn misses_name_the_corner() {
 #[test]
 fn range_takes_the_worst_input_in_both_orders() {
     // steps of one half against its hold voltage, largest at the top in one case and at the bottom in the other
-    let rising = |hold: f64| if hold > 0.5 { 3e-3 } else { 1e-3 * hold };
-    let falling = |hold: f64| if hold < 0.2 { -3e-3 } else { 1e-3 * hold };
+    let rising = |hold: f64, _: f64| if hold > 0.5 { 3e-3 } else { 1e-3 * hold };
+    let falling = |hold: f64, _: f64| if hold < 0.2 { -3e-3 } else { 1e-3 * hold };
     let common_mode = 0.35;
-    let top = rising(0.55) - rising(0.15);
+    let top = rising(0.55, 0.15) - rising(0.15, 0.55);
     assert!((pedestal_range(rising, common_mode, 0.2) - top).abs() < 1e-12);
-    let bottom = falling(0.55) - falling(0.15);
+    let bottom = falling(0.55, 0.15) - falling(0.15, 0.55);
     assert!((pedestal_range(falling, common_mode, 0.2) - bottom.abs()).abs() < 1e-12);
-    assert!(pedestal_range(|_| 1e-3, common_mode, 0.2) == 0.0);
-    assert!(pedestal_range(|h| if h > 0.5 { f64::NAN } else { 0.0 }, common_mode, 0.2).is_nan());
-    assert!(pedestal_range(|h| if h < 0.2 { f64::NAN } else { 0.0 }, common_mode, 0.2).is_nan());
+    assert!(pedestal_range(|_, _| 1e-3, common_mode, 0.2) == 0.0);
+    assert!(pedestal_range(|h, _| if h > 0.5 { f64::NAN } else { 0.0 }, common_mode, 0.2).is_nan());
+    assert!(pedestal_range(|h, _| if h < 0.2 { f64::NAN } else { 0.0 }, common_mode, 0.2).is_nan());
+}
+
+#[test]
+fn range_takes_the_other_half_from_the_other_side() {
+    // a step that follows the other half alone: at +0.4 V the positive half sees 0.15 V,
+    // the negative half 0.55 V
+    let other = |_: f64, other: f64| 2e-3 * other;
+    let expected = (2e-3 * 0.15 - 2e-3 * 0.55f64).abs();
+    assert!((pedestal_range(other, 0.35, 0.2) - expected).abs() < 1e-12);
+    // a step following each half's own voltage is cancelled by as much following the other's
+    let cancelled = |hold: f64, other: f64| 1e-3 * hold + 1e-3 * other;
+    assert!(pedestal_range(cancelled, 0.35, 0.2) < 1e-15);
+}
+
+#[test]
+fn least_worst_width_balances_the_extreme_corners() {
+    // three corners: the worst |a + b w| is least where the first and last are equal and opposite
+    let lines = [(-2.0, 0.5), (-1.0, 0.4), (-0.6, 0.3)];
+    let width = least_worst(&lines);
+    assert!((width - 2.6 / 0.8).abs() < 1e-12, "{width}");
+    let mut reversed = lines;
+    reversed.reverse();
+    assert_eq!(least_worst(&reversed), width);
+    // just past it either way is worse
+    let worst = |w: f64| lines.iter().map(|(a, b)| (a + b * w).abs()).fold(0.0, f64::max);
+    assert!(worst(width + 0.01) > worst(width) && worst(width - 0.01) > worst(width));
+    // one corner alone is cancelled where its line crosses zero
+    assert!((least_worst(&[(-1.0, 0.25)]) - 4.0).abs() < 1e-12);
+    // a step that a wider device only makes worse takes none
+    assert_eq!(least_worst(&[(1.0, 0.5), (0.5, 0.2)]), 0.0);
+}
+
+#[test]
+fn held_off_charge_is_linear_from_ground_below_the_lowest_level() {
+    let constants = constants();
+    let corner = typical(&constants);
+    let lowest = corner.dummy.iter().map(|d| d.gate_high).fold(f64::INFINITY, f64::min);
+    let at_lowest = corner.dummy(lowest).unwrap().charge_at(0.3);
+    assert!((corner.held_off_charge(lowest, 0.3).unwrap() - at_lowest).abs() < 1e-30);
+    assert!((corner.held_off_charge(lowest / 2.0, 0.3).unwrap() - at_lowest / 2.0).abs() < 1e-30);
+    assert_eq!(corner.held_off_charge(0.0, 0.3).unwrap(), 0.0);
+    assert!(corner.held_off_charge(-0.01, 0.3).is_err());
+    assert!(corner.held_off_charge(f64::NAN, 0.3).is_err());
+    // above it the dummy's table, and past the table's top along its top two levels
+    let between = corner.held_off_charge(0.25, 0.3).unwrap();
+    assert_eq!(between, corner.dummy_between(0.25, 0.3).unwrap().0);
+    let highest = corner.dummy.iter().map(|d| d.gate_high).fold(0.0, f64::max);
+    let top = corner.dummy(highest).unwrap().charge_at(1.4);
+    let next = corner.held_off_charge(highest - 0.1, 1.4).unwrap();
+    let beyond = corner.held_off_charge(highest + 0.5, 1.4).unwrap();
+    assert!((beyond - (top + 5.0 * (top - next))).abs() < 1e-3 * top.abs(), "{beyond} against {top} and {next}");
 }
 
 #[test]
@@ -157,9 +208,11 @@ fn study<'a>(corner: &'a CornerConstants, dummy_width: f64, gate_high: f64) -> D
         sink: corner.mos(MosKind::P, SINK_LENGTH).unwrap(),
         switch_width: 10.0,
         dummy_width,
+        cross_width: 0.0,
         follower_width: 0.0,
         sink_width: 0.0,
         follower_current: 0.0,
+        bias_current: 0.0,
         hold_capacitance: 1e-12,
         output_capacitance: 0.0,
         // an ideal bootstrap puts the whole supply across the gate
@@ -179,10 +232,10 @@ fn within_pedestal_bound(predicted: f64, simulated: f64) -> bool {
 fn switch_step_against_the_dummy_study() {
     let constants = constants();
     let devices = study(typical(&constants), 0.0, 0.4);
-    let step = |hold: f64| devices.hold_step(hold, false, 0.0);
+    let step = |hold: f64, other: f64| devices.hold_step(hold, other, false, 0.0);
     // steps of one side without a dummy, from the dummy study's run
     for (hold, simulated) in [(0.15, -11.34e-3), (0.35, -11.71e-3), (0.55, -12.08e-3)] {
-        let predicted = step(hold);
+        let predicted = step(hold, hold);
         assert!(within_pedestal_bound(predicted, simulated), "{hold} V: predicted {predicted}, simulated {simulated}");
     }
     let range = pedestal_range(step, 0.35, 0.2);
@@ -200,8 +253,8 @@ fn dummy_width_against_the_dummy_study() {
     assert!((width - 59.6).abs() <= 0.3 * 59.6, "width {width} um");
 
     let devices = study(corner, width, 0.4);
-    assert!(devices.hold_step(0.35, true, 0.0).abs() < 1e-6);
-    let range = pedestal_range(|hold| devices.hold_step(hold, true, 0.0), 0.35, 0.2);
+    assert!(devices.hold_step(0.35, 0.35, true, 0.0).abs() < 1e-6);
+    let range = pedestal_range(|hold, other| devices.hold_step(hold, other, true, 0.0), 0.35, 0.2);
     assert!(within_pedestal_bound(range, 0.89e-3), "range {range}");
 }
 
@@ -295,9 +348,15 @@ fn small_figures_against_hand_calculations() {
     // two poles of 1 and 2 GHz: 159.15 + 79.58 ps, so 2 ns leaves exp(-8.3776)
     let error = model::settling_error(2e-9, &[1e9, 2e9]);
     assert!((error / 2.2997e-4 - 1.0).abs() < 1e-3, "{error}");
-    // 0.8 mA followers, ratio 4 with two mirror branches, 50 uA switched: 2.05 mA
-    assert!((model::supply_current(0.8e-3, 4.0, 2.0, 50e-6) - 2.05e-3).abs() < 1e-12);
-    assert!((model::supply_current(0.8e-3, 4.0, 1.0, 0.0) - 1.8e-3).abs() < 1e-12);
+    // 0.8 mA followers, 0.2 mA of reference and fold, 50 uA switched: 1.85 mA
+    assert!((model::supply_current(0.8e-3, 0.2e-3, 50e-6) - 1.85e-3).abs() < 1e-12);
+    assert!((model::supply_current(0.8e-3, 0.1e-3, 0.0) - 1.7e-3).abs() < 1e-12);
+    // a mirror at 0.3 /V whose output sits 0.5 V above its diode's 0.8 V: 1.24 / 1.54 over 1.24
+    assert!((model::mirror_copy(0.3, 1.3, 0.8) - 1.39 / 1.24).abs() < 1e-12);
+    assert!((model::mirror_copy(0.3, 0.8, 1.3) - 1.24 / 1.39).abs() < 1e-12);
+    assert_eq!(model::mirror_copy(0.3, 0.8, 0.8), 1.0);
+    // an output driven past its rail carries no more than at none across it
+    assert_eq!(model::mirror_copy(0.3, -0.2, 0.8), model::mirror_copy(0.3, 0.0, 0.8));
 }
 
 #[test]
@@ -511,16 +570,16 @@ fn size_status_on_a_range_one_step_either_side_of_reach() {
     let past = dir.join("past");
     let missed = misses("tests/cases/sizing/range_just_past.toml", &past);
     assert_eq!(missed.len(), 2, "{missed:?}");
-    assert!(missed[0].starts_with("predicted miss: pedestal_range at slow_hot_low: pedestal.range_mv = "), "{missed:?}");
-    assert!(missed[0].ends_with(" against max 2.255 mV"), "{missed:?}");
+    assert!(missed[0].starts_with("predicted miss: pedestal_range at slow_hot_high: pedestal.range_mv = "), "{missed:?}");
+    assert!(missed[0].ends_with(" against max 0.7 mV"), "{missed:?}");
     let design = Design::read(&past.join("design.toml")).unwrap();
     let predicted = std::fs::read_to_string(past.join("predicted.toml")).unwrap();
-    assert!(predicted.contains("[[miss]]\nrow = \"pedestal_range\"\ncorner = \"slow_hot_low\""), "{predicted}");
+    assert!(predicted.contains("[[miss]]\nrow = \"pedestal_range\"\ncorner = \"slow_hot_high\""), "{predicted}");
 
     // both sit on one design, whose worst range lies between the two limits
     assert_eq!(design, Design::read(&inside.join("design.toml")).unwrap());
     let range = worst_range(&past.join("predicted.toml"));
-    assert!(range > 2.255 && range <= 2.265, "worst range {range} mV: the two cases must move with the sizing's reach");
+    assert!(range > 0.7 && range <= 0.71, "worst range {range} mV: the two cases must move with the sizing's reach");
 }
 
 /// The status and the predicted misses that hois size prints on a case.
@@ -542,7 +601,7 @@ fn size_status_on_a_bandwidth_one_step_either_side_of_reach() {
     let (status, text, missed) = size_misses("tests/cases/sizing/bandwidth_just_inside.toml", &inside);
     assert_eq!(status, Some(PREDICTED_MISS), "{text}");
     assert!(!missed.iter().any(|m| m.starts_with("predicted miss: bandwidth ")), "{missed:?}");
-    assert!(worst_bandwidth(&inside.join("predicted.toml")) >= 1.27);
+    assert!(worst_bandwidth(&inside.join("predicted.toml")) >= 1.17);
     assert!(!text.contains("runs again"), "{text}");
 
     let past = dir.join("past");
@@ -550,8 +609,8 @@ fn size_status_on_a_bandwidth_one_step_either_side_of_reach() {
     assert_eq!(status, Some(PREDICTED_MISS), "{text}");
     let bandwidth: Vec<&String> = missed.iter().filter(|m| m.starts_with("predicted miss: bandwidth at ")).collect();
     assert!(!bandwidth.is_empty(), "{missed:?}");
-    assert!(bandwidth.iter().all(|m| m.contains(": track.bw_ghz = ") && m.ends_with(" against min 1.28 GHz")), "{bandwidth:?}");
-    assert!(worst_bandwidth(&past.join("predicted.toml")) < 1.28);
+    assert!(bandwidth.iter().all(|m| m.contains(": track.bw_ghz = ") && m.ends_with(" against min 1.18 GHz")), "{bandwidth:?}");
+    assert!(worst_bandwidth(&past.join("predicted.toml")) < 1.18);
     // the first grid's best misses there, so the second search runs
     assert!(text.contains("the best misses the bandwidth limit, so the search runs again"), "{text}");
     Design::read(&past.join("design.toml")).unwrap();
@@ -581,7 +640,7 @@ fn a_miss_other_than_bandwidth_stands_alone() {
     let (status, text, missed) = size_misses("tests/cases/sizing/noise_only_miss.toml", &out);
     assert_eq!(status, Some(PREDICTED_MISS), "{text}");
     assert!(!missed.is_empty());
-    assert!(missed.iter().all(|m| m.starts_with("predicted miss: noise at ") && m.ends_with(" against max 80 uV")), "{missed:?}");
+    assert!(missed.iter().all(|m| m.starts_with("predicted miss: noise at ") && m.ends_with(" against max 95 uV")), "{missed:?}");
     assert!(text.contains("meet every figure with margin"), "{text}");
     assert!(!text.contains("runs again"), "{text}");
 }
@@ -616,7 +675,7 @@ fn window_and_misses_do_not_follow_the_corner_order() {
     let constants = constants();
     let forward: Vec<&CornerConstants> = constants.corner.iter().collect();
     let backward: Vec<&CornerConstants> = constants.corner.iter().rev().collect();
-    for (kind, length) in [(MosKind::P, 0.15), (MosKind::P, 0.2), (MosKind::N, 0.2)] {
+    for (kind, length) in [(MosKind::P, 0.15), (MosKind::P, 0.3), (MosKind::N, 0.3)] {
         assert_eq!(window(&forward, kind, length, 0.2, 0.15).unwrap(), window(&backward, kind, length, 0.2, 0.15).unwrap());
     }
 

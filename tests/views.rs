@@ -2,7 +2,7 @@ use std::fs;
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
-use hois::circuit::{Bootstrap, Cell, ClockDriver, HoldCapacitor, Sampler, SamplingSwitch};
+use hois::circuit::{Bootstrap, Cell, ClockDriver, HoldCapacitor, Sampler, SamplingSwitch, SlopeCancel};
 use hois::kit::Kit;
 use hois::layout::{encloses, gds, lef, route_channel, trunk, via, via_between, Along, Channel, Layer, Layout, Rect, Wiring};
 use hois::sizing::Design;
@@ -69,6 +69,60 @@ fn switch_and_dummy_widths() {
         assert_eq!(dummy.nodes[0], "hold");
         assert_eq!(dummy.nodes[2], "hold");
         assert_eq!(dummy.nodes[1], "dummy_gate");
+    }
+}
+
+#[test]
+fn cross_device_takes_the_hold_node_and_the_other_plate() {
+    let kit = sky130();
+    let cell = SlopeCancel::from_design(&design());
+    let netlist = cell.netlist(&kit).unwrap();
+    assert_eq!(port_names(&cell), ["hold", "cross", "vss"]);
+    assert_eq!(netlist.instances.len(), design().cross.fingers);
+    let width: f64 = netlist
+        .instances
+        .iter()
+        .map(|i| i.params.iter().find(|p| p.0 == "W").unwrap().1.parse::<f64>().unwrap())
+        .sum();
+    assert!((width - 5.0).abs() < 1e-9, "{width}");
+    for finger in &netlist.instances {
+        assert_eq!(finger.nodes, ["hold", "cross", "hold", "vss"]);
+        assert_eq!(finger.model, "sky130_fd_pr__nfet_01v8");
+    }
+    assert_pinned(&cell, &cell.layout(&kit).unwrap());
+}
+
+#[test]
+fn sampler_draws_the_cross_device_under_the_capacitor_or_beside_it() {
+    // the view design's 1 pF capacitor reaches the bottom of the sampler, so the device goes
+    // to its right; 0.4 pF beside a larger boost capacitor leaves room under it
+    let kit = sky130();
+    for (hold_pf, boost_ff, beside) in [(1.0, 200.0, true), (0.4, 460.0, false)] {
+        let mut design = design();
+        design.hold_pf = hold_pf;
+        design.boost_ff = boost_ff;
+        let sampler = Sampler::from_design(&design);
+        let layout = sampler.layout(&kit).unwrap();
+        assert_pinned(&sampler, &layout);
+        let plate = layout.bbox_of(&[Layer::Mim]).unwrap();
+        let hold_plate = layout
+            .on(Layer::Mim)
+            .filter(|s| s.net.as_deref() == Some("hold"))
+            .map(|s| s.rect)
+            .reduce(|a, b| a.union(&b))
+            .unwrap();
+        let device = layout
+            .on(Layer::Poly)
+            .filter(|s| s.net.as_deref() == Some("cross"))
+            .map(|s| s.rect)
+            .reduce(|a, b| a.union(&b))
+            .unwrap();
+        assert!(plate.x1 >= hold_plate.x1);
+        if beside {
+            assert!(device.x0 > hold_plate.x1, "{hold_pf} pF: {device:?} against {hold_plate:?}");
+        } else {
+            assert!(device.y1 < hold_plate.y0 && device.x0 >= hold_plate.x0, "{hold_pf} pF: {device:?} against {hold_plate:?}");
+        }
     }
 }
 
@@ -321,10 +375,10 @@ fn port_names(cell: &dyn Cell) -> Vec<String> {
 #[test]
 fn bootstrap_and_sampler_ports_in_order() {
     let design = design();
-    assert_eq!(port_names(&Bootstrap::from_design(&design)), ["in", "gate", "track", "trackb", "late", "vdd", "vss"]);
+    assert_eq!(port_names(&Bootstrap::from_design(&design)), ["in", "gate", "bottom", "track", "trackb", "late", "vdd", "vss"]);
     assert_eq!(
         port_names(&Sampler::from_design(&design)),
-        ["in", "hold", "gate", "track", "trackb", "late", "dummy_gate", "vdd", "vss"]
+        ["in", "hold", "gate", "plate", "cross", "track", "trackb", "late", "dummy_gate", "vdd", "vss"]
     );
 }
 
@@ -368,16 +422,17 @@ fn sampler_file_holds_its_children() {
     let sampler = Sampler::from_design(&design());
     let subs = netlists(&kit, &sampler).unwrap();
     let names: Vec<&str> = subs.iter().map(|s| s.name.as_str()).collect();
-    assert_eq!(names, ["bootstrap", "sampling_switch", "hold_capacitor", "sampler"]);
+    assert_eq!(names, ["bootstrap", "sampling_switch", "hold_capacitor", "slope_cancel", "sampler"]);
     let text = spice::file(&kit, &subs);
-    for name in ["bootstrap", "sampling_switch", "hold_capacitor"] {
+    for name in ["bootstrap", "sampling_switch", "hold_capacitor", "slope_cancel"] {
         assert_eq!(text.matches(&format!(".subckt {name} ")).count(), 1, "{name}");
     }
     let top = subs.last().unwrap();
     let nodes = |name: &str| top.instances.iter().find(|i| i.name == name).unwrap().nodes.clone();
-    assert_eq!(nodes("xbootstrap"), ["in", "gate", "track", "trackb", "late", "vdd", "vss"]);
+    assert_eq!(nodes("xbootstrap"), ["in", "gate", "plate", "track", "trackb", "late", "vdd", "vss"]);
     assert_eq!(nodes("xswitch"), ["in", "hold", "gate", "dummy_gate", "vss"]);
     assert_eq!(nodes("xhold"), ["hold", "vss"]);
+    assert_eq!(nodes("xcross"), ["hold", "cross", "vss"]);
 }
 
 /// Every port has a pin, and every pin lies on drawn metal of its own net.

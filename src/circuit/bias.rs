@@ -4,10 +4,7 @@ use crate::layout::{
     edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, snap_down, snap_up, spine, tap_ring, tap_ring_across, tie_sources, DrawError, Edge, Layout, MosNets,
     Rect, Rows,
 };
-use crate::sizing::{Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
-
-/// n input and fold devices over the p diode's width
-pub const FOLD_RATIO: f64 = 0.25;
+use crate::sizing::{fold_width, Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
 
 /// The mirror input for `ibias`: an n diode sinks the reference current, an n device of
 /// the same size draws it again from a p diode, and the p diode's gate is the `bias` of
@@ -26,7 +23,7 @@ impl Bias {
             MosSize::from(&Transistor::drawn(kind, width, sink.length as f64 / 1000.0, FOLLOWER_FINGER, kit.rules.grid))
         };
         let diode = sized(sink.kind, sink.width_um() / MIRROR_RATIO);
-        let fold = sized(MosKind::N, diode.width as f64 / 1000.0 * FOLD_RATIO);
+        let fold = sized(MosKind::N, fold_width(sink.width_um(), kit.nmos.min_finger_width as f64 / 1000.0));
         Bias { input: fold, fold, diode }
     }
 

@@ -53,6 +53,7 @@ impl Cell for Bootstrap {
         vec![
             Port::new("in", Direction::Input, PortUse::Analog),
             Port::new("gate", Direction::Output, PortUse::Signal),
+            Port::new("bottom", Direction::Output, PortUse::Analog),
             Port::new("track", Direction::Input, PortUse::Signal),
             Port::new("trackb", Direction::Input, PortUse::Signal),
             Port::new("late", Direction::Input, PortUse::Signal),
@@ -397,6 +398,7 @@ fn draw(cell: &Bootstrap, kit: &Kit) -> Result<Layout, DrawError> {
 
     layout.pin("in", Layer::Met3, *track(&n_upper, "in")?);
     layout.pin("gate", Layer::Met3, *track(&p_lower, "gate")?);
+    layout.pin("bottom", Layer::Met3, tab);
     layout.pin("track", Layer::Met3, *track(&n_lower, "track")?);
     layout.pin("trackb", Layer::Met3, *track(&n_lower, "trackb")?);
     layout.pin("late", Layer::Met3, *track(&n_lower, "late")?);

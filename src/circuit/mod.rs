@@ -5,6 +5,7 @@ mod hold_capacitor;
 mod probes;
 mod sampler;
 mod sampling_switch;
+mod slope_cancel;
 mod source_follower;
 mod track_hold;
 
@@ -15,6 +16,7 @@ pub use hold_capacitor::HoldCapacitor;
 pub use probes::{MimProbe, MosProbe};
 pub use sampler::Sampler;
 pub use sampling_switch::SamplingSwitch;
+pub use slope_cancel::SlopeCancel;
 pub use source_follower::SourceFollower;
 pub use track_hold::{TrackHold, LABELLED};
 

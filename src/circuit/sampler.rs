@@ -1,15 +1,17 @@
-use super::{Bootstrap, Cell, Design, Direction, HoldCapacitor, Instance, Port, PortUse, SamplingSwitch, Subcircuit};
+use super::{Bootstrap, Cell, Design, Direction, HoldCapacitor, Instance, Port, PortUse, SamplingSwitch, SlopeCancel, Subcircuit};
 use crate::kit::{Kit, Layer};
 use crate::layout::{meet_area, snap_down, snap_up, via, via_stack, Along, DrawError, Layout, Rect, Wiring};
 
 /// One half of the sampling network: the bootstrap, the sampling switch with its dummy,
-/// and the hold capacitor. The boosted gate and the hold node are ports, so the level
-/// above can label them.
+/// the hold capacitor and the cross device. The boosted gate and the hold node are ports,
+/// so the level above can label them. The boost plate leaves on `plate`, and the other
+/// half's comes in on `cross`.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Sampler {
     pub bootstrap: Bootstrap,
     pub switch: SamplingSwitch,
     pub hold: HoldCapacitor,
+    pub cross: SlopeCancel,
 }
 
 impl Sampler {
@@ -18,6 +20,7 @@ impl Sampler {
             bootstrap: Bootstrap::from_design(design),
             switch: SamplingSwitch::from_design(design),
             hold: HoldCapacitor::from_design(design),
+            cross: SlopeCancel::from_design(design),
         }
     }
 }
@@ -32,6 +35,8 @@ impl Cell for Sampler {
             Port::new("in", Direction::Input, PortUse::Analog),
             Port::new("hold", Direction::Output, PortUse::Analog),
             Port::new("gate", Direction::Output, PortUse::Signal),
+            Port::new("plate", Direction::Output, PortUse::Analog),
+            Port::new("cross", Direction::Input, PortUse::Analog),
             Port::new("track", Direction::Input, PortUse::Signal),
             Port::new("trackb", Direction::Input, PortUse::Signal),
             Port::new("late", Direction::Input, PortUse::Signal),
@@ -42,14 +47,20 @@ impl Cell for Sampler {
     }
 
     fn children(&self) -> Vec<Box<dyn Cell>> {
-        vec![Box::new(self.bootstrap.clone()), Box::new(self.switch.clone()), Box::new(self.hold.clone())]
+        vec![
+            Box::new(self.bootstrap.clone()),
+            Box::new(self.switch.clone()),
+            Box::new(self.hold.clone()),
+            Box::new(self.cross.clone()),
+        ]
     }
 
     fn netlist(&self, _kit: &Kit) -> Result<Subcircuit, DrawError> {
         let instances = vec![
-            Instance::of("xbootstrap", &self.bootstrap, &["in", "gate", "track", "trackb", "late", "vdd", "vss"]),
+            Instance::of("xbootstrap", &self.bootstrap, &["in", "gate", "plate", "track", "trackb", "late", "vdd", "vss"]),
             Instance::of("xswitch", &self.switch, &["in", "hold", "gate", "dummy_gate", "vss"]),
             Instance::of("xhold", &self.hold, &["hold", "vss"]),
+            Instance::of("xcross", &self.cross, &["hold", "cross", "vss"]),
         ];
         Ok(Subcircuit::of(self, instances))
     }
@@ -58,6 +69,9 @@ impl Cell for Sampler {
         draw(self, kit)
     }
 }
+
+/// how far from a corner of the hold plate the cross device's strap may enter it
+const CROSS_ENTRY: crate::kit::Nm = 2_000;
 
 fn pin(layout: &Layout, net: &str) -> Result<Rect, DrawError> {
     layout
@@ -72,7 +86,8 @@ fn draw(cell: &Sampler, kit: &Kit) -> Result<Layout, DrawError> {
     let wiring = Wiring::of(kit, Layer::Met2)?;
     let via1 = kit.via_above(Layer::Met1);
     let switch = cell.switch.layout(kit)?;
-    let boot = cell.bootstrap.layout(kit)?;
+    let mut boot = cell.bootstrap.layout(kit)?;
+    boot.rename(&[("bottom", "plate")]);
     let hold = cell.hold.layout(kit)?;
 
     // placement
@@ -141,8 +156,13 @@ fn draw(cell: &Sampler, kit: &Kit) -> Result<Layout, DrawError> {
     if (spine_x - drop_x).abs() < wiring.stub + wiring.stub_space {
         return Err(DrawError("sampler: the ground spine runs into the gate drop".into()));
     }
+    // a bootstrap wider than the switch puts its spine past the switch ring, so the ring's
+    // first metal is carried out to the spine's via
     let ground_y = snap_down(ring_bottom.center().1, grid);
-    via(&mut layout, kit, Layer::Met1, spine_x, ground_y, [Along::X, Along::Y], "vss")?;
+    let [pad, _] = via(&mut layout, kit, Layer::Met1, spine_x, ground_y, [Along::X, Along::Y], "vss")?;
+    if pad.x1 > ring_bottom.x1 || pad.x0 < ring_bottom.x0 {
+        layout.add_net(Layer::Met1, Rect::new(pad.x0.min(ring_bottom.x1), pad.y0, pad.x1.max(ring_bottom.x0), pad.y1), "vss");
+    }
     layout.add_net(Layer::Met2, Rect::new(spine.x0, spine.y0, spine.x1, ground_y + via1.size / 2 + via1.above.1), "vss");
     let join_x = snap_down(tab.center().0, grid);
     let join_y = snap_down(ring_right.center().1, grid);
@@ -182,9 +202,47 @@ fn draw(cell: &Sampler, kit: &Kit) -> Result<Layout, DrawError> {
     let dummy_pin = meet_area(dummy_top, kit.metal(Layer::Met3).min_area, grid);
     layout.add_net(Layer::Met3, dummy_pin, "dummy_gate");
 
+    // cross device under the hold capacitor, right of its ground tab, or to its right where
+    // it reaches the bottom; its source and drain strapped on the top metal to the plate
+    let cross = cell.cross.layout(kit)?;
+    let cross_box = cross.bbox().unwrap();
+    let clearance = kit.rules.mim_to_unrelated_metal;
+    let hold_box = hold.bbox().unwrap().translate(hx, hy);
+    let floor = layout.bbox().unwrap().y0;
+    let under = snap_down(hold_box.y0 - clearance - cross_box.y1, grid);
+    let (cx, cy) = if under + cross_box.y0 >= floor {
+        (snap_up(tab.x1 + wiring.stub + 2 * wiring.stub_space - cross_box.x0, grid), under)
+    } else {
+        (snap_up(hold_box.x1 + clearance - cross_box.x0, grid), snap_up(floor - cross_box.y0, grid))
+    };
+    layout.merge(&cross, cx, cy);
+    let at_cross = |r: Rect| r.translate(cx, cy);
+    let cross_bus = at_cross(pin(&cross, "hold")?);
+    let column = Rect::centered(snap_down(cross_bus.center().0, grid), snap_down(cross_bus.center().1, grid), landing, landing);
+    let riser = via_stack(&mut layout, kit, Layer::Met2, Layer::Met4, column, "hold")?[2];
+    // the strap enters the plate's bottom edge over the riser, or at its middle where the
+    // riser lies beside the plate, away from the corners where the follower's strap leaves
+    let reach = wiring.track_height;
+    let (rx, ry) = riser.center();
+    let inset = CROSS_ENTRY;
+    let x = if rx >= plate.x0 + inset && rx <= plate.x1 - inset { rx } else { snap_down(plate.center().0, grid) };
+    let y = ry.clamp(plate.y0 + reach, plate.y1 - reach);
+    let half_width = riser.height() / 2;
+    layout.add_net(Layer::Met4, Rect::new(rx.min(x) - half_width, ry - half_width, rx.max(x) + half_width, ry + half_width), "hold");
+    layout.add_net(Layer::Met4, Rect::new(x - half_width, ry.min(y) - half_width, x + half_width, ry.max(y) + half_width), "hold");
+    let bar = at_cross(pin(&cross, "cross")?);
+    let bar_x = snap_down(bar.center().0, grid);
+    let bar_y = snap_down(bar.center().1, grid);
+    via(&mut layout, kit, Layer::Met1, bar_x, bar_y, [Along::X, Along::Y], "cross")?;
+    let [_, cross_top] = via(&mut layout, kit, Layer::Met2, bar_x, bar_y, [Along::Y, Along::X], "cross")?;
+    let cross_pin = meet_area(cross_top, kit.metal(Layer::Met3).min_area, grid);
+    layout.add_net(Layer::Met3, cross_pin, "cross");
+
     layout.pin("in", Layer::Met2, down);
     layout.pin("hold", kit.mim.upper, plate);
     layout.pin("gate", Layer::Met3, gate_track);
+    layout.pin("plate", Layer::Met3, at_boot(pin(&boot, "plate")?));
+    layout.pin("cross", Layer::Met3, cross_pin);
     for net in ["track", "trackb", "late", "vdd"] {
         layout.pin(net, Layer::Met3, at_boot(pin(&boot, net)?));
     }

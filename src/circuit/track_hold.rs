@@ -59,15 +59,16 @@ impl Cell for TrackHold {
 
     fn netlist(&self, _kit: &Kit) -> Result<Subcircuit, DrawError> {
         let phases = ["track", "trackb", "late", "dummy_gate", "vdd", "vss"];
-        let half = |input: &'static str, hold: &'static str, gate: &'static str| {
-            let mut nodes = vec![input, hold, gate];
+        // each half's boost plate drives the other half's cross device
+        let half = |input: &'static str, hold: &'static str, gate: &'static str, plate: &'static str, cross: &'static str| {
+            let mut nodes = vec![input, hold, gate, plate, cross];
             nodes.extend(phases);
             nodes
         };
         let instances = vec![
             Instance::of("xclock", &self.clock, &["clk", "track", "trackb", "late", "dummy_gate", "vdd", "vss"]),
-            Instance::of("xsamplerp", &self.positive, &half("inp", "holdp", "gatep")),
-            Instance::of("xsamplern", &self.negative, &half("inn", "holdn", "gaten")),
+            Instance::of("xsamplerp", &self.positive, &half("inp", "holdp", "gatep", "platep", "platen")),
+            Instance::of("xsamplern", &self.negative, &half("inn", "holdn", "gaten", "platen", "platep")),
             Instance::of("xfollowerp", &self.follower, &["holdp", "outp", "bias", "vdd", "vss"]),
             Instance::of("xfollowern", &self.follower, &["holdn", "outn", "bias", "vdd", "vss"]),
             Instance::of("xbias", &self.bias, &["ibias", "bias", "vdd", "vss"]),
@@ -86,7 +87,7 @@ const RISERS: [&str; 6] = ["dummy_gate", "vdd", "trackb", "vss", "track", "late"
 const RISER_PITCH: Nm = 800;
 /// how far a pin on a cell's bottom edge drops before its via to second metal
 const DROP: Nm = 600;
-/// how far a side wire runs into the clock driver's own wire
+/// how far the bias supply wire runs into the bias cell's own
 const OVERLAP: Nm = 1_000;
 
 /// A terminal of a channel or a wire to the bottom edge: net, x and the y it starts at.
@@ -185,6 +186,11 @@ fn half(kit: &Kit, sampler: &Layout, follower: &Layout, clock: &Layout, frame: &
     via(&mut layout, kit, Layer::Met2, x, y, [Along::Y, Along::X], "vss")?;
     bottom.push(("vss".into(), x, y));
 
+    // the boost plate and the cross device's gate, joined across the block in the channel
+    for net in ["plate", "cross"] {
+        bottom.push(drop(&mut layout, kit, pin(sampler, "sampler", net)?, net)?);
+    }
+
     // follower pins
     for net in ["bias", "vss"] {
         bottom.push(drop(&mut layout, kit, at_follower(pin(follower, "source_follower", net)?), net)?);
@@ -195,13 +201,15 @@ fn half(kit: &Kit, sampler: &Layout, follower: &Layout, clock: &Layout, frame: &
     let dummy = pin(sampler, "sampler", "dummy_gate")?;
     top.push(("dummy_gate".into(), snap_down(dummy.center().0, grid), snap_down(dummy.center().1, grid)));
 
-    // the clock driver's phase wires out to their risers
+    // the clock driver's phase wires out to their risers, each run to the middle of the
+    // clock driver's own wire, so that the mirrored half reaches it too where the clock
+    // driver's wires are not symmetric about the centre line
     for net in ["late", "track", "trackb", "dummy_gate"] {
         let wire = at_clock(pin(clock, "clock_driver", net)?);
         let x = frame.riser(net);
         let y = snap_down(wire.center().1, grid);
         let [_, landing] = via(&mut layout, kit, Layer::Met2, x, y, [Along::Y, Along::X], net)?;
-        layout.add_net(Layer::Met3, Rect::new(landing.x0, wire.y0, wire.x0 + OVERLAP, wire.y1), net);
+        layout.add_net(Layer::Met3, Rect::new(landing.x0, wire.y0, wire.center().0, wire.y1), net);
         if net == "dummy_gate" {
             top.push((net.into(), x, y));
         } else {
@@ -215,7 +223,7 @@ fn half(kit: &Kit, sampler: &Layout, follower: &Layout, clock: &Layout, frame: &
         let x = frame.riser(net);
         let y = snap_down(ring.center().1, grid);
         let [landing, _] = via(&mut layout, kit, Layer::Met1, x, y, [Along::X, Along::Y], net)?;
-        layout.add_net(Layer::Met1, Rect::new(landing.x0, ring.y0, ring.x0 + OVERLAP, ring.y1), net);
+        layout.add_net(Layer::Met1, Rect::new(landing.x0, ring.y0, ring.center().0, ring.y1), net);
         bottom.push((net.into(), x, y));
         if net == "vdd" {
             via(&mut layout, kit, Layer::Met2, x, y, [Along::Y, Along::X], net)?;
@@ -274,8 +282,8 @@ fn draw(cell: &TrackHold, kit: &Kit) -> Result<Layout, DrawError> {
     let mut top_stubs = Vec::new();
     let mut outputs = Vec::new();
     for (mut side, names) in [
-        (left, [("in", "inp"), ("hold", "holdp"), ("gate", "gatep"), ("out", "outp")]),
-        (right, [("in", "inn"), ("hold", "holdn"), ("gate", "gaten"), ("out", "outn")]),
+        (left, [("in", "inp"), ("hold", "holdp"), ("gate", "gatep"), ("out", "outp"), ("plate", "platep"), ("cross", "platen")]),
+        (right, [("in", "inn"), ("hold", "holdn"), ("gate", "gaten"), ("out", "outn"), ("plate", "platen"), ("cross", "platep")]),
     ] {
         side.layout.rename(&names);
         let rename = |net: &str| names.iter().find(|(from, _)| *from == net).map_or(net.to_string(), |(_, to)| to.to_string());
@@ -314,8 +322,9 @@ fn draw(cell: &TrackHold, kit: &Kit) -> Result<Layout, DrawError> {
     let [_, landing] = via(&mut layout, kit, Layer::Met2, x, y, [Along::Y, Along::X], "vdd")?;
     layout.add_net(Layer::Met3, Rect::new(landing.x0, supply.y0, supply.x0 + supply.width().min(OVERLAP), supply.y1), "vdd");
 
-    // channels, with trackb between the supplies and the bias beside ground
-    bottom.order(&["track", "late", "vdd", "trackb", "vss", "bias"]);
+    // channels, with trackb between the supplies and the bias beside ground; the boost
+    // plates outermost, each the whole width of the block
+    bottom.order(&["track", "late", "vdd", "trackb", "vss", "bias", "platep", "platen"]);
     let low = route_channel(&mut layout, kit, &bottom)?;
     let roof = [sampler_box.y1 + r.mim_to_unrelated_metal, follower_box.y1, clock_at.1 + clock_box.y1]
         .into_iter()

@@ -84,6 +84,9 @@ pub struct MosConstants {
     pub flicker_exponent: f64,
     /// A/um, gate on the source and 0.4 V across the channel
     pub off_current: f64,
+    /// 1/V, the rise of the saturation current over itself per volt of drain voltage, from
+    /// vdd/2 to 0.25 V past it, at 0.3 V of overdrive
+    pub output_conductance: f64,
     /// V, source voltages of the on-resistance points
     pub ron_source: Vec<f64>,
     /// ohm um, at a gate-source voltage of vdd and 1 mV across the channel
@@ -172,8 +175,10 @@ impl Constants {
                         return Err(ConstantsError(at(&format!("{:?} {} um: {field} must be positive", mos.kind, mos.length))));
                     }
                 }
-                if !(mos.body >= 0.0) || !(mos.off_current >= 0.0) || !mos.drain_source.is_finite() {
-                    return Err(ConstantsError(at("body and off_current must not be negative, drain_source must be a number")));
+                if !(mos.body >= 0.0) || !(mos.off_current >= 0.0) || !(mos.output_conductance >= 0.0) || !mos.drain_source.is_finite() {
+                    return Err(ConstantsError(at(
+                        "body, off_current and output_conductance must not be negative, drain_source must be a number",
+                    )));
                 }
                 table(&mos.ron_source, &mos.ron_width).map_err(|e| ConstantsError(at(&format!("on-resistance: {e}"))))?;
             }
@@ -224,6 +229,29 @@ impl CornerConstants {
             .iter()
             .find(|d| (d.gate_high - gate_high).abs() < 1e-6)
             .ok_or_else(|| ConstantsError(format!("corner {}: no dummy charge at {gate_high} V", self.name)))
+    }
+
+    /// Charge per um that a held-off device takes from its source and drain as its gate rises
+    /// from ground to `level`, at any level from ground up. Outside the characterised levels
+    /// the charge is taken linear in the level: from none at ground below the lowest, and
+    /// along the top two above the highest, where the overlap carries it.
+    pub fn held_off_charge(&self, level: f64, hold: f64) -> Result<f64, ConstantsError> {
+        let mut levels: Vec<&DummyCharge> = self.dummy.iter().collect();
+        levels.sort_by(|a, b| a.gate_high.total_cmp(&b.gate_high));
+        let (Some(lowest), [.., below_top, top]) = (levels.first(), levels.as_slice()) else {
+            return Err(ConstantsError(format!("corner {}: fewer than two dummy levels", self.name)));
+        };
+        if level < 0.0 || !level.is_finite() {
+            return Err(ConstantsError(format!("corner {}: gate level {level} V is below ground", self.name)));
+        }
+        if level < lowest.gate_high {
+            return Ok(level / lowest.gate_high * lowest.charge_at(hold));
+        }
+        if level > top.gate_high {
+            let per_volt = (top.charge_at(hold) - below_top.charge_at(hold)) / (top.gate_high - below_top.gate_high);
+            return Ok(top.charge_at(hold) + (level - top.gate_high) * per_volt);
+        }
+        Ok(self.dummy_between(level, hold)?.0)
     }
 
     /// Charge per um taken from the hold node and charge per um drawn from the gate driver,

@@ -16,7 +16,7 @@ pub use predicted::{misses, CornerFigures, Miss, Predicted};
 /// switch and dummy length, the follower lengths tried, and the sink length, um
 pub const SWITCH_LENGTH: f64 = 0.15;
 pub const FOLLOWER_LENGTHS: [f64; 2] = [0.15, 0.2];
-pub const SINK_LENGTH: f64 = 0.2;
+pub const SINK_LENGTH: f64 = 0.3;
 /// widest fingers drawn; the dummy's are those the characterisation measured
 pub const SWITCH_FINGER: Nm = 2_500;
 pub const DUMMY_FINGER: Nm = (crate::characterise::DUMMY_SIZE.width * 1000.0) as Nm;
@@ -37,7 +37,15 @@ pub const SINK_OVERDRIVE: f64 = 0.3;
 /// follower current over the peak current of the full-scale sine into the output
 pub const SLEW_FACTOR: f64 = 4.0;
 /// follower current over the reference current
-pub const MIRROR_RATIO: f64 = 4.0;
+pub const MIRROR_RATIO: f64 = 16.0;
+/// width of the bias mirror's n input and fold devices over its p diode's
+pub const FOLD_RATIO: f64 = 0.25;
+
+/// Width of the bias mirror's n input and fold devices, each at least the kit's narrowest
+/// finger; the two are equal, so the fold keeps the reference whatever their width.
+pub fn fold_width(sink_um: f64, least_um: f64) -> f64 {
+    (sink_um / MIRROR_RATIO * FOLD_RATIO).max(least_um)
+}
 /// the dummy's charge difference over the swing, as a fraction of the pedestal limit
 pub const DUMMY_SPREAD: f64 = 0.1;
 /// how far the dummy_removed step must clear the pedestal limit
@@ -58,6 +66,8 @@ pub const BANDWIDTH_MARGIN: f64 = 1.10;
 pub const NOISE_MARGIN: f64 = 1.10;
 pub const CURRENT_MARGIN: f64 = 1.10;
 pub const PEDESTAL_MARGIN: f64 = 1.15;
+/// as an amplitude over the limit's, 2 dB
+pub const FEEDTHROUGH_MARGIN: f64 = 1.25;
 
 /// A transistor as drawn: total width split into equal fingers.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -110,6 +120,8 @@ pub struct Design {
     pub dummy_ground_ff: f64,
     pub switch: Transistor,
     pub dummy: Transistor,
+    /// held off, its gate on the other half's boost plate, its source and drain on the hold node
+    pub cross: Transistor,
     pub follower: Transistor,
     pub sink: Transistor,
     pub bootstrap: Bootstrap,
@@ -284,6 +296,7 @@ struct Trial {
     output: f64,
     switch: f64,
     dummy: f64,
+    cross: f64,
     gate_high: f64,
     follower: f64,
     sink: f64,
@@ -291,6 +304,13 @@ struct Trial {
     boost: f64,
     couple: f64,
     ground: f64,
+}
+
+/// Branch currents of one corner.
+struct Mirrored {
+    reference: f64,
+    fold: f64,
+    follower: f64,
 }
 
 struct Context<'a> {
@@ -302,6 +322,8 @@ struct Context<'a> {
     length: f64,
     common_mode: f64,
     well: f64,
+    /// um, the narrowest n finger the bias mirror draws
+    fold_least: f64,
 }
 
 impl<'a> Context<'a> {
@@ -323,7 +345,34 @@ impl<'a> Context<'a> {
         level
     }
 
+    /// The reference, the fold and each follower's current at a corner. A mirror copies its
+    /// diode by their width ratio, and an output whose drain sits away from its diode's
+    /// voltage carries more or less by the characterised output conductance. The follower's
+    /// source sets the p sink's drain, and the p diode's gate the fold's.
+    fn mirrored(&self, corner: &CornerConstants, trial: &Trial) -> Result<Mirrored, SizingError> {
+        let reference = trial.current / MIRROR_RATIO;
+        let n = corner.mos(MosKind::N, SINK_LENGTH)?;
+        let sink = corner.mos(self.kind, SINK_LENGTH)?;
+        let follower = corner.mos(self.kind, self.length)?;
+        let copy = |mos: &MosConstants, output: f64, diode: f64| model::mirror_copy(mos.output_conductance, output, diode);
+        let sink_diode = sink.vth0 + overdrive(sink, trial.sink, trial.current);
+        let source_follower = follower.vth0 + overdrive(follower, trial.follower, trial.current);
+        let input = n.vth0 + overdrive(n, fold_width(trial.sink, self.fold_least), reference);
+        Ok(match self.kind {
+            MosKind::P => {
+                let fold = reference * copy(n, corner.vdd - sink_diode, input);
+                let output = corner.vdd - (self.common_mode + source_follower);
+                Mirrored { reference, fold, follower: MIRROR_RATIO * fold * copy(sink, output, sink_diode) }
+            }
+            MosKind::N => {
+                let output = self.common_mode - source_follower;
+                Mirrored { reference, fold: 0.0, follower: MIRROR_RATIO * reference * copy(sink, output, sink_diode) }
+            }
+        })
+    }
+
     fn devices(&self, corner: &'a CornerConstants, trial: &Trial) -> Result<Devices<'a>, SizingError> {
+        let mirrored = self.mirrored(corner, trial)?;
         Ok(Devices {
             corner,
             switch: corner.mos(MosKind::N, SWITCH_LENGTH)?,
@@ -331,9 +380,11 @@ impl<'a> Context<'a> {
             sink: corner.mos(self.kind, SINK_LENGTH)?,
             switch_width: trial.switch,
             dummy_width: trial.dummy,
+            cross_width: trial.cross,
             follower_width: trial.follower,
             sink_width: trial.sink,
-            follower_current: trial.current,
+            follower_current: mirrored.follower,
+            bias_current: mirrored.reference + mirrored.fold,
             hold_capacitance: trial.hold,
             output_capacitance: trial.output,
             boost_capacitance: trial.boost,
@@ -633,6 +684,7 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
         length: chosen.length,
         common_mode,
         well: well_per_width(kit, chosen.kind, chosen.length)?,
+        fold_least: kit.nmos.min_finger_width as f64 / 1000.0,
     };
 
     // search, and where its best misses the bandwidth limit or it builds no trial, the
@@ -735,14 +787,17 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
     });
     steps.push(Step { title: "pedestal".into(), lines: pedestal_lines(&context, &drawn)? });
 
+    // the cancellation cell is not drawn yet, so the search held the coupling to its aim
+    // without it and the design takes none
     let coupling = feedthrough_db(&typical_devices, false);
-    design.feedthrough_cancel = coupling > c.feedthrough - FEEDTHROUGH_GUARD;
+    let wanted = coupling > c.feedthrough - FEEDTHROUGH_GUARD;
+    design.feedthrough_cancel = false;
     steps.push(Step {
         title: "feedthrough".into(),
         lines: vec![format!(
-            "off switch coupling {:.1} dB at typical; cancellation devices {}",
+            "off switch and its wiring {:.1} dB at typical; cancellation devices {}",
             coupling,
-            if design.feedthrough_cancel { "added" } else { "not needed" }
+            if wanted { "wanted within 6 dB of the limit, not drawn yet" } else { "not needed" }
         )],
     });
     steps.push(Step {
@@ -878,6 +933,7 @@ fn trial(
         output,
         switch: 10.0,
         dummy: 60.0,
+        cross: 0.0,
         gate_high: gate_levels(context.typical).last().copied().unwrap_or(0.4),
         follower: 20.0,
         sink: 20.0,
@@ -920,12 +976,14 @@ fn trial(
         }
         t.sink = width_for(devices.sink, t.current, SINK_OVERDRIVE);
 
-        // dummy cancels the step of its half at the common mode
+        // dummy cancels the step of its half at the common mode, the cross device the part
+        // that follows the held voltage
         t.couple = 0.0;
         let (gate_high, dummy) = dummy_for(context, &t)?;
         t.gate_high = gate_high;
         t.dummy = dummy;
         (t.couple, t.ground) = divider(context.typical, &t, context.common_mode)?;
+        t.cross = cross_for(context, &t)?;
     }
     if !(t.switch.is_finite() && t.follower.is_finite() && t.dummy.is_finite()) || t.switch > SWITCH_MOST || t.follower > FOLLOWER_MOST {
         return Ok(None);
@@ -989,7 +1047,9 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
         if per_width <= 0.0 {
             continue;
         }
-        t.dummy = typical.switch_charge(context.common_mode, BOOT_PARASITIC) / per_width;
+        let cm = context.common_mode;
+        let cross = t.cross * context.typical.held_off_charge(cm, cm)?;
+        t.dummy = (typical.switch_charge(cm, BOOT_PARASITIC) + cross) / per_width;
         fallback = Some((gate_high, t.dummy));
         let mut ok = true;
         for corner in &context.corners {
@@ -1009,6 +1069,51 @@ fn dummy_for(context: &Context, trial: &Trial) -> Result<(f64, f64), SizingError
         }
     }
     fallback.ok_or_else(|| SizingError("the constants hold no dummy charge".into()))
+}
+
+/// Width of the cross device that leaves the least worst differential step at the full
+/// differential input over the corners. Each corner's step is near linear in the width, so
+/// the least worst lies where two corners' steps are equal and opposite, or where one is zero.
+fn cross_for(context: &Context, trial: &Trial) -> Result<f64, SizingError> {
+    let c = &context.conditions;
+    let (high, low) = (context.common_mode + c.swing, context.common_mode - c.swing);
+    let differential = |width: f64, corner: &CornerConstants| -> Result<f64, SizingError> {
+        let mut t = *trial;
+        t.cross = width;
+        let d = context.devices(corner, &t)?;
+        Ok(d.hold_step(high, low, true, BOOT_PARASITIC) - d.hold_step(low, high, true, BOOT_PARASITIC))
+    };
+    let mut lines = Vec::new();
+    for corner in &context.corners {
+        let at_zero = differential(0.0, corner)?;
+        let slope = differential(1.0, corner)? - at_zero;
+        if !(at_zero.is_finite() && slope.is_finite()) {
+            return Ok(f64::NAN);
+        }
+        lines.push((at_zero, slope));
+    }
+    Ok(least_worst(&lines))
+}
+
+/// The width >= 0 at which the largest |a + b w| over the lines (a, b) is least.
+pub fn least_worst(lines: &[(f64, f64)]) -> f64 {
+    let worst = |width: f64| lines.iter().map(|(a, b)| (a + b * width).abs()).fold(0.0, f64::max);
+    let mut candidates = vec![0.0];
+    for (i, (a, b)) in lines.iter().enumerate() {
+        if *b != 0.0 {
+            candidates.push(-a / b);
+        }
+        for (other_a, other_b) in &lines[i + 1..] {
+            if b + other_b != 0.0 {
+                candidates.push(-(a + other_a) / (b + other_b));
+            }
+        }
+    }
+    candidates
+        .into_iter()
+        .filter(|w| *w >= 0.0)
+        .min_by(|x, y| worst(*x).total_cmp(&worst(*y)))
+        .unwrap_or(0.0)
 }
 
 /// The divider from the late phase that lifts both halves' dummy gates to the typical level:
@@ -1036,6 +1141,7 @@ fn score(context: &Context, trial: &Trial) -> Result<(f64, bool, f64, &'static s
             (figures.pedestal_range / (c.pedestal_range / PEDESTAL_MARGIN) - 1.0, "pedestal_range"),
             (DUMMY_REMOVED_FACTOR * c.pedestal / figures.dummy_removed - 1.0, "dummy_removed"),
             (figures.supply_current / (c.current / CURRENT_MARGIN) - 1.0, "supply_current"),
+            (10f64.powf((figures.feedthrough - c.feedthrough) / 20.0) * FEEDTHROUGH_MARGIN - 1.0, "feedthrough"),
         ];
         for (shortfall, name) in shortfalls {
             let shortfall = if shortfall.is_nan() { f64::INFINITY } else { shortfall };
@@ -1051,12 +1157,14 @@ fn score(context: &Context, trial: &Trial) -> Result<(f64, bool, f64, &'static s
 }
 
 /// Worst absolute differential step over the differential inputs of -2, 0 and +2 swings,
-/// from the step of one half at its hold voltage.
-pub fn pedestal_range(step: impl Fn(f64) -> f64, common_mode: f64, swing: f64) -> f64 {
+/// from the step of one half at its hold voltage with the other half at its own.
+pub fn pedestal_range(step: impl Fn(f64, f64) -> f64, common_mode: f64, swing: f64) -> f64 {
     let mut worst: f64 = 0.0;
     for differential in [-2.0 * swing, 0.0, 2.0 * swing] {
-        let plus = step(common_mode + differential / 2.0);
-        let minus = step(common_mode - differential / 2.0);
+        let high = common_mode + differential / 2.0;
+        let low = common_mode - differential / 2.0;
+        let plus = step(high, low);
+        let minus = step(low, high);
         let difference = (plus - minus).abs();
         if difference.is_nan() {
             return f64::NAN;
@@ -1069,7 +1177,7 @@ pub fn pedestal_range(step: impl Fn(f64) -> f64, common_mode: f64, swing: f64) -
 }
 
 fn feedthrough_db(devices: &Devices, cancelled: bool) -> f64 {
-    let mut coupling = (devices.switch_width * devices.switch.drain_source).abs();
+    let mut coupling = (devices.switch_width * devices.switch.drain_source).abs() + devices.switch_width * model::SWITCH_WIRING;
     if cancelled {
         coupling *= CANCEL_RESIDUAL;
     }
@@ -1083,17 +1191,18 @@ fn corner_figures(context: &Context, d: &Devices, cancelled: bool) -> CornerFigu
     let terms = d.noise_terms(cm, c.source, c.load, BOOT_PARASITIC, NOISE_LOW);
     let noise = (2.0 * terms.iter().sum::<f64>()).sqrt();
 
-    let step = |hold: f64| d.hold_step(hold, true, BOOT_PARASITIC);
-    let range = pedestal_range(step, cm, c.swing);
-    let removed = (d.hold_step(cm, false, BOOT_PARASITIC) - step(cm)).abs();
+    // the pedestal bench and the feedthrough bench read the outputs
+    let gain = d.follower_gain();
+    let step = |hold: f64, other: f64| d.hold_step(hold, other, true, BOOT_PARASITIC);
+    let range = gain * pedestal_range(step, cm, c.swing);
+    let removed = gain * (d.hold_step(cm, cm, false, BOOT_PARASITIC) - step(cm, cm)).abs();
 
     let vdd = d.vdd();
     let gate = d.switch_gate() * (1.0 + BOOT_PARASITIC);
     // the clock driver and bootstrap device gates taken as much again as the switch gate,
     // and the divider's coupling capacitor once for both halves
     let switched = 2.0 * 2.0 * 2.0 * gate + d.dummy_couple;
-    let branches = if context.kind == MosKind::P { 2.0 } else { 1.0 };
-    let supply_current = model::supply_current(d.follower_current, MIRROR_RATIO, branches, c.sample_rate * vdd * switched);
+    let supply_current = model::supply_current(d.follower_current, d.bias_current, c.sample_rate * vdd * switched);
 
     let poles = [d.switch_pole(cm, c.source, BOOT_PARASITIC), d.follower_pole(c.load)];
     let settling = model::settling_error(c.duty / c.sample_rate, &poles);
@@ -1110,7 +1219,7 @@ fn corner_figures(context: &Context, d: &Devices, cancelled: bool) -> CornerFigu
         pedestal_range: range,
         dummy_removed: removed,
         dummy_level: d.dummy_gate_high,
-        feedthrough: feedthrough_db(d, cancelled),
+        feedthrough: feedthrough_db(d, cancelled) + 20.0 * gain.log10(),
         supply_current,
         slew_swing: slew,
         settling_error: settling,
@@ -1140,22 +1249,22 @@ fn noise_lines(context: &Context, trial: &Trial) -> Result<Vec<String>, SizingEr
 fn pedestal_lines(context: &Context, trial: &Trial) -> Result<Vec<String>, SizingError> {
     let c = &context.conditions;
     let cm = context.common_mode;
-    let mut lines = vec![format!(
-        "dummy {:.2} um by {:.2} um, gate rising to {:.2} V",
-        trial.dummy, SWITCH_LENGTH, trial.gate_high
-    )];
+    let mut lines = vec![
+        format!("dummy {:.2} um by {:.2} um, gate rising to {:.2} V", trial.dummy, SWITCH_LENGTH, trial.gate_high),
+        format!("cross device {:.2} um by {:.2} um, gate on the other half's boost plate", trial.cross, SWITCH_LENGTH),
+    ];
     for corner in &context.corners {
         let d = context.devices(corner, trial)?;
+        let (low, high) = (cm - c.swing, cm + c.swing);
         lines.push(format!(
-            "{}: step per side {:+.3} mV at {:.2} V, {:+.3} mV at {:.2} V; switch charge {:.2} fC, dummy {:.2} fC; removed dummy {:.2} mV",
+            "{}: step per side {:+.3} mV at {low:.2} V, {:+.3} mV at {high:.2} V; switch charge {:.2} fC, dummy {:.2} fC, cross {:.2} fC; removed dummy {:.2} mV",
             corner.name,
-            d.hold_step(cm - c.swing, true, BOOT_PARASITIC) * 1e3,
-            cm - c.swing,
-            d.hold_step(cm + c.swing, true, BOOT_PARASITIC) * 1e3,
-            cm + c.swing,
+            d.hold_step(low, high, true, BOOT_PARASITIC) * 1e3,
+            d.hold_step(high, low, true, BOOT_PARASITIC) * 1e3,
             d.switch_charge(cm, BOOT_PARASITIC) * 1e15,
             d.dummy_charge(cm).unwrap_or(f64::NAN) * 1e15,
-            (d.hold_step(cm, false, BOOT_PARASITIC) - d.hold_step(cm, true, BOOT_PARASITIC)).abs() * 1e3
+            d.cross_charge(cm, cm).unwrap_or(f64::NAN) * 1e15,
+            (d.hold_step(cm, cm, false, BOOT_PARASITIC) - d.hold_step(cm, cm, true, BOOT_PARASITIC)).abs() * 1e3
         ));
     }
     Ok(lines)
@@ -1182,6 +1291,7 @@ fn draw(context: &Context, kit: &Kit, spec: &Spec, t: &Trial) -> Design {
         feedthrough_cancel: false,
         switch: Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid),
         dummy: Transistor::drawn(MosKind::N, t.dummy, SWITCH_LENGTH, DUMMY_FINGER, grid),
+        cross: Transistor::drawn(MosKind::N, t.cross.max(kit.nmos.min_finger_width as f64 / 1000.0), SWITCH_LENGTH, DUMMY_FINGER, grid),
         follower: Transistor::drawn(kind, t.follower, context.length, FOLLOWER_FINGER, grid),
         sink: Transistor::drawn(kind, t.sink, SINK_LENGTH, FOLLOWER_FINGER, grid),
         bootstrap: Bootstrap::scaled(Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid).width_um(), grid),
@@ -1194,6 +1304,7 @@ fn undraw(design: &Design) -> Trial {
         output: design.output_capacitance(),
         switch: design.switch.width_um(),
         dummy: design.dummy.width_um(),
+        cross: design.cross.width_um(),
         gate_high: design.dummy_gate_high_v,
         follower: design.follower.width_um(),
         sink: design.sink.width_um(),

@@ -12,6 +12,10 @@ pub const SLOPE_FACTOR: f64 = 1.3;
 /// the output node to the rails (the coupling between the two follows the gate and is left out)
 pub const HOLD_WIRING: f64 = 0.063e-15;
 pub const OUTPUT_WIRING: f64 = 0.34e-15;
+/// input-to-hold coupling of the drawn switch's wiring per um of its width, from the
+/// extracted switch of the design signed off at five corners: 1.79 fF on 15.08 um, its hold
+/// side drawn quiet
+pub const SWITCH_WIRING: f64 = 0.119e-15;
 
 /// One corner's view of a design, in SI units and magnitudes.
 #[derive(Clone, Debug)]
@@ -23,9 +27,14 @@ pub struct Devices<'a> {
     /// sized widths in um, lengths come with the constants
     pub switch_width: f64,
     pub dummy_width: f64,
+    /// the held-off device whose gate is the other half's boost plate
+    pub cross_width: f64,
     pub follower_width: f64,
     pub sink_width: f64,
+    /// each follower's current at this corner, as its sink mirrors it
     pub follower_current: f64,
+    /// the reference and any fold branch of the bias mirror
+    pub bias_current: f64,
     pub hold_capacitance: f64,
     pub output_capacitance: f64,
     pub boost_capacitance: f64,
@@ -41,10 +50,15 @@ pub fn thermal_voltage(celsius: f64) -> f64 {
     BOLTZMANN * kelvin(celsius) / CHARGE
 }
 
-/// Both followers, the reference and any mirror branch at the reference current, and the
-/// switched charge drawn from the supply.
-pub fn supply_current(follower: f64, mirror_ratio: f64, branches: f64, switched: f64) -> f64 {
-    2.0 * follower + branches * follower / mirror_ratio + switched
+/// Current of a mirror's output over its diode's at equal widths, each drain at its own
+/// voltage magnitude, by the output conductance over current `lambda` (1/V).
+pub fn mirror_copy(lambda: f64, output: f64, diode: f64) -> f64 {
+    (1.0 + lambda * output.max(0.0)) / (1.0 + lambda * diode)
+}
+
+/// Both followers, the bias mirror's branches, and the switched charge drawn from the supply.
+pub fn supply_current(follower: f64, bias: f64, switched: f64) -> f64 {
+    2.0 * follower + bias + switched
 }
 
 /// What is left of a step after `time`, the poles taken as time constants in series.
@@ -130,7 +144,8 @@ impl Devices<'_> {
         let mut total = self.hold_capacitance
             + self.switch_width * (s.junction + s.overlap)
             + self.follower_input()
-            + self.follower_width * HOLD_WIRING;
+            + self.follower_width * HOLD_WIRING
+            + 2.0 * self.cross_width * (s.junction + s.overlap);
         if with_dummy {
             total += 2.0 * self.dummy_width * (s.junction + s.overlap);
         }
@@ -143,6 +158,14 @@ impl Devices<'_> {
         let follower = self.follower_width * (self.follower.junction + self.well);
         let sink = self.sink_width * (self.sink.junction + self.sink.overlap);
         self.output_capacitance + follower + sink + self.follower_width * OUTPUT_WIRING
+    }
+
+    /// Gain from the hold node to the output: the follower's transconductance against its own
+    /// and its sink's output conductance.
+    pub fn follower_gain(&self) -> f64 {
+        let gm = self.follower_gm();
+        let conductance = (self.follower.output_conductance + self.sink.output_conductance) * self.follower_current;
+        gm / (gm + conductance)
     }
 
     pub fn follower_gm(&self) -> f64 {
@@ -183,10 +206,21 @@ impl Devices<'_> {
         Some(self.dummy_width * charge)
     }
 
-    /// Step of one hold node, negative when charge is lost.
-    pub fn hold_step(&self, hold: f64, with_dummy: bool, parasitic: f64) -> f64 {
+    /// Charge the cross device gives back to this hold node as its gate, the other half's
+    /// boost plate, falls from the other half's input to ground.
+    pub fn cross_charge(&self, hold: f64, other: f64) -> Option<f64> {
+        if self.cross_width == 0.0 {
+            return Some(0.0);
+        }
+        Some(self.cross_width * self.corner.held_off_charge(other, hold).ok()?)
+    }
+
+    /// Step of one hold node at `hold` with the other half at `other`, negative when charge
+    /// is lost.
+    pub fn hold_step(&self, hold: f64, other: f64, with_dummy: bool, parasitic: f64) -> f64 {
         let taken = if with_dummy { self.dummy_charge(hold).unwrap_or(f64::NAN) } else { 0.0 };
-        (taken - self.switch_charge(hold, parasitic)) / self.hold_node(with_dummy)
+        let given = self.switch_charge(hold, parasitic) + self.cross_charge(hold, other).unwrap_or(f64::NAN);
+        (taken - given) / self.hold_node(with_dummy)
     }
 
     /// Channel charge of the dummy at the high level, none while it stays below threshold.

@@ -5,7 +5,8 @@ use std::fs;
 use std::path::Path;
 
 use crate::circuit::{
-    Bias, Bootstrap, Cell, ClockDriver, HoldCapacitor, MimProbe, MosProbe, Sampler, SamplingSwitch, SourceFollower, Subcircuit, TrackHold,
+    Bias, Bootstrap, Cell, ClockDriver, HoldCapacitor, MimProbe, MosProbe, Sampler, SamplingSwitch, SlopeCancel, SourceFollower, Subcircuit,
+    TrackHold,
 };
 use crate::kit::{Kit, MosKind};
 use crate::layout::{gds, lef};
@@ -20,6 +21,7 @@ pub fn cells(kit: &Kit, design: &Design) -> Vec<Box<dyn Cell>> {
         Box::new(SamplingSwitch::from_design(design)),
         Box::new(HoldCapacitor::from_design(design)),
         Box::new(Bootstrap::from_design(design)),
+        Box::new(SlopeCancel::from_design(design)),
         Box::new(Sampler::from_design(design)),
         Box::new(ClockDriver::from_design(design)),
         Box::new(SourceFollower::from_design(design)),

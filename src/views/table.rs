@@ -9,6 +9,7 @@ pub struct Drawn {
     pub name: String,
     pub switch: MosSize,
     pub dummy: MosSize,
+    pub cross: MosSize,
     pub hold_pf: f64,
     pub hold: MimPlates,
     pub boost_ff: f64,
@@ -33,6 +34,7 @@ impl Drawn {
             name: design.spec.clone(),
             switch: MosSize::from(&design.switch),
             dummy: MosSize::from(&design.dummy),
+            cross: MosSize::from(&design.cross),
             hold_pf: design.hold_pf,
             hold: HoldCapacitor::from_design(design).plates(kit),
             boost_ff: design.boost_ff,
@@ -108,18 +110,19 @@ pub fn markdown(kit: &Kit, designs: &[Drawn]) -> String {
          capacitors as value and plates of the side given, and rows with the tap rows drawn across them.\n\n",
     );
     text.push_str(&format!("## {}\n\n", kit.name.to_uppercase()));
-    text.push_str("| Case | Switch | Dummy | Hold | Boost | Follower | Sink | Output | Bias diode | Layout features |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| Case | Switch | Dummy | Cross | Hold | Boost | Follower | Sink | Output | Bias diode | Layout features |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|\n");
     for d in designs {
         let output = match d.output {
             Some(plates) => mim(format!("{:.1} pF", d.output_pf), plates),
             None => "none".into(),
         };
         text.push_str(&format!(
-            "| `{}` | {} | {} | {} | {} | {}, {} | {}, {} | {} | {}, {} | {} |\n",
+            "| `{}` | {} | {} | {} | {} | {} | {}, {} | {}, {} | {} | {}, {} | {} |\n",
             d.name,
             mos(&d.switch),
             mos(&d.dummy),
+            mos(&d.cross),
             mim(format!("{:.1} pF", d.hold_pf), d.hold),
             mim(format!("{:.0} fF", d.boost_ff), d.boost),
             mos(&d.follower),

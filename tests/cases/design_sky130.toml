@@ -25,6 +25,12 @@ width = 60000
 length = 150
 fingers = 24
 
+[cross]
+kind = "n"
+width = 5000
+length = 150
+fingers = 1
+
 [follower]
 kind = "p"
 width = 100000

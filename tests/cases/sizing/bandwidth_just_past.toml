@@ -1,4 +1,4 @@
-# 1.28 GHz, one step of 0.01 GHz past the last bandwidth that the best design meets
+# 1.18 GHz, one step of 0.01 GHz past the last bandwidth that the best design meets
 name = "track_hold_250m"
 sample_rate = "250 MS/s"
 duty = 0.5
@@ -20,7 +20,7 @@ supply = { min = "1.08 V", typical = "1.2 V", max = "1.32 V" }
 [[row]]
 name = "bandwidth"
 figure = "track.bw_ghz"
-min = 1.28
+min = 1.18
 unit = "GHz"
 
 [[row]]

@@ -27,7 +27,7 @@ unit = "GHz"
 [[row]]
 name = "noise"
 figure = "noise.out_uv"
-max = 80
+max = 95
 unit = "uV"
 
 [[row]]

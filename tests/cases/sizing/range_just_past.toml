@@ -63,8 +63,8 @@ samples = 30
 [[row]]
 name = "pedestal_range"
 figure = "pedestal.range_mv"
-# one half step past the least range the sizing reaches, 2.260 mV
-max = 2.255
+# one half step past the least range the sizing reaches, 0.705 mV
+max = 0.7
 unit = "mV"
 
 [[row]]

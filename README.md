@@ -8,12 +8,13 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 |---|---|---|
 | `sampling_switch` | `in`, `hold`, `gate`, `dummy_gate`, `vss` | sampling `nfet_01v8` from `in` to `hold`, its hold side drawn with first metal only under its vias, and the dummy with source and drain on `hold`, in one substrate tap ring on `vss` |
 | `hold_capacitor` | `hold`, `vss` | square `cap_mim_m3_1` of the hold capacitance, top plate on met4 to `hold`, bottom plate on met3 to `vss` |
-| `bootstrap` | `in`, `gate`, `track`, `trackb`, `late`, `vdd`, `vss` | boost `cap_mim_m3_1` and eight MOS that hold the switch gate at the input plus the boost capacitor's charge in track, and pull it down through a cascode in hold |
-| `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` and `hold_capacitor` |
+| `bootstrap` | `in`, `gate`, `bottom`, `track`, `trackb`, `late`, `vdd`, `vss` | boost `cap_mim_m3_1` and eight MOS that hold the switch gate at the input plus the boost capacitor's charge in track, and pull it down through a cascode in hold; `bottom` is the boost capacitor's lower plate |
+| `slope_cancel` | `hold`, `cross`, `vss` | the cross device: an `nfet_01v8` held below threshold with source and drain on `hold` and its gate on `cross`, the other half's lower boost plate, in its own tap ring on `vss` |
+| `sampler` | `in`, `hold`, `gate`, `plate`, `cross`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch`, `hold_capacitor` and `slope_cancel` under or beside the hold capacitor; `plate` is this half's lower boost plate and `cross` the other half's |
 | `clock_driver` | `clk`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | the `track`, `trackb` and `late` phases of both halves from `clk`, and the capacitive divider that lifts the dummy gates to V_DH on `late` |
 | `source_follower` | `hold`, `out`, `bias`, `vdd`, `vss` | the p follower from `hold` to `out` in its own n-well on `out`, its p current sink on `bias`, and an output `cap_mim_m3_1` where the sizing adds one |
 | `bias` | `ibias`, `bias`, `vdd`, `vss` | an n diode that sinks the reference current, an n device that draws it again from the p diode on `bias`, whose gate the followers' sinks mirror |
-| `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
+| `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, each half's lower boost plate taken across to the other half's cross device, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
 
 The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.08 µm by 0.15 µm in eight fingers, a dummy of 149.04 µm in 16 fingers, a p sink of 114.84 µm by 0.2 µm under each follower and a hold capacitor of 0.4 pF. It meets every row of the specification after extraction at the five corners of the locked limits (`doc/track_hold.md`). The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, `doc/small_signal.md` the track, noise and feedthrough benches, and `doc/dynamic.md` the dynamic and stress benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 

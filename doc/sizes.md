@@ -6,14 +6,14 @@ The own specifications in `tests/cases/sizes/`, each sized and drawn by `make si
 
 ## SKY130
 
-| Case | Switch | Dummy | Hold | Boost | Follower | Sink | Output | Bias diode | Layout features |
-|---|---|---|---|---|---|---|---|---|---|
-| `fast_500m` | 54.45 / 0.15 µm, 22 | 543.76 / 0.15 µm, 56 | 1.3 pF (1 × 25.34 µm) | 1774 fF (1 × 29.64 µm) | 476.16 / 0.15 µm, 96, 2 rows | 124.80 / 0.20 µm, 26, 1 row | none | 31.20 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 2 rows; hold capacitor above its least |
-| `load_1p_500m` | 39.28 / 0.15 µm, 16 | 387.00 / 0.15 µm, 40 | 0.4 pF (1 × 13.99 µm) | 1173 fF (1 × 24.07 µm) | 2187.81 / 0.15 µm, 438, 6 rows | 573.62 / 0.20 µm, 116, 2 rows | none | 143.55 / 0.20 µm, 30, 2 rows | bias diode in 2 rows; follower in 6 rows with a tap row across; sink in 2 rows |
-| `load_500f_300m` | 47.50 / 0.15 µm, 20 | 467.04 / 0.15 µm, 48 | 0.7 pF (1 × 18.56 µm) | 1404 fF (1 × 26.35 µm) | 1764.69 / 0.15 µm, 354, 5 rows | 462.95 / 0.20 µm, 94, 2 rows | none | 115.80 / 0.20 µm, 24, 2 rows | bias diode in 2 rows; follower in 5 rows with a tap row across; sink in 2 rows; hold capacitor above its least |
-| `load_500f_500m` | 65.52 / 0.15 µm, 28 | 712.80 / 0.15 µm, 72 | 1.5 pF (1 × 27.23 µm) | 4844 fF (3 × 28.26 µm) | 1465.59 / 0.15 µm, 294, 4 rows | 384.15 / 0.20 µm, 78, 2 rows | none | 96.10 / 0.20 µm, 20, 2 rows | bias diode in 2 rows; follower in 4 rows; sink in 2 rows; hold capacitor above its least; boost capacitor in 3 plates |
-| `low_noise_100m` | 19.80 / 0.15 µm, 8 | 195.90 / 0.15 µm, 20 | 1.8 pF (1 × 29.85 µm) | 610 fF (1 × 17.31 µm) | 2791.60 / 0.15 µm, 560, 7 rows | 159.36 / 0.20 µm, 32, 1 row | 2.0 pF (2 × 22.21 µm) | 39.84 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 7 rows with a tap row across; hold capacitor above its least; output capacitor in 2 plates |
-| `quiet_250m` | 28.56 / 0.15 µm, 12 | 281.85 / 0.15 µm, 30 | 0.4 pF (1 × 13.99 µm) | 870 fF (1 × 20.71 µm) | 564.30 / 0.15 µm, 114, 2 rows | 148.05 / 0.20 µm, 30, 1 row | 0.2 pF (1 × 9.85 µm) | 37.04 / 0.20 µm, 8, 2 rows | bias diode in 2 rows; follower in 2 rows; output capacitor |
-| `slow_100m` | 15.76 / 0.15 µm, 8 | 156.16 / 0.15 µm, 16 | 1.0 pF (1 × 22.21 µm) | 486 fF (1 × 15.44 µm) | 190.60 / 0.15 µm, 40, 1 row | 22.23 / 0.20 µm, 6, 1 row | none | 5.56 / 0.20 µm, 2, 1 row | bias diode in one row; follower in one row; hold capacitor above its least |
-| `small_100m` | 6.66 / 0.15 µm, 4 | 65.80 / 0.15 µm, 8 | 0.4 pF (1 × 13.99 µm) | 205 fF (1 × 9.97 µm) | 125.32 / 0.15 µm, 26, 1 row | 7.16 / 0.20 µm, 2, 1 row | none | 1.79 / 0.20 µm, 1, 1 row | bias diode in one row; follower in one row |
-| `wide_input_100m` | 6.30 / 0.15 µm, 4 | 62.96 / 0.15 µm, 8 | 0.5 pF (1 × 15.66 µm) | 194 fF (1 × 9.70 µm) | 415.80 / 0.15 µm, 84, 2 rows | 48.45 / 0.20 µm, 10, 1 row | 0.1 pF (1 × 6.92 µm) | 12.12 / 0.20 µm, 4, 2 rows | bias diode in 2 rows; follower in 2 rows; hold capacitor above its least; output capacitor |
+| Case | Switch | Dummy | Cross | Hold | Boost | Follower | Sink | Output | Bias diode | Layout features |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `fast_500m` | 31.64 / 0.15 µm, 14 | 447.81 / 0.15 µm, 46 | 17.58 / 0.15 µm, 2 | 0.4 pF (1 × 13.99 µm) | 3511 fF (2 × 29.48 µm) | 502.35 / 0.15 µm, 102, 2 rows | 178.20 / 0.30 µm, 36, 1 row | none | 11.14 / 0.30 µm, 4, 2 rows | bias diode in 2 rows; follower in 2 rows; boost capacitor in 2 plates |
+| `load_1p_500m` | 32.41 / 0.15 µm, 14 | 492.75 / 0.15 µm, 50 | 18.65 / 0.15 µm, 2 | 0.3 pF (1 × 12.10 µm) | 4358 fF (3 × 26.80 µm) | 1331.96 / 0.15 µm, 268, 4 rows | 472.32 / 0.30 µm, 96, 2 rows | none | 29.52 / 0.30 µm, 6, 2 rows | bias diode in 2 rows; follower in 4 rows; sink in 2 rows; boost capacitor in 3 plates |
+| `load_500f_300m` | 33.32 / 0.15 µm, 14 | 347.58 / 0.15 µm, 36 | 15.98 / 0.15 µm, 2 | 0.4 pF (1 × 13.99 µm) | 970 fF (1 × 21.88 µm) | 2205.58 / 0.15 µm, 442, 6 rows | 782.10 / 0.30 µm, 158, 3 rows | none | 48.90 / 0.30 µm, 10, 2 rows | bias diode in 2 rows; follower in 6 rows with a tap row across; sink in 3 rows |
+| `load_500f_500m` | 29.52 / 0.15 µm, 12 | 475.68 / 0.15 µm, 48 | 17.46 / 0.15 µm, 2 | 0.1 pF (1 × 6.92 µm) | 4898 fF (3 × 28.42 µm) | 1475.56 / 0.15 µm, 296, 4 rows | 523.11 / 0.30 µm, 106, 2 rows | 0.2 pF (1 × 9.85 µm) | 32.72 / 0.30 µm, 8, 2 rows | bias diode in 2 rows; follower in 4 rows; sink in 2 rows; boost capacitor in 3 plates; output capacitor |
+| `low_noise_100m` | 22.85 / 0.15 µm, 10 | 242.32 / 0.15 µm, 26 | 11.35 / 0.15 µm, 2 | 1.8 pF (1 × 29.85 µm) | 705 fF (1 × 18.62 µm) | 2445.10 / 0.15 µm, 490, 6 rows | 188.86 / 0.30 µm, 38, 1 row | 2.0 pF (2 × 22.21 µm) | 11.82 / 0.30 µm, 4, 2 rows | bias diode in 2 rows; follower in 6 rows with a tap row across; hold capacitor above its least; output capacitor in 2 plates |
+| `quiet_250m` | 31.22 / 0.15 µm, 14 | 328.10 / 0.15 µm, 34 | 14.97 / 0.15 µm, 2 | 0.4 pF (1 × 13.99 µm) | 938 fF (1 × 21.51 µm) | 646.10 / 0.15 µm, 130, 2 rows | 229.08 / 0.30 µm, 46, 1 row | 0.1 pF (1 × 6.92 µm) | 14.32 / 0.30 µm, 4, 2 rows | bias diode in 2 rows; follower in 2 rows; output capacitor |
+| `slow_100m` | 11.73 / 0.15 µm, 6 | 124.32 / 0.15 µm, 14 | 5.81 / 0.15 µm, 1 | 0.7 pF (1 × 18.56 µm) | 362 fF (1 × 13.30 µm) | 219.34 / 0.15 µm, 44, 1 row | 34.60 / 0.30 µm, 8, 1 row | none | 2.17 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row; hold capacitor above its least |
+| `small_100m` | 5.22 / 0.15 µm, 4 | 55.08 / 0.15 µm, 6 | 2.56 / 0.15 µm, 1 | 0.4 pF (1 × 13.99 µm) | 160 fF (1 × 8.80 µm) | 192.20 / 0.15 µm, 40, 1 row | 14.84 / 0.30 µm, 4, 1 row | none | 0.93 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row |
+| `wide_input_100m` | 15.16 / 0.15 µm, 8 | 69.44 / 0.15 µm, 8 | 6.74 / 0.15 µm, 1 | 0.6 pF (1 × 17.17 µm) | 468 fF (1 × 15.14 µm) | 163.54 / 0.20 µm, 34, 1 row | 13.70 / 0.30 µm, 4, 1 row | 0.5 pF (1 × 15.66 µm) | 0.86 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row; hold capacitor above its least; output capacitor |
