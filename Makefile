@@ -53,10 +53,10 @@ doc-sizes: sizes
 signoff-sizes: sizes
 	@status=0; for name in $(SIZES); do signoff run signoff/sizes_sky130.toml -D design=$$name || status=1; done; exit $$status
 
-# the build in signoff's fault copies of the sizes set: hois unoptimised, as fault-sky130,
-# and the one design that the run signs off
-fault-sizes:
-	cargo build --release --locked --config 'profile.release.package.hois.opt-level=0'
+# the build in signoff's fault copies of the sizes set: hois optimised, since at seven
+# corners the sizing takes longer unoptimised than the compile saves, and the one design
+# that the run signs off
+fault-sizes: hois
 	$(call build-sizes,$(DESIGN),exit 1)
 
 characterise: hois

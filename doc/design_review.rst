@@ -47,37 +47,37 @@ The first review is recorded in *Design review of the architecture*. Every findi
      - serious
      - A first fix made the worst step over the range a stretch row, which eased the pedestal row, and was withdrawn. The dummy is now held below threshold and cancels with its overlap capacitance (S1 below), which removes the conflict. ``pedestal_range`` (``range_mv`` at most 2 mV over −0.4, 0 and +0.4 V differential) is binding on both kits beside ``pedestal`` and ``pedestal_mismatch``.
      - ``pedestal`` bench printing ``diff_mv`` and ``range_mv``, and the binding ``pedestal_range`` row at three corners
-     - built: the held-off dummy, and ``pedestal`` printing both figures with the binding ``pedestal_range`` at the five corners on the extracted top (*Pedestal*)
+     - built: the held-off dummy, and ``pedestal`` printing both figures with the binding ``pedestal_range`` at the seven corners on the extracted top (*Pedestal*)
    * - R6
      - A bootstrapped dummy gate fails both ways. Boosted from the hold node it cancels no channel charge and ``dummy_removed`` goes uncaught, and boosted from the input it couples the input into the held sample at −37 dB.
      - serious
      - The dummy gate is never bootstrapped. The pedestal model counts the overlap and channel charge of switch and dummy with body effect, and the predicted ``dummy_removed`` step must exceed 2 mV by 50 % at every corner.
      - ``dummy_removed`` fault at all three corners, and ``pedestal`` on the schematic with and without one dummy before layout
-     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all five corners on the extracted top (23.6 to 35.4 mV, *Pedestal*)
+     - built: the pedestal model and the 3 mV requirement, ``pedestal`` on the schematic with one dummy idle, and the ``dummy_removed`` fault caught at all seven corners on the extracted top (26.1 to 42.1 mV, *Pedestal*)
    * - R7
      - ``device_stress`` held the largest voltage between any two terminals against the supply plus 10 %, which the bootstrapped switch's gate-to-bulk voltage exceeds by design.
      - serious
      - The figure is the largest \|Vgs\|, \|Vgd\| or \|Vds\| of any MOS over the ``dynamic`` stimulus, divided by the corner's own supply and held to 1.1. Gate to bulk counts only while the channel is not inverted.
      - ``stress`` bench at all corners on the clean block, and a patch removing the pull-down cascode that must fail it
-     - built: ``stress`` on the extracted top at the five corners (at most 1.096), and the ``cascode_removed`` fault caught at all five (1.110 to 1.205, *Dynamic and stress benches*)
+     - built: ``stress`` on the extracted top at the seven corners (at most 1.096), and the ``cascode_removed`` fault caught at all seven (1.102 to 1.209, *Dynamic and stress benches*)
    * - R8
      - The noise budget left out follower flicker noise from 10 kHz and the noiseless source resistors, so a design filled to 250 µV measures about 270 µV.
      - serious
      - The budget has three terms, follower and sink flicker noise to the follower pole, follower and sink thermal noise on the output capacitance, and switch noise kT/C_H · R_on/(R_on + r_src). The characterisation measures γ and the flicker coefficient per kit and corner, and the noise compare bound is ±15 %.
      - Characterisation ``.noise`` of single devices at each corner within 25 % of the fitted flicker term, and the ``noise`` bench at ``slow_hot_low`` and ``fast_cold_high``
-     - built: the characterisation ``.noise`` check on four devices, and the ``noise`` bench at all five corners on the extracted top (at most 190.3 µV)
+     - built: the characterisation ``.noise`` check on five devices, and the ``noise`` bench at all seven corners on the extracted top (at most 178.7 µV)
    * - R9
      - The root-sum-square bandwidth split overstates two real poles by 7 to 9 %, so a block sized to 1 GHz fails the bandwidth row at the corner it was sized at.
      - serious
      - ``rss_bandwidth`` is kept with its reproduction test, but the sizing uses the exact two-pole condition in ``two_pole_bandwidth``. The bandwidth compare bound is ±10 %.
      - Unit test giving 0.910 GHz for two poles at 1.414 GHz, and ``track`` at ``slow_hot_low`` against the exact prediction
-     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.185 GHz against 1.097 GHz predicted); ``hois compare``, which holds them, not yet
+     - unit test built, and ``track`` run at ``slow_hot_low`` on the extracted top (1.202 GHz against 1.054 GHz predicted); ``hois compare``, which holds them, not yet
    * - R10
      - CI was budgeted for 8 cores, and on the 2-core machine the two signoff runs need up to 80 minutes against the 60-minute limit.
      - serious
      - The budget is set in core-minutes for 2 cores, with 15 minutes of serial steps, 80 core-minutes for both signoff runs and a ceiling per bench. Supply current is read from the ``dynamic`` run, ``feedthrough_mismatch`` takes 10 samples and the pedestal inputs share one run.
      - ``.ci/run`` under ``taskset -c 0,1`` with per-bench times from ``report.json``, recorded with the command that made them
-     - SKY130: per-bench times of all six benches on the extracted top, and every CI step under ``taskset -c 0,1`` at five corners, recorded (*CI budget*); the SG13G2 run and its stand-in figures not yet
+     - SKY130: per-bench times of all six benches on the extracted top, and every CI step under ``taskset -c 0,1`` at seven corners, recorded (*CI budget*); the SG13G2 run and its stand-in figures not yet
 
 Second review
 -------------
@@ -101,7 +101,7 @@ The second review filed one case against the dummy switch. It concerns the bindi
      - With a 10 µm switch on 1 pF, ``range_mv`` is 3.02 with the plain dummy and 0.74 without a dummy. The range is proportional to switch width per hold capacitance, so 2 mV allows 6.6 µm/pF with the plain dummy. R_on at the slow corner is 127 Ω for 10 µm (1.27 kΩ·µm), which keeps the switch pole below 0.83 GHz for any C_H at that ratio. A dummy held off at 0.4 V and sized to 59.6 µm gives a ``range_mv`` of 0.89.
      - The dummy is held below threshold over the whole swing and cancels with its overlap capacitance, as the dummy switch rule below gives. ``pedestal_range`` is binding (R5).
      - The dummy study deck, the ``pedestal`` bench's ``range_mv`` at three corners on the extracted block, and ``dummy_removed`` caught
-     - built: the study run, the dummy of the rule, ``range_mv`` at the five corners on the extracted top (at most 1.790 mV) and ``dummy_removed`` caught (*Pedestal*)
+     - built: the study run, the dummy of the rule, ``range_mv`` at the seven corners on the extracted top (at most 1.198 mV, with the cross device) and ``dummy_removed`` caught (*Pedestal*)
 
 The study deck is ``benches/studies/dummy_charge.sp``. It loads the models from the kit root in ``$PDK_ROOT``, which the Makefile sets to ``/opt/pdk`` where it is not given. Every figure in this section comes from one run of it, from the repository root, which took 15 s on one core and writes ``build/studies/dummy_charge.log``::
 

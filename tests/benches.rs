@@ -4,7 +4,8 @@ use std::process::Command;
 
 use hois::circuit::{Bias, Cell, Sampler, SourceFollower};
 use hois::kit::Kit;
-use hois::sizing::{Design, MIRROR_RATIO};
+use hois::kit::MosKind;
+use hois::sizing::{mirror_ratio, Design, Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
 use hois::views::spice;
 
 mod common;
@@ -40,12 +41,31 @@ fn follower_and_bias_mirror_the_reference_at_the_design_ratio() {
     assert!((total_width(&follower, "xfollower") - design.follower.width_um()).abs() < 1e-9);
     assert!((total_width(&follower, "xsink") - design.sink.width_um()).abs() < 1e-9);
     let ratio = total_width(&follower, "xsink") / total_width(&bias, "xdiode");
-    assert!((ratio - MIRROR_RATIO).abs() < 0.01, "mirror ratio {ratio}");
+    assert!((ratio - mirror_ratio(design.sink.width_um())).abs() < 0.01, "mirror ratio {ratio}");
     assert!((total_width(&bias, "xinput") - total_width(&bias, "xfold")).abs() < 1e-9);
     let sink = follower.instances.iter().find(|i| i.name.starts_with("xsink")).unwrap();
     assert_eq!(sink.nodes, ["out", "bias", "vdd", "vdd"]);
     let body = follower.instances.iter().find(|i| i.name.starts_with("xfollower")).unwrap();
     assert_eq!(body.nodes, ["vss", "hold", "out", "out"]);
+}
+
+#[test]
+fn a_sink_of_few_fingers_mirrors_one_finger() {
+    let kit = Kit::by_name("sky130").unwrap();
+    // fourteen fingers, two short of the ratio, and sixteen
+    assert_eq!(mirror_ratio(67.5), 14.0);
+    assert_eq!(mirror_ratio(80.0), MIRROR_RATIO);
+    assert_eq!(mirror_ratio(200.0), MIRROR_RATIO);
+    let mut design = design();
+    design.sink = Transistor::drawn(MosKind::P, 14.86, 0.3, FOLLOWER_FINGER, kit.rules.grid);
+    assert_eq!(design.sink.fingers, 4);
+    let follower = SourceFollower::from_design(&design).netlist(&kit).unwrap();
+    let bias = Bias::from_design(&kit, &design).netlist(&kit).unwrap();
+    let diodes: Vec<_> = bias.instances.iter().filter(|i| i.name.starts_with("xdiode")).collect();
+    assert_eq!(diodes.len(), 1);
+    let sink = follower.instances.iter().find(|i| i.name.starts_with("xsink")).unwrap();
+    assert_eq!(diodes[0].params, sink.params);
+    assert!((total_width(&follower, "xsink") / total_width(&bias, "xdiode") - 4.0).abs() < 1e-9);
 }
 
 #[test]

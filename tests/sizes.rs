@@ -80,10 +80,10 @@ fn wide_input_case_takes_an_n_follower_at_seven_corners() {
     assert_eq!(
         design.follower.kind,
         MosKind::N,
-        "the wide input case takes a p follower again: take hois:miss:wide_input_n_follower and its sizes_sky130 row off signoff/pending"
+        "the wide input case takes a p follower again: take hois:miss:wide_input_n_follower and its sizes_sky130 rows off signoff/pending"
     );
     let pending = fs::read_to_string(root("signoff/pending")).unwrap();
-    for row in ["hois:miss:wide_input_n_follower ", "sizes_sky130-wide_input_100m:* "] {
+    for row in ["hois:miss:wide_input_n_follower ", "sizes_sky130-wide_input_100m:lvs:track_hold ", "sizes_sky130-wide_input_100m:faults:sink_doubled "] {
         assert!(pending.lines().any(|l| l.starts_with(row)), "{row}");
     }
 }

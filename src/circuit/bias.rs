@@ -4,11 +4,11 @@ use crate::layout::{
     edge_pin, gate_pads, pin_pitch, reach_drains, row_count, rows, snap_down, snap_up, spine, tap_ring, tap_ring_across, tie_sources, DrawError, Edge, Layout, MosNets,
     Rect, Rows,
 };
-use crate::sizing::{fold_width, Transistor, FOLLOWER_FINGER, MIRROR_RATIO};
+use crate::sizing::{fold_width, mirror_ratio, Transistor, FOLLOWER_FINGER};
 
 /// The mirror input for `ibias`: an n diode sinks the reference current, an n device of
 /// the same size draws it again from a p diode, and the p diode's gate is the `bias` of
-/// the followers' p sinks, each the diode's width times the mirror ratio.
+/// the followers' p sinks, each the diode's width times the mirror ratio (`mirror_ratio`).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Bias {
     pub input: MosSize,
@@ -22,7 +22,7 @@ impl Bias {
         let sized = |kind: MosKind, width: f64| {
             MosSize::from(&Transistor::drawn(kind, width, sink.length as f64 / 1000.0, FOLLOWER_FINGER, kit.rules.grid))
         };
-        let diode = sized(sink.kind, sink.width_um() / MIRROR_RATIO);
+        let diode = sized(sink.kind, sink.width_um() / mirror_ratio(sink.width_um()));
         let fold = sized(MosKind::N, fold_width(sink.width_um(), kit.nmos.min_finger_width as f64 / 1000.0));
         Bias { input: fold, fold, diode }
     }

@@ -36,15 +36,34 @@ pub const FOLLOWER_OVERDRIVES: [f64; 3] = [0.15, 0.1, 0.07];
 pub const SINK_OVERDRIVE: f64 = 0.3;
 /// follower current over the peak current of the full-scale sine into the output
 pub const SLEW_FACTOR: f64 = 4.0;
-/// follower current over the reference current
+/// follower current over the reference current, where the sink has the fingers for it
 pub const MIRROR_RATIO: f64 = 16.0;
 /// width of the bias mirror's n input and fold devices over its p diode's
 pub const FOLD_RATIO: f64 = 0.25;
 
+/// Follower current over the reference current for a sink of this width: the mirror ratio,
+/// or the sink's finger count where that is less, so the p diode is never narrower than one
+/// of the sink's fingers. A narrower diode copies short: 0.93 um into 3.71 um fingers gives
+/// 0.66 of the width ratio at the typical corner.
+pub fn mirror_ratio(sink_um: f64) -> f64 {
+    MIRROR_RATIO.min(finger_count(sink_um * 1000.0, FOLLOWER_FINGER) as f64)
+}
+
 /// Width of the bias mirror's n input and fold devices, each at least the kit's narrowest
 /// finger; the two are equal, so the fold keeps the reference whatever their width.
 pub fn fold_width(sink_um: f64, least_um: f64) -> f64 {
-    (sink_um / MIRROR_RATIO * FOLD_RATIO).max(least_um)
+    (sink_um / mirror_ratio(sink_um) * FOLD_RATIO).max(least_um)
+}
+
+/// Fingers of a device drawn at this width, nm, none wider than `widest`; an even count
+/// above one, so both ends are sources.
+fn finger_count(wanted: f64, widest: Nm) -> usize {
+    let fingers = (wanted.max(1.0) / widest as f64).ceil().max(1.0) as usize;
+    if fingers > 1 && fingers % 2 == 1 {
+        fingers + 1
+    } else {
+        fingers
+    }
 }
 /// the dummy's charge difference over the swing, as a fraction of the pedestal limit
 pub const DUMMY_SPREAD: f64 = 0.1;
@@ -82,10 +101,7 @@ impl Transistor {
     /// Fewest fingers no wider than `widest`, an even count above one, each on the grid.
     pub fn drawn(kind: MosKind, width_um: f64, length_um: f64, widest: Nm, grid: Nm) -> Transistor {
         let wanted = (width_um * 1000.0).max(1.0);
-        let mut fingers = (wanted / widest as f64).ceil().max(1.0) as usize;
-        if fingers > 1 && fingers % 2 == 1 {
-            fingers += 1;
-        }
+        let fingers = finger_count(wanted, widest);
         let finger = ((wanted / fingers as f64) / grid as f64).ceil() as Nm * grid;
         Transistor {
             kind,
@@ -350,7 +366,8 @@ impl<'a> Context<'a> {
     /// voltage carries more or less by the characterised output conductance. The follower's
     /// source sets the p sink's drain, and the p diode's gate the fold's.
     fn mirrored(&self, corner: &CornerConstants, trial: &Trial) -> Result<Mirrored, SizingError> {
-        let reference = trial.current / MIRROR_RATIO;
+        let ratio = mirror_ratio(trial.sink);
+        let reference = trial.current / ratio;
         let n = corner.mos(MosKind::N, SINK_LENGTH)?;
         let sink = corner.mos(self.kind, SINK_LENGTH)?;
         let follower = corner.mos(self.kind, self.length)?;
@@ -362,11 +379,11 @@ impl<'a> Context<'a> {
             MosKind::P => {
                 let fold = reference * copy(n, corner.vdd - sink_diode, input);
                 let output = corner.vdd - (self.common_mode + source_follower);
-                Mirrored { reference, fold, follower: MIRROR_RATIO * fold * copy(sink, output, sink_diode) }
+                Mirrored { reference, fold, follower: ratio * fold * copy(sink, output, sink_diode) }
             }
             MosKind::N => {
                 let output = self.common_mode - source_follower;
-                Mirrored { reference, fold: 0.0, follower: MIRROR_RATIO * reference * copy(sink, output, sink_diode) }
+                Mirrored { reference, fold: 0.0, follower: ratio * reference * copy(sink, output, sink_diode) }
             }
         })
     }
@@ -819,8 +836,9 @@ pub fn size(spec: &Spec, kit: &Kit, constants: &Constants) -> Result<Sizing, Siz
                 slow_devices.follower_gm() * 1e3
             ),
             format!(
-                "reference current {:.1} uA, mirror ratio {MIRROR_RATIO}",
-                design.reference_current_ua
+                "reference current {:.1} uA, mirror ratio {}",
+                design.reference_current_ua,
+                mirror_ratio(design.sink.width_um())
             ),
         ],
     });
@@ -1287,7 +1305,7 @@ fn draw(context: &Context, kit: &Kit, spec: &Spec, t: &Trial) -> Design {
         dummy_ground_ff: round(t.ground * 1e15, 1),
         dummy_gate_high_v: t.gate_high,
         follower_current_ua: round(t.current * 1e6, 1),
-        reference_current_ua: round(t.current / MIRROR_RATIO * 1e6, 1),
+        reference_current_ua: round(t.current / mirror_ratio(t.sink) * 1e6, 1),
         feedthrough_cancel: false,
         switch: Transistor::drawn(MosKind::N, t.switch, SWITCH_LENGTH, SWITCH_FINGER, grid),
         dummy: Transistor::drawn(MosKind::N, t.dummy, SWITCH_LENGTH, DUMMY_FINGER, grid),

@@ -16,7 +16,7 @@ Hois sizes the block from its specification, `specs/track_hold_250m.toml`, with 
 | `bias` | `ibias`, `bias`, `vdd`, `vss` | an n diode that sinks the reference current, an n device that draws it again from the p diode on `bias`, whose gate the followers' sinks mirror |
 | `track_hold` | `inp`, `inn`, `outp`, `outn`, `clk`, `ibias`, `vdd`, `vss` | the block: a `sampler` and a `source_follower` each half, mirrored about the `clock_driver` and `bias` on the centre line, each half's lower boost plate taken across to the other half's cross device, with `gatep`, `gaten`, `holdp` and `holdn` labelled |
 
-The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 15.08 µm by 0.15 µm in eight fingers, a dummy of 149.04 µm in 16 fingers, a p sink of 114.84 µm by 0.2 µm under each follower and a hold capacitor of 0.4 pF. It meets every row of the specification after extraction at the five corners of the locked limits (`doc/track_hold.md`). The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, `doc/small_signal.md` the track, noise and feedthrough benches, and `doc/dynamic.md` the dynamic and stress benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
+The SKY130 design (`make sky130`, described in `doc/sizing.md`) has a switch of 17.76 µm by 0.15 µm in eight fingers, a dummy of 187.8 µm in 20 fingers, a cross device of 8.71 µm, a p sink of 181.45 µm by 0.3 µm under each follower, a bias mirror of ratio 16 and a hold capacitor of 0.4 pF. It meets every row of the specification after extraction at the seven corners of the locked limits (`doc/track_hold.md`). The dummy follows the dummy switch rule of *Design review*. The clock driver lifts its gate from ground to V_DH (0.2 V at the typical corner in this design) after the switch turns off, so the dummy stays below threshold over the swing at every corner and cancels the switch charge with its overlap capacitance. The cross device takes out the part of the step that follows the held voltage, which grows at the hot corners and at the high supply. `doc/pedestal.md` describes the sampler, the pedestal bench and its results, `doc/small_signal.md` the track, noise and feedthrough benches, and `doc/dynamic.md` the dynamic and stress benches. Three probe cells (`nfet_probe`, `pfet_probe`, `mim_probe`) check the generators alone in `signoff/generators_sky130.toml`.
 
 ## Method
 

@@ -4,15 +4,15 @@ The `dynamic` bench samples a full-scale sine with the block clocked at 250 MS/s
 
 ## Dynamic bench
 
-`benches/dynamic.sp` applies the 0.8 Vpp differential sine (±vid/4 on each side about the common mode) at 51/128 of the sample rate, 99.609375 MHz, so 128 consecutive held samples hold exactly 51 cycles. A `trrandom` source in series with each side adds gaussian input noise, a new value every 100 ps. `trnoise` would serve too, but ngspice draws it anew on every run whatever the seed, and `trrandom` repeats under the seed that signoff sets, so every figure of the bench repeats.
+`benches/dynamic.sp` applies the 0.8 Vpp differential sine (±vid/4 on each side about the common mode) at 51/128 of the sample rate, 99.609375 MHz, so 128 consecutive held samples hold exactly 51 cycles. A `trrandom` source in series with each side adds gaussian input noise, a new value every 100 ps in the opening runs and every half clock period in the sampled one. `trnoise` would serve too, but ngspice draws it anew on every run whatever the seed, and `trrandom` repeats under the seed that signoff sets, so every figure of the bench repeats.
 
 The deck first runs the `noise` bench in place: an opening transient of 3.45 clock periods, the four labelled nets held at their values through 1 GH inductors with the clock held high, the switch gate-source check against 20 mV, `.noise` from 10 kHz to 100 GHz and the differential gain by `.ac` from 1 MHz to 100 GHz. It prints the integrated output noise (`noise_uv`, the `noise` bench's `out_uv`) and sets the rms value of each noise source to
 
   na = out / sqrt(4 · nt · ∫ |H(f)|² sinc²(f · nt) df)
 
-where H is the differential gain and nt the 100 ps step. Each source's one-sided density is 2 · na² · nt · sinc²(f · nt), and the two are independent, so the track-mode output noise from the sources equals the `.noise` result at the corner. The deck prints `amplitude_uv` (na). The integral is a sum of trapezoids over the 1201 points of the `.ac` (240 a decade), written as operations on whole vectors, since a `while` loop over the points took 7 to 11 s of each run. `tests/benches.rs` holds that density against a hand integral through a 1 ns low-pass within 2 %, and runs the deck's own integral lines on a differential 1 ns low-pass against the same trapezoids by hand.
+where H is the differential gain and nt the step of the sources in the sampled run, half a clock period (2 ns at 250 MS/s). Each source's one-sided density is 2 · na² · nt · sinc²(f · nt), and the two are independent, so the track-mode output noise from the sources equals the `.noise` result at the corner. The deck prints `amplitude_uv` (na). The integral is a sum of trapezoids over the 1201 points of the `.ac` (240 a decade), written as operations on whole vectors, since a `while` loop over the points took 7 to 11 s of each run. `tests/benches.rs` holds that density against a hand integral through a 1 ns low-pass within 2 %, at 100 ps steps and at 2 ns steps delayed by 1 ns, and runs the deck's own integral lines on a differential 1 ns low-pass against the same trapezoids by hand.
 
-The sampled transient then starts again from time zero with the sine and the noise on, for 131.05 periods: three opening periods and 128 sampled ones. The clock and the stop times are 5 ps off the 100 ps noise steps, because ngspice stops with "timestep too small" where a noise step meets a clock edge. It writes `dynamic.txt` (time, `clk`, `outp`, `outn`, `i(vsup)`), and only these four vectors are saved during the run, which takes about a tenth off its time. The reference current is drawn from the `vdd` node, so `i(vsup)` is the whole current from the supply and the reference source. The held-net inductors stay in the circuit and keep the current of the first operating point (about 1.6 nA on the gates) to within a femtoampere over the run.
+The sampled transient then starts again from time zero with the sine and the noise on, for 131.05 periods: three opening periods and 128 sampled ones. Its sources step once a half period, a quarter period ahead of each clock edge, so every held sample takes one noise value that has settled for a quarter period, and every period is stepped alike. Each step is a breakpoint after which ngspice starts again from a short time step, so the sampled run takes 216 time points a period where 100 ps steps took 338. The opening runs keep 100 ps steps: with the sampled run's steps their 10 ps time steps meet a breakpoint just short of it and ngspice stops with "timestep too small". The clock and the stop times are 5 ps off the 100 ps steps for the same reason. It writes `dynamic.txt` (time, `clk`, `outp`, `outn`, `i(vsup)`), and only these four vectors are saved during the run, which takes about a tenth off its time. The reference current is drawn from the `vdd` node, so `i(vsup)` is the whole current from the supply and the reference source. The held-net inductors stay in the circuit and keep the current of the first operating point (about 1.6 nA on the gates) to within a femtoampere over the run.
 
 Three opening periods are more than the block needs. Two runs that drew their noise from the start of the seed's sequence, one of 131.05 periods and one of 129.05 periods with the sine's phase advanced by two periods and two periods of draws skipped, gave held samples within 6.8 µV of each other over the first three samples and within 0.07 µV from the fifth, and the same three figures to 0.003 dB. The bench keeps three periods all the same, because a shorter run cannot keep its present draws. The sampled run's draws do not begin at the start of the seed's sequence, and `sgauss`, which the control script would call to skip draws, restarts the sequence from the seed. That restart alone moved `sfdr_dbc` at `typical` from 74.16 to 72.44 dBc and `sndr_db` from 62.77 to 62.73 dB. These runs were made with ngspice, pinned to one core, on copies of the `typical` run folder of the signoff run in *Results*.
 
@@ -26,7 +26,18 @@ Three opening periods are more than the block needs. Two runs that drew their no
 
 The measurement fails on any other count of hold phases, a tone that is not coherent or not in the largest bin, every bin but the tone's empty (which would give infinite figures), a mean current that is not positive, a record without five columns, or a line that does not parse. `tests/dynamic.rs` holds it against synthetic records with known spurs above and below the tone, SNDR by hand within 0.1 dB, and the mean current by hand.
 
-Because the noise is in the same samples, the largest bin other than the signal is either the third harmonic (bin 25) or a noise bin, each near −75 dBc at `typical`. The same transient without the noise sources (the deck with `na` held at 0) gave 75.27 dBc at `typical`, set by the third harmonic, with 10 ps steps. With 20 ps steps it gave 75.14 dBc and held samples within 37 µV rms of the 10 ps run, and with 40 ps steps 74.15 dBc and 375 µV rms, more than the noise, so the bench steps at 20 ps.
+Because the noise is in the same samples, the largest bin other than the signal is either the third harmonic (bin 25) or a noise bin, each near −75 dBc at `typical`.
+
+The half-period steps were held against the 100 ps steps on copies of the five-corner design's extracted `typical` and `slow_cold_low` run folders, each deck run pinned to one core under signoff's start-up file, the two side by side (2026-12-23):
+
+| Deck | Corner | `sfdr_dbc` | `sndr_db` | `idd_ma` | `noise_uv` | `amplitude_uv` | time points a period | whole run |
+|---|---|---|---|---|---|---|---|---|
+| 100 ps steps | `typical` | 73.937 | 62.390 | 2.402 | 156.865 | 207.176 | 338.1 | 101.7 s |
+| half-period steps | `typical` | 74.331 | 64.406 | 2.402 | 156.865 | 129.415 | 216.1 | 64.1 s |
+| 100 ps steps | `slow_cold_low` | 67.813 | 62.671 | 1.880 | 133.001 | 178.262 | 338.1 | 92.2 s |
+| half-period steps | `slow_cold_low` | 67.869 | 64.010 | 1.880 | 133.001 | 106.651 | 216.1 | 61.6 s |
+
+The supply current and the noise run do not move. On the same design's run folders at all seven corners, SNDR rose by 0.35 to 2.0 dB and SFDR moved by −1.1 to +2.1 dB, since a noise bin can set it and the draws differ. Over four seeds at `typical`, the held samples of the 100 ps deck carried 1.29 times the `.noise` result in their rms, because 100 ps noise passes the hold node's pole (2.4 GHz) above the output's (1.8 GHz), and those of the present deck 0.99 times, which is the row's meaning. Against its own run at a finer time step with the same draws, the present deck's held samples differ by a 0.35 ps shift at the tone and by at most 5.5 µV outside it (the 100 ps deck: 2.8 µV and 1.03 ps). Steps of 1.02 ns, which fall at another place in each period, left spurs near −79.5 dBc at bins 41 and 61, and steps of 260 ps saved a tenth of the run. Two runs of the present deck wrote the same `dynamic.txt` byte for byte. The same transient without the noise sources (the deck with `na` held at 0) gave 75.27 dBc at `typical`, set by the third harmonic, with 10 ps steps. With 20 ps steps it gave 75.14 dBc and held samples within 37 µV rms of the 10 ps run, and with 40 ps steps 74.15 dBc and 375 µV rms, more than the noise, so the bench steps at 20 ps.
 
 ## Stress bench
 
@@ -38,19 +49,19 @@ Because the noise is in the same samples, the largest bin other than the signal 
 
 ## Results
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, at the five corners of the locked limits on the extracted `track_hold` of the current design (*Sizing*), gave:
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-23, at the seven corners of the locked limits on the extracted `track_hold` of the current design (*Sizing*), gave:
 
-| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
-|---|---|---|---|---|---|---|
-| `dynamic.sfdr_dbc` | 73.94 | 69.59 | 76.21 | 70.44 | 67.81 | ≥ 55 dBc |
-| `dynamic.sndr_db` (stretch) | 62.39 | 60.77 | 64.62 | 60.54 | 62.67 | ≥ 56 dB |
-| `dynamic.idd_ma` | 2.402 | 2.410 | 2.509 | 2.606 | 1.880 | ≤ 3 mA |
-| `dynamic.idd_ma` predicted | 2.611 | 2.583 | 2.640 | 2.588 | 2.585 | |
-| `stress.vmax_ratio` | 1.073 | 1.081 | 1.062 | 1.075 | 1.096 | ≤ 1.1 |
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | `fast_hot_high` | `slow_hot_high` | Limit |
+|---|---|---|---|---|---|---|---|---|
+| `dynamic.sfdr_dbc` | 76.14 | 74.69 | 76.99 | 73.95 | 68.01 | 74.06 | 74.82 | ≥ 55 dBc |
+| `dynamic.sndr_db` (stretch) | 64.23 | 62.88 | 65.13 | 62.09 | 63.89 | 62.17 | 62.92 | ≥ 56 dB |
+| `dynamic.idd_ma` | 2.299 | 2.407 | 2.221 | 2.488 | 1.862 | 2.803 | 2.711 | ≤ 3 mA |
+| `dynamic.idd_ma` predicted | 2.397 | 2.364 | 2.459 | 2.429 | 2.157 | 2.703 | 2.626 | |
+| `stress.vmax_ratio` | 1.077 | 1.083 | 1.065 | 1.079 | 1.096 | 1.071 | 1.077 | ≤ 1.1 |
 
-At every corner but `slow_cold_low` the stress figure is set by the gate-drain voltage of the nor's n device on the last delay node (1.932 V at `typical`, 0.39 ns into a hold phase). At `slow_cold_low` it is set by the last delay stage's n device, 1.776 V gate to drain, 0.52 ns into a track phase. The supply current at `slow_cold_low` is 27 % below the prediction: there the follower's threshold takes the output to 1.19 V at the common mode, the sink keeps 0.41 V and carries 0.6 mA (*Sizing*, Five corners). A second run at `typical` (`signoff sim signoff/track_hold_sky130.toml dynamic --corner typical --samples 0`) on the three-corner design gave the same three figures to the last digit, since the noise repeats under the seed. The deck with its integral over whole vectors and its four saved vectors wrote the same `dynamic.txt`, byte for byte, and the same `noise_uv` and `amplitude_uv` as the deck before it, on copies of the three-corner design's `typical` run folder and of its run at `slow_cold_low` (ngspice pinned to one core).
+At every corner but `slow_cold_low` the stress figure is set by the gate-drain voltage of the nor's n device on the last delay node (1.938 V at `typical`, 2.121 V at `fast_hot_high`). At `slow_cold_low` it is set by the last delay stage's n device, 1.775 V gate to drain. The supply current is highest at `fast_hot_high` and lowest at `slow_cold_low`, where the sink mirrors below its copy (*Sizing*, Seven corners); the model now follows that spread, and reads the current 4 to 16 % high at `typical` and the cold corners and 2 to 4 % low at the hot ones.
 
-The `cascode_removed` fault (`tests/faults/cascode_removed.patch`) puts the drain of each bootstrap's gate pull-down on the switch gate instead of on its cascode, which stays drawn with its source on a net of its own. The patched block passes DRC and LVS. Its stress runs gave 1.152, 1.195, 1.110, 1.161 and 1.205 at the five corners, across the pull-down, so `spec:device_stress` catches it at every corner.
+The `cascode_removed` fault (`tests/faults/cascode_removed.patch`) puts the drain of each bootstrap's gate pull-down on the switch gate instead of on its cascode, which stays drawn with its source on a net of its own. The patched block passes DRC and LVS. Its stress runs gave 1.102 to 1.209 over the seven corners, across the pull-down, so `spec:device_stress` catches it at every corner.
 
 ## Clock edges
 

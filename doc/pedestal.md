@@ -1,16 +1,17 @@
 # Pedestal
 
-Each half of the track/hold samples through a bootstrapped NMOS switch onto its MIM hold capacitor. When the switch turns off, its channel and overlap charge land on the hold node as a step, the pedestal. A dummy NMOS with source and drain on the hold node, held below threshold, takes back the charge at its common-mode value with its overlap capacitance. Its gate rises from ground to a low level V_DH once the switch is off and falls when the next track phase starts.
+Each half of the track/hold samples through a bootstrapped NMOS switch onto its MIM hold capacitor. When the switch turns off, its channel and overlap charge land on the hold node as a step, the pedestal. A dummy NMOS with source and drain on the hold node, held below threshold, takes back the charge at its common-mode value with its overlap capacitance. Its gate rises from ground to a low level V_DH once the switch is off and falls when the next track phase starts. A cross device, another held-off NMOS on the hold node whose gate is the other half's lower boost plate, gives back a charge that follows the other half's input, which takes out the part of the step that follows this half's own (*Sizing*, Seven corners).
 
 ## Sampler
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `bootstrap` | `in`, `gate`, `track`, `trackb`, `late`, `vdd`, `vss` | boost MIM between `top` and `bottom`, the p devices `turn_on` and `charge_top` in an n-well on `top`, `release` (p), `start`, `input_side`, `charge_bottom`, and the `cascode` over `pull_down` |
+| `bootstrap` | `in`, `gate`, `bottom`, `track`, `trackb`, `late`, `vdd`, `vss` | boost MIM between `top` and `bottom`, the p devices `turn_on` and `charge_top` in an n-well on `top`, `release` (p), `start`, `input_side`, `charge_bottom`, and the `cascode` over `pull_down`; `bottom` leaves on the MIM's lower-plate tab |
+| `slope_cancel` | `hold`, `cross`, `vss` | the cross device in fingers of at most 10 µm, source and drain on `hold`, gate on `cross`, in a tap ring on `vss` |
 | `clock_driver` | `clk`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | input inverter, the `track` and `trackb` drivers, four delay inverters, the nor that makes `late`, the dummy gate divider (`xcouple` from `late`, `xground` to `vss`) and its reset device |
-| `sampler` | `in`, `hold`, `gate`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` (switch and dummy) and `hold_capacitor` |
+| `sampler` | `in`, `hold`, `gate`, `plate`, `cross`, `track`, `trackb`, `late`, `dummy_gate`, `vdd`, `vss` | one half: `bootstrap`, `sampling_switch` (switch and dummy), `hold_capacitor` and `slope_cancel`; `plate` is the bootstrap's `bottom`, and `cross` comes from the other half's |
 
-In track the boost capacitor sits between the input and the switch gate, so the gate-source voltage is the capacitor's charge, a fixed part of the supply whatever the input. In hold the `trackb` phase pulls the gate down through the cascode, whose gate is on `vdd`, so no device sees the boosted gate across it. The lower plate is taken to ground by `charge_bottom` only on the `late` phase. Were it taken down on `trackb`, the plate would be pulled down while `input_side` still joins it to the input, and the input would dip as the switch opens. An unkept check deck (the earlier design of a 10.2 µm switch, ideal clock phases, steps read on the hold nodes at the typical corner) gave a gate-source voltage of 0.87 of the supply, and a step difference over the range of 2.65 mV with `charge_bottom` on `trackb` against 1.17 mV with it on `late`.
+In track the boost capacitor sits between the input and the switch gate, so the gate-source voltage is the capacitor's charge, a fixed part of the supply whatever the input. In hold the `trackb` phase pulls the gate down through the cascode, whose gate is on `vdd`, so no device sees the boosted gate across it. The lower plate is taken to ground by `charge_bottom` only on the `late` phase. It sits at the input in track and at ground in hold, so it serves as the other half's cross gate: as the switch opens, the top plate is pulled to `vdd` and the lower plate falls by the input less a fixed part of the supply, and on `late` the rest of the way to ground. Were it taken down on `trackb`, the plate would be pulled down while `input_side` still joins it to the input, and the input would dip as the switch opens. An unkept check deck (the earlier design of a 10.2 µm switch, ideal clock phases, steps read on the hold nodes at the typical corner) gave a gate-source voltage of 0.87 of the supply, and a step difference over the range of 2.65 mV with `charge_bottom` on `trackb` against 1.17 mV with it on `late`.
 
 The clock driver makes three phases from `clk` (high in track). `track` follows `clk` through two inverters and `trackb` is its inverse, from an inverter twice the size of the `track` driver. `late` is the nor of `track` and `track` delayed by four inverters, so it rises once the delay stages have followed `track` down and falls as soon as `track` rises. The last delay stage is the size of the input stage, so that the nor's gate-drain capacitance cannot pull its node past the rails (*Dynamic and stress benches*). It drives `charge_bottom` in both halves and the divider that lifts the dummy gates, shared by both halves so that their levels are equal.
 
@@ -38,19 +39,19 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 
 ## Results on the top cell
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22 ran the bench at the five corners of the locked limits on the extracted `track_hold` of the current design (switch 15.08 µm in 8 fingers with its hold side drawn quiet, dummy 149.04 µm in 16 fingers, boost capacitor 462.9 fF, hold capacitor 0.4 pF, divider 63.4 fF and 253.5 fF, *Sizing*).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-23 ran the bench at the seven corners of the locked limits on the extracted `track_hold` of the current design (switch 17.76 µm in 8 fingers with its hold side drawn quiet, dummy 187.8 µm in 20 fingers, cross device 8.71 µm, boost capacitor 543.4 fF, hold capacitor 0.4 pF, divider 79.8 fF and 319.3 fF, *Sizing*).
 
-| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
-|---|---|---|---|---|---|---|
-| `pedestal.diff_mv` | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0001 | ≤ 2 |
-| `pedestal.range_mv` | 1.244 | 1.641 | 1.359 | 1.790 | 0.675 | ≤ 2 |
-| predicted | 1.726 | 2.260 | 1.882 | 2.246 | 1.282 | |
-| `pedestal.dummy_lag_ps` | 207.0 | 357.3 | 144.9 | 211.8 | 393.8 | ≥ 0 |
-| `pedestal.dummy_level_mv` | 173.2 | 138.1 | 181.9 | 142.0 | 129.9 | |
-| predicted | 200.1 | 182.2 | 217.6 | 178.8 | 180.7 | |
-| `pedestal.switch_vgs_mv` | 1572 | 1419 | 1703 | 1386 | 1423 | |
+| Figure | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | `fast_hot_high` | `slow_hot_high` | Limit |
+|---|---|---|---|---|---|---|---|---|
+| `pedestal.diff_mv` | 0.0743 | 0.0453 | 0.1074 | 0.0579 | 0.0553 | 0.0904 | 0.0721 | ≤ 2 |
+| `pedestal.range_mv` | 0.949 | 0.528 | 0.963 | 0.595 | 1.198 | 0.117 | 0.251 | ≤ 2 |
+| predicted | 0.413 | 0.014 | 0.302 | 0.236 | 0.651 | 0.362 | 0.705 | |
+| `pedestal.dummy_lag_ps` | 235.1 | 428.9 | 158.9 | 241.3 | 455.1 | 158.8 | 255.9 | ≥ 0 |
+| `pedestal.dummy_level_mv` | 168.7 | 121.9 | 182.5 | 139.2 | 110.7 | 178.0 | 185.0 | |
+| predicted | 199.9 | 182.0 | 217.4 | 178.7 | 180.6 | 218.7 | 222.8 | |
+| `pedestal.switch_vgs_mv` | 1571 | 1415 | 1701 | 1384 | 1417 | 1683 | 1739 | |
 
-Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.0049 and 0.150 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 31.4, 25.5, 35.4, 28.4 and 23.6 mV at the five corners against 29.1, 25.7, 33.1, 27.4 and 24.8 mV predicted. The dummy gate level is 13 to 28 % below the prediction on the top cell, because the `dummy_gate` net runs across the block in the channel over the row and adds to the divider's lower side. The range is 0.5 to 0.6 mV below its prediction, within the bound of ±(0.3 mV + 30 %) at every corner.
+Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.002 and 0.203 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 26.1 to 42.1 mV over the seven corners against 27.9 to 37.0 mV predicted. The step at zero input is 0.045 to 0.107 mV without mismatch, where it was zero: the two plate tracks lie at different places in the channel, so the halves' cross devices see unequal coupling. The range now sits where the cross device leaves it: highest at `slow_cold_low`, where the dummy's slope is least and the device takes a little more than the switch adds, and lowest at the fast hot corners. It is 0.25 to 0.66 mV off its prediction, outside the bound of ±(0.3 mV + 30 %) at `slow_hot_low`, `fast_cold_high` and `slow_hot_high` (`hois:compare:pedestal_range`). The dummy gate level is 16 to 39 % below the prediction, most at the slow corners. The `dummy_gate` net runs across the block in the channel over the row and adds to the divider's lower side; whether the level also falls short of settling at the slow corners was not run here, and the clock-phase repair's figure is to hold it.
 
 With the two new corners the range of the earlier design reached 2.481 mV at `fast_hot_low` (ff, 1.62 V, 125 °C). Its positive half, held at 0.08 V, stepped −0.26 mV and its negative half, at 0.48 V, −2.74 mV: the switch left 18.0 and 20.3 mV on the two hold nodes, and the dummy took back 17.7 and 16.8 mV, more at the low hold voltage, where its 2.47 µm fingers took charge that followed the hold voltage. The dummy is now drawn in fingers of up to 10 µm, whose charge follows the hold voltage about a third as much at that corner (*Sizing*, Five corners), and the range there is 1.790 mV. The `dummy_lag_ps` figures are shorter than before because the delay stages are larger (*Dynamic and stress benches*).
 

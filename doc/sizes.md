@@ -14,6 +14,6 @@ The own specifications in `tests/cases/sizes/`, each sized and drawn by `make si
 | `load_500f_500m` | 29.52 / 0.15 µm, 12 | 475.68 / 0.15 µm, 48 | 17.46 / 0.15 µm, 2 | 0.1 pF (1 × 6.92 µm) | 4898 fF (3 × 28.42 µm) | 1475.56 / 0.15 µm, 296, 4 rows | 523.11 / 0.30 µm, 106, 2 rows | 0.2 pF (1 × 9.85 µm) | 32.72 / 0.30 µm, 8, 2 rows | bias diode in 2 rows; follower in 4 rows; sink in 2 rows; boost capacitor in 3 plates; output capacitor |
 | `low_noise_100m` | 22.85 / 0.15 µm, 10 | 242.32 / 0.15 µm, 26 | 11.35 / 0.15 µm, 2 | 1.8 pF (1 × 29.85 µm) | 705 fF (1 × 18.62 µm) | 2445.10 / 0.15 µm, 490, 6 rows | 188.86 / 0.30 µm, 38, 1 row | 2.0 pF (2 × 22.21 µm) | 11.82 / 0.30 µm, 4, 2 rows | bias diode in 2 rows; follower in 6 rows with a tap row across; hold capacitor above its least; output capacitor in 2 plates |
 | `quiet_250m` | 31.22 / 0.15 µm, 14 | 328.10 / 0.15 µm, 34 | 14.97 / 0.15 µm, 2 | 0.4 pF (1 × 13.99 µm) | 938 fF (1 × 21.51 µm) | 646.10 / 0.15 µm, 130, 2 rows | 229.08 / 0.30 µm, 46, 1 row | 0.1 pF (1 × 6.92 µm) | 14.32 / 0.30 µm, 4, 2 rows | bias diode in 2 rows; follower in 2 rows; output capacitor |
-| `slow_100m` | 11.73 / 0.15 µm, 6 | 124.32 / 0.15 µm, 14 | 5.81 / 0.15 µm, 1 | 0.7 pF (1 × 18.56 µm) | 362 fF (1 × 13.30 µm) | 219.34 / 0.15 µm, 44, 1 row | 34.60 / 0.30 µm, 8, 1 row | none | 2.17 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row; hold capacitor above its least |
-| `small_100m` | 5.22 / 0.15 µm, 4 | 55.08 / 0.15 µm, 6 | 2.56 / 0.15 µm, 1 | 0.4 pF (1 × 13.99 µm) | 160 fF (1 × 8.80 µm) | 192.20 / 0.15 µm, 40, 1 row | 14.84 / 0.30 µm, 4, 1 row | none | 0.93 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row |
-| `wide_input_100m` | 15.16 / 0.15 µm, 8 | 69.44 / 0.15 µm, 8 | 6.74 / 0.15 µm, 1 | 0.6 pF (1 × 17.17 µm) | 468 fF (1 × 15.14 µm) | 163.54 / 0.20 µm, 34, 1 row | 13.70 / 0.30 µm, 4, 1 row | 0.5 pF (1 × 15.66 µm) | 0.86 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row; hold capacitor above its least; output capacitor |
+| `slow_100m` | 11.73 / 0.15 µm, 6 | 124.32 / 0.15 µm, 14 | 5.81 / 0.15 µm, 1 | 0.7 pF (1 × 18.56 µm) | 362 fF (1 × 13.30 µm) | 219.34 / 0.15 µm, 44, 1 row | 34.60 / 0.30 µm, 8, 1 row | none | 4.33 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row; hold capacitor above its least |
+| `small_100m` | 4.74 / 0.15 µm, 2 | 50.10 / 0.15 µm, 6 | 2.33 / 0.15 µm, 1 | 0.4 pF (1 × 13.99 µm) | 146 fF (1 × 8.39 µm) | 231.12 / 0.15 µm, 48, 1 row | 17.86 / 0.30 µm, 4, 1 row | none | 4.46 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row |
+| `wide_input_100m` | 15.16 / 0.15 µm, 8 | 69.44 / 0.15 µm, 8 | 6.74 / 0.15 µm, 1 | 0.6 pF (1 × 17.17 µm) | 468 fF (1 × 15.14 µm) | 163.54 / 0.20 µm, 34, 1 row | 13.70 / 0.30 µm, 4, 1 row | 0.5 pF (1 × 15.66 µm) | 3.42 / 0.30 µm, 1, 1 row | bias diode in one row; follower in one row; hold capacitor above its least; output capacitor |

@@ -1,6 +1,6 @@
 # Track/hold top
 
-`track_hold` is the whole differential block. Each half is a `sampler` (bootstrap, sampling switch with its dummy, hold capacitor) followed by a `source_follower` into the 200 fF load. The `clock_driver` makes the phases of both halves from `clk`, and the `bias` mirror turns the reference current into the gate voltage of the followers' current sinks. No resistor and no ideal element is used.
+`track_hold` is the whole differential block. Each half is a `sampler` (bootstrap, sampling switch with its dummy, hold capacitor and cross device) followed by a `source_follower` into the 200 fF load. Each half's lower boost plate runs across the block to the other half's cross device. The `clock_driver` makes the phases of both halves from `clk`, and the `bias` mirror turns the reference current into the gate voltage of the followers' current sinks. No resistor and no ideal element is used.
 
 ## Ports
 
@@ -20,9 +20,9 @@ The boosted gate of each switch (`gatep`, `gaten`), each hold node (`holdp`, `ho
 | Cell | Contents |
 |---|---|
 | `source_follower` | the p follower in rows of fingers inside a tap ring on `out`, which is also its n-well, so its body sits on its source; the p sink in its own ring on `vdd`, one well spacing above; an output MIM on the right where the sizing adds one |
-| `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, and the p diode above them, a quarter of the sink width, so each sink carries four times the reference current; all three at the sink's length, 0.2 µm |
+| `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, each a quarter of the p diode's width or the kit's narrowest finger, and the p diode above them, a sixteenth of the sink width, so each sink carries sixteen times the reference current; all three at the sink's length, 0.3 µm |
 
-The bias folds the reference current because the follower sinks are p devices and `ibias` is sunk by the block. The fold branch is counted in the predicted supply current as a second mirror branch. The p diode takes as many rows as keep it no longer than the n pair, and the `bias` wire rises past its last gate pad and its last drain bus, whichever is higher.
+The bias folds the reference current because the follower sinks are p devices and `ibias` is sunk by the block. The predicted supply current counts the reference, the fold and both sinks, each mirror's copy moved by its drain voltage against its diode's (*Sizing*, Models). The p diode takes as many rows as keep it no longer than the n pair, and the `bias` wire rises past its last gate pad and its last drain bus, whichever is higher.
 
 **At other sizes.** A transistor drawn in rows (the follower, the sink and the bias diode) is split into groups of rows, each short enough that no diffusion lies farther from a tap than the kit's latch-up distance (15 µm on SKY130, LU.2 and LU.3) less 1 µm: four rows of 5 µm fingers. A tap row on the ring's net runs across the ring between two groups, and each group has its own implant. A capacitor larger than the kit's largest MIM plate (30 µm square) is drawn as equal square plates in parallel, in columns and rows 0.84 µm apart (capm.2a) on one third-metal sheet under one fourth-metal strap, with one instance a plate in the netlist; the hold, boost, output and divider capacitors are all drawn so. The sizes set (`doc/sizes.md`) holds both in CI.
 
@@ -37,36 +37,49 @@ The extracted block draws 12.2 % more, within the ±15 % that the repair asks; t
 
 ## Floorplan
 
-The halves are mirror images about the vertical centre line. From each side edge inward lie the sampler (switch and dummy on top, bootstrap under them, hold capacitor inward of both), then the follower, then six risers, then the centre column with the bias mirror at the bottom and the clock driver above it. A fourth-metal strap joins each hold capacitor's top plate to its follower's gate.
+The halves are mirror images about the vertical centre line. From each side edge inward lie the sampler (switch and dummy on top, bootstrap under them, hold capacitor inward of both, cross device under the hold capacitor or, where the capacitor reaches the bottom, beside it), then the follower, then six risers, then the centre column with the bias mirror at the bottom and the clock driver above it. A fourth-metal strap joins each hold capacitor's top plate to its follower's gate, and another the plate to its cross device, entering the plate's bottom edge at least 2 µm from a corner.
 
-A channel of third-metal tracks under the row carries, from the row outward, `track`, `late`, `vdd`, `trackb`, `vss` and `bias`, reached by second-metal stubs from the sampler's bottom pins, the follower's and bias's bottom pins and the risers beside the clock driver. `trackb` runs between the supplies, in the channel and among the risers, because a switching neighbour pulled it past the rails at `slow_cold_low` (*Dynamic and stress benches*), and `bias` lies beside `vss`. A channel of fourth-metal tracks over the row carries `dummy_gate` and `vdd`, reached by third-metal stubs. The outputs and `ibias` run straight down on second metal to the bottom edge, and `clk` straight up on third metal to the top edge. No wire of another net passes over or under a MIM plate, which `tests/top.rs` checks on the shipped design and on one with an output capacitor.
+A channel of third-metal tracks under the row carries, from the row outward, `track`, `late`, `vdd`, `trackb`, `vss`, `bias`, `platep` and `platen`, reached by second-metal stubs from the sampler's bottom pins, the follower's and bias's bottom pins and the risers beside the clock driver. `trackb` runs between the supplies, in the channel and among the risers, because a switching neighbour pulled it past the rails at `slow_cold_low` (*Dynamic and stress benches*), and `bias` lies beside `vss`. The two plate tracks run the whole width of the block, outermost, each from one sampler's lower boost plate to the other sampler's cross device; they carry the inputs in track and sit at ground in hold. A channel of fourth-metal tracks over the row carries `dummy_gate` and `vdd`, reached by third-metal stubs. The outputs and `ibias` run straight down on second metal to the bottom edge, and `clk` straight up on third metal to the top edge. No wire of another net passes over or under a MIM plate, which `tests/top.rs` checks on the shipped design and on one with an output capacitor.
 
-On the shipped design the block is 176.0 µm by 58.8 µm, the follower cell 20.95 µm by 21.2 µm and the bias cell 4.7 µm by 18.4 µm.
+The phase and supply wires from the risers run into the clock driver's own wires as far as their middle, so that the mirrored half reaches them too where those wires are not symmetric about the centre line; at the sizes of `small_100m` a wire that ran 1 µm in stopped 0.12 µm short of the mirrored ring. Where the bootstrap is wider than the switch, the switch ring's first metal is carried out to the bootstrap's ground spine, which at those sizes rose beside the ring and reached the sampler's ground only through the substrate.
+
+On the shipped design the block is 192.3 µm by 56.8 µm, the sampler 48.1 µm by 29.2 µm, the cross device's cell 2.35 µm by 10.7 µm, the follower cell 24.4 µm by 21.1 µm and the bias cell 3.9 µm by 13.8 µm.
 
 ## Results
 
-`signoff run signoff/track_hold_sky130.toml` on 2026-12-22, on the design of `make sky130` (*Sizing*), gave the figures below on the extracted netlist at the five corners of the locked limits, and ended in SIGNOFF OPEN with every row and every fault passing; what stays open is the unbuilt `feedthrough_cancel` cell. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (358 devices in the extracted netlist, 8 ports).
+`signoff run signoff/track_hold_sky130.toml` on 2026-12-23, on the design of `make sky130` (*Sizing*) at 6f66895 with the floorplan mends above, gave the figures below on the extracted netlist at the seven corners of the locked limits, and ended in SIGNOFF OPEN with every row and every fault passing; what stays open is the unbuilt `feedthrough_cancel` cell. DRC, LVS, extraction and LEF pass on every drawn cell, `track_hold` included (434 MOS and 6 MIM devices in the extracted netlist, 8 ports).
 
-| Row | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | Limit |
-|---|---|---|---|---|---|---|
-| `track.bw_ghz` | 1.772 | 1.185 | 2.489 | 1.567 | 1.584 | ≥ 1.0 GHz |
-| `noise.out_uv` | 156.9 | 186.5 | 136.8 | 190.3 | 133.0 | ≤ 250 µV |
-| `dynamic.sfdr_dbc` | 73.94 | 69.59 | 76.21 | 70.44 | 67.81 | ≥ 55 dBc |
-| `dynamic.sndr_db` (stretch) | 62.39 | 60.77 | 64.62 | 60.54 | 62.67 | ≥ 56 dB |
-| `dynamic.idd_ma` | 2.402 | 2.410 | 2.509 | 2.606 | 1.880 | ≤ 3 mA |
-| `pedestal.diff_mv` | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0001 | ≤ 2 mV |
-| `pedestal.range_mv` | 1.244 | 1.641 | 1.359 | 1.790 | 0.675 | ≤ 2 mV |
-| `feedthrough.ft_db` | −53.53 | −54.16 | −53.19 | −53.50 | −53.93 | ≤ −50 dB |
-| `stress.vmax_ratio` | 1.073 | 1.081 | 1.062 | 1.075 | 1.096 | ≤ 1.1 |
-| `pedestal.dummy_lag_ps` | 207.0 | 357.3 | 144.9 | 211.8 | 393.8 | ≥ 0 ps |
+| Row | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | `fast_hot_high` | `slow_hot_high` | Limit |
+|---|---|---|---|---|---|---|---|---|
+| `track.bw_ghz` | 1.738 | 1.202 | 2.324 | 1.536 | 1.606 | 1.752 | 1.405 | ≥ 1.0 GHz |
+| `noise.out_uv` | 146.9 | 175.2 | 127.4 | 178.7 | 125.2 | 177.5 | 174.1 | ≤ 250 µV |
+| `dynamic.sfdr_dbc` | 76.14 | 74.69 | 76.99 | 73.95 | 68.01 | 74.06 | 74.82 | ≥ 55 dBc |
+| `dynamic.sndr_db` (stretch) | 64.23 | 62.88 | 65.13 | 62.09 | 63.89 | 62.17 | 62.92 | ≥ 56 dB |
+| `dynamic.idd_ma` | 2.299 | 2.407 | 2.221 | 2.488 | 1.862 | 2.803 | 2.711 | ≤ 3 mA |
+| `pedestal.diff_mv` | 0.0743 | 0.0453 | 0.1074 | 0.0579 | 0.0553 | 0.0904 | 0.0721 | ≤ 2 mV |
+| `pedestal.range_mv` | 0.949 | 0.528 | 0.963 | 0.595 | 1.198 | 0.117 | 0.251 | ≤ 2 mV |
+| `feedthrough.ft_db` | −53.28 | −53.92 | −52.94 | −53.26 | −53.66 | −53.23 | −53.88 | ≤ −50 dB |
+| `stress.vmax_ratio` | 1.077 | 1.083 | 1.065 | 1.079 | 1.096 | 1.071 | 1.077 | ≤ 1.1 |
+| `pedestal.dummy_lag_ps` | 235.1 | 428.9 | 158.9 | 241.3 | 455.1 | 158.8 | 255.9 | ≥ 0 ps |
 
-Over 30 mismatch samples at `typical`, `pedestal.diff_mv` lies between 0.0049 and 0.150 mV. Over 10 samples, `feedthrough.ft_db` lies between −53.54 and −53.53 dB.
+Over 30 mismatch samples at `typical`, `pedestal.diff_mv` lies between 0.002 and 0.203 mV. Over 10 samples, `feedthrough.ft_db` is −53.28 dB in each. The step at zero input is no longer zero without mismatch: the two plate tracks lie at different places in the channel, so each cross device sees a slightly different coupling, and the halves' steps at the common mode differ by up to 0.107 mV.
 
 | Fault | Caught by | Figure |
 |---|---|---|
-| `switch_width_quarter` | `spec:bandwidth` | 0.457 GHz at `slow_hot_low`, four corners of five outside |
-| `dummy_removed` | `spec:pedestal` | 23.6 to 35.4 mV, every corner outside |
-| `cascode_removed` | `spec:device_stress` | 1.110 to 1.205, every corner outside |
+| `switch_width_quarter` | `spec:bandwidth` | 0.480 GHz at `slow_hot_low`, six corners of seven outside |
+| `dummy_removed` | `spec:pedestal` | 26.1 to 42.1 mV, every corner outside |
+| `cascode_removed` | `spec:device_stress` | 1.102 to 1.209, every corner outside |
+
+## Seven corners
+
+The design signed off at five corners missed two rows at `fast_hot_high` and `slow_hot_high` once the locked limits took them, on its extracted netlist with the new lock (2026-12-22): 3.089 mA of supply current at `fast_hot_high`, and 2.316 and 2.258 mV of pedestal range at the two. Each was traced to devices and mended there (*Sizing*, Seven corners).
+
+| Miss | Cause | Mend |
+|---|---|---|
+| pedestal range | each half's step falls with its own hold voltage: the switch's overlap release grows with it, and at 125 °C the held-off dummy's weak-inversion charge grows at the bottom of the swing; the high supply lifts both | the cross device on each hold node, its gate on the other half's lower boost plate, sized by the sizing against the slope over the corners |
+| supply current | fast and hot the output sits lowest, so the high supply lands across the p sinks and the n fold, whose 0.2 µm output conductance raised each sink 12.5 % and the fold 6.5 % over their copies | sink and bias mirror at 0.3 µm, mirror ratio 16, and both mirrors' drain voltages in the current model |
+
+Against the five-corner design at the corners it already met, the worst figure of each row moved as follows: bandwidth 1.185 to 1.202 GHz, noise 190.3 to 178.7 µV, SFDR 67.81 to 68.01 dBc, feedthrough −53.19 to −52.94 dB, stress 1.096 to 1.096 and the dummy lag 144.9 to 158.8 ps. The feedthrough lost 0.25 dB with the wider switch (17.76 against 15.08 µm).
 
 ## Five corners
 
@@ -91,6 +104,6 @@ The two crossings that missed beyond the new corners were run once on the extrac
 | `noise.out_uv` | 182.7 | 185.9 | ≤ 250 µV |
 | `dynamic.sfdr_dbc` | 68.31 | 68.20 | ≥ 55 dBc |
 
-The range at ss, 1.98 V and 125 °C misses by 0.26 mV and is worse than at every signed-off corner, so it stands as a `hois:study:crossings` row. Slow and hot, the held-off dummy's charge follows the hold voltage even on 10 µm fingers (6.5 % at `slow_hot_low`), and at the high supply the divider lifts its gate to 0.22 V. `device_stress` is not judged at the crossings, because `hois measure stress` takes its thresholds from the characterised corners and stops at a crossing with its name.
+The range at ss, 1.98 V and 125 °C misses by 0.26 mV and is worse than at every signed-off corner, so it stands as a `hois:study:crossings` row. Slow and hot, the held-off dummy's charge follows the hold voltage even on 10 µm fingers (6.5 % at `slow_hot_low`), and at the high supply the divider lifts its gate to 0.22 V. `device_stress` is not judged at the crossings, because `hois measure stress` takes its thresholds from the characterised corners and stops at a crossing with its name. That crossing has since become the locked corner `slow_hot_high`, where the present design measures 0.251 mV (*Results*).
 
 The first design, sized before the follower was drawn, measured 0.828 GHz at `slow_hot_low` after extraction, which led to the wiring and transconductance changes of *Sizing*.
