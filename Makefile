@@ -104,6 +104,7 @@ study-crosscheck: sky130
 study-devices: sky130
 	signoff sim signoff/studies_sky130.toml sink_mirror --samples 0 --schematic
 	signoff sim signoff/studies_sky130.toml dummy_finger --samples 0 --schematic
+	signoff sim signoff/studies_sky130.toml mirror_fingers --samples 0 --schematic
 
 # the supply current of the slow_100m case, one-row bias diode, on the schematic and extracted
 study-sizes-current: sizes

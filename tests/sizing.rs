@@ -622,7 +622,7 @@ fn bandwidth_far_past_reach_writes_its_best_design() {
     let (status, text, missed) = size_misses("tests/cases/sizing/bandwidth_far_past.toml", &out);
     assert_eq!(status, Some(PREDICTED_MISS), "{text}");
     assert!(text.contains("so the search runs again from 0.1 pF with the fastest switch"), "{text}");
-    for corner in ["typical", "slow_hot_low", "fast_cold_high", "fast_hot_low", "slow_cold_low"] {
+    for corner in ["typical", "slow_hot_low", "fast_cold_high", "fast_hot_low", "slow_cold_low", "fast_hot_high", "slow_hot_high"] {
         let line = format!("predicted miss: bandwidth at {corner}: track.bw_ghz = ");
         assert!(missed.iter().any(|m| m.starts_with(&line) && m.ends_with(" against min 5 GHz")), "{corner}: {missed:?}");
     }

@@ -229,6 +229,16 @@ Each candidate mend was run on the five-corner design's sizes at the seven corne
 
 A diode that sees the sink's drain voltage does not serve here, since the shift it needs changes sign from +0.37 V at `fast_hot_high` to −0.77 V at `slow_cold_low`. The design now has the sink and the bias mirror at 0.3 µm (`SINK_LENGTH`), whose output conductance is 0.14 to 0.17 /V against 0.23 to 0.30 /V at 0.2 µm, and a mirror ratio of 16 (`MIRROR_RATIO`), so the reference and the fold carry 69 µA each. The characterisation measures the output conductance of every length at each corner, and the sizing's current model carries both mirrors' drain voltages (*Models*), so it predicts the sink above its nominal current at the fast hot corners and below it at `slow_cold_low`. A ratio of 8 was tried first in the present sizing: its design (follower 1107.6 µA) drew 2.990 mA at `fast_hot_high` after extraction, with 2.842 mA predicted, and ammeters on its branches there showed the model's sinks 4.4 % low and its switched current, the clock driver and bootstraps, 12 % low (`hois:compare:supply_current`).
 
+**Bias mirror fingers.** With a ratio of 16 the p diode of a small design came out narrower than one sink finger: `small_100m` drew a 0.93 µm diode against sink fingers of 3.71 µm, its `quiescent_current` row fell to 0.56 at `slow_cold_low`, and the `sink_doubled` fault reached only 1.44 and went uncaught (`make signoff-sizes`, 2026-12-23). A p device of this kit carries more current per drawn µm the narrower it is, so a narrow diode copies short. `benches/studies/mirror_fingers.sp` (`make study-devices`, 2026-12-23, on the schematic) holds one 4.775 µm sink finger at its diode's voltage, each diode at the sink's current density, and gives the finger's current over the width ratio:
+
+| Diode | `typical` | `slow_hot_low` | `fast_cold_high` | `fast_hot_low` | `slow_cold_low` | `fast_hot_high` | `slow_hot_high` |
+|---|---|---|---|---|---|---|---|
+| 0.93 µm | 0.681 | 0.802 | 0.525 | 0.711 | 0.680 | 0.711 | 0.802 |
+| 2.84 µm, the present design's diode finger | 0.926 | 0.990 | 0.853 | 0.973 | 0.888 | 0.973 | 0.990 |
+| the shipped `bias` cell, four fingers of 2.84 µm | 0.897 | 0.950 | 0.840 | 0.947 | 0.801 | 0.993 | 0.997 |
+
+The last row carries the n fold's drain voltage too. The mirror ratio is now the sink's finger count where that is less than 16 (`mirror_ratio`), so the diode is never narrower than one sink finger: `small_100m` and `slow_100m` mirror one finger, at ratios 4 and 8, and the present design keeps 16 and is drawn as before, byte for byte. Its diode fingers stay narrower than its sink's, so its sinks copy 0.80 to 0.99 of the width ratio, which the current model leaves out (`hois:miss:mirror_finger_width`); this is of the size of the model's error at `typical` and the cold corners (*Dynamic and stress benches*, Results).
+
 **Feedthrough and the follower gain.** Once the range no longer bound the search, its closest trial widened the switch to 28.5 µm, whose extracted feedthrough was −50.42 dB at `fast_cold_high`, since the model counted no wiring. The sizing now counts the switch's wiring (`SWITCH_WIRING`), judges the feedthrough against an aim 2 dB inside its limit, and multiplies the range, the `dummy_removed` step and the feedthrough by the follower's gain, since their benches read the outputs.
 
 ## Five corners

@@ -27,7 +27,7 @@ SPARSE, ngspice's default solver, finds no pivot at the first time step with the
 
 ## Results
 
-On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-22 at the five corners, the `track` bench's switch gate-source voltage to the input side was 1572.3, 1418.8, 1703.1, 1383.1 and 1423.1 mV at `typical`, `slow_hot_low`, `fast_cold_high`, `fast_hot_low` and `slow_cold_low` on both halves, in the transient and at the held operating point alike to 0.02 mV. The rows' figures are in *Track/hold top*.
+On the extracted top cell of the current design, from `signoff run signoff/track_hold_sky130.toml` on 2026-12-23 at the seven corners, the `track` bench's switch gate-source voltage to the input side was 1571.2, 1415.3, 1701.1, 1381.6, 1417.2, 1677.6 and 1739.4 mV at `typical`, `slow_hot_low`, `fast_cold_high`, `fast_hot_low`, `slow_cold_low`, `fast_hot_high` and `slow_hot_high` on the positive half, the negative half within 0.25 mV of it, in the transient and at the held operating point alike to 0.03 mV. The rows' figures are in *Track/hold top*.
 
 The first runs, on the schematic of the first design (follower 747 µm) at `typical` from `signoff sim signoff/track_hold_sky130.toml BENCH --schematic --corner typical --samples 0`, gave 1.786 GHz, 167.14 µV and −103.63 dB, against 1.597 GHz, 166.1 µV and −106.7 dB predicted for that design. The schematic has no wiring, which is why its feedthrough lies 50 dB below the extracted one. With 100 points a decade `out_uv` moved by 0.01 %, and with 10 ps and 100 ps steps `ft_db` moved by less than 0.02 dB.
 

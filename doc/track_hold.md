@@ -20,7 +20,7 @@ The boosted gate of each switch (`gatep`, `gaten`), each hold node (`holdp`, `ho
 | Cell | Contents |
 |---|---|
 | `source_follower` | the p follower in rows of fingers inside a tap ring on `out`, which is also its n-well, so its body sits on its source; the p sink in its own ring on `vdd`, one well spacing above; an output MIM on the right where the sizing adds one |
-| `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, each a quarter of the p diode's width or the kit's narrowest finger, and the p diode above them, a sixteenth of the sink width, so each sink carries sixteen times the reference current; all three at the sink's length, 0.3 µm |
+| `bias` | the n input diode and the n fold device of equal size side by side in one ring on `vss`, each a quarter of the p diode's width or the kit's narrowest finger, and the p diode above them, a sixteenth of the sink width, so each sink carries sixteen times the reference current, or one sink finger where the sink has fewer than sixteen (*Sizing*, Seven corners); all three at the sink's length, 0.3 µm |
 
 The bias folds the reference current because the follower sinks are p devices and `ibias` is sunk by the block. The predicted supply current counts the reference, the fold and both sinks, each mirror's copy moved by its drain voltage against its diode's (*Sizing*, Models). The p diode takes as many rows as keep it no longer than the n pair, and the `bias` wire rises past its last gate pad and its last drain bus, whichever is higher.
 
@@ -33,7 +33,7 @@ Before the `bias` wire reached the drain of a one-row diode, the extracted block
 | schematic | `signoff sim signoff/sizes_current_sky130.toml dynamic -D design=slow_100m --corner typical --samples 0 --schematic` | 0.467 |
 | extracted | `signoff sim signoff/sizes_current_sky130.toml dynamic -D design=slow_100m --corner typical --samples 0` | 0.524 |
 
-The extracted block draws 12.2 % more, within the ±15 % that the repair asks; the rise was not broken down by branch. Each design of the set also carries the `quiescent_current` row of `signoff/sizes_sky130.toml`: with the clock low and the hold nodes at the common mode, the block's supply current over the reference, its fold and both sinks as the mirrors set them. Over the eight designs at the five corners of the locked limits it gave 0.68 to 1.02 (`signoff sim signoff/sizes_sky130.toml quiescent -D design=NAME --samples 0` with the five corners, 2026-12-22), lowest at `slow_cold_low`, where the sink is short of headroom (`hois:miss:headroom_slow_cold_low`), and highest at `fast_hot_low`, against its bounds of 0.5 and 1.5; the configuration keeps `typical` and those two corners. The `sink_doubled` fault, each sink drawn twice as wide in netlist and layout alike, gave 1.23 to 1.72 on `slow_100m`, four corners of five outside.
+The extracted block draws 12.2 % more, within the ±15 % that the repair asks; the rise was not broken down by branch. Each design of the set also carries the `quiescent_current` row of `signoff/sizes_sky130.toml`: with the clock low and the hold nodes at the common mode, the block's supply current over the reference, its fold and both sinks as the mirrors set them. Over the eight drawn designs at the seven corners of the locked limits it gave 0.679 to 1.081 (`signoff sim` of `quiescent` with a copy of `signoff/sizes_sky130.toml` that holds the seven corners, `-D design=NAME --samples 0`, 2026-12-23), lowest at `slow_cold_low`, where the sink is short of headroom (`hois:miss:headroom_slow_cold_low`) and its mirror copies least (*Sizing*, Seven corners), and highest at `fast_hot_high`, against its bounds of 0.5 and 1.5; the configuration keeps `typical` and those two corners. `signoff run signoff/sizes_sky130.toml -D design=NAME` on each design after `make sizes`, as `make signoff-sizes` runs them, passed every drawn design on 2026-12-23, and the `sink_doubled` fault, each sink drawn twice as wide in netlist and layout alike, was caught on all eight: 1.616 to 1.746 at `typical` and 1.937 to 2.055 at `fast_hot_high`, while `slow_cold_low` stays inside at 1.287 to 1.459. `wide_input_100m` sizes to an n follower that `hois views` can't draw, so its run ends with every item open on its own pending row (`hois:miss:wide_input_n_follower`).
 
 ## Floorplan
 
@@ -80,6 +80,21 @@ The design signed off at five corners missed two rows at `fast_hot_high` and `sl
 | supply current | fast and hot the output sits lowest, so the high supply lands across the p sinks and the n fold, whose 0.2 µm output conductance raised each sink 12.5 % and the fold 6.5 % over their copies | sink and bias mirror at 0.3 µm, mirror ratio 16, and both mirrors' drain voltages in the current model |
 
 Against the five-corner design at the corners it already met, the worst figure of each row moved as follows: bandwidth 1.185 to 1.202 GHz, noise 190.3 to 178.7 µV, SFDR 67.81 to 68.01 dBc, feedthrough −53.19 to −52.94 dB, stress 1.096 to 1.096 and the dummy lag 144.9 to 158.8 ps. The feedthrough lost 0.25 dB with the wider switch (17.76 against 15.08 µm).
+
+`make study-crossings` ran again on the present design on 2026-12-23. `signoff/crossings_sky130.toml` now holds the skewed crossing that missed before and its mirror image, fs at 1.62 V and 125 °C, where the review's crossings drew the most current outside the corners; ss at 1.98 V and 125 °C is the locked `slow_hot_high`.
+
+| Row | sf, 1.62 V, 125 °C, passives high | fs, 1.62 V, 125 °C, passives low | Limit |
+|---|---|---|---|
+| `track.bw_ghz` | 1.402 | 1.309 | ≥ 1.0 GHz |
+| `noise.out_uv` | 172.2 | 181.1 | ≤ 250 µV |
+| `dynamic.sfdr_dbc` | 74.65 | 74.21 | ≥ 55 dBc |
+| `dynamic.idd_ma` | 2.426 | 2.456 | ≤ 3 mA |
+| `pedestal.diff_mv` | 0.055 | 0.047 | ≤ 2 mV |
+| `pedestal.range_mv` | 0.387 (1.982 before) | 0.657 | ≤ 2 mV |
+| `feedthrough.ft_db` | −53.60 | −53.44 | ≤ −50 dB |
+| `pedestal.dummy_lag_ps` | 345.8 | 273.6 | ≥ 0 ps |
+
+Every row is met at both. `device_stress` is again not judged there, and the run ends in SIGNOFF FAIL on that row alone, because `hois measure stress` stops at a corner that the characterisation has no constants for.
 
 ## Five corners
 
