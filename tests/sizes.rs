@@ -1,5 +1,6 @@
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
 use hois::circuit::{Bias, Cell, HoldCapacitor, SourceFollower};
 use hois::kit::{Constants, Kit, Layer, MimPlates, MosKind};
@@ -20,8 +21,13 @@ fn shipped() -> Design {
     Design::read(&root("tests/cases/design_sky130.toml")).unwrap()
 }
 
-/// Every case of the sizes set, sized in name order as make sizes does.
-fn set() -> Vec<(String, Design)> {
+/// Every case of the sizes set, sized in name order as make sizes does, once for all tests.
+fn set() -> &'static [(String, Design)] {
+    static SET: OnceLock<Vec<(String, Design)>> = OnceLock::new();
+    SET.get_or_init(size_set)
+}
+
+fn size_set() -> Vec<(String, Design)> {
     let kit = sky130();
     let constants = Constants::built_in(&kit).unwrap();
     let mut paths: Vec<PathBuf> = fs::read_dir(root("tests/cases/sizes"))
@@ -66,7 +72,7 @@ fn sizes_set_exercises_every_feature() {
     any("a boost capacitor above 1.8 pF in several plates", &|d| d.boost_ff > 1800.0 && d.boost.count > 1);
     any("a hold capacitor above its least", &|d| d.hold_pf * 1e-12 > HOLD_STEPS.0 as f64 * HOLD_STEP * 1.001);
     any("an output capacitor", &|d| d.output.is_some());
-    for (name, design) in &set {
+    for (name, design) in set {
         if name != "wide_input_100m" {
             assert_eq!(design.follower.kind, MosKind::P, "{name}: only the p follower is drawn");
         }
@@ -76,7 +82,7 @@ fn sizes_set_exercises_every_feature() {
 // listed miss: hois:miss:wide_input_n_follower
 #[test]
 fn wide_input_case_takes_an_n_follower_at_seven_corners() {
-    let (_, design) = set().into_iter().find(|(name, _)| name == "wide_input_100m").unwrap();
+    let (_, design) = set().iter().find(|(name, _)| name == "wide_input_100m").unwrap();
     assert_eq!(
         design.follower.kind,
         MosKind::N,
