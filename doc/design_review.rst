@@ -204,7 +204,7 @@ The third review, *Design review of the architecture* (Third review: corners, si
      - serious
      - The budget stays. A shorter settling before the first held sample of ``dynamic`` and fault builds that reuse ``target/`` bring the runs within it, and the sizes set has its own line of 5 core-minutes a kit.
      - The five-corner SKY130 run under ``taskset -c 0,1`` with the projection for both kits, in the CI budget
-     - the five-corner SKY130 run under ``taskset -c 0,1`` built, with the projection (*CI budget*); the SG13G2 stand-in not yet
+     - the five-corner SKY130 run under ``taskset -c 0,1`` built, with the projection; at seven corners the SKY130 steps take 37.1 minutes on two cores and both signoff runs 60.4 of the 80 core-minutes, but the sizes set takes 15.3 core-minutes a kit against 5, so both kits would take 64.0 minutes, 4.0 over the limit (*CI budget*, Seven corners); the SG13G2 stand-in not yet
    * - C2
      - A row that misses at a new corner and goes on the pending list stops gating the corners where it is met, and ``cascode_removed`` needs ``device_stress`` to pass on the clean block.
      - serious

@@ -45,7 +45,7 @@ make test     # Rust tests, then signoff on both configurations and on each desi
               # sizes set, then prints signoff/pending
 ```
 
-`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`). `make study-devices` runs the single-device studies behind the sink length and the dummy's finger width at every corner (`doc/sizing.md`), and `make study-crossings` runs every bench once on the extracted block at crossings of the ranges that the corners leave out (`doc/track_hold.md`).
+`make study-dummy` runs the dummy study deck on the models under `$PDK_ROOT` (`/opt/pdk` where it is not set) and prints its table. `make study-pedestal` runs the pedestal bench on the schematic of a patched copy with one dummy idle. `make study-crosscheck` holds the `track` and `feedthrough` benches once against a transient bandwidth and an `.ac` feedthrough on the extracted top cell (`doc/small_signal.md`). `make study-devices` runs the single-device studies behind the sink length, the dummy's finger width and the bias diode's finger width at every corner (`doc/sizing.md`), and `make study-crossings` runs every bench once on the extracted block at crossings of the ranges that the corners leave out (`doc/track_hold.md`).
 
 The sizes set is the project's own specifications in `tests/cases/sizes/`, which differ from the shipped one in sample rate, input range, load and the bandwidth, noise and current limits. `make sizes` sizes and draws each into `build/sizes/NAME/`, `make signoff-sizes` runs `signoff/sizes_sky130.toml` on each (DRC, LVS, PEX and LEF of every cell, and the quiescent supply current of the extracted block), and `make doc-sizes` writes `doc/sizes.md`. `make study-sizes-current` runs the `dynamic` bench on the `slow_100m` case at `typical`, on its schematic and after extraction.
 

@@ -1,13 +1,39 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, and both signoff runs together have 80 core-minutes. The times below were measured on 2026-12-22 with the whole SKY130 block in place (the `track_hold` top, its six benches and its three faults), on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder. During the pinned run's block signoff, `make study-crosscheck` ran on the other six cores.
+CI must end within 60 minutes on a machine with 2 cores. The serial steps have 15 minutes on 2 cores, both signoff runs together have 80 core-minutes, and the sizes set 5 core-minutes a kit. *Seven corners* holds the present measurement; the sections after it are earlier ones. The first times were measured on 2026-12-22 with the whole SKY130 block in place (the `track_hold` top, its six benches and its three faults), on this project's 8-core development machine, once with every core and once pinned to two cores, each in a fresh clone with an empty cargo folder. During the pinned run's block signoff, `make study-crosscheck` ran on the other six cores.
 
 ```
 perf/ci_budget.sh          # every core
 perf/ci_budget.sh 0,1      # under taskset -c 0,1
 ```
 
-The script clones the repository into /tmp, runs each step of `.ci/run` and `make test` on its own and prints one row a step.
+The script clones the repository into /tmp, runs each step of `.ci/run` and `make test` on its own and prints one row a step, with its processor time since 2026-12-23, and keeps each step's output.
+
+## Seven corners
+
+With `fast_hot_high` and `slow_hot_high` in the locked limits, `perf/ci_budget.sh 0,1` ran three times on 2026-12-23, each in a fresh clone: at 6f66895, the mended design before the remedies below (wall times alone); at d92654a, while the sizes set, the crossing study and other runs used the other six cores; and at a4befa5, the present code, with the other six cores idle. The design was the same in all three. The block's run gave the worst figure of every row of *Track/hold top* at 6f66895 and d92654a (read from `report.json`), and at a4befa5, whose run folders the script removed, the same SNDR note and the same three fault figures.
+
+| Step | Command | 6f66895 | d92654a | a4befa5 | a4befa5, processor time |
+|---|---|---|---|---|---|
+| installs | `apt-get update`, `apt-get install` of `.ci/packages`, `cargo fetch --locked` | 9 s | 4 s | 3 s | 3 s |
+| Rust build | `cargo build --release --locked` | 71 s | 65 s | 61 s | 111 s |
+| Rust tests | `cargo test --release --locked` | 571 s | 529 s | 471 s | 827 s |
+| sizing and views | `make` (after the build) | 77 s | 77 s | 78 s | 78 s |
+| generator signoff | `signoff run signoff/generators_sky130.toml` | 33 s | 31 s | 32 s | 50 s |
+| block signoff | `signoff run signoff/track_hold_sky130.toml` | 1010 s | 973 s | 964 s | 1763 s |
+| sizes set | `make signoff-sizes` | 871 s, failed | 561 s | 617 s | 915 s |
+
+At 6f66895 the sizes set failed: the `sink_doubled` fault of `small_100m` went uncaught, which `mirror_ratio` mended (*Sizing*, Seven corners), and the one pending row of `wide_input_100m` covered none of its items, which now have a row each. In the block run at a4befa5 the benches' runs, two at a time, took 68 to 81 s each for `dynamic` (521 s over seven), 13 to 16 s for `pedestal` (524 s over 37 with the mismatch samples), 22 to 25 s for `stress`, 5 to 6 s for `feedthrough` (17 runs), 5 to 12 s for `track` and 4 to 5 s for `noise`, from the file times of each run folder; every run is within its bench's budget. The spec check took 703 s and the three faults 260 s.
+
+Three remedies keep every row, corner, sample and fault:
+
+| Remedy | Effect |
+|---|---|
+| the `dynamic` bench's sampled run steps its noise sources once a half period instead of every 100 ps (*Dynamic and stress benches*) | 216 time points a period against 338; 64.1 s against 101.7 s at `typical` and 61.6 s against 92.2 s at `slow_cold_low`, each pinned to one core, with the figures compared there |
+| the sizes set's fault builds compile `hois` optimised (`make fault-sizes`) | at seven corners the unoptimised sizing took up to 100 s of a build; each fault now takes 36 to 54 s against 26 to 125 s at 6f66895 |
+| `tests/sizes.rs` sizes the set once for its three tests | that test binary took 75.6 s against 147.3 s at 6f66895 |
+
+The serial steps take 613 s, 10.2 of their 15 minutes. The two signoff runs of SKY130 take 30.2 core-minutes, so both kits come to 60.4 of their 80 if SG13G2 costs the same. The sizes set takes 15.3 core-minutes against its line of 5: its nine fault builds each compile the patched `hois` (about 23 s on two cores) and size the design again. On two cores the SKY130 steps take 37.1 minutes. With SG13G2's signoff steps at SKY130's times and the serial steps unchanged, both kits would take 64.0 minutes, 4.0 over the 60-minute limit, all of it in the sizes sets (`hois:review:C1`). The SG13G2 run has not been measured.
 
 ## Five corners
 
@@ -79,7 +105,7 @@ The sampled transient is over nine tenths of the run. It takes 338 time points a
 
 ## Sizes set
 
-`make signoff-sizes` runs `signoff/sizes_sky130.toml` on each of the nine designs of the sizes set in turn. Each run does DRC, LVS, PEX and LEF of the eight cells, the `quiescent` bench (one `.op` of the extracted block) at three corners, and the `sink_doubled` fault, whose build compiles the patched `hois` unoptimised and sizes and draws that one design again (`make fault-sizes`). Both runs below were made on 2026-12-22 in a fresh clone at the commit that added the golden-section search, after `make`, under `taskset -c 0,1` with `/usr/bin/time`:
+`make signoff-sizes` runs `signoff/sizes_sky130.toml` on each of the nine designs of the sizes set in turn. Each run does DRC, LVS, PEX and LEF of the nine cells, the `quiescent` bench (one `.op` of the extracted block) at three corners, and the `sink_doubled` fault, whose build compiles the patched `hois` and sizes and draws that one design again (`make fault-sizes`); the build was unoptimised until the seven corners (*Seven corners* above). Both runs below were made on 2026-12-22, with eight cells and the unoptimised build, in a fresh clone at the commit that added the golden-section search, after `make`, under `taskset -c 0,1` with `/usr/bin/time`:
 
 | Run | Wall time | Processor time |
 |---|---|---|
