@@ -43,8 +43,8 @@ pub const FOLD_RATIO: f64 = 0.25;
 
 /// Follower current over the reference current for a sink of this width: the mirror ratio,
 /// or the sink's finger count where that is less, so the p diode is never narrower than one
-/// of the sink's fingers. A narrower diode copies short: 0.93 um into 3.71 um fingers gives
-/// 0.66 of the width ratio at the typical corner.
+/// of the sink's fingers. A narrower diode copies short: 0.93 um into a 4.775 um finger gives
+/// 0.68 of the width ratio at the typical corner (make study-devices, mirror_fingers).
 pub fn mirror_ratio(sink_um: f64) -> f64 {
     MIRROR_RATIO.min(finger_count(sink_um * 1000.0, FOLLOWER_FINGER) as f64)
 }
