@@ -51,7 +51,9 @@ The deck runs three transients, with the differential input at −vid/2, 0 and +
 | predicted | 199.9 | 182.0 | 217.4 | 178.7 | 180.6 | 218.7 | 222.8 | |
 | `pedestal.switch_vgs_mv` | 1571 | 1415 | 1701 | 1384 | 1417 | 1683 | 1739 | |
 
-Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.002 and 0.203 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 26.1 to 42.1 mV over the seven corners against 27.9 to 37.0 mV predicted. The step at zero input is 0.045 to 0.107 mV without mismatch, where it was zero: the two plate tracks lie at different places in the channel, so the halves' cross devices see unequal coupling. The range now sits where the cross device leaves it: highest at `slow_cold_low`, where the dummy's slope is least and the device takes a little more than the switch adds, and lowest at the fast hot corners. It is 0.25 to 0.66 mV off its prediction, outside the bound of ±(0.3 mV + 30 %) at `slow_hot_low`, `fast_cold_high` and `slow_hot_high` (`hois:compare:pedestal_range`). The dummy gate level is 16 to 39 % below the prediction, most at the slow corners. The `dummy_gate` net runs across the block in the channel over the row and adds to the divider's lower side; whether the level also falls short of settling at the slow corners was not run here, and the clock-phase repair's figure is to hold it.
+The bench reads the fourth track-to-hold edge. At `slow_hot_high` the step is still growing there, so its `range_mv` is not the settled step.
+
+Over 30 mismatch samples at `typical`, `diff_mv` lies between 0.002 and 0.203 mV. The `dummy_removed` fault, the negative half built without its dummy, gives `diff_mv` of 26.1 to 42.1 mV over the seven corners against 27.9 to 37.0 mV predicted. The step at zero input is 0.045 to 0.107 mV without mismatch, where it was zero: the two plate tracks lie at different places in the channel, so the halves' cross devices see unequal coupling. The range now sits where the cross device leaves it: highest at `slow_cold_low`, where the dummy's slope is least and the device takes a little more than the switch adds, and lowest at `fast_hot_high`. It is 0.25 to 0.66 mV off its prediction, outside the bound of ±(0.3 mV + 30 %) at `typical`, `slow_hot_low`, `fast_cold_high` and `slow_cold_low` (`hois:compare:pedestal_range`). The dummy gate level is 16 to 39 % below the prediction, most at the slow corners. The `dummy_gate` net runs across the block in the channel over the row and adds to the divider's lower side; whether the level also falls short of settling at the slow corners was not run here, and the clock-phase repair's figure is to hold it.
 
 With the two new corners the range of the earlier design reached 2.481 mV at `fast_hot_low` (ff, 1.62 V, 125 °C). Its positive half, held at 0.08 V, stepped −0.26 mV and its negative half, at 0.48 V, −2.74 mV: the switch left 18.0 and 20.3 mV on the two hold nodes, and the dummy took back 17.7 and 16.8 mV, more at the low hold voltage, where its 2.47 µm fingers took charge that followed the hold voltage. The dummy is now drawn in fingers of up to 10 µm, whose charge follows the hold voltage about a third as much at that corner (*Sizing*, Five corners), and the range there is 1.790 mV. The `dummy_lag_ps` figures are shorter than before because the delay stages are larger (*Dynamic and stress benches*).
 

@@ -57,7 +57,7 @@ On the shipped design the block is 192.3 µm by 56.8 µm, the sampler 48.1 µm b
 | `dynamic.sndr_db` (stretch) | 64.23 | 62.88 | 65.13 | 62.09 | 63.89 | 62.17 | 62.92 | ≥ 56 dB |
 | `dynamic.idd_ma` | 2.299 | 2.407 | 2.221 | 2.488 | 1.862 | 2.803 | 2.711 | ≤ 3 mA |
 | `pedestal.diff_mv` | 0.0743 | 0.0453 | 0.1074 | 0.0579 | 0.0553 | 0.0904 | 0.0721 | ≤ 2 mV |
-| `pedestal.range_mv` | 0.949 | 0.528 | 0.963 | 0.595 | 1.198 | 0.117 | 0.251 | ≤ 2 mV |
+| `pedestal.range_mv` | 0.949 | 0.528 | 0.963 | 0.595 | 1.198 | 0.117 | 0.251, read before the step settles (*Pedestal*) | ≤ 2 mV |
 | `feedthrough.ft_db` | −53.28 | −53.92 | −52.94 | −53.26 | −53.66 | −53.23 | −53.88 | ≤ −50 dB |
 | `stress.vmax_ratio` | 1.077 | 1.083 | 1.065 | 1.079 | 1.096 | 1.071 | 1.077 | ≤ 1.1 |
 | `pedestal.dummy_lag_ps` | 235.1 | 428.9 | 158.9 | 241.3 | 455.1 | 158.8 | 255.9 | ≥ 0 ps |
@@ -119,6 +119,6 @@ The two crossings that missed beyond the new corners were run once on the extrac
 | `noise.out_uv` | 182.7 | 185.9 | ≤ 250 µV |
 | `dynamic.sfdr_dbc` | 68.31 | 68.20 | ≥ 55 dBc |
 
-The range at ss, 1.98 V and 125 °C misses by 0.26 mV and is worse than at every signed-off corner, so it stands as a `hois:study:crossings` row. Slow and hot, the held-off dummy's charge follows the hold voltage even on 10 µm fingers (6.5 % at `slow_hot_low`), and at the high supply the divider lifts its gate to 0.22 V. `device_stress` is not judged at the crossings, because `hois measure stress` takes its thresholds from the characterised corners and stops at a crossing with its name. That crossing has since become the locked corner `slow_hot_high`, where the present design measures 0.251 mV (*Results*).
+The range at ss, 1.98 V and 125 °C misses by 0.26 mV and is worse than at every signed-off corner, so it stands as a `hois:study:crossings` row. Slow and hot, the held-off dummy's charge follows the hold voltage even on 10 µm fingers (6.5 % at `slow_hot_low`), and at the high supply the divider lifts its gate to 0.22 V. `device_stress` is not judged at the crossings, because `hois measure stress` takes its thresholds from the characterised corners and stops at a crossing with its name. That crossing has since become the locked corner `slow_hot_high`, where the present design measures 0.251 mV (*Results*), read before the step settles (*Pedestal*).
 
 The first design, sized before the follower was drawn, measured 0.828 GHz at `slow_hot_low` after extraction, which led to the wiring and transconductance changes of *Sizing*.
